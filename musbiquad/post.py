@@ -1,0 +1,103 @@
+import os
+import sys
+
+import numpy as np
+
+from . import measure, rawfile
+
+VPP = 1.0
+NOISE_BAND = (1e3, 2e6)
+INPUT_STEP = 0.05
+SETTLE_TOLERANCE = 0.01
+THD_FREQUENCY = 100e3
+THD_PERIODS = 5
+
+
+def _raw(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return rawfile.read_one(os.path.join(folder, name))
+
+
+def _crossing_time(time, signal, level):
+    above = np.nonzero(signal >= level)[0]
+    if len(above) == 0:
+        raise measure.MeasureError(f"the signal never reaches {level:g}")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def ac():
+    plot = _raw("ac.raw")
+    frequency = plot["frequency"].real
+    lp = plot["v(lp)"]
+    f0, q, _, delay = measure.fit_lowpass(frequency, lp)
+    return {
+        "lp_f0_mhz": f0 / 1e6,
+        "lp_q": q,
+        "lp_delay_ns": delay * 1e9,
+        "lp_gain_db": measure.gain_db_at(frequency, lp, 10e3),
+        "bp_f0_mhz": measure.fit_bandpass_peak(frequency, plot["v(bp)"]) / 1e6,
+    }
+
+
+def thd():
+    plot = _raw("thd.raw")
+    time = plot["time"].real
+    return {"thd_dbc": measure.thd_dbc(time, plot["v(lp)"].real, THD_FREQUENCY, THD_PERIODS)}
+
+
+def noise():
+    plot = _raw("noise.raw")
+    frequency = plot["frequency"].real
+    density = np.abs(plot["onoise_spectrum"])
+    vn = measure.integrated_noise(frequency, density, *NOISE_BAND)
+    signal_rms = VPP / (2 * np.sqrt(2))
+    return {"vn_uv": vn * 1e6, "dr_db": 20 * np.log10(signal_rms / vn)}
+
+
+def wake():
+    plot = _raw("wake.raw")
+    time = plot["time"].real
+    en = plot["v(en)"].real
+    lp = plot["v(lp)"].real
+    edge = _crossing_time(time, en, 0.5 * en.max())
+    final = np.mean(lp[time >= time[-1] - 1e-6])
+    settle = measure.settle_time(time, lp, edge, SETTLE_TOLERANCE, final)
+    return {"settle_us": settle * 1e6, "lp_final_v": final}
+
+
+def step():
+    plot = _raw("step.raw")
+    time = plot["time"].real
+    lp = plot["v(lp)"].real
+    start = time[np.nonzero(time >= 2e-6)[0][0]]
+    return {
+        "overshoot_pct": measure.overshoot_pct(time, lp, start),
+        "step_gain": (lp[-1] - lp[time < start][-1]) / INPUT_STEP,
+    }
+
+
+BENCHES = {"ac": ac, "thd": thd, "noise": noise, "wake": wake, "step": step}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m musbiquad.post {{{'|'.join(BENCHES)}}}\n")
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except (measure.MeasureError, rawfile.RawFileError, KeyError, OSError) as error:
+        sys.stderr.write(f"{argv[1]}: {error}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
