@@ -1,24 +1,27 @@
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/musbiquad.toml
 PYTHON ?= python3
 CORNER ?= tt
 BENCHES := ac trim thd noise wake supply step ivloop
 
-.PHONY: test pytest signoff lock $(BENCHES) crossings clean
+.PHONY: deps test pytest signoff lock $(BENCHES) clean
 
-# the whole filter at one corner, while designing
-$(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
-pytest:
+# one bench of the whole filter at one corner, while designing
+$(BENCHES): deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# sign-off on every configuration; only SIGNOFF PASS is signed off
-signoff:
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+# only SIGNOFF PASS is signed off; OPEN means every failure is pending
+signoff: deps
+	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config; \
 	done
 
 test: pytest signoff

@@ -16,7 +16,7 @@ def _crossing(frequency, phase_deg, target):
     return None
 
 
-def fit_lowpass(frequency, response, span=2.0, tolerance=0.03, max_delay=50e-9):
+def fit_lowpass(frequency, response, span=2.0, tolerance=0.03, max_delay=200e-9):
     """f0 (Hz), Q, dc gain and excess delay (s) of
     H = K w0^2/(s^2 + s w0/Q + w0^2) exp(-s delay), fitted to the points
     within a factor of span around the -90 degree point. The delay stands

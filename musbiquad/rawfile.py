@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files, binary and ascii, real and complex."""
-
 import numpy as np
 
 

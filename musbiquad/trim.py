@@ -10,6 +10,8 @@ from . import measure, rawfile
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
 TARGET_HZ = 1e6
+# codes whose f0 lies in the untrimmed range are the ones trim can need
+TRIM_RANGE_HZ = (0.7e6, 1.3e6)
 OFFSET_LIMIT_V = 0.05
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -30,7 +32,7 @@ foreach code {codes}
   let offset = v(lp)-v(vcm)
   echo "trim_op $code $&offset"
   ac dec 40 10k 50meg
-  write ac_$code.raw v(lp)
+  write ac_raw_$code v(lp)
 end
 .endc
 .end
@@ -95,7 +97,7 @@ def sweep(folder, header, netlist):
             raise TrimError(f"no operating point reported for code {code}")
         if abs(offsets[code]) > OFFSET_LIMIT_V:
             raise TrimError(f"code {code}: lp sits {1000 * offsets[code]:.0f} mV from vcm, a wrong operating point")
-        plot = rawfile.read_one(folder / f"ac_{code}.raw")
+        plot = rawfile.read_one(folder / f"ac_raw_{code}")
         try:
             f0, q, gain, _ = measure.fit_lowpass(plot["frequency"].real, plot["v(lp)"])
         except measure.MeasureError as error:
@@ -125,11 +127,17 @@ def main():
         for row in curve:
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
     q = np.array([row[2] for row in curve])
+    usable = np.array([TRIM_RANGE_HZ[0] <= value <= TRIM_RANGE_HZ[1] for value in f0])
+    if not usable.any():
+        sys.stderr.write("trim: no code puts f0 within the untrimmed range\n")
+        return 1
     print(f"code = {code}")
     print(f"lp_f0_mhz = {best / 1e6:.6g}")
     print(f"thd_dbc = {thd:.6g}")
-    print(f"lp_q_min = {q.min():.6g}")
-    print(f"lp_q_max = {q.max():.6g}")
+    print(f"lp_q_min = {q[usable].min():.6g}")
+    print(f"lp_q_max = {q[usable].max():.6g}")
+    print(f"lp_q_all_min = {q.min():.6g}")
+    print(f"lp_q_all_max = {q.max():.6g}")
     print(f"f0_code0_mhz = {f0[0] / 1e6:.6g}")
     print(f"f0_code31_mhz = {f0[-1] / 1e6:.6g}")
     return 0

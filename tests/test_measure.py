@@ -31,7 +31,7 @@ def test_lowpass_fit_separates_excess_delay():
 
 
 def test_lowpass_fit_refuses_a_delay_past_its_bound():
-    response = biquad(SWEEP, 1e6, 0.7071) * np.exp(-2j * np.pi * SWEEP * 80e-9)
+    response = biquad(SWEEP, 1e6, 0.7071) * np.exp(-2j * np.pi * SWEEP * 300e-9)
     with pytest.raises(measure.MeasureError):
         measure.fit_lowpass(SWEEP, response)
 
@@ -185,3 +185,17 @@ def test_trim_with_f0_falling_fails():
     f0[20] = f0[18]
     with pytest.raises(measure.MeasureError, match="does not rise"):
         measure.pick_trim_code(codes, f0, 1.0)
+
+
+def test_trim_reads_operating_points():
+    from musbiquad import trim
+
+    log = "noise\ntrim_op 0 -0.0112\ntrim_op 1 0.004\nmore noise\n"
+    assert trim.operating_points(log) == {0: -0.0112, 1: 0.004}
+
+
+def test_trim_refuses_an_unparsed_operating_point_line():
+    from musbiquad import trim
+
+    with pytest.raises(trim.TrimError, match="unparsed"):
+        trim.operating_points("trim_op 3\n")

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification. Results are from ``signoff run signoff/musbiquad.toml`` on the schematic (every block on transistors, estimated wire loads) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, latest result
+   * - R1
+     - A single-ended core at tt, code 16, 100 kHz and 1 Vpp: the mirror's square law gives HD2 = m/8, and the loop suppresses a distortion injected at Io1 only by about 0.28 at 200 kHz, so THD is about -36 dBc.
+     - high
+     - Balanced core: two KHN halves driven by +i and -i, lp and bp taken as their differences.
+     - ``thd`` at every corner: -47.6 / -43.3 / -49.3 dBc (tt / ss_cold / ff_hot). ``trim`` THD at the trimmed code: -47.9 / -43.3 / -51.1 dBc.
+   * - R2
+     - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
+     - high
+     - Source-coupled pair with R_S between the sources, tails from bias_dac, bodies tied to sources.
+     - ``thd`` and ``ac`` gain at every corner; passband gain 0.15 to 0.24 dB. Block bench ``tb_vi_stage``: -62.6 dBc at tt.
+   * - R3
+     - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
+     - high
+     - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.18 / 3.57 / 2.79 us, lp settles at 2.30 V. ``tb_vi_stage`` lowest pair or copy Vds over the input range at ss_cold: 0.27 V.
+   * - R4
+     - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
+     - high
+     - Tails come from bias_dac and open in power-down; in and vcm drive gates only.
+     - ``supply`` off current at tt and 85 C: 2.1 nA against 100 nA.
+   * - R5
+     - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
+     - high
+     - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds equals its diode's (measured within 35 mV at every corner).
+     - ``ac`` Q at every corner: 0.707 / 0.698 / 0.702; 10 mismatch samples at tt: 0.644 to 0.760. Q over vdd at tt: not yet run.
+   * - R6
+     - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
+     - medium
+     - Trim sweeps all 32 codes, checks every code's lp dc level (within 50 mV of vcm), fits f0 and Q with the tested package, which fails on a missing -90 deg crossing, checks that f0 rises with code and picks the nearest.
+     - ``trim`` at every corner (codes 21 / 18 / 22); pytest cases ``test_missing_crossing_fails`` and ``test_trim_with_f0_falling_fails`` pass.
+   * - R7
+     - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
+     - medium
+     - tau1 and tau2 from runs of the closed core (integrators with summer) at the same corner and code.
+     - Model not built yet (pending).
+   * - R8
+     - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
+     - high
+     - Zero-dc difference current into a transimpedance stage: OTA referenced to vcm, PMOS follower, R_O feedback.
+     - ``ac`` lp dc level less vcm: -11.3 / 9.2 / -24.5 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 70.1 / 71.4 / 58.4 deg.
+   * - R9
+     - ss MOS at -40 C with low MIM capacitance: f0 at code 16 of 1.32 to 1.37 MHz, above 1.3 MHz, at a crossing that the sign-off corners do not pair.
+     - medium
+     - Code 16 centred below 1 MHz (0.888 MHz at tt), N0 = 2 for a trim span of 0.31 to 1.32 of f0(16).
+     - Crossing runs not built yet (pending).
+   * - R10
+     - The input stage's fixed I_T reaches the sum node and, with nothing stated about the node's dc balance, sets int2's bias; Q then follows the code (0.94 at the code that lowers f0 by 25 %).
+     - high
+     - Each sum node gets 2 I_B(code) from bias_dac and a fixed sink of I_T, so both integrators of a half carry I_B(code) at every code.
+     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz spans 0.697 to 0.71 at tt (0.68 to 0.81 over all codes and corners).
+   * - R11
+     - THD checked at code 16 only; at the lowest code that trim picks, with cold MOS and low MIM capacitance, the signal-to-bias ratio reaches 0.51 and the sum of the three blocks is about -37 dBc.
+     - medium
+     - THD measured at each corner's trimmed code by the trim bench, to the same limit.
+     - Own row ``thd_trimmed``: -47.9 / -43.3 / -51.1 dBc. The crossing (cold MOS, low MIM) is not run yet (pending).
+   * - R12
+     - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
+     - medium
+     - ``ivloop`` carries 150 fF at inn as the estimate of the summer's drains and wiring, and reports the lowest margin of out = vcm and vcm ± 0.5 V.
+     - ``ivloop``: 70.1 / 71.4 / 58.4 deg, lowest at out = vcm + 0.5 V.
+   * - R13
+     - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
+     - medium
+     - f0 at code 16 is 0.888 MHz at tt, which puts the same crossing near 1.22 MHz by the plan's spreads.
+     - Crossing runs not built yet (pending); ``ac`` at the sign-off corners: 0.888 / 0.953 / 0.883 MHz.

@@ -1,0 +1,75 @@
+# musbiquad
+
+musbiquad is a tunable second-order anti-alias filter for the 3.3 V analog domain of a microcontroller on SKY130. It is a 1 MHz Butterworth low-pass with unity passband gain and a band-pass output on a second pin, and it drives the 2 pF sampling capacitor of the ADC directly. An `en` pin powers it down between ADC bursts and wakes it within 5 us. A 5-bit code trims f0 against process, supply and temperature.
+
+The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integrators, each built from complementary current mirrors with a grounded capacitor (Current-Mode KHN-Equivalent Biquad Filter using Current-Mirror, Mathematical Analysis, equations (2) to (4), (13) and (14)). Two such loops are driven in antiphase, and lp and bp are taken as their differences, so even-order distortion and the class-A bias cancel at the outputs.
+
+```
+             +i                 half a                    lp_a, bp_a
+ in  --> vi_stage ----> sum x1a > int1 > int2 x2a ------+
+ vcm -->  (R_S)   ----> sum x1b > int1 > int2 x2b ------+--> summer: a - b --> iv_output --> lp
+             -i                 half b                  |                     iv_output --> bp
+                                                   lp_b, bp_b
+ iref, en, code[4:0] --> bias_dac --> I_B(code) to the four integrators, fixed biases, pd/pdb
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| in | input | vcm ± 0.5 V | signal, a gate only |
+| vcm | input | 1.8 V | common mode, gates only |
+| iref | input | 5 uA | reference current, sunk from the pin at all times |
+| en | input | 0 / vdd | 1 = active, 0 = powered down |
+| code4..code0 | input | 0 / vdd | tuning code, mid code 16 = 10000 |
+| lp, bp | output | vcm ± 0.5 V | low-pass and band-pass, 2 pF load each, high-impedance when powered down |
+
+## Results
+
+Every figure below comes from `signoff run signoff/musbiquad.toml`, simulated on the schematic (every block on transistors, estimated wire loads; no block is drawn yet). Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.888 | 0.953 | 0.883 | ac |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.995 (code 21) | 0.999 (code 18) | 1.009 (code 22) | trim |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.707 | 0.698 | 0.702 | ac |
+| Passband gain at 10 kHz | ±1 dB | 0.24 | 0.15 | 0.19 | ac |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -47.6 | -43.3 | -49.3 | thd |
+| THD at the trimmed code | ≤ -40 dBc | -47.9 | -43.3 | -51.1 | trim |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise) | ≥ 50 dB | 51.5 | 50.8 | 52.3 | noise |
+| Wake-up to 10 mV, input at vcm + 0.5 V | ≤ 5 us | 3.18 | 3.57 | 2.79 | wake |
+| Overshoot, 50 mV step | ≤ 10 % | 3.7 | 3.3 | 4.1 | step |
+| Output stage phase margin, lowest of three levels | ≥ 45 deg | 70.1 | 71.4 | 58.4 | ivloop |
+| Supply current, active, code 16 | ≤ 300 uA | 236.5 | | | supply |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.1 | | | supply |
+| lp dc level less vcm | ±50 mV | -11.3 | 9.2 | -24.5 | ac |
+
+Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.644 to 0.760 and f0 spans 0.823 to 0.932 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.57 us at ss_cold against 2 us. The Verilog-A model, the drawn core, the planted faults, the crossing runs and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+
+## Tools
+
+The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+## Set-up
+
+Run the whole filter at the typical corner (the ac bench, with f0, Q, gain and dc level):
+
+    make ac
+
+Pass the tests (the measurement package's pytest cases, then `signoff run` on every configuration in `signoff/`):
+
+    make test
+
+`make BENCH CORNER=ss_cold` runs any bench (ac, trim, thd, noise, wake, supply, step, ivloop) at one corner. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), integrators, summer, iv_output, and the top `musbiquad.sp` |
+| `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, and block testbenches `tb_*.sp` |
+| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes |
+| `doc/` | design review table and design notes |

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while the filter was built, with its cause and the fix. Figures are from simulations of the schematic at tt unless stated.
+
+## Core
+
+**int1 damping.** With the -Io2 copy into x1 equal to the int1 diode, the closed core (integrators and summer, ideal drive) gave Q = 0.746 at tt against 0.707. The PMOS mirrors that carry Io2 to x2 and the feedback currents add a little phase lag inside the loop, which raises Q. The -Io2 copy was widened from 5.5 to 5.7 um, which adds 4 % damping to int1 and gives Q = 0.714 in the core and 0.707 in the whole filter. Q then stays within 0.70 to 0.72 over the codes that trim can use.
+
+**Output copies of half b.** A PMOS cascode biased like the feedback cascodes holds its inner node at vdd - Vsg, which is 1.65 V at ss_cold, below the 1.8 V at which the output stage holds its summing node. The PMOS output copies of half b are therefore not cascoded. Their Vds error shows as an lp offset of -25 mV at ff_hot and as a small gain error.
+
+## Input stage
+
+**Copy error of plain mirrors.** Plain 40/4 PMOS copies were off by +1.0 to +2.5 % from their diodes because of the 0.5 to 1.3 V step in Vds. Longer devices did not help. The copies are cascoded from tailb, which sits within 15 mV of vcm - Vgs over the input range, so no bias branch is needed.
+
+**Headroom at ss_cold.** A wider input pair lowers Vgs and raises the tails, which squeezed the pair to 0.12 V of Vds at ss_cold (W/L 200). The pair is 60/2, which leaves 0.26 V.
+
+**Phase lag of the folding mirrors.** The first cut used 60/6 PMOS diodes and copies (360 um2 each, for flicker noise). Their gate capacitance put a pole near 12 MHz, and the stage lagged 8.5 deg at 1 MHz. Together with the output stage this made the low-pass response too far from second order for f0 and Q to be fitted. The mirrors are now 30/3 (3.2 deg at 1 MHz).
+
+## Bias and tuning DAC
+
+**Copies from wide devices.** Single wide copy devices have a higher threshold than the W = 1 reference units, and the I_T and output-stage copies came out at half their targets. Every precise copy is now built from reference units.
+
+**Impact ionization at ff_hot.** I_B(16) read 13 % high at 3.6 V and 85 C because DAC units left at full Vds gain about 23 nA each from impact ionization. The DAC segments and the fixed feeds are cascoded.
+
+**Wake of the cascode bias.** On wake, the PMOS cascode line overshot to about vdd - Vth and waited for the slow I_T line, so the block took 0.66 us to settle at ss_cold. Smaller cascodes and a pcas sink copied from the ncas stack bring it to 0.40 us.
+
+**Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
+
+## Output stage
+
+**Starved follower.** In the first cut the follower carried 2.4 uA at out = vcm + 0.5 V, and the loop had 38 deg of margin there. The follower source went to 10 uA, and later to 18 uA.
+
+**Bandwidth.** The first output stage had 4.5 MHz of closed-loop bandwidth and lagged about 17 deg at 1 MHz. A smaller Miller capacitor, a faster second stage and a stronger follower bring the lag to 11.5 deg, with at least 56 deg of phase margin at every corner and level. Pushing the crossover to 13 to 18 MHz made the loop oscillate, because the follower pole (about 25 MHz), the gate node and R_O with the inn capacitance (10.7 MHz) all sit there. A capacitor across R_O gained little margin and was not kept. The remaining lag is carried as excess delay in the f0 and Q fit.
+
+## Benches and measurement
+
+**Second-order fit and excess phase.** The whole filter's lp response carries about 40 ns of excess delay from the input and output stages. A plain second-order fit missed by 29 to 41 %. The fit now has a delay term that stands for the parasitic poles far above f0. It still refuses a pole near f0, a band-pass, an inverted response and a delay above 200 ns. The first bound of 50 ns was too tight at code 0, where the fitted delay is 67 ns.
+
+**Band-pass phase at low frequency.** The band-pass output has a finite dc gain (about -35 dB) because the integrators' Q is finite, so its phase starts near 0 deg, not +90 deg. The band-pass centre is now taken where the phase falls through 0 deg after its maximum lead.
+
+**Noise sweep end.** A sweep of 20 points a decade to 2 MHz ended at 1.995 MHz, short of the band, and the integration refused it. The sweep ends at 2.3 MHz.
+
+**Saved vectors.** `.save v(lp)` left `v(vcm)` unsaved, so the dc check after `.op` failed in the step and thd benches. Both save `v(vcm)` too.
+
+**Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
