@@ -2,9 +2,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/musbiquad.toml
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES := ac trim thd noise wake supply step ivloop
+BENCHES := ac halves trim thd noise wake supply step ivloop
 
-.PHONY: deps test pytest signoff lock $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings lock $(BENCHES) clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -25,6 +25,10 @@ signoff: deps
 	done
 
 test: pytest signoff
+
+# outside CI: every bench at the pairings signoff's corners leave out, recorded in doc/crossings.txt
+crossings: deps
+	$(PYTHON) -m musbiquad.crossings
 
 lock:
 	signoff lock

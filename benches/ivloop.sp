@@ -1,5 +1,4 @@
 ivloop: loop gain of iv_output, broken between out and fb, tian injection
-.include ip/iv_output.sp
 
 vsup vdd 0 {vdd}
 vref vcm 0 {vcm}

@@ -45,6 +45,21 @@ def ac():
     }
 
 
+def halves():
+    plot = _raw("halves.raw")
+    frequency = plot["frequency"].real
+    figures = {}
+    for half in ("a", "b"):
+        # int2's capacitor voltage is the half's low-pass current over gm; half b is inverted
+        state = plot[f"v(xdut.x2{half})"]
+        state = state * np.sign(state[0].real)
+        f0, q, _, _ = measure.fit_lowpass(frequency, state)
+        figures[f"f0_{half}_mhz"] = f0 / 1e6
+        figures[f"q_{half}"] = q
+    figures["f0_ratio"] = figures["f0_a_mhz"] / figures["f0_b_mhz"]
+    return figures
+
+
 def thd():
     plot = _raw("thd.raw")
     time = plot["time"].real
@@ -82,7 +97,7 @@ def step():
     }
 
 
-BENCHES = {"ac": ac, "thd": thd, "noise": noise, "wake": wake, "step": step}
+BENCHES = {"ac": ac, "halves": halves, "thd": thd, "noise": noise, "wake": wake, "step": step}
 
 
 def main(argv):
