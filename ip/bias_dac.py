@@ -8,7 +8,7 @@ def mos(name, kind, d, g, s, b, w, l):
     model = 'sky130_fd_pr__nfet_g5v0d10v5' if kind == 'n' else 'sky130_fd_pr__pfet_g5v0d10v5'
     return f'x{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} ad={a:g} as={a:g} pd={p:g} ps={p:g}'
 
-P = dict(cas_k=0.5, cas_l=0.5, nbias_l2=8, nbiasfeed_w=1.2, icasn_w=8, io_w=18.8, pu_w=3, pu_l=1.5, nbias_w=0.5, nbias_l=20, pbias_w=0.5, pbias_l=16, icasp_w=2.5)
+P = dict(cas_k=0.5, cas_l=0.5, nbias_l2=8, nbiasfeed_w=1.2, icasn_w=8, io_w=18.8, pu_w=2, pu_l=3, nbias_w=0.5, nbias_l=20, pbias_w=0.5, pbias_l=16, icasp_w=2.5, nb=5, tu_w=1, tu_l=6, tl_w=2, tl_l=2, nu_w=2, nu_l=4)
 for arg in sys.argv[1:]:
     k, v = arg.split('=')
     P[k] = float(v)
@@ -38,7 +38,7 @@ o(mos('pgaten', 'n', 'iref', 'pdb', 'pgate', 'vss', 2, 0.5))
 o(mos('pgatep', 'p', 'iref', 'pd', 'pgate', 'vdd', 2, 0.5))
 o(mos('pgateoff', 'p', 'pgate', 'pdb', 'vdd', 'vdd', 1, 0.5))
 o('')
-o('* dac, unit = reference unit, delivers i_b/2 into bsum')
+o(f"* dac, unit = reference unit, delivers {2 / P['nb']:g} i_b into bsum")
 o('* every segment is cascoded from pcas: at 3.6 v and 85 c impact ionization adds')
 o('* about 10 % to a unit left at full vds, the reference diode only sees vsg')
 o('* fixed segment n0 = 2')
@@ -54,38 +54,41 @@ for bit in range(5):
     o(mos(f'dac{bit}sw', 'n', f'bit{bit}', f'code{bit}', 'bsum', 'vss', 2, 0.5))
     o(mos(f'dac{bit}off', 'n', f'bit{bit}', 'pd', 'vss', 'vss', 1, 0.5))
 o('')
-o('* i_b sink mirror, wide swing, unit w=4 l=2 carries i_b/4')
+o(f"* i_b sink mirror, wide swing, unit w={P['nu_w']:g} l={P['nu_l']:g} carries i_b/{P['nb']:g}")
+o('* units of the bias lines into the core are long: low gm for their current, so')
+o('* their noise, which no loop removes, stays small beside the core\'s own')
 o(mos('bsumoff', 'n', 'bsum', 'pd', 'vss', 'vss', 1, 0.5))
 o(mos('bincas', 'n', 'bsum', 'ncas', 'bmid', 'vss', 4 * P['cas_k'], P['cas_l']))
 for i in range(2):
-    o(mos(f'bin{i}', 'n', 'bmid', 'bsum', 'vss', 'vss', 4, 2))
+    o(mos(f'bin{i}', 'n', 'bmid', 'bsum', 'vss', 'vss', P['nu_w'], P['nu_l']))
 for side in 'ab':
     o('')
     o(f'* ibx2{side}, i_b')
-    for i in range(4):
-        o(mos(f'bx2{side}{i}', 'n', f'bx2{side}mid', 'bsum', 'vss', 'vss', 4, 2))
-    o(mos(f'bx2{side}cas', 'n', f'ibx2{side}', 'ncas', f'bx2{side}mid', 'vss', 8 * P['cas_k'], P['cas_l']))
+    for i in range(int(P['nb'])):
+        o(mos(f'bx2{side}{i}', 'n', f'bx2{side}mid', 'bsum', 'vss', 'vss', P['nu_w'], P['nu_l']))
+    o(mos(f'bx2{side}cas', 'n', f'ibx2{side}', 'ncas', f'bx2{side}mid', 'vss', 2 * P['nb'] * P['cas_k'], P['cas_l']))
 o('')
-o('* i_b/4 into the source mirror')
-o(mos('bfeed', 'n', 'bfeedmid', 'bsum', 'vss', 'vss', 4, 2))
+o(f"* i_b/{P['nb']:g} into the source mirror")
+o(mos('bfeed', 'n', 'bfeedmid', 'bsum', 'vss', 'vss', P['nu_w'], P['nu_l']))
 o(mos('bfeedcas', 'n', 'pbgate', 'ncas', 'bfeedmid', 'vss', 2 * P['cas_k'], P['cas_l']))
 o('')
-o('* i_b source mirror, wide swing, unit carries i_b/4')
+o(f"* i_b source mirror, wide swing, unit carries i_b/{P['nb']:g}")
 o(mos('pbgateoff', 'p', 'pbgate', 'pdb', 'vdd', 'vdd', 1, 0.5))
 o(mos('pbincas', 'p', 'pbgate', 'pcas', 'pbmid', 'vdd', 2 * P['cas_k'], P['cas_l']))
 o(mos('pbin', 'p', 'pbmid', 'pbgate', 'vdd', 'vdd', P['pu_w'], P['pu_l']))
 for side in 'ab':
     o('')
     o(f'* ibx1{side}, 2 i_b')
-    for i in range(8):
+    for i in range(2 * int(P['nb'])):
         o(mos(f'bx1{side}{i}', 'p', f'bx1{side}mid', 'pbgate', 'vdd', 'vdd', P['pu_w'], P['pu_l']))
-    o(mos(f'bx1{side}cas', 'p', f'ibx1{side}', 'pcas', f'bx1{side}mid', 'vdd', 16 * P['cas_k'], P['cas_l']))
+    o(mos(f'bx1{side}cas', 'p', f'ibx1{side}', 'pcas', f'bx1{side}mid', 'vdd', 4 * P['nb'] * P['cas_k'], P['cas_l']))
 o('')
 o('* fixed copies, built from reference units so narrow width effects cancel')
-o('* i_t feed, 7 units')
-for i in range(7):
-    o(mos(f'tfeed{i}', 'p', 'tfeedunit', 'pgate', 'vdd', 'vdd', 1, 4))
-o(mos('tfeedcas', 'p', 'tgate', 'pcas', 'tfeedunit', 'vdd', 7 * P['cas_k'], P['cas_l']))
+for gate, what in (('tgate', 'i_t removal'), ('tlgate', 'input tails')):
+    o(f'* i_t feed for the {what}, 7 units')
+    for i in range(7):
+        o(mos(f'{gate}feed{i}', 'p', f'{gate}feedunit', 'pgate', 'vdd', 'vdd', 1, 4))
+    o(mos(f'{gate}feedcas', 'p', gate, 'pcas', f'{gate}feedunit', 'vdd', 7 * P['cas_k'], P['cas_l']))
 o('')
 o('* cascode bias feed, short, its exact value does not matter')
 o(mos('nbiasfeed', 'p', 'ncas', 'pgate', 'vdd', 'vdd', P['nbiasfeed_w'], 2) + ' $ 0.6 ua')
@@ -100,22 +103,28 @@ for name in ('iolp', 'iobp'):
         o(mos(f'{name}{i}', 'p', f'{name}mid', 'pgate', 'vdd', 'vdd', 1, 4))
     o(mos(f'{name}cas', 'p', name, 'pcas', f'{name}mid', 'vdd', 22 * P['cas_k'], P['cas_l']))
 o('')
-o('* i_t sink mirror, unit w=2 l=2 carries 7/22 iref')
-o(mos('tgateoff', 'n', 'tgate', 'pd', 'vss', 'vss', 1, 0.5))
-o(mos('tin', 'n', 'tgate', 'tgate', 'vss', 'vss', 2, 2))
+o(f"* input tail mirror, unit w={P['tl_w']:g} l={P['tl_l']:g} carries 7/22 iref")
+o('* short: taila falls to 0.4 v at ss, -40 c and in = vcm - 0.5 v, where a long')
+o('* unit nears its knee and distorts; its diode noise is common to both halves')
+o(mos('tlgateoff', 'n', 'tlgate', 'pd', 'vss', 'vss', 1, 0.5))
+o(mos('tlin', 'n', 'tlgate', 'tlgate', 'vss', 'vss', P['tl_w'], P['tl_l']))
 for side in 'ab':
     o('')
     o(f'* tail{side}, 5 units')
     for i in range(5):
-        o(mos(f'tail{side}{i}', 'n', f'tail{side}', 'tgate', 'vss', 'vss', 2, 2))
+        o(mos(f'tail{side}{i}', 'n', f'tail{side}', 'tlgate', 'vss', 'vss', P['tl_w'], P['tl_l']))
+o('')
+o(f"* i_t removal mirror, unit w={P['tu_w']:g} l={P['tu_l']:g} carries 7/22 iref, long for low noise")
+o(mos('tgateoff', 'n', 'tgate', 'pd', 'vss', 'vss', 1, 0.5))
+o(mos('tin', 'n', 'tgate', 'tgate', 'vss', 'vss', P['tu_w'], P['tu_l']))
 for side in 'ab':
     o('')
     o(f'* itx1{side}, 5 tail units plus cascode')
     for i in range(5):
-        o(mos(f'tx1{side}{i}', 'n', f'tx1{side}mid', 'tgate', 'vss', 'vss', 2, 2))
+        o(mos(f'tx1{side}{i}', 'n', f'tx1{side}mid', 'tgate', 'vss', 'vss', P['tu_w'], P['tu_l']))
     o(mos(f'tx1{side}cas', 'n', f'itx1{side}', 'ncas', f'tx1{side}mid', 'vss', 8 * P['cas_k'], P['cas_l']))
 o('')
-o(mos('icasp', 'n', 'icasp', 'tgate', 'vss', 'vss', P['icasp_w'], 2) + ' $ 2 ua')
+o(mos('icasp', 'n', 'icasp', 'tgate', 'vss', 'vss', P['icasp_w'] * P['tu_w'] / 2, P['tu_l']) + ' $ 2 ua')
 o('')
 o('* cascode gate bias')
 o('* in power-down the cascodes are turned fully on so their inner nodes follow the')

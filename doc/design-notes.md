@@ -8,6 +8,12 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Output copies of half b.** A PMOS cascode biased like the feedback cascodes holds its inner node at vdd - Vsg, which is 1.65 V at ss_cold, below the 1.8 V at which the output stage holds its summing node. The PMOS output copies of half b are therefore not cascoded. Their Vds error shows as an lp offset of -25 mV at ff_hot and as a small gain error.
 
+**Top-code reach at the hot, high-capacitance crossing.** The first `make crossings` run (ff, 3.6 V, 85 C, res and cap high) gave f0 = 0.696 MHz at code 16 against 0.7 MHz, and 0.911 MHz at code 31 against the 0.95 MHz that trim must reach. The integrator diodes (5.5/6) sit in strong inversion, so f0 goes as I_B^0.45, not as I_B^0.6 as the plan assumed. With N0 = 2 the top code raises f0 by 1.31, not 1.44, while the four crossings spread f0 at code 16 over 0.696 to 1.212 MHz. Three attempts were made. Each ran trim, noise and ac at the two crossings with res and cap at their ends:
+
+1. The MIM unit went from 22.5 to 22 um, which raises f0 by 4 %. Code 31 reached 0.948 MHz, still short. At ss, -40 C with low passives, trim then picks code 9, where the signal-to-bias ratio is 0.51, and THD at that code fell to -39.4 dBc.
+2. I_B was raised 1.25 times (I_B(16) = 10.2 uA), with the MIM unit at 23.1 um. f0 was met (0.735 MHz at code 16 and 0.957 MHz at code 31 at the hot crossing, 1.284 MHz at code 16 at the cold one), and THD at the trimmed code was -42.9 dBc. The dynamic range at the hot crossing fell to 49.8 dB against 50 dB, because more gm in the core gives more noise current for the same signal current.
+3. A .noise breakdown at the hot crossing (per device, 1 kHz to 2 MHz) put 643 of the 1079 uV total in bias_dac. The largest parts were the I_B sinks into x2 (264 to 277 uV each), the I_T removal sinks (230 to 241 uV) and the input tails (220 to 231 uV). They feed the core directly, and no loop removes their noise. Their units were made longer: the I_B sinks from 4/2 to 2/4, the I_B sources from 3/1.5 to 2/3 and the I_T units from 2/2 to 1/6. The dynamic range rose to 51.0 dB, but THD at the trimmed code fell back to -41.4 dBc. At ss, -40 C and in = vcm - 0.5 V, taila sits at 0.40 V, which takes a long unit near its knee. The tails went back to 2/2 units on a diode and feed of their own, and the I_T removal kept its long units. Every row of every crossing is now met (`doc/crossings.txt`). The tightest are f0 at code 16 at the cold crossing (1.283 MHz), code 31 at the hot one (0.960 MHz) and the dynamic range at the hot one (50.6 dB).
+
 ## Input stage
 
 **Copy error of plain mirrors.** Plain 40/4 PMOS copies were off by +1.0 to +2.5 % from their diodes because of the 0.5 to 1.3 V step in Vds. Longer devices did not help. The copies are cascoded from tailb, which sits within 15 mV of vcm - Vgs over the input range, so no bias branch is needed.
@@ -43,3 +49,5 @@ Each entry is a failure met while the filter was built, with its cause and the f
 **Saved vectors.** `.save v(lp)` left `v(vcm)` unsaved, so the dc check after `.op` failed in the step and thd benches. Both save `v(vcm)` too.
 
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
+
+**Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossing header now reads the continuous models (`libs.tech/combined`), as signoff's own corner header does.
