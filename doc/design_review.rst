@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification. Results are from ``signoff run signoff/musbiquad.toml`` on the schematic (every block on transistors, estimated wire loads) unless a row says otherwise.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification; R14 from the first crossing run. Results are from ``signoff run signoff/musbiquad.toml``, run whole by ``.ci/run``, on the schematic (every block on transistors, estimated wire loads), at tt / ss_cold / ff_hot, unless a row says otherwise. Crossing results are from ``make crossings`` (``doc/crossings.txt``), also on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A single-ended core at tt, code 16, 100 kHz and 1 Vpp: the mirror's square law gives HD2 = m/8, and the loop suppresses a distortion injected at Io1 only by about 0.28 at 200 kHz, so THD is about -36 dBc.
      - high
      - Balanced core: two KHN halves driven by +i and -i, lp and bp taken as their differences.
-     - ``thd`` at every corner: -47.6 / -43.3 / -49.3 dBc (tt / ss_cold / ff_hot). ``trim`` THD at the trimmed code: -47.9 / -43.3 / -51.1 dBc.
+     - ``thd`` at every corner: -47.8 / -43.3 / -50.7 dBc (tt / ss_cold / ff_hot). ``trim`` THD at the trimmed code: -47.9 / -43.3 / -51.2 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``) hold each half's Q at 0.676 to 0.699; the planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
    * - R2
      - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
      - high
      - Source-coupled pair with R_S between the sources, tails from bias_dac, bodies tied to sources.
-     - ``thd`` and ``ac`` gain at every corner; passband gain 0.15 to 0.24 dB. Block bench ``tb_vi_stage``: -62.6 dBc at tt.
+     - ``thd`` and ``ac`` gain at every corner; passband gain 0.10 to 0.21 dB. Block bench ``tb_vi_stage``: -62.6 dBc at tt, from the run made when the block was built; not rerun since.
    * - R3
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.18 / 3.57 / 2.79 us, lp settles at 2.30 V. ``tb_vi_stage`` lowest pair or copy Vds over the input range at ss_cold: 0.27 V.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 2.70 / 3.06 / 2.41 us. ``tb_vi_stage`` lowest pair or copy Vds over the input range at ss_cold: 0.27 V, from the run made when the block was built; not rerun since.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
      - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds equals its diode's (measured within 35 mV at every corner).
-     - ``ac`` Q at every corner: 0.707 / 0.698 / 0.702; 10 mismatch samples at tt: 0.644 to 0.760. Q over vdd at tt: not yet run.
+     - ``ac`` Q at every corner: 0.703 / 0.692 / 0.704; 10 mismatch samples at tt: 0.666 to 0.745. Q over vdd at tt: not yet run.
    * - R6
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
      - Trim sweeps all 32 codes, checks every code's lp dc level (within 50 mV of vcm), fits f0 and Q with the tested package, which fails on a missing -90 deg crossing, checks that f0 rises with code and picks the nearest.
-     - ``trim`` at every corner (codes 21 / 18 / 22); pytest cases ``test_missing_crossing_fails`` and ``test_trim_with_f0_falling_fails`` pass.
+     - ``trim`` at every corner (codes 19 / 16 / 19); pytest cases ``test_missing_crossing_fails`` and ``test_trim_with_f0_falling_fails`` pass.
    * - R7
      - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
      - medium
@@ -51,22 +51,22 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
      - high
      - Zero-dc difference current into a transimpedance stage: OTA referenced to vcm, PMOS follower, R_O feedback.
-     - ``ac`` lp dc level less vcm: -11.3 / 9.2 / -24.5 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 70.1 / 71.4 / 58.4 deg.
+     - ``ac`` lp dc level less vcm: -12.1 / 12.5 / -27.6 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 70.1 / 71.4 / 58.4 deg.
    * - R9
      - ss MOS at -40 C with low MIM capacitance: f0 at code 16 of 1.32 to 1.37 MHz, above 1.3 MHz, at a crossing that the sign-off corners do not pair.
      - medium
-     - Code 16 centred below 1 MHz (0.888 MHz at tt), N0 = 2 for a trim span of 0.31 to 1.32 of f0(16).
-     - Crossing runs not built yet (pending).
+     - Code 16 centred below 1 MHz (0.940 MHz at tt), N0 = 2.
+     - ``make crossings``: f0 at code 16 is 1.283 MHz with ss, -40 C and low passives, 1.132 MHz with typical passives; every row is met at all four crossings.
    * - R10
      - The input stage's fixed I_T reaches the sum node and, with nothing stated about the node's dc balance, sets int2's bias; Q then follows the code (0.94 at the code that lowers f0 by 25 %).
      - high
      - Each sum node gets 2 I_B(code) from bias_dac and a fixed sink of I_T, so both integrators of a half carry I_B(code) at every code.
-     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz spans 0.697 to 0.71 at tt (0.68 to 0.81 over all codes and corners).
+     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz spans 0.690 to 0.712 at tt and 0.679 to 0.721 over the corners; 0.682 to 0.718 over the crossings.
    * - R11
      - THD checked at code 16 only; at the lowest code that trim picks, with cold MOS and low MIM capacitance, the signal-to-bias ratio reaches 0.51 and the sum of the three blocks is about -37 dBc.
      - medium
      - THD measured at each corner's trimmed code by the trim bench, to the same limit.
-     - Own row ``thd_trimmed``: -47.9 / -43.3 / -51.1 dBc. The crossing (cold MOS, low MIM) is not run yet (pending).
+     - Own row ``thd_trimmed``: -47.9 / -43.3 / -51.2 dBc. At the crossing of ss, -40 C and low passives: -42.8 dBc (``make crossings``).
    * - R12
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
@@ -75,5 +75,10 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
    * - R13
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
      - medium
-     - f0 at code 16 is 0.888 MHz at tt, which puts the same crossing near 1.22 MHz by the plan's spreads.
-     - Crossing runs not built yet (pending); ``ac`` at the sign-off corners: 0.888 / 0.953 / 0.883 MHz.
+     - f0 at code 16 is 0.940 MHz at tt. It sits above the 0.92 MHz that the case suggests, because the opposite crossing (R14) needs the top code to reach 0.95 MHz.
+     - ``make crossings``: 1.283 MHz at this crossing; ``ac`` at the sign-off corners: 0.940 / 1.006 / 0.938 MHz.
+   * - R14
+     - The plan takes f0 as I_B^0.6. The core's diodes (5.5/6 um) sit in strong inversion and give I_B^0.45, so code 31 lifts f0 by 1.31, not 1.44. With ff, 85 C, 3.6 V and high passives, f0 at code 16 was 0.696 MHz and trim reached only 0.911 MHz at code 31.
+     - medium
+     - I_B(16) raised to 10.2 uA and the MIM unit to 1.08 pF, which re-centres f0 with less THD at the low trimmed codes. The bias units that feed the core were made longer, which cuts their noise and keeps the dynamic range above 50 dB (three attempts in ``doc/design-notes.md``).
+     - ``make crossings``: 0.738 MHz at code 16 and 0.960 MHz at code 31 at this crossing; dynamic range 50.6 dB.

@@ -27,25 +27,29 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/musbiquad.toml`, simulated on the schematic (every block on transistors, estimated wire loads; no block is drawn yet). Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
+Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone, simulated on the schematic (every block on transistors, estimated wire loads; no block is drawn yet). Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.888 | 0.953 | 0.883 | ac |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.995 (code 21) | 0.999 (code 18) | 1.009 (code 22) | trim |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.707 | 0.698 | 0.702 | ac |
-| Passband gain at 10 kHz | ±1 dB | 0.24 | 0.15 | 0.19 | ac |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -47.6 | -43.3 | -49.3 | thd |
-| THD at the trimmed code | ≤ -40 dBc | -47.9 | -43.3 | -51.1 | trim |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise) | ≥ 50 dB | 51.5 | 50.8 | 52.3 | noise |
-| Wake-up to 10 mV, input at vcm + 0.5 V | ≤ 5 us | 3.18 | 3.57 | 2.79 | wake |
-| Overshoot, 50 mV step | ≤ 10 % | 3.7 | 3.3 | 4.1 | step |
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.940 | 1.006 | 0.938 | ac |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.009 (code 19) | 1.005 (code 16) | 1.007 (code 19) | trim |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.703 | 0.692 | 0.704 | ac |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.689 / 0.693 | 0.676 / 0.681 | 0.695 / 0.699 | halves |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.690 to 0.712 | 0.679 to 0.707 | 0.683 to 0.721 | trim |
+| Passband gain at 10 kHz | ±1 dB | 0.21 | 0.20 | 0.10 | ac |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -47.8 | -43.3 | -50.7 | thd |
+| THD at the trimmed code | ≤ -40 dBc | -47.9 | -43.3 | -51.2 | trim |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise) | ≥ 50 dB | 51.6 | 51.0 | 52.4 | noise |
+| Wake-up to 10 mV, input at vcm + 0.5 V | ≤ 5 us | 2.70 | 3.06 | 2.41 | wake |
+| Overshoot, 50 mV step | ≤ 10 % | 3.6 | 3.0 | 3.9 | step |
 | Output stage phase margin, lowest of three levels | ≥ 45 deg | 70.1 | 71.4 | 58.4 | ivloop |
-| Supply current, active, code 16 | ≤ 300 uA | 236.5 | | | supply |
+| Supply current, active, code 16 | ≤ 300 uA | 270.1 | | | supply |
 | Supply current, powered down, 85 C | ≤ 100 nA | 2.1 | | | supply |
-| lp dc level less vcm | ±50 mV | -11.3 | 9.2 | -24.5 | ac |
+| lp dc level less vcm | ±50 mV | -12.1 | 12.5 | -27.6 | ac |
 
-Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.644 to 0.760 and f0 spans 0.823 to 0.932 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.57 us at ss_cold against 2 us. The Verilog-A model, the drawn core, the planted faults, the crossing runs and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.955 to 0.978. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+
+`make crossings` runs every bench at four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Every row is met at all four; the results are in `doc/crossings.txt`, schematic, from its last run. The tightest figures are f0 at code 16 with cold MOS and low passives (1.283 MHz against 1.3 MHz), f0 at code 31 with hot MOS and high passives (0.960 MHz, enough for trim to reach 0.95 MHz), and the dynamic range there (50.6 dB). This run is not part of CI.
 
 ## Tools
 
@@ -61,7 +65,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, trim, thd, noise, wake, supply, step, ivloop) at one corner. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, ivloop) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
@@ -69,7 +73,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 |---|---|
 | `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), integrators, summer, iv_output, and the top `musbiquad.sp` |
 | `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, and block testbenches `tb_*.sp` |
-| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search |
+| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the crossing runs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes |
-| `doc/` | design review table and design notes |
+| `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
+| `doc/` | design review table, design notes and the last crossing run (`crossings.txt`, written by `make crossings`) |
