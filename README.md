@@ -47,7 +47,7 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Supply current, powered down, 85 C | ≤ 100 nA | 2.1 | | | supply |
 | lp dc level less vcm | ±50 mV | -12.1 | 12.5 | -27.6 | ac |
 
-Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.955 to 0.978. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.943 to 0.969 over the three corners. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
 
 `make crossings` runs every bench at four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Every row is met at all four; the results are in `doc/crossings.txt`, schematic, from its last run. The tightest figures are f0 at code 16 with cold MOS and low passives (1.283 MHz against 1.3 MHz), f0 at code 31 with hot MOS and high passives (0.960 MHz, enough for trim to reach 0.95 MHz), and the dynamic range there (50.6 dB). This run is not part of CI.
 
