@@ -3,8 +3,8 @@
 * conductance is cancelled and the node integrates what enters it
 * the copy and the pmos mirror are cascoded so every copy sees its diode's vds
 .subckt integrator vdd vss x y vcn vcp pd pdb
-* diode and feedback copy, w/l 5.5/6 gives gm = 40 us at 10.2 ua (tt); strong
-* inversion keeps the gm noise per signal current low
+* diode and feedback copy, w/l 5.5/6 gives gm = 40 us at 10.2 ua (tt)
+* strong inversion keeps the noise per signal current low
 xmd x x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=6 ad=1.6 as=1.6 pd=11.6 ps=11.6
 xmf nf x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=6 ad=1.6 as=1.6 pd=11.6 ps=11.6
 xmfc y vcn nf vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -35,9 +35,9 @@ xmcp vcp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 .ends cascode_bias
 
 * four integrators of the balanced core: int1 and int2 of halves a and b
-* c1 = 4.3 pf and c2 = 8.6 pf from one 1.08 pf mim unit, bottom plate on vss;
-* the unit centres f0 at code 16 so the cold, low-c crossing stays under 1.3 mhz
-* and the hot, high-c crossing still reaches 0.95 mhz at code 31
+* c1 = 4.3 pf and c2 = 8.6 pf from one 1.08 pf mim unit, bottom plate on vss
+* the unit keeps f0 at code 16 under 1.3 mhz with cold mos and low c, and lets
+* code 31 reach 0.95 mhz with hot mos and high c
 .subckt integrators vdd vss pd pdb vcn vcp x1a y1a x2a y2a x1b y1b x2b y2b
 xbias vdd vss vcn vcp pd pdb cascode_bias
 
