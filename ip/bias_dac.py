@@ -66,13 +66,11 @@ o('* the units that feed the core are long, for low gm at their current, because
 o('* no loop removes their noise')
 o(mos('bsumoff', 'n', 'bsum', 'pd', 'vss', 'vss', 1, 0.5))
 o(mos('bincas', 'n', 'bsum', 'ncas', 'bmid', 'vss', 4 * P['cas_k'], P['cas_l']))
-for i in range(2):
-    o(mos(f'bin{i}', 'n', 'bmid', 'bsum', 'vss', 'vss', P['nu_w'], P['nu_l']))
+sink_units('bin', 'bmid', 'bsum', P['nu_w'], P['nu_l'], 2)
 for side in 'ab':
     o('')
     o(f'* ibx2{side}, i_b')
-    for i in range(int(P['nb'])):
-        o(mos(f'bx2{side}{i}', 'n', f'bx2{side}mid', 'bsum', 'vss', 'vss', P['nu_w'], P['nu_l']))
+    sink_units(f'bx2{side}', f'bx2{side}mid', 'bsum', P['nu_w'], P['nu_l'], int(P['nb']))
     o(mos(f'bx2{side}cas', 'n', f'ibx2{side}', 'ncas', f'bx2{side}mid', 'vss', 2 * P['nb'] * P['cas_k'], P['cas_l']))
 o('')
 o(f"* i_b/{P['nb']:g} into the source mirror")

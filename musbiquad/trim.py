@@ -1,11 +1,10 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile
+from . import measure, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
@@ -63,18 +62,8 @@ class TrimError(RuntimeError):
 
 
 def _ngspice(folder, name, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=1800)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise TrimError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    for line in output.splitlines():
-        if line.lower().startswith("error") or "fatal" in line.lower():
-            raise TrimError(f"ngspice reported '{line.strip()}' on {name}")
-    return output
+    return spice.run(folder, name, SPICEINIT)
 
 
 def operating_points(log):
@@ -118,7 +107,7 @@ def main():
         _ngspice(folder, "thd_trimmed.sp", THD_DECK.format(header=header, netlist=netlist, root=ROOT, code=code))
         plot = rawfile.read_one(folder / "thd_trimmed.raw")
         thd = measure.thd_dbc(plot["time"].real, plot["v(lp)"].real, 100e3, 5)
-    except (TrimError, measure.MeasureError, rawfile.RawFileError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (TrimError, spice.SpiceError, measure.MeasureError, rawfile.RawFileError, KeyError, OSError) as error:
         sys.stderr.write(f"trim: {error}\n")
         return 1
 
@@ -127,7 +116,7 @@ def main():
         for row in curve:
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
     q = np.array([row[2] for row in curve])
-    usable = np.array([TRIM_RANGE_HZ[0] <= value <= TRIM_RANGE_HZ[1] for value in f0])
+    usable = (np.array(f0) >= TRIM_RANGE_HZ[0]) & (np.array(f0) <= TRIM_RANGE_HZ[1])
     if not usable.any():
         sys.stderr.write("trim: no code puts f0 within the untrimmed range\n")
         return 1
