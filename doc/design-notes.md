@@ -51,3 +51,5 @@ Each entry is a failure met while the filter was built, with its cause and the f
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
 **Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossing header now reads the continuous models (`libs.tech/combined`), as signoff's own corner header does.
+
+**Fault patch context.** After the MIM unit was resized, the int2 capacitor fault's patch no longer applied, and `signoff run` failed the faults check with a rejected hunk. The patch was rewritten against the resized netlist. A change to the capacitor lines must carry the patch with it.
