@@ -4,8 +4,7 @@ xbias vdd vss iref en code4 code3 code2 code1 code0 pd pdb
 
 xinput vdd vss in vcm x1a x1b taila tailb pdb vi_stage
 
-xcore vdd vss pd pdb vcn vcp x1a y1a x2a y2a x1b y1b x2b y2b integrators
-xsum vdd vss vcn vcp x1a y1a x2a y2a x1b y1b x2b y2b lpi bpi summer
+xcore vdd vss pd pdb vcn vcp x1a x2a x1b x2b lpi bpi core
 
 xoutlp vdd vss vcm lpi lp lp iblp pd pdb iv_output
 xoutbp vdd vss vcm bpi bp bp ibbp pd pdb iv_output
