@@ -9,8 +9,10 @@ ven ensrc 0 {vdd}
 op
 let lp_dc_v = v(lp)
 let lp_offset_mv = 1000*(v(lp)-v(vcm))
+let bp_offset_mv = 1000*(v(bp)-v(vcm))
 echo "lp_dc_v = $&lp_dc_v"
 echo "lp_offset_mv = $&lp_offset_mv"
+echo "bp_offset_mv = $&bp_offset_mv"
 
 ac dec 40 1k 100meg
 write ac.raw v(lp) v(bp)

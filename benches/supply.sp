@@ -1,4 +1,4 @@
-musbiquad supply current, active then powered down, code 16
+musbiquad supply current, active then powered down
 .include $ROOT/ip/musbiquad.sp
 .include $ROOT/benches/fixture.inc
 

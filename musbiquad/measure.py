@@ -73,19 +73,28 @@ def fit_lowpass(frequency, response, span=2.0, tolerance=0.03, max_delay=200e-9)
 
 
 def fit_bandpass_peak(frequency, response):
-    """Centre frequency (Hz) of a band-pass: where its phase falls through
-    zero after its lead. A finite integrator Q leaves the lead short of 90
-    degrees at low frequency, so the lead is taken at its maximum."""
+    """Centre frequency (Hz) of a band-pass: its magnitude peak, refined by
+    a parabola through the three points around it on a log-frequency axis.
+    Excess delay turns the phase but leaves the magnitude alone, so the
+    peak is not pulled the way a phase crossing is."""
     frequency = np.asarray(frequency, dtype=float)
-    phase = np.degrees(np.unwrap(np.angle(np.asarray(response, dtype=complex))))
-    phase -= 360 * np.round(phase[0] / 360)
-    lead = int(np.argmax(phase))
-    if phase[lead] < 45:
-        raise MeasureError(f"phase leads by at most {phase[lead]:.0f} deg: not a band-pass")
-    centre = _crossing(frequency[lead:], phase[lead:], 0.0)
-    if centre is None:
-        raise MeasureError("the band-pass phase never crosses 0 deg")
-    return centre
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 5:
+        raise MeasureError("response needs at least five points with one frequency each")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == len(frequency) - 1:
+        raise MeasureError("the magnitude peaks at an end of the sweep: not a band-pass")
+    ends = max(magnitude[0], magnitude[-1])
+    if magnitude[peak] < 2 * ends:
+        raise MeasureError("the magnitude peak stands less than 6 dB above both ends: not a band-pass")
+    x = np.log10(frequency[peak - 1 : peak + 2])
+    y = 20 * np.log10(magnitude[peak - 1 : peak + 2])
+    a, b, _ = np.polyfit(x, y, 2)
+    if a >= 0:
+        return float(frequency[peak])
+    return float(10 ** (-b / (2 * a)))
 
 
 def gain_db_at(frequency, response, at):

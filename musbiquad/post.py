@@ -13,8 +13,8 @@ THD_FREQUENCY = 100e3
 THD_PERIODS = 5
 
 
-def _raw(name):
-    folder = os.environ.get("SIGNOFF_DIR")
+def _raw(name, folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
     return rawfile.read_one(os.path.join(folder, name))
@@ -60,14 +60,14 @@ def halves():
     return figures
 
 
-def thd():
-    plot = _raw("thd.raw")
+def thd(folder=None):
+    plot = _raw("thd.raw", folder)
     time = plot["time"].real
     return {"thd_dbc": measure.thd_dbc(time, plot["v(lp)"].real, THD_FREQUENCY, THD_PERIODS)}
 
 
-def noise():
-    plot = _raw("noise.raw")
+def noise(folder=None):
+    plot = _raw("noise.raw", folder)
     frequency = plot["frequency"].real
     density = np.abs(plot["onoise_spectrum"])
     vn = measure.integrated_noise(frequency, density, *NOISE_BAND)
@@ -75,15 +75,24 @@ def noise():
     return {"vn_uv": vn * 1e6, "dr_db": 20 * np.log10(signal_rms / vn)}
 
 
-def wake():
-    plot = _raw("wake.raw")
+def _settle(name):
+    plot = _raw(name)
     time = plot["time"].real
     en = plot["v(en)"].real
     lp = plot["v(lp)"].real
     edge = _crossing_time(time, en, 0.5 * en.max())
     final = np.mean(lp[time >= time[-1] - 1e-6])
-    settle = measure.settle_time(time, lp, edge, SETTLE_TOLERANCE, final)
-    return {"settle_us": settle * 1e6, "lp_final_v": final}
+    return measure.settle_time(time, lp, edge, SETTLE_TOLERANCE, final), final, lp[time < edge][-1]
+
+
+def wake():
+    figures = {}
+    for name, suffix in (("wake.raw", ""), ("wake_low.raw", "_low")):
+        settle, final, start = _settle(name)
+        figures[f"settle{suffix}_us"] = settle * 1e6
+        figures[f"lp_final{suffix}_v"] = final
+        figures[f"lp_off{suffix}_v"] = start
+    return figures
 
 
 def step():

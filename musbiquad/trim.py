@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile, spice
+from . import measure, post, rawfile, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(32)
@@ -36,26 +36,6 @@ end
 .endc
 .end
 """
-
-THD_DECK = """musbiquad thd at the trimmed code
-.include {header}
-.include {netlist}
-.include {root}/ip/musbiquad.sp
-.include {root}/benches/fixture.inc
-.param code={code}
-
-vsrc src 0 dc {{vcm}} sin({{vcm}} 0.5 100k)
-ven ensrc 0 {{vdd}}
-
-.save v(lp)
-.control
-op
-tran 5n 100u 0 5n
-write thd_trimmed.raw v(lp)
-.endc
-.end
-"""
-
 
 class TrimError(RuntimeError):
     pass
@@ -95,34 +75,55 @@ def sweep(folder, header, netlist):
     return curve
 
 
+def deck_at_code(folder, bench, code, header, netlist):
+    """Writes the bench deck benches/BENCH.sp into folder with the corner's
+    header and netlist and the tuning code set, and runs it."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    fixture = f".include {ROOT}/benches/fixture.inc\n"
+    if fixture not in body:
+        raise TrimError(f"benches/{bench}.sp does not include the fixture")
+    body = body.replace(fixture, f"{fixture}.param code={code}\n")
+    name = f"{bench}_trimmed.sp"
+    return _ngspice(folder, name, f"{title}\n.include {header}\n.include {netlist}\n{body}")
+
+
+def trimmed_code(folder, header, netlist):
+    curve = sweep(folder, header, netlist)
+    code, best = measure.pick_trim_code([row[0] for row in curve], [row[1] for row in curve], TARGET_HZ)
+    with open(folder / "tuning_curve.csv", "w") as handle:
+        handle.write("code,f0_hz,q,gain,lp_offset_v\n")
+        for row in curve:
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    return code, best, curve
+
+
+ERRORS = (TrimError, spice.SpiceError, measure.MeasureError, rawfile.RawFileError, KeyError, OSError)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        curve = sweep(folder, header, netlist)
-        codes = [row[0] for row in curve]
-        f0 = [row[1] for row in curve]
-        code, best = measure.pick_trim_code(codes, f0, TARGET_HZ)
-        _ngspice(folder, "thd_trimmed.sp", THD_DECK.format(header=header, netlist=netlist, root=ROOT, code=code))
-        plot = rawfile.read_one(folder / "thd_trimmed.raw")
-        thd = measure.thd_dbc(plot["time"].real, plot["v(lp)"].real, 100e3, 5)
-    except (TrimError, spice.SpiceError, measure.MeasureError, rawfile.RawFileError, KeyError, OSError) as error:
+        code, best, curve = trimmed_code(folder, header, netlist)
+        deck_at_code(folder, "thd", code, header, netlist)
+        deck_at_code(folder, "noise", code, header, netlist)
+        figures = {**post.thd(folder), **post.noise(folder)}
+    except ERRORS as error:
         sys.stderr.write(f"trim: {error}\n")
         return 1
 
-    with open(folder / "tuning_curve.csv", "w") as handle:
-        handle.write("code,f0_hz,q,gain,lp_offset_v\n")
-        for row in curve:
-            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    f0 = np.array([row[1] for row in curve])
     q = np.array([row[2] for row in curve])
-    usable = (np.array(f0) >= TRIM_RANGE_HZ[0]) & (np.array(f0) <= TRIM_RANGE_HZ[1])
+    usable = (f0 >= TRIM_RANGE_HZ[0]) & (f0 <= TRIM_RANGE_HZ[1])
     if not usable.any():
         sys.stderr.write("trim: no code puts f0 within the untrimmed range\n")
         return 1
     print(f"code = {code}")
     print(f"lp_f0_mhz = {best / 1e6:.6g}")
-    print(f"thd_dbc = {thd:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"lp_q_min = {q[usable].min():.6g}")
     print(f"lp_q_max = {q[usable].max():.6g}")
     print(f"lp_q_all_min = {q.min():.6g}")

@@ -73,6 +73,16 @@ def test_bandpass_centre():
     assert measure.fit_bandpass_peak(SWEEP, biquad(SWEEP, 1.2e6, 0.7071, kind="bandpass")) == pytest.approx(1.2e6, rel=5e-3)
 
 
+def test_bandpass_centre_is_not_pulled_by_excess_delay():
+    response = biquad(SWEEP, 0.94e6, 0.7071, kind="bandpass") * np.exp(-2j * np.pi * SWEEP * 40e-9)
+    assert measure.fit_bandpass_peak(SWEEP, response) == pytest.approx(0.94e6, rel=5e-3)
+
+
+def test_bandpass_centre_tells_a_factor_of_two():
+    assert measure.fit_bandpass_peak(SWEEP, biquad(SWEEP, 0.5e6, 0.7071, kind="bandpass")) == pytest.approx(
+        0.5e6, rel=5e-3)
+
+
 def test_lowpass_taken_for_bandpass_fails():
     with pytest.raises(measure.MeasureError, match="not a band-pass"):
         measure.fit_bandpass_peak(SWEEP, biquad(SWEEP, 1e6, 0.7071))
