@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := ac halves trim thd noise wake supply step ivloop
 
-.PHONY: deps test pytest signoff crossings lock $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings lock layout layout-png $(BENCHES) clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -29,6 +29,15 @@ test: pytest signoff
 # outside CI: every bench at the pairings signoff's corners leave out, recorded in doc/crossings.txt
 crossings: deps
 	$(PYTHON) -m musbiquad.crossings
+
+# drawn core, written to build/layout
+layout:
+	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
+
+# picture of the drawn core, from the gds that signoff extract writes
+layout-png: layout
+	signoff extract signoff/core.toml
+	$(PYTHON_EXE) layout/png.py build/extracted/core.gds doc/core_layout.png
 
 lock:
 	signoff lock
