@@ -11,14 +11,14 @@ deps:
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 # one bench of the whole filter at one corner, while designing
-$(BENCHES): deps
+$(BENCHES): deps layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is pending
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \

@@ -42,7 +42,7 @@ xmcp vcp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 .subckt summer_half vdd vss vcp x1 y1 x2
 * -io2 into x1, drain at x1 like its diode, so no cascode. wider than the
 * diode to take back the excess phase of the pmos mirrors, which raises q
-xmio2 x1 x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.2 l=6 ad=1.8 as=1.8 pd=13 ps=13
+xmio2 x1 x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.5 l=6 ad=1.89 as=1.89 pd=13.6 ps=13.6
 * -io1 into x1, x1 and x2 both sit at one nmos vgs
 xmio1 x1 x2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=6 ad=1.6 as=1.6 pd=11.6 ps=11.6
 * +io2 into x2 from the int1 pmos mirror, cascoded like its feedback copy
@@ -77,43 +77,38 @@ xmbpa nbpa x1a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=6 ad=1.6 as=1.6 pd=1
 xmbpac bpi vcn nbpa vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmbpb bpi y1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* mim units of 19 um, about 0.74 pf: the extracted array reads about 5 % above
+* the schematic, and f0 is centred on the extraction
+
 * c1, half a
-xc1a1 x1a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1a2 x1a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1a3 x1a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1a4 x1a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xc1a1 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a2 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a3 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a4 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * c2, half a
-xc2a1 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a2 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a3 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a4 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a5 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a6 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a7 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2a8 x2a vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xc2a1 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a2 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a3 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a4 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a5 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a6 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a7 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a8 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * c1, half b
-xc1b1 x1b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1b2 x1b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1b3 x1b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc1b4 x1b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xc1b1 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b2 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b3 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b4 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * c2, half b
-xc2b1 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b2 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b3 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b4 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b5 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b6 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b7 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xc2b8 x2b vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-
-* wiring, estimated until the core is drawn
-cwx1a x1a vss 30f
-cwx2a x2a vss 30f
-cwx1b x1b vss 30f
-cwx2b x2b vss 30f
-cwlp lpi vss 50f
-cwbp bpi vss 50f
+xc2b1 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b2 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b3 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b4 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b5 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b6 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b7 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b8 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 .ends core

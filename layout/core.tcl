@@ -1,10 +1,10 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 
 # sizes from ip/core.sp
-set mim_side 21
+set mim_side 19
 set mirror_n_w 5.5
 set mirror_n_l 6
-set io2_w 6.2
+set io2_w 6.5
 set mirror_p_w 8
 set mirror_p_l 8
 set casc_n_w 10
