@@ -2,9 +2,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/musbiquad.toml
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 6
+VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
 BENCHES := ac halves trim thd noise wake supply step ivloop
 
-.PHONY: deps test pytest signoff crossings lock layout layout-png $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings vcm-range lock layout layout-png $(BENCHES) clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -26,9 +28,16 @@ signoff: deps layout
 
 test: pytest signoff
 
-# outside CI: every bench at the pairings signoff's corners leave out, recorded in doc/crossings.txt
-crossings: deps
-	$(PYTHON) -m musbiquad.crossings
+# outside ci: every row at the four pairings that the sign-off corners leave out,
+# recorded with its failures in doc/crossings.md
+crossings: deps layout
+	signoff run crossings/musbiquad.toml --only spec -j $(JOBS); status=$$?; \
+	  $(PYTHON) -m musbiquad.record crossings build/signoff/musbiquad-crossings/spec doc/crossings.md && exit $$status
+
+# outside ci: thd over vcm at the three corners, recorded in doc/vcm_range.md
+vcm-range: deps layout
+	signoff sim $(CONFIG) thd --corner tt,ss_cold,ff_hot --at vcm=$(VCM_LEVELS) --samples 0 -j $(JOBS) --out build/vcm_range
+	$(PYTHON) -m musbiquad.record vcm build/vcm_range/spec doc/vcm_range.md
 
 # drawn core, written to build/layout
 layout:

@@ -1,0 +1,151 @@
+import csv
+import sys
+from pathlib import Path
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_values(path):
+    """Rows of a values.csv that signoff leaves in its spec folder, as
+    {(row, where): (value, unit, netlist)}."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise RecordError(f"{path} lacks the columns row, where, value, unit, netlist")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise RecordError(f"{path}: row {line['row']} at {line['where']} has no number: '{line['value']}'")
+            values[(line["row"], line["where"])] = (value, line["unit"], line["netlist"])
+    if not values:
+        raise RecordError(f"{path} holds no figure")
+    return values
+
+
+def split_where(where):
+    """'ss_cold vcm=1.7' into ('ss_cold', {'vcm': 1.7}), and 'tt sample 3'
+    into ('tt', {'sample': 3.0})."""
+    corner, *settings = where.split()
+    parsed = {}
+    while settings:
+        setting = settings.pop(0)
+        if setting == "sample" and settings:
+            setting = "sample=" + settings.pop(0)
+        name, _, value = setting.partition("=")
+        try:
+            parsed[name] = float(value)
+        except ValueError:
+            raise RecordError(f"unparsed setting '{setting}' in '{where}'")
+    return corner, parsed
+
+
+def corner_table(values, corners):
+    """Markdown table, one line a row and one column a corner."""
+    rows = sorted({row for row, _ in values})
+    units = {row: unit for (row, _), (_, unit, _) in values.items()}
+    lines = ["| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for row in rows:
+        cells = []
+        for corner in corners:
+            found = [value for (name, where), (value, _, _) in values.items() if name == row and split_where(where)[0] == corner]
+            cells.append(f"{min(found):.4g} to {max(found):.4g}" if len(found) > 1 else f"{found[0]:.4g}" if found else "")
+        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_table(values, row, parameter, corners):
+    """One row's figure over a swept parameter, one column a corner."""
+    points = {}
+    for (name, where), (value, _, _) in values.items():
+        if name != row:
+            continue
+        corner, settings = split_where(where)
+        if parameter not in settings:
+            raise RecordError(f"{row} at '{where}' was not swept over {parameter}")
+        points[(settings[parameter], corner)] = value
+    if not points:
+        raise RecordError(f"no figure of {row}")
+    levels = sorted({level for level, _ in points})
+    lines = [f"| {parameter} | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for level in levels:
+        cells = [f"{points[(level, corner)]:.1f}" if (level, corner) in points else "" for corner in corners]
+        lines.append(f"| {level:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n", points
+
+
+def passing_range(points, corners, limit):
+    """Lowest and highest swept level at which every corner meets a max limit,
+    over the contiguous run of passing levels that holds the most levels."""
+    levels = sorted({level for level, _ in points})
+    passing = []
+    for level in levels:
+        missing = [corner for corner in corners if (level, corner) not in points]
+        if missing:
+            raise RecordError(f"no figure at {level:g} for {', '.join(missing)}")
+        passing.append(all(points[(level, corner)] <= limit for corner in corners))
+    best = None
+    start = None
+    for index, good in enumerate(passing + [False]):
+        if good and start is None:
+            start = index
+        if not good and start is not None:
+            if best is None or index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best is None:
+        return None
+    return levels[best[0]], levels[best[1] - 1]
+
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high"]
+
+
+def write_crossings(folder, target):
+    values = read_values(Path(folder) / "values.csv")
+    text = ("<!-- written by make crossings (python3 -m musbiquad.record crossings) from signoff run "
+            "crossings/musbiquad.toml; do not edit -->\n\n# Crossings\n\n"
+            "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the four pairings "
+            "that they leave out, with the core simulated from its extraction and the other blocks from "
+            "their schematics. A range is the spread over the mismatch samples or the swept settings of a row.\n\n")
+    text += corner_table(values, CORNERS + CROSSINGS)
+    Path(target).write_text(text)
+
+
+def write_vcm_range(folder, target, limit=-40.0):
+    values = read_values(Path(folder) / "values.csv")
+    table, points = sweep_table(values, "thd_100k", "vcm", CORNERS)
+    found = passing_range(points, CORNERS, limit)
+    if found is None:
+        summary = f"No vcm meets THD at most {limit:g} dBc at all three corners.\n"
+    else:
+        summary = f"THD is at most {limit:g} dBc at all three corners for vcm from {found[0]:g} V to {found[1]:g} V.\n"
+    text = ("<!-- written by make vcm-range (python3 -m musbiquad.record vcm) from signoff sim of the thd "
+            "bench; do not edit -->\n\n# THD over vcm\n\n"
+            "THD of lp at 100 kHz and 1 Vpp at code 16, in dBc, with the core simulated from its extraction "
+            "and the other blocks from their schematics.\n\n" + table + "\n" + summary)
+    Path(target).write_text(text)
+    return found
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] not in ("crossings", "vcm"):
+        sys.stderr.write("usage: python3 -m musbiquad.record crossings|vcm SPEC_FOLDER TARGET\n")
+        return 2
+    try:
+        if argv[1] == "crossings":
+            write_crossings(argv[2], argv[3])
+        else:
+            write_vcm_range(argv[2], argv[3])
+    except (RecordError, OSError) as error:
+        sys.stderr.write(f"record: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

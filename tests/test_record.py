@@ -1,0 +1,61 @@
+import pytest
+
+from musbiquad import record
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, body):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + body)
+    return path
+
+
+def test_a_sweep_gives_the_widest_passing_run_of_levels(tmp_path):
+    lines = []
+    figures = {1.5: (-30, -20, -35), 1.6: (-45, -41, -50), 1.7: (-47, -43, -52), 1.8: (-48, -44, -52), 1.9: (-46, -39, -50)}
+    for vcm, row in figures.items():
+        for corner, value in zip(record.CORNERS, row):
+            lines.append(f"thd_100k,{corner} vcm={vcm},{value},dBc,schematic")
+    values = record.read_values(write(tmp_path, "\n".join(lines) + "\n"))
+    table, points = record.sweep_table(values, "thd_100k", "vcm", record.CORNERS)
+    assert "| 1.7 | -47.0 | -43.0 | -52.0 |" in table
+    assert record.passing_range(points, record.CORNERS, -40) == (1.6, 1.8)
+
+
+def test_no_passing_level_gives_none(tmp_path):
+    values = record.read_values(write(tmp_path, "thd_100k,tt vcm=1.5,-30,dBc,schematic\n"))
+    _, points = record.sweep_table(values, "thd_100k", "vcm", ["tt"])
+    assert record.passing_range(points, ["tt"], -40) is None
+
+
+def test_a_missing_corner_at_a_level_fails(tmp_path):
+    values = record.read_values(write(tmp_path, "thd_100k,tt vcm=1.5,-50,dBc,schematic\n"))
+    _, points = record.sweep_table(values, "thd_100k", "vcm", record.CORNERS)
+    with pytest.raises(record.RecordError, match="ss_cold"):
+        record.passing_range(points, record.CORNERS, -40)
+
+
+def test_a_value_that_is_not_a_number_fails(tmp_path):
+    with pytest.raises(record.RecordError, match="no number"):
+        record.read_values(write(tmp_path, "lp_q,tt,nan?,,schematic\n"))
+
+
+def test_an_empty_record_fails(tmp_path):
+    with pytest.raises(record.RecordError, match="no figure"):
+        record.read_values(write(tmp_path, ""))
+
+
+def test_the_corner_table_spans_the_samples(tmp_path):
+    body = "lp_q,tt,0.70,,schematic\nlp_q,tt sample 1,0.68,,schematic\nlp_q,ss_cold,0.69,,schematic\n"
+    table = record.corner_table(record.read_values(write(tmp_path, body)), ["tt", "ss_cold", "ff_hot"])
+    assert "| lp_q |  | 0.68 to 0.7 | 0.69 |  |" in table
+
+
+def test_a_where_with_a_sample_and_a_setting_is_split():
+    assert record.split_where("tt sample 3 vcm=1.7") == ("tt", {"sample": 3.0, "vcm": 1.7})
+
+
+def test_an_unparsed_where_fails():
+    with pytest.raises(record.RecordError, match="unparsed"):
+        record.split_where("tt vcm")

@@ -12,7 +12,19 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 1. The MIM unit went from 22.5 to 22 um, which raises f0 by 4 %. Code 31 reached 0.948 MHz, still short. At ss, -40 C with low passives, trim then picks code 9, where the signal-to-bias ratio is 0.51, and THD at that code fell to -39.4 dBc.
 2. I_B was raised 1.25 times (I_B(16) = 10.2 uA), with the MIM unit at 23.1 um. f0 was met (0.735 MHz at code 16 and 0.957 MHz at code 31 at the hot crossing, 1.284 MHz at code 16 at the cold one), and THD at the trimmed code was -42.9 dBc. The dynamic range at the hot crossing fell to 49.8 dB against 50 dB, because more gm in the core gives more noise current for the same signal current.
-3. A .noise breakdown at the hot crossing (per device, 1 kHz to 2 MHz) put 643 of the 1079 uV total in bias_dac. The largest parts were the I_B sinks into x2 (264 to 277 uV each), the I_T removal sinks (230 to 241 uV) and the input tails (220 to 231 uV). They feed the core directly, and no loop removes their noise. Their units were made longer: the I_B sinks from 4/2 to 2/4, the I_B sources from 3/1.5 to 2/3 and the I_T units from 2/2 to 1/6. The dynamic range rose to 51.0 dB, but THD at the trimmed code fell back to -41.4 dBc. At ss, -40 C and in = vcm - 0.5 V, taila sits at 0.40 V, which takes a long unit near its knee. The tails went back to 2/2 units on a diode and feed of their own, and the I_T removal kept its long units. Every row of every crossing is now met (`doc/crossings.txt`). The tightest are f0 at code 16 at the cold crossing (1.283 MHz), code 31 at the hot one (0.960 MHz) and the dynamic range at the hot one (50.6 dB).
+3. A .noise breakdown at the hot crossing (per device, 1 kHz to 2 MHz) put 643 of the 1079 uV total in bias_dac. The largest parts were the I_B sinks into x2 (264 to 277 uV each), the I_T removal sinks (230 to 241 uV) and the input tails (220 to 231 uV). They feed the core directly, and no loop removes their noise. Their units were made longer: the I_B sinks from 4/2 to 2/4, the I_B sources from 3/1.5 to 2/3 and the I_T units from 2/2 to 1/6. The dynamic range rose to 51.0 dB, but THD at the trimmed code fell back to -41.4 dBc. At ss, -40 C and in = vcm - 0.5 V, taila sits at 0.40 V, which takes a long unit near its knee. The tails went back to 2/2 units on a diode and feed of their own, and the I_T removal kept its long units. Every row of every crossing was then met (the crossing run of that time, on the schematic). The tightest are f0 at code 16 at the cold crossing (1.283 MHz), code 31 at the hot one (0.960 MHz) and the dynamic range at the hot one (50.6 dB).
+
+**Offset of the PMOS mirrors.** The first review's ten mismatch samples put lp -138 to +181 mV from vcm at tt. An offset budget by device (the change in lp for a 1-sigma shift of each device's threshold, from `signoff sim ... ac` with one device's mismatch at a time) put most of it in the core's 20/2 PMOS mirrors, which carry Io2 and the feedback currents and meet at the sum nodes 1:1. They went to 8/8 (64 um2, the same gate area in a longer device), which cut their share and their flicker noise. Over 10 samples at tt lp then spanned -67 to +115 mV (sigma about 44 mV). Of what is left, about 31 mV comes from bias_dac's copies into the sum nodes, 18.5 mV from the input stage's PMOS copies and 8 mV from the output mirrors.
+
+**Drawn core, f0 low after extraction.** The extracted core runs about 12 % below the schematic in f0: with 19 um MIM units, `signoff sim signoff/musbiquad.toml ac --corner tt` gives 1.063 MHz with `--schematic` and 0.930 MHz on the extraction. Magic reads the MIM about 5 % high, and the extraction adds 345 fF to each C1 node (x1a, x1b) and 500 fF to each C2 node (x2a, x2b), most of it the top-plate routes over the array. The 21 um units of the schematic were taken to 19 um, and the -Io2 copy from 6.2 to 6.5 um to bring Q back to 0.70. With the core extracted, the same bench gives f0 = 0.930 / 0.987 / 0.915 MHz and Q = 0.704 / 0.687 / 0.716 at tt / ss_cold / ff_hot.
+
+**Estimated wire loads and LVS.** The schematic carried capacitors for the estimated wiring of the core's nodes. LVS compares the schematic with the layout and refused the ideal capacitors, which have no drawn device. They left the core's schematic once it was drawn, since the extraction carries the real wiring.
+
+**Fault patch on the drawn core.** With the core simulated from its extraction, the int2 capacitor fault changed only the schematic, so LVS failed and the faulty design was never simulated. The patch now also rewires the layout script, so that half a's int2 capacitor is built from four units in both views.
+
+**Deep n-well junction of the input pair.** The kit's p-well to deep n-well junction (pw2dn, 250 um2 and 64 um on taila and tailb) and the deep n-well's junction to the substrate (ps2dn, 1000 um2 and 130 um) were added to the input stage. The whole filter's operating point at tt then landed at lp = 1.065 V instead of vcm. Node sets on the integrating nodes, more gmin steps, a larger iteration limit, a shunt resistor across each junction and gear integration did not move it. The junctions were taken out again, and the item stands in `signoff/pending`.
+
+**Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr`. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. The remaining path is at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending` with 34.8 dB.
 
 ## Input stage
 
@@ -50,6 +62,6 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
-**Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossing header now reads the continuous models (`libs.tech/combined`), as signoff's own corner header does.
+**Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossings are now corners of their own in `crossings/musbiquad.toml`, which signoff runs with the same continuous models as the sign-off corners.
 
 **Fault patch context.** After the MIM unit was resized, the int2 capacitor fault's patch no longer applied, and `signoff run` failed the faults check with a rejected hunk. The patch was rewritten against the resized netlist. A change to the capacitor lines must carry the patch with it.
