@@ -60,6 +60,8 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Saved vectors.** `.save v(lp)` left `v(vcm)` unsaved, so the dc check after `.op` failed in the step and thd benches. Both save `v(vcm)` too.
 
+**Operating-point check of trim under mismatch.** Trim refused every code whose lp sat more than 50 mV from vcm, to catch a wrong operating point of the lossless loop. Over 10 mismatch samples at tt, the supply bench (which trims first) then failed in 5 samples, where lp sat 50 to 70 mV from vcm at every code, smoothly over the codes. That is offset, not a wrong state, which sits several hundred mV away. The check now uses the 100 mV of the offset row over mismatch. The nominal lp dc level keeps its own row at 50 mV.
+
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
 **Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossings are now corners of their own in `crossings/musbiquad.toml`, which signoff runs with the same continuous models as the sign-off corners.
