@@ -63,6 +63,7 @@ def sweep(folder, header, netlist):
     text = SWEEP_DECK.format(header=header, netlist=netlist, root=ROOT, codes=" ".join(str(code) for code in CODES))
     offsets = operating_points(_ngspice(folder, "trim_sweep.sp", text))
     curve = []
+    unfitted = {}
     for code in CODES:
         if code not in offsets:
             raise TrimError(f"no operating point reported for code {code}")
@@ -72,8 +73,30 @@ def sweep(folder, header, netlist):
         try:
             f0, q, gain, _ = measure.fit_lowpass(plot["frequency"].real, plot["v(lp)"])
         except measure.MeasureError as error:
-            raise TrimError(f"code {code}: {error}") from None
+            unfitted[code] = str(error)
+            continue
         curve.append((code, f0, q, gain, offsets[code]))
+    return usable_curve(curve, unfitted)
+
+
+def usable_curve(curve, unfitted):
+    """The fitted codes, after checking that the codes whose response could
+    not be fitted cannot matter to trim: they must be the lowest codes, and
+    the first fitted code must lie below the untrimmed range, so that f0
+    rising with code keeps every unfitted one below it too. At the lowest
+    codes I_B is small against the fixed class-A currents, and mismatch
+    there can take the response far from second order."""
+    if not unfitted:
+        return curve
+    if not curve:
+        raise TrimError("no code could be fitted")
+    first = curve[0][0]
+    for code, error in sorted(unfitted.items()):
+        if code > first:
+            raise TrimError(f"code {code}: {error}")
+    if curve[0][1] >= TRIM_RANGE_HZ[0]:
+        code = max(unfitted)
+        raise TrimError(f"code {code}: {unfitted[code]}, and code {first} above it already reaches {curve[0][1] / 1e6:.3g} MHz")
     return curve
 
 
@@ -130,7 +153,8 @@ def main():
     print(f"lp_q_max = {q[usable].max():.6g}")
     print(f"lp_q_all_min = {q.min():.6g}")
     print(f"lp_q_all_max = {q.max():.6g}")
-    print(f"f0_code0_mhz = {f0[0] / 1e6:.6g}")
+    print(f"lowest_fitted_code = {curve[0][0]}")
+    print(f"f0_lowest_fitted_mhz = {f0[0] / 1e6:.6g}")
     print(f"f0_code31_mhz = {f0[-1] / 1e6:.6g}")
     return 0
 

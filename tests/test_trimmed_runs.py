@@ -37,3 +37,27 @@ def test_a_bench_without_the_fixture_cannot_be_run_at_a_code(tmp_path, monkeypat
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     with pytest.raises(trim.TrimError, match="fixture"):
         trim.deck_at_code(tmp_path, "ivloop", 19, "header.spice", "cells.spice")
+
+
+def row(code, f0_mhz):
+    return (code, f0_mhz * 1e6, 0.7, 1.0, 0.0)
+
+
+def test_unfitted_lowest_codes_below_the_range_are_left_out():
+    curve = [row(2, 0.45), row(3, 0.5)]
+    assert trim.usable_curve(curve, {0: "delay", 1: "delay"}) == curve
+
+
+def test_an_unfitted_code_above_a_fitted_one_fails():
+    with pytest.raises(trim.TrimError, match="code 3"):
+        trim.usable_curve([row(2, 0.45), row(4, 0.55)], {3: "delay"})
+
+
+def test_unfitted_codes_next_to_the_range_fail():
+    with pytest.raises(trim.TrimError, match="0.72 MHz"):
+        trim.usable_curve([row(1, 0.72), row(2, 0.8)], {0: "delay"})
+
+
+def test_a_sweep_with_nothing_fitted_fails():
+    with pytest.raises(trim.TrimError, match="no code"):
+        trim.usable_curve([], {0: "delay"})
