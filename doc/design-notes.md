@@ -28,6 +28,8 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Impact ionization at ff_hot.** I_B(16) read 13 % high at 3.6 V and 85 C because DAC units left at full Vds gain about 23 nA each from impact ionization. The DAC segments and the fixed feeds are cascoded.
 
+**Offset over mismatch.** Over 10 mismatch samples at tt, lp sat -56 to +60 mV from vcm (sigma 38 mV). `benches/tb_bias_dac.sp` prints the split between the a and b copy of each bias pair, and 100 nA injected into one node moves lp by 9.8 mV at x1a, 12.0 mV at x2a and -9.0 mV at taila. Over the same samples, bias_dac put 31 mV rms on lp: ibx1 17, tails 20, ibx2 15 and itx1 9 mV. The copies were given a longer L for a lower gm/id and more gate area. The I_B sources went from 2/3 to 2.5/6, the I_B sinks from 2/4 to 2/8 and the I_T removal units from 1/6 to 2/12, which halved each of their splits. The width of the I_B sources keeps them saturated at code 31 at ss, -40 C. Larger tails (4/4, 6/6 and 4/2) halved their split too, but their higher output resistance lowered lp gain by 0.1 to 0.2 dB and f0 by 0.4 to 0.5 %, so that trim picked code 20 at tt and the supply current rose from 287.6 to 296.2 uA. The tails therefore stay at 2/2. The bias_dac share fell to about 21 mV rms and wake-up at ss_cold rose by about 0.1 us. Sample 1 of the ac bench still carries about +100 mV from outside bias_dac.
+
 **Wake of the cascode bias.** On wake, the PMOS cascode line overshot to about vdd - Vth and waited for the slow I_T line, so the block took 0.66 us to settle at ss_cold. Smaller cascodes and a pcas sink copied from the ncas stack bring it to 0.40 us.
 
 **Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
