@@ -11,9 +11,10 @@ CODES = range(32)
 TARGET_HZ = 1e6
 # codes whose f0 lies in the untrimmed range are the ones trim can need
 TRIM_RANGE_HZ = (0.7e6, 1.3e6)
-# mismatch moves lp up to the offset row's 100 mV at every code, while a wrong
-# operating point of the lossless loop sits several hundred mV from vcm
-OFFSET_LIMIT_V = 0.1
+# a wrong operating point of the lossless loop puts lp 0.7 V or more from vcm.
+# mismatch offset grows with code and passes 100 mV at the top codes in some
+# samples, so the check sits between the two
+OFFSET_LIMIT_V = 0.25
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 SWEEP_DECK = """musbiquad trim sweep over every code

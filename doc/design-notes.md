@@ -62,7 +62,7 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Saved vectors.** `.save v(lp)` left `v(vcm)` unsaved, so the dc check after `.op` failed in the step and thd benches. Both save `v(vcm)` too.
 
-**Operating-point check of trim under mismatch.** Trim refused every code whose lp sat more than 50 mV from vcm, to catch a wrong operating point of the lossless loop. Over 10 mismatch samples at tt, the supply bench (which trims first) then failed in 5 samples, where lp sat 50 to 70 mV from vcm at every code, smoothly over the codes. That is offset, not a wrong state, which sits several hundred mV away. The check now uses the 100 mV of the offset row over mismatch. The nominal lp dc level keeps its own row at 50 mV.
+**Operating-point check of trim under mismatch.** Trim refused every code whose lp sat more than 50 mV from vcm, to catch a wrong operating point of the lossless loop, which puts lp 0.7 V or more away. Over 10 mismatch samples at tt, the supply bench (which trims first) then failed in 5 samples, where lp sat 50 to 70 mV from vcm, smoothly over the codes. That is offset, not a wrong state. At 100 mV the check still failed one sample, whose offset grows with code to 101 mV at code 25. The check now sits at 250 mV, between mismatch offset and a wrong state. Offset keeps its own rows (50 mV nominal, 100 mV over mismatch at code 16).
 
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
