@@ -29,7 +29,6 @@ xska1 sink sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=
 xskb1 first sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage, 4 uA, same current density as xska
-* the fourth unit lifts the gate node pole, which the wide follower loads.
 * weak inversion keeps xcs saturated with its drain down near 0.1 V
 xcs gate first vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcl1 gate pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,20 +38,20 @@ xcl4 gate pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=
 
 * miller compensation
 * 0.8 pF sets the ota gain-bandwidth near 5 MHz, which sets the phase lag at 1 MHz
-* 70 kohm puts the zero in the left half plane, against the follower and r_o/c_inn poles
+* 60 kohm puts the zero in the left half plane. 70 kohm flattened the loop gain
+* above crossover and left 5 dB of gain margin at ss, -40 C
 xrz1 first zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz2 zero_1 zero_2 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz3 zero_2 zero_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz4 zero_3 zero_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz5 zero_4 zero_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
-xrz6 zero_5 zero_6 vss sky130_fd_pr__res_high_po w=0.69 l=20
-xrz7 zero_6 zero vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrz6 zero_5 zero vss sky130_fd_pr__res_high_po w=0.69 l=20
 xcc zero gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower and its 10 uA source
-* at out = vcm + 0.5 V r_o takes 5 uA of the source, which sets the follower pole.
-* 300 um keeps the gate above 0.1 V down to out = 1.17 V at ss and -40 C.
-* wider gains little, as vth sets most of vsg, and its gate-drain capacitance costs gain margin
+* at out = vcm - 0.5 V it carries 15 uA in weak inversion, so its gate stays
+* above 0.1 V down to out = 1.17 V at ss, -40 C. wider gains little, because
+* vth sets most of vsg, and its gate capacitance costs gain margin
 xfol vss gate out out sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
 xsrc1 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrc2 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

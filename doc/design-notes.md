@@ -38,6 +38,8 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Bandwidth.** The first output stage had 4.5 MHz of closed-loop bandwidth and lagged about 17 deg at 1 MHz. A smaller Miller capacitor, a faster second stage and a stronger follower bring the lag to 11.5 deg, with at least 56 deg of phase margin at every corner and level. Pushing the crossover to 13 to 18 MHz made the loop oscillate, because the follower pole (about 25 MHz), the gate node and R_O with the inn capacitance (10.7 MHz) all sit there. A capacitor across R_O gained little margin and was not kept. The remaining lag is carried as excess delay in the f0 and Q fit.
 
+**Bottom of the swing at ss_cold.** With an 18 uA source the 200 um follower carried 23 uA at out = vcm - 0.5 V, and its gate reached 0.1 V at out = 1.20 V. THD of the whole filter at ss_cold was -23.5 dBc at vcm = 1.6 V. The source went to 10 uA and the follower to 300 um, which lowers that point to 1.17 V and the stage's supply from 26.8 to 19.7 uA. The weaker follower pole then left 5.2 dB of gain margin at ss_cold with the 70 kOhm Miller resistor, and the closed loop peaked by 2.7 dB. 60 kOhm restores 7.2 dB. The lag at 1 MHz rises from 11.5 to 14.9 deg, and the fitted f0 at code 16 falls by 1.6 %. At vcm = 1.6 V the filter's THD improves to -31.5 dBc, but the lowest vcm at which it stays within -40 dBc is still 1.71 V. Below that the input tails in bias_dac set the distortion: taila falls to 0.24 V at vcm = 1.65 V, and with ideal tail sinks in their place THD is -53.7 dBc there.
+
 ## Benches and measurement
 
 **Second-order fit and excess phase.** The whole filter's lp response carries about 40 ns of excess delay from the input and output stages. A plain second-order fit missed by 29 to 41 %. The fit now has a delay term that stands for the parasitic poles far above f0. It still refuses a pole near f0, a band-pass, an inverted response and a delay above 200 ns. The first bound of 50 ns was too tight at code 0, where the fitted delay is 67 ns.
