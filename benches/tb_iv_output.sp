@@ -1,5 +1,4 @@
-tb_iv_output: closed loop, supply, bandwidth, phase lag, thd, power-down
-.include ip/iv_output.sp
+tb_iv_output: supply, output floor, transimpedance, thd and power-down of one output stage
 
 vsup vdd 0 {vdd}
 vref vcm 0 {vcm}
@@ -15,18 +14,51 @@ cinn inn 0 150f
 iin 0 inn dc 0 ac 1 sin(0 5u 100k)
 
 .control
-save out vcm vdd xdut.gate vsup#branch
+save out inn vcm vdd xdut.gate vsup#branch
 
-* supply, enabled, with the 5 uA reference
+* supply at rest, from the end of a transient
+* the 5 uA bias current is subtracted, because bias_dac draws it
+alter @iin[sin] = [ 0 0 100k ]
+tran 10n 10u
+meas tran supply_a avg i(vsup) from=8u to=10u
+let supply_ua = -supply_a*1e6 - 5
+let out_rest = v(out)[length(v(out))-1]
+let offset_mv = 1000*(out_rest - v(vcm)[0])
+echo "supply_ua = $&supply_ua"
+echo "offset_mv = $&offset_mv"
+if abs(offset_mv) > 50
+  echo "tb_iv_output: output not at vcm at rest"
+  quit 1
+end
+
+* output floor: input current that pulls out down until the follower's gate reaches 0.1 V
 op
-let iq_ua = -i(vsup)*1e6
-let out_zero = v(out)
-set out_dc = $&out_zero
 let vdd_now = v(vdd)
 set vdd_value = $&vdd_now
-echo "iq_ua = $&iq_ua"
+dc iin 0 20u 0.1u
+let out_low = v(vcm)[0] - 0.5
+let out_floor = -1
+let gate_lo = -1
+meas dc out_floor find v(out) when v(xdut.gate)=0.1 fall=1
+meas dc gate_lo find v(xdut.gate) when v(out)=$&out_low fall=1
+if out_floor < 0
+  echo "tb_iv_output: the gate never reached 0.1 V"
+  quit 1
+end
+if gate_lo < 0
+  echo "tb_iv_output: out never reached vcm - 0.5 V"
+  quit 1
+end
+let out_floor_v = out_floor
+let gate_lo_v = gate_lo
+echo "out_floor_v = $&out_floor_v"
+echo "gate_lo_v = $&gate_lo_v"
 
 * input currents for out at vcm and vcm +/- 0.5 V, from the measured transresistance
+alter @iin[dc] = 0
+op
+let out_zero = v(out)
+set out_dc = $&out_zero
 alter @iin[dc] = 5u
 op
 let rt = ($out_dc - v(out))/5u
@@ -96,10 +128,10 @@ echo "lag_1m_deg = $&lag_1m_deg"
 echo "lag_mid_deg = $laglist[1]"
 echo "lag_hi_deg = $laglist[2]"
 echo "lag_lo_deg = $laglist[3]"
-echo "bw_mid_mhz = $bwlist[1]"
 
-* 5 uA peak at 100 kHz, five periods to settle, five analysed
+* 5 uA peak at 100 kHz (1 Vpp at out), five periods to settle, five analysed
 alter @iin[dc] = 0
+alter @iin[sin] = [ 0 5u 100k ]
 tran 5n 100u 0 5n
 linearize out xdut.gate
 let first = 10000
@@ -125,17 +157,15 @@ echo "thd_dbc = $&thd_dbc"
 echo "out_pk_v = $&out_pk_v"
 echo "vgate_min_v = $&vgate_min_v"
 
-* power-down, reference off with it
+* power-down, bias current off with it
 alter @vpd[dc] = $vdd_value
 alter @vpdb[dc] = 0
 alter @iref[dc] = 0
-op
-let off_na = -i(vsup)*1e9
+alter @iin[sin] = [ 0 0 100k ]
+tran 10n 10u
+meas tran off_a avg i(vsup) from=8u to=10u
+let off_na = -off_a*1e9
 echo "off_na = $&off_na"
-option temp = 85
-op
-let off_hot_na = -i(vsup)*1e9
-echo "off_hot_na = $&off_hot_na"
 .endc
 
 .end

@@ -65,7 +65,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, ivloop) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, ivloop, output_stage) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
