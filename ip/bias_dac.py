@@ -118,14 +118,14 @@ for name in ('iolp', 'iobp'):
     pmos(f'{name}cas', name, 'pcas', f'{name}mid', 11, 0.5)
 
 group('input tail mirror, each unit carries 7/22 iref',
-      'taila falls to 0.4 v at ss, -40 c with in = vcm - 0.5 v, so the units are short.',
-      'longer or wider tails match better, but their output resistance lowers lp gain',
-      'and f0 by 0.4 to 0.5 %, which moves trim up a code and costs 8 ua of supply')
+      'taila falls to 0.24 v at ss, -40 c with vcm = 1.65 v and in = vcm - 0.5 v. w/l = 4',
+      'keeps the units saturated there, where 2/2 units left saturation and set thd at low vcm.',
+      'their higher output resistance lowers lp gain by 0.14 db and f0 by 0.7 %')
 nmos('tlgateoff', 'tlgate', 'pd', 'vss', 1, 0.5)
-nmos('tlin', 'tlgate', 'tlgate', 'vss', 2, 2)
+nmos('tlin', 'tlgate', 'tlgate', 'vss', 8, 2)
 for side in 'ab':
     group(f'tail{side}, 5 units')
-    nunits(f'tail{side}', f'tail{side}', 'tlgate', 5, 2, 2)
+    nunits(f'tail{side}', f'tail{side}', 'tlgate', 5, 8, 2)
 
 group('i_t removal mirror, each unit carries 7/22 iref, long for noise and matching')
 nmos('tgateoff', 'tgate', 'pd', 'vss', 1, 0.5)

@@ -77,38 +77,39 @@ xmbpa nbpa x1a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.5 l=6 ad=1.6 as=1.6 pd=1
 xmbpac bpi vcn nbpa vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmbpb bpi y1b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* mim units of 19 um, about 0.74 pf: the extracted array reads about 5 % above
-* the schematic, and f0 is centred on the extraction
+* mim units of 18.5 um, about 0.71 pf: the extracted array reads about 5 % above
+* the schematic and its routes add 0.35 pf at each c1 node and 0.5 pf at each c2
+* node, and f0 is centred on the extraction
 
 * c1, half a
-xc1a1 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1a2 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1a3 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1a4 x1a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a1 x1a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1a2 x1a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1a3 x1a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1a4 x1a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * c2, half a
-xc2a1 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a2 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a3 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a4 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a5 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a6 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a7 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2a8 x2a vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2a1 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a2 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a3 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a4 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a5 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a6 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a7 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2a8 x2a vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * c1, half b
-xc1b1 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1b2 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1b3 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc1b4 x1b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b1 x1b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1b2 x1b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1b3 x1b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc1b4 x1b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * c2, half b
-xc2b1 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b2 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b3 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b4 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b5 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b6 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b7 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xc2b8 x2b vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc2b1 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b2 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b3 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b4 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b5 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b6 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b7 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xc2b8 x2b vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 .ends core

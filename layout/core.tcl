@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 
 # sizes from ip/core.sp
-set mim_side 19
+set mim_side 18.5
 set mirror_n_w 5.5
 set mirror_n_l 6
 set io2_w 6.5
