@@ -53,7 +53,7 @@ Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 
 
 ## Tools
 
-The project needs ngspice-45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice-45, Magic (the core's layout is drawn from `layout/core.tcl` with the kit's device generators), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which also runs the DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ## Set-up
 
@@ -65,15 +65,17 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, ivloop, output_stage) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, psrr, ivloop, bias_dac, output_stage) at one corner. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), integrators, summer, iv_output, and the top `musbiquad.sp` |
+| `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), core (the four integrators with their capacitors and the summer), iv_output, and the top `musbiquad.sp` |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and `png.py`, which draws its picture |
 | `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, and block testbenches `tb_*.sp` |
-| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the crossing runs |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the records of the crossing and vcm runs |
+| `signoff/` | sign-off configurations (the whole filter, and the drawn core alone), the locked limits and the pending list |
+| `crossings/` | the crossing configuration, run by `make crossings` only |
 | `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
-| `doc/` | design review table, design notes and the last crossing run (`crossings.txt`, written by `make crossings`) |
+| `doc/` | design review table, design notes, the layout picture, and the records written by `make crossings` and `make vcm-range` |
