@@ -46,4 +46,28 @@ xm8 outb tailb cb vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=8
 xm9 da pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm10 db pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* isolated p-wells, one deep n-well on vdd
+* each 60/2 device sits in a p-well of about 250 um2 and 64 um perimeter
+dwella taila vdd pw2dn_junction area=250 pj=64
+dwellb tailb vdd pw2dn_junction area=250 pj=64
+ddeep vss vdd ps2dn_junction area=1000 pj=130
+
+* well junctions
+* the kit's pw2dn and ps2dn subcircuits (libs.tech/combined) carry rs = 900e-12 ohm, which
+* the area divides into a series conductance near 1e11 siemens. the solver then loses the
+* current balance at taila and tailb, and the filter's operating point moves (lp at 1.07 v).
+* these cards are the kit's without rs, as its pw2dn_noresistor.
+* cj and cjsw are typical at every corner: each reference to the kit's corner parameters
+* draws a random number and would reshuffle the filter's mismatch samples.
+.model pw2dn_junction d level=3 tlevc=1
++ cj=3.824e-16 mj=0.33982 pb=0.58758 cjsw=3.743e-16 mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 ik=2080 bv=16.38 ibv=0.00106
++ eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
+.model ps2dn_junction d level=3 tlevc=1
++ cj=7.743e-17 mj=0.49 pb=0.5348 cjsw=8.1664e-16 mjsw=0.20024 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=6.1049e-17 jsw=8.1115e-16 n=1.0791 ik=2080 bv=16.95 ibv=0.00106
++ eg=1.17 xti=1.0 tref=30 gap1=0.000473 gap2=1110
+
 .ends vi_stage
