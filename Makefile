@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/musbiquad.toml
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES := ac halves trim thd noise wake supply step ivloop
+BENCHES := ac halves trim thd noise wake supply step psrr ivloop vi
 
 .PHONY: deps test pytest signoff crossings lock layout layout-png $(BENCHES) clean
 

@@ -1,5 +1,4 @@
-tb_vi_stage
-.include ip/vi_stage.sp
+musbiquad vi_stage alone: transconductance, degeneration, headroom, distortion and power-down
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -12,7 +11,7 @@ vsweep src1 src0 dc 0 ac 1
 vsine src2 src1 dc 0 sin(0 0.5 100k)
 rsource src2 in 1k
 
-* sum nodes
+* sum nodes of the core
 vouta outa 0 1.2
 voutb outb 0 1.2
 
@@ -21,48 +20,77 @@ gtaila taila 0 pdb 0 {8u/vdd}
 gtailb tailb 0 pdb 0 {8u/vdd}
 vpdb pdb 0 dc {vdd} pulse({vdd} 0 100u 5n 5n 1 2)
 
+* extra tail current, ac only, to split the pair's current from the copies' gain
+itail taila 0 dc 0 ac 0
+
 xdut vdd 0 in vcm outa outb taila tailb pdb vi_stage
 
-.save v(vdd) v(in) v(taila) v(tailb) v(xdut.da) v(xdut.db) v(xdut.ca) v(xdut.cb) v(outa) v(outb)
-.save i(vsupply) i(vouta) i(voutb)
-
 .control
+save in taila tailb outa outb xdut.da xdut.db xdut.ca xdut.cb vdd vsupply#branch vouta#branch voutb#branch
 
 * quiescent point
 op
 let iq_ua = -i(vsupply) * 1e6
-let copy_err_pct = (i(vouta) / 8e-6 - 1) * 100
-let copy_err_b_pct = (i(voutb) / 8e-6 - 1) * 100
-print iq_ua copy_err_pct copy_err_b_pct
+let copy_a_pct = (i(vouta) / 8e-6 - 1) * 100
+let copy_b_pct = (i(voutb) / 8e-6 - 1) * 100
+echo "iq_ua = $&iq_ua"
+echo "copy_a_pct = $&copy_a_pct"
+echo "copy_b_pct = $&copy_b_pct"
 
-* transconductance at vcm, from 1 khz
-ac dec 20 1k 100meg
+* copies' gain, r_s and gm from a unit current sunk at taila
+* the pair splits it by its gm and r_s, and the copies scale both shares alike
+alter @vsweep[acmag] = 0
+alter @itail[acmag] = 1
+ac lin 1 1k 1k
+let copy_gain = real(i(vouta) + i(voutb))
+let share_b = real(i(voutb)) / copy_gain
+let rs_kohm = real(v(taila) - v(tailb)) / -share_b / 1e3
+let gm_a = (1 - share_b) / -real(v(taila))
+let gm_b = share_b / -real(v(tailb))
+let gm_us = (gm_a + gm_b) / 2 * 1e6
+let gm_rs = rs_kohm * gm_us / 1e3
+let expected_us = 1e6 / (rs_kohm * 1e3 + 1 / gm_a + 1 / gm_b)
+set expected = $&expected_us
+echo "copy_gain = $&copy_gain"
+echo "rs_kohm = $&rs_kohm"
+echo "gm_us = $&gm_us"
+echo "gm_rs = $&gm_rs"
+echo "expected_us = $&expected_us"
+
+* transconductance at vcm, i per volt of in, against 1/(r_s + 2/gm)
+alter @vsweep[acmag] = 1
+alter @itail[acmag] = 0
+ac dec 20 1k 10meg
 let idelta = (i(vouta) - i(voutb)) / 2
-let gm_us = real(idelta[0]) / real(v(in)[0]) * 1e6
-let rs_kohm = real(v(taila)[0] - v(tailb)[0]) / real(idelta[0]) / 1e3
-let gm_rs = 2 * rs_kohm / (1e3 / gm_us - rs_kohm)
-let gm_mag = mag(idelta / v(in))
-meas ac f3db when gm_mag = {0.7071 * gm_mag[0]} fall=1
-let f3db_mhz = f3db / 1e6
-print gm_us rs_kohm gm_rs f3db_mhz
+let transfer = idelta / v(in)
+let stage_us = real(transfer[0]) * 1e6
+let gm_error_pct = (stage_us / $expected - 1) * 100
+let phase_deg = 180 / pi * cph(transfer)
+let phase_1mhz_deg = 1e30
+meas ac phase_1mhz_deg find phase_deg at=1e6
+if phase_1mhz_deg = 1e30
+  echo "tb_vi_stage: no phase at 1 mhz"
+  quit 1
+end
+echo "stage_us = $&stage_us"
+echo "gm_error_pct = $&gm_error_pct"
 
 * headroom over the input range
 dc vsweep -0.5 0.5 0.01
-let vds_pair = vecmin(v(xdut.da) - v(taila))
-let vds_pairb = vecmin(v(xdut.db) - v(tailb))
-let vds_copy = vecmin(v(vdd) - v(xdut.ca))
-let vds_copyb = vecmin(v(vdd) - v(xdut.cb))
-let vds_casc = vecmin(v(xdut.ca) - v(outa))
-let vds_cascb = vecmin(v(xdut.cb) - v(outb))
 let vds_all = vector(6)
-let vds_all[0] = vds_pair
-let vds_all[1] = vds_pairb
-let vds_all[2] = vds_copy
-let vds_all[3] = vds_copyb
-let vds_all[4] = vds_casc
-let vds_all[5] = vds_cascb
+let vds_all[0] = vecmin(v(xdut.da) - v(taila))
+let vds_all[1] = vecmin(v(xdut.db) - v(tailb))
+let vds_all[2] = vecmin(v(vdd) - v(xdut.ca))
+let vds_all[3] = vecmin(v(vdd) - v(xdut.cb))
+let vds_all[4] = vecmin(v(xdut.ca) - v(outa))
+let vds_all[5] = vecmin(v(xdut.cb) - v(outb))
+let vds_pair_v = vds_all[0]
+if vds_all[1] < vds_pair_v
+  let vds_pair_v = vds_all[1]
+end
 let vds_min_v = vecmin(vds_all)
-print vds_pair vds_pairb vds_copy vds_casc vds_min_v
+echo "vds_pair_v = $&vds_pair_v"
+echo "vds_min_v = $&vds_min_v"
 
 * distortion, four whole periods after two
 tran 5n 60u 20u 5n
@@ -87,17 +115,31 @@ while harmonic <= 9
   end
   let harmonic = harmonic + 1
 end
+if fundamental = 0
+  echo "tb_vi_stage: no fundamental"
+  quit 1
+end
 let thd_dbc = 10 * log10(hpower / fundamental)
 let ipeak_ua = 1e6 * sqrt(fundamental) * npoints / (npoints - 1)
-print thd_dbc ipeak_ua
+echo "thd_dbc = $&thd_dbc"
+echo "ipeak_ua = $&ipeak_ua"
 
 * power-down, pdb falls at 100 us with the input at vcm
 alter @vsine[sin] = [ 0 0 100k ]
 tran 50n 130u 0 50n
-meas tran isupply_off avg i(vsupply) from=120u to=130u
-let off_na = -isupply_off * 1e9
-print off_na
-
+let supply_off = 1e30
+meas tran supply_off avg i(vsupply) from=120u to=130u
+* a window outside the run reads exactly 0, never a real off current
+if supply_off = 1e30
+  echo "tb_vi_stage: no off current"
+  quit 1
+end
+if supply_off = 0
+  echo "tb_vi_stage: off current window outside the run"
+  quit 1
+end
+let off_na = -supply_off * 1e9
+echo "off_na = $&off_na"
 .endc
 
 .end
