@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification; R14 from the first crossing run. Results are from ``signoff run signoff/musbiquad.toml``, run whole by ``.ci/run``, on the schematic (every block on transistors, estimated wire loads), at tt / ss_cold / ff_hot, unless a row says otherwise. Crossing results are from ``make crossings`` (``doc/crossings.txt``), also on the schematic.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification; R14 from the first crossing run; R20 from the review of the first landing. Results are from ``signoff run signoff/musbiquad.toml``, run whole by ``.ci/run``, on the schematic (every block on transistors, estimated wire loads), at tt / ss_cold / ff_hot, unless a row says otherwise. Crossing results are from ``make crossings`` (``doc/crossings.txt``), also on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
      - high
      - Source-coupled pair with R_S between the sources, tails from bias_dac, bodies tied to sources.
-     - ``thd`` and ``ac`` gain at every corner; passband gain 0.10 to 0.21 dB. Block bench ``tb_vi_stage``: -62.6 dBc at tt, from the run made when the block was built; not rerun since.
+     - ``thd`` and ``ac`` gain at every corner; passband gain 0.10 to 0.21 dB. Bench ``vi`` (``tb_vi_stage``, the stage alone), own rows: THD -62.5 / -61.5 / -59.8 dBc against -55 dBc; gm R_S 24.2 / 33.3 / 18.3 against 10; current per volt within -1.4 / -2.7 / -0.3 % of 1/(R_S + 2/gm) against ±5 %.
    * - R3
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 2.70 / 3.06 / 2.41 us. ``tb_vi_stage`` lowest pair or copy Vds over the input range at ss_cold: 0.27 V, from the run made when the block was built; not rerun since.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 2.70 / 3.06 / 2.41 us. Own row ``vi_headroom`` (bench ``vi``): lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
@@ -82,3 +82,8 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - medium
      - I_B(16) raised to 10.2 uA and the MIM unit to 1.08 pF, which re-centres f0 with less THD at the low trimmed codes. The bias units that feed the core were made longer, which cuts their noise and keeps the dynamic range above 50 dB (three attempts in ``doc/design-notes.md``).
      - ``make crossings``: 0.738 MHz at code 16 and 0.960 MHz at code 31 at this crossing; dynamic range 50.6 dB.
+   * - R20
+     - The input pair's bodies are tied to its sources, which needs isolated p-wells in a deep n-well, and their junctions were missing from the schematic. Added with the kit's subcircuits, they moved the whole filter's operating point at tt to lp = 1.076 V and the halves' Q to 0.900 and 0.868.
+     - medium
+     - The p-well junctions (250 um2, 64 um each) on taila and tailb and the deep n-well junction (1000 um2, 130 um) on vdd, from the kit's cards without their 900e-12 ohm series resistance, which the solver cannot balance (``doc/design-notes.md``).
+     - ``ac`` lp dc level less vcm 1.4 / 5.9 / -2.0 mV; own rows ``half_a_q`` and ``half_b_q`` 0.671 / 0.651 / 0.688 and 0.705 / 0.683 / 0.722; the fault ``int2_cap_as_c1`` is still caught by ``half_a_q``.

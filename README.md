@@ -34,7 +34,7 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.940 | 1.006 | 0.938 | ac |
 | Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.009 (code 19) | 1.005 (code 16) | 1.007 (code 19) | trim |
 | Low-pass Q at code 16 | 0.601 to 0.813 | 0.703 | 0.692 | 0.704 | ac |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.689 / 0.693 | 0.676 / 0.681 | 0.695 / 0.699 | halves |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.671 / 0.705 | 0.651 / 0.683 | 0.688 / 0.722 | halves |
 | Q over the codes that trim can use | 0.601 to 0.813 | 0.690 to 0.712 | 0.679 to 0.707 | 0.683 to 0.721 | trim |
 | Passband gain at 10 kHz | ±1 dB | 0.21 | 0.20 | 0.10 | ac |
 | THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -47.8 | -43.3 | -50.7 | thd |
@@ -43,11 +43,15 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Wake-up to 10 mV, input at vcm + 0.5 V | ≤ 5 us | 2.70 | 3.06 | 2.41 | wake |
 | Overshoot, 50 mV step | ≤ 10 % | 3.6 | 3.0 | 3.9 | step |
 | Output stage phase margin, lowest of three levels | ≥ 45 deg | 70.1 | 71.4 | 58.4 | ivloop |
+| Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi |
+| Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi |
+| Input stage THD, 100 kHz, 1 Vpp | ≤ -55 dBc | -62.5 | -61.5 | -59.8 | vi |
+| Input stage lowest Vds over vcm ± 0.5 V | ≥ 0.15 V | 0.60 | 0.27 | 0.92 | vi |
 | Supply current, active, code 16 | ≤ 300 uA | 270.1 | | | supply |
 | Supply current, powered down, 85 C | ≤ 100 nA | 2.1 | | | supply |
 | lp dc level less vcm | ±50 mV | -12.1 | 12.5 | -27.6 | ac |
 
-Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.943 to 0.969 over the three corners. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.894 to 0.949 over the three corners. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
 
 `make crossings` runs every bench at four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Every row is met at all four; the results are in `doc/crossings.txt`, schematic, from its last run. The tightest figures are f0 at code 16 with cold MOS and low passives (1.283 MHz against 1.3 MHz), f0 at code 31 with hot MOS and high passives (0.960 MHz, enough for trim to reach 0.95 MHz), and the dynamic range there (50.6 dB). This run is not part of CI.
 
@@ -65,7 +69,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, ivloop) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, psrr, ivloop, vi) at one corner. `make crossings` runs every bench at the four crossings, outside CI, and rewrites `doc/crossings.txt`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 

@@ -22,6 +22,12 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Phase lag of the folding mirrors.** The first cut used 60/6 PMOS diodes and copies (360 um2 each, for flicker noise). Their gate capacitance put a pole near 12 MHz, and the stage lagged 8.5 deg at 1 MHz. Together with the output stage this made the low-pass response too far from second order for f0 and Q to be fitted. The mirrors are now 30/3 (3.2 deg at 1 MHz).
 
+**Well junctions of the input pair.** The pair's bodies sit on their sources, so each device has its own p-well in one deep n-well tied to vdd. The p-well junctions (250 um2 and 64 um each) load taila and tailb with about 71 fF at 2.4 V of reverse bias, and the deep n-well junction (1000 um2, 130 um) sits between vss and vdd. With the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` and `_ps2dn` subcircuits from `libs.tech/combined`, the whole filter's operating point at tt put lp at 1.076 V, the ac fit missed by 3.2 %, and the halves gave Q = 0.900 and 0.868. Those subcircuits carry rs = 900e-12 ohm, which the area divides into a few pico-ohms. A lone junction at 0.9 V against 3.3 V then draws 2.4 pA from its cathode and none from its anode: the solver has lost the current balance at the anode node, so the lossless loop's operating point can land anywhere that residual allows. Because the error sits in the matrix itself, solver options such as nodesets or gmin stepping do not reach it. `ip/vi_stage.sp` now holds the kit's cards without rs, as in the kit's own `pw2dn_noresistor`. lp then sits within 6 mV of vcm at every corner, and the halves' Q is 0.651 to 0.722.
+
+A first version of these cards took cj from the kit's corner parameters. Each reference to them draws a random number, which reshuffled every mismatch sample of the filter (lp offset in sample 1 went from 60 to -128 mV). The cards therefore use the typical cj at every corner. The kit's corners move cj by ±21 %, which moves half a's Q by less than 0.003.
+
+The junctions couple vdd into the source nodes as a common-mode current, which the balanced core cancels only as well as its halves match. Supply rejection at 1 MHz and ss_cold fell from 33.4 to 31.0 dB.
+
 ## Bias and tuning DAC
 
 **Copies from wide devices.** Single wide copy devices have a higher threshold than the W = 1 reference units, and the I_T and output-stage copies came out at half their targets. Every precise copy is now built from reference units.
