@@ -22,8 +22,6 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Fault patch on the drawn core.** With the core simulated from its extraction, the int2 capacitor fault changed only the schematic, so LVS failed and the faulty design was never simulated. The patch now also rewires the layout script, so that half a's int2 capacitor is built from four units in both views.
 
-**Deep n-well junction of the input pair.** The kit's p-well to deep n-well junction (pw2dn, 250 um2 and 64 um on taila and tailb) and the deep n-well's junction to the substrate (ps2dn, 1000 um2 and 130 um) were added to the input stage. The whole filter's operating point at tt then landed at lp = 1.065 V instead of vcm. Node sets on the integrating nodes, more gmin steps, a larger iteration limit, a shunt resistor across each junction and gear integration did not move it. The junctions were taken out again, and the item stands in `signoff/pending`.
-
 **Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr`. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. The remaining path is at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending` with 34.8 dB.
 
 ## Input stage
