@@ -37,7 +37,9 @@ xcl3 gate pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=
 xcl4 gate pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* 0.8 pF sets the ota gain-bandwidth near 5 MHz, which sets the phase lag at 1 MHz
+* 0.72 pf sets the ota gain-bandwidth near 5 mhz, which sets the phase lag at 1 mhz.
+* at 0.8 pf the stage's pole bent the filter's response past the second-order fit,
+* and at 0.65 pf the phase margin fell to 45 deg at ff, 85 c.
 * 60 kohm puts the zero in the left half plane. 70 kohm flattened the loop gain
 * above crossover and left 5 dB of gain margin at ss, -40 C
 xrz1 first zero_1 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -46,7 +48,7 @@ xrz3 zero_2 zero_3 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz4 zero_3 zero_4 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz5 zero_4 zero_5 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz6 zero_5 zero vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcc zero gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc zero gate sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * follower and its 10 uA source
 * at out = vcm - 0.5 V it carries 15 uA in weak inversion, so its gate stays
