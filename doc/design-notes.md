@@ -38,6 +38,8 @@ A first version of these cards took cj from the kit's corner parameters. Each re
 
 The junctions couple vdd into the source nodes as a common-mode current, which the balanced core cancels only as well as its halves match. Supply rejection at 1 MHz and ss_cold fell from 33.4 to 31.0 dB.
 
+**Halves under the well junctions.** With the input pair's well junctions and the wider tails, the halves bench missed its second-order fit by 3.5 % at ss_cold and read half a's f0 11 % above half b's. The bench drove in alone, so only taila moved, and its capacitance gave half a's input current a lead that half b's lacked. The bench now drives in and vcm in antiphase with half the amplitude each. Both source nodes then move, each half sees the same lead, and the fit holds at every corner and crossing (f0 ratio of the halves 1.04 to 1.05).
+
 ## Bias and tuning DAC
 
 **Copies from wide devices.** Single wide copy devices have a higher threshold than the W = 1 reference units, and the I_T and output-stage copies came out at half their targets. Every precise copy is now built from reference units.
@@ -57,6 +59,8 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 **Bandwidth.** The first output stage had 4.5 MHz of closed-loop bandwidth and lagged about 17 deg at 1 MHz. A smaller Miller capacitor, a faster second stage and a stronger follower bring the lag to 11.5 deg, with at least 56 deg of phase margin at every corner and level. Pushing the crossover to 13 to 18 MHz made the loop oscillate, because the follower pole (about 25 MHz), the gate node and R_O with the inn capacitance (10.7 MHz) all sit there. A capacitor across R_O gained little margin and was not kept. The remaining lag is carried as excess delay in the f0 and Q fit.
 
 **Bottom of the swing at ss_cold.** With an 18 uA source the 200 um follower carried 23 uA at out = vcm - 0.5 V, and its gate reached 0.1 V at out = 1.20 V. THD of the whole filter at ss_cold was -23.5 dBc at vcm = 1.6 V. The source went to 10 uA and the follower to 300 um, which lowers that point to 1.17 V and the stage's supply from 26.8 to 19.7 uA. The weaker follower pole then left 5.2 dB of gain margin at ss_cold with the 70 kOhm Miller resistor, and the closed loop peaked by 2.7 dB. 60 kOhm restores 7.2 dB. The lag at 1 MHz rises from 11.5 to 14.9 deg, and the fitted f0 at code 16 falls by 1.6 %. At vcm = 1.6 V the filter's THD improves to -31.5 dBc, but the lowest vcm at which it stays within -40 dBc is still 1.71 V. Below that the input tails in bias_dac set the distortion: taila falls to 0.24 V at vcm = 1.65 V, and with ideal tail sinks in their place THD is -53.7 dBc there.
+
+**Output stage lag and the second-order fit.** With the 10 uA follower, a 0.8 pF Miller capacitor gave the stage 14.9 deg of lag at 1 MHz. Its pole then bent the filter's magnitude near 2 f0 by more than the fit allows (3.0 % at code 21 at tt, 3.5 % for the halves at ss_cold), and trim failed at three of the seven corners of `make crossings`. At 0.65 pF the phase margin fell to 44.9 deg at ff_hot against 45 deg. At 0.72 pF the lag is 13.7 deg at tt, the margin 62.3 / 64.2 / 49.8 deg, and trim fits every code at all seven corners.
 
 ## Benches and measurement
 
