@@ -1,5 +1,6 @@
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 
@@ -43,18 +44,58 @@ def split_where(where):
     return corner, parsed
 
 
-def corner_table(values, corners):
-    """Markdown table, one line a row and one column a corner."""
+def read_limits(config):
+    """{row: (min, max, stretch)} of every [[spec]] row of a configuration and
+    the files that it includes."""
+    limits = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        include = data.get("include", [])
+        pending.extend(Path(name) for name in ([include] if isinstance(include, str) else include))
+        for row in data.get("spec", []):
+            limits[row["name"]] = (row.get("min"), row.get("max"), bool(row.get("stretch", False)))
+    return limits
+
+
+def limit_text(limit):
+    low, high, stretch = limit
+    text = f"{low:g} to {high:g}" if low is not None and high is not None else f"min {low:g}" if low is not None else f"max {high:g}"
+    return text + " (stretch)" if stretch else text
+
+
+def misses(value, limit):
+    low, high, _ = limit
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
+def corner_table(values, corners, limits=None):
+    """Markdown table, one line a row and one column a corner. With limits,
+    a figure outside its row's limit is marked, and the misses are listed."""
     rows = sorted({row for row, _ in values})
     units = {row: unit for (row, _), (_, unit, _) in values.items()}
-    lines = ["| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    header = "| Row | Unit | " + ("Limit | " if limits else "") + " | ".join(corners) + " |"
+    lines = [header, "|---|---|" + ("---|" if limits else "") + "---|" * len(corners)]
+    missed = []
     for row in rows:
+        if limits is not None and row not in limits:
+            raise RecordError(f"row {row} has no limit in the configuration")
         cells = []
         for corner in corners:
             found = [value for (name, where), (value, _, _) in values.items() if name == row and split_where(where)[0] == corner]
-            cells.append(f"{min(found):.4g} to {max(found):.4g}" if len(found) > 1 else f"{found[0]:.4g}" if found else "")
-        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n"
+            cell = f"{min(found):.4g} to {max(found):.4g}" if len(found) > 1 else f"{found[0]:.4g}" if found else ""
+            if limits and any(misses(value, limits[row]) for value in found):
+                cell += " (miss)"
+                missed.append(f"{row} at {corner}")
+            cells.append(cell)
+        limit = f"{limit_text(limits[row])} | " if limits else ""
+        lines.append(f"| {row} | {units[row]} | {limit}" + " | ".join(cells) + " |")
+    text = "\n".join(lines) + "\n"
+    if limits is not None:
+        text += "\nMissed: " + (", ".join(missed) if missed else "none") + ".\n"
+    return text
 
 
 def sweep_table(values, row, parameter, corners):
@@ -105,14 +146,16 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high"]
 
 
-def write_crossings(folder, target):
+def write_crossings(folder, target, config="crossings/musbiquad.toml"):
     values = read_values(Path(folder) / "values.csv")
+    limits = read_limits(config)
     text = ("<!-- written by make crossings (python3 -m musbiquad.record crossings) from signoff run "
             "crossings/musbiquad.toml; do not edit -->\n\n# Crossings\n\n"
             "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the four pairings "
             "that they leave out, with the core simulated from its extraction and the other blocks from "
-            "their schematics. A range is the spread over the mismatch samples or the swept settings of a row.\n\n")
-    text += corner_table(values, CORNERS + CROSSINGS)
+            "their schematics. A range is the spread over the mismatch samples or the swept settings of a row. "
+            "A figure outside its row's limit is marked; stretch rows gate nothing.\n\n")
+    text += corner_table(values, CORNERS + CROSSINGS, limits)
     Path(target).write_text(text)
 
 

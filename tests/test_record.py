@@ -59,3 +59,24 @@ def test_a_where_with_a_sample_and_a_setting_is_split():
 def test_an_unparsed_where_fails():
     with pytest.raises(record.RecordError, match="unparsed"):
         record.split_where("tt vcm")
+
+
+def test_the_corner_table_marks_and_lists_misses(tmp_path):
+    body = "psrr,tt,32.5,dB,schematic\npsrr,ss_cold,41,dB,schematic\n"
+    limits = {"psrr": (40, None, False)}
+    table = record.corner_table(record.read_values(write(tmp_path, body)), ["tt", "ss_cold"], limits)
+    assert "| psrr | dB | min 40 | 32.5 (miss) | 41 |" in table
+    assert "Missed: psrr at tt." in table
+
+
+def test_a_row_without_a_limit_fails(tmp_path):
+    values = record.read_values(write(tmp_path, "lp_q,tt,0.7,,schematic\n"))
+    with pytest.raises(record.RecordError, match="no limit"):
+        record.corner_table(values, ["tt"], {})
+
+
+def test_limits_are_read_through_includes(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "lp_q"\nfigure = "ac.lp_q"\nmin = 0.6\nmax = 0.8\n')
+    (tmp_path / "main.toml").write_text(f'include = "{tmp_path}/limits.toml"\n[[spec]]\nname = "dr"\nfigure = "n.dr"\nmin = 53\nstretch = true\n')
+    limits = record.read_limits(tmp_path / "main.toml")
+    assert limits == {"lp_q": (0.6, 0.8, False), "dr": (53, None, True)}
