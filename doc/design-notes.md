@@ -22,7 +22,7 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Fault patch on the drawn core.** With the core simulated from its extraction, the int2 capacitor fault changed only the schematic, so LVS failed and the faulty design was never simulated. The patch now also rewires the layout script, so that half a's int2 capacitor is built from four units in both views.
 
-**Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr`. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. The remaining path is at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending` with 34.8 dB.
+**Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr` on the schematic. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. On the extracted core with the input pair's well junctions, which couple vdd into the source nodes, the last `make crossings` run gives 32.5 / 30.2 / 28.0 dB, lowest at 1 MHz. The remaining paths are at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending`.
 
 ## Input stage
 
