@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round; R10 to R13 from a second reading of the plan and the specification; R14 from the first crossing run; R20 from the review of the first landing. Results are from ``signoff run signoff/musbiquad.toml``, run whole by ``.ci/run``, on the schematic (every block on transistors, estimated wire loads), at tt / ss_cold / ff_hot, unless a row says otherwise. Crossing results are from ``make crossings`` (``doc/crossings.txt``), also on the schematic.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, and R15 to R23 from a review of the first landing, which read its netlists and ran its benches. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A single-ended core at tt, code 16, 100 kHz and 1 Vpp: the mirror's square law gives HD2 = m/8, and the loop suppresses a distortion injected at Io1 only by about 0.28 at 200 kHz, so THD is about -36 dBc.
      - high
      - Balanced core: two KHN halves driven by +i and -i, lp and bp taken as their differences.
-     - ``thd`` at every corner: -47.8 / -43.3 / -50.7 dBc (tt / ss_cold / ff_hot). ``trim`` THD at the trimmed code: -47.9 / -43.3 / -51.2 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``) hold each half's Q at 0.676 to 0.699; the planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
+     - ``thd`` at every corner: -50.6 / -48.7 / -51.1 dBc. ``trim`` THD at the trimmed code: -51.9 / -48.7 / -52.6 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``): 0.683 / 0.664 / 0.702 and 0.709 / 0.685 / 0.730. The planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
    * - R2
      - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
      - high
      - Source-coupled pair with R_S between the sources, tails from bias_dac, bodies tied to sources.
-     - ``thd`` and ``ac`` gain at every corner; passband gain 0.10 to 0.21 dB. Bench ``vi`` (``tb_vi_stage``, the stage alone), own rows: THD -62.5 / -61.5 / -59.8 dBc against -55 dBc; gm R_S 24.2 / 33.3 / 18.3 against 10; current per volt within -1.4 / -2.7 / -0.3 % of 1/(R_S + 2/gm) against ±5 %.
+     - ``thd`` and ``ac`` gain at every corner, passband gain 0.08 / 0.09 / -0.03 dB. Bench ``vi`` (the stage alone), own rows: THD -62.5 / -61.5 / -59.8 dBc against -55 dBc, gm R_S 24.2 / 33.3 / 18.3 against 10, current per volt -1.4 / -2.7 / -0.3 % from 1/(R_S + 2/gm) against ±5 %.
    * - R3
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 2.70 / 3.06 / 2.41 us. Own row ``vi_headroom`` (bench ``vi``): lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.14 / 3.66 / 2.75 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
      - Tails come from bias_dac and open in power-down; in and vcm drive gates only.
-     - ``supply`` off current at tt and 85 C: 2.1 nA against 100 nA.
+     - ``supply`` off current at tt and 85 C: 2.63 nA against 100 nA.
    * - R5
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
-     - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds equals its diode's (measured within 35 mV at every corner).
-     - ``ac`` Q at every corner: 0.703 / 0.692 / 0.704; 10 mismatch samples at tt: 0.666 to 0.745. Q over vdd at tt: not yet run.
+     - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds equals its diode's (measured within 35 mV at every corner when the core was built).
+     - ``ac`` Q at every corner: 0.716 / 0.697 / 0.727; over 10 mismatch samples at tt 0.673 to 0.725. Q over vdd at tt has not been run.
    * - R6
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
-     - Trim sweeps all 32 codes, checks every code's lp dc level (within 50 mV of vcm), fits f0 and Q with the tested package, which fails on a missing -90 deg crossing, checks that f0 rises with code and picks the nearest.
-     - ``trim`` at every corner (codes 19 / 16 / 19); pytest cases ``test_missing_crossing_fails`` and ``test_trim_with_f0_falling_fails`` pass.
+     - Trim sweeps all 32 codes, checks every code's lp dc level, fits f0 and Q with the tested package, checks that f0 rises with code and picks the nearest. The dc check sits at 250 mV, between mismatch offset and a wrong loop state. Codes that cannot be fitted are left out only where they are the lowest codes and lie below the untrimmed range.
+     - ``trim`` at every corner, f0 1.008 / 0.999 / 1.003 MHz; pytest cases ``test_missing_crossing_fails``, ``test_trim_with_f0_falling_fails`` and the cases of ``usable_curve`` in ``tests/test_trimmed_runs.py`` pass.
    * - R7
      - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
      - medium
@@ -51,39 +51,79 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
      - high
      - Zero-dc difference current into a transimpedance stage: OTA referenced to vcm, PMOS follower, R_O feedback.
-     - ``ac`` lp dc level less vcm: -12.1 / 12.5 / -27.6 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 70.1 / 71.4 / 58.4 deg.
+     - ``ac`` lp dc level less vcm: 1.4 / 5.9 / -2.0 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 62.3 / 64.2 / 49.8 deg.
    * - R9
      - ss MOS at -40 C with low MIM capacitance: f0 at code 16 of 1.32 to 1.37 MHz, above 1.3 MHz, at a crossing that the sign-off corners do not pair.
      - medium
-     - Code 16 centred below 1 MHz (0.940 MHz at tt), N0 = 2.
-     - ``make crossings``: f0 at code 16 is 1.283 MHz with ss, -40 C and low passives, 1.132 MHz with typical passives; every row is met at all four crossings.
+     - Code 16 centred below 1 MHz (0.944 MHz at tt on the extracted core), N0 = 2.
+     - ``make crossings``: f0 at code 16 is 1.190 MHz with ss, -40 C and low passives, 1.090 MHz with typical passives.
    * - R10
      - The input stage's fixed I_T reaches the sum node and, with nothing stated about the node's dc balance, sets int2's bias; Q then follows the code (0.94 at the code that lowers f0 by 25 %).
      - high
      - Each sum node gets 2 I_B(code) from bias_dac and a fixed sink of I_T, so both integrators of a half carry I_B(code) at every code.
-     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz spans 0.690 to 0.712 at tt and 0.679 to 0.721 over the corners; 0.682 to 0.718 over the crossings.
+     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz, lowest 0.697 / 0.662 / 0.711 and highest 0.717 / 0.705 / 0.743; over the seven corners of ``make crossings`` 0.635 to 0.743.
    * - R11
      - THD checked at code 16 only; at the lowest code that trim picks, with cold MOS and low MIM capacitance, the signal-to-bias ratio reaches 0.51 and the sum of the three blocks is about -37 dBc.
      - medium
      - THD measured at each corner's trimmed code by the trim bench, to the same limit.
-     - Own row ``thd_trimmed``: -47.9 / -43.3 / -51.2 dBc. At the crossing of ss, -40 C and low passives: -42.8 dBc (``make crossings``).
+     - Own row ``thd_trimmed``: -51.9 / -48.7 / -52.6 dBc. At the crossing of ss, -40 C and low passives: -42.4 dBc (``make crossings``).
    * - R12
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
      - ``ivloop`` carries 150 fF at inn as the estimate of the summer's drains and wiring, and reports the lowest margin of out = vcm and vcm ± 0.5 V.
-     - ``ivloop``: 70.1 / 71.4 / 58.4 deg, lowest at out = vcm + 0.5 V.
+     - ``ivloop``: 62.3 / 64.2 / 49.8 deg, lowest at out = vcm + 0.5 V.
    * - R13
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
      - medium
-     - f0 at code 16 is 0.940 MHz at tt. It sits above the 0.92 MHz that the case suggests, because the opposite crossing (R14) needs the top code to reach 0.95 MHz.
-     - ``make crossings``: 1.283 MHz at this crossing; ``ac`` at the sign-off corners: 0.940 / 1.006 / 0.938 MHz.
+     - f0 at code 16 centred near 0.94 MHz at tt, because the opposite crossing (R14) needs the top code to reach 0.95 MHz.
+     - ``make crossings``: 1.190 MHz at this crossing; ``ac`` at the sign-off corners: 0.944 / 0.998 / 0.939 MHz.
    * - R14
      - The plan takes f0 as I_B^0.6. The core's diodes (5.5/6 um) sit in strong inversion and give I_B^0.45, so code 31 lifts f0 by 1.31, not 1.44. With ff, 85 C, 3.6 V and high passives, f0 at code 16 was 0.696 MHz and trim reached only 0.911 MHz at code 31.
      - medium
-     - I_B(16) raised to 10.2 uA and the MIM unit to 1.08 pF, which re-centres f0 with less THD at the low trimmed codes. The bias units that feed the core were made longer, which cuts their noise and keeps the dynamic range above 50 dB (three attempts in ``doc/design-notes.md``).
-     - ``make crossings``: 0.738 MHz at code 16 and 0.960 MHz at code 31 at this crossing; dynamic range 50.6 dB.
+     - I_B(16) raised to 10.2 uA with the MIM unit re-centred, which gives less THD at the low trimmed codes. The bias units that feed the core were made longer, which cuts their noise (three attempts in ``doc/design-notes.md``).
+     - ``make crossings`` at this crossing: f0 0.782 MHz at code 16 and 1.005 MHz after trim; dynamic range at the trimmed code (code 31) 49.9 dB against the own row's 50 dB, unmet and in ``signoff/pending``.
+   * - R15
+     - Output offset over mismatch: lp -138 to +181 mV from vcm over 10 samples at tt. Every class-A dc current that meets at a sum node reaches lp 1:1.
+     - high
+     - An offset budget by device. The core's PMOS mirrors went from 20/2 to 8/8, and bias_dac's copies into the sum nodes were made longer (I_B sources 2.5/6, I_B sinks 2/8, I_T removal 2/12), which cut bias_dac's share from about 31 to 22 mV rms (``doc/design-notes.md``). The input tails, the largest share left in bias_dac at that point, were then widened to w/l 4 for headroom (R19), which also gives them four times the gate area. No budget by device has been run since.
+     - Own row ``lp_offset_mismatch`` (10 samples at tt, ±100 mV): -83.0 to 70.8 mV, met. Stretch row (±50 mV): missed. The margin is thin: sigma is about 40 to 50 mV, and a different draw of 10 samples reached -128 mV.
+   * - R16
+     - THD over mismatch: -41.1 dBc at ss_cold over 10 samples (nominal -43.3), because mismatched halves cancel less even order.
+     - medium
+     - The matching of R15, and input tails at w/l 4 that stay saturated at the bottom of the input range (R19).
+     - Own row ``thd_mismatch`` (10 samples at ss_cold, at most -40 dBc): -50.9 to -45.2 dBc.
+   * - R17
+     - Flicker noise sets the dynamic range: 538 of 925 uV at tt is 1/f, and the margin is 1.0 dB at ss_cold.
+     - medium
+     - Gate area where the breakdown points: the core's PMOS mirrors at 8/8, bias_dac's copies into the core longer.
+     - Own row ``dynamic_range_trimmed``, at the code that trim picks: 52.3 / 52.1 / 53.1 dB. The stretch row at 53 dB is missed at tt and ss_cold.
+   * - R18
+     - Supply current measured at code 16, while trim picks code 19 at tt and mismatch moves the code up to about 21 (316 uA at code 21).
+     - high
+     - The supply bench trims first and measures at the code that trim picks. Margin was won back in the output stage, whose follower went from 18 to 10 uA (the stage from 27 to 20 uA).
+     - Locked ``supply_active`` at the trimmed code: 273.6 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 266.5 to 279.5 uA against 300 uA.
+   * - R19
+     - The output clips near 1.1 V at ss_cold: THD -14.3 dBc at vcm = 1.5 V, -39.6 at 1.7 V, while the benches hold vcm at 1.8 V.
+     - high
+     - The cause was mostly the input tails, not the output stage: 2/2 units left saturation at taila = 0.24 V. They are now w/l 4 units. The output follower went to 300 um at 10 uA, which lowers the stage's own floor to 1.17 V at ss_cold. ``make vcm-range`` records THD over vcm (``doc/vcm_range.md``), from which the stated range is 1.65 to 2.0 V.
+     - Own rows at ss_cold: ``thd_vcm_low`` (vcm = 1.65 V) -42.6 dBc and ``thd_vcm_high`` (vcm = 2.0 V) -43.2 dBc, against -40 dBc. Block rows ``output_stage_floor``: 0.99 / 1.17 / 0.83 V.
    * - R20
      - The input pair's bodies are tied to its sources, which needs isolated p-wells in a deep n-well, and their junctions were missing from the schematic. Added with the kit's subcircuits, they moved the whole filter's operating point at tt to lp = 1.076 V and the halves' Q to 0.900 and 0.868.
      - medium
-     - The p-well junctions (250 um2, 64 um each) on taila and tailb and the deep n-well junction (1000 um2, 130 um) on vdd, from the kit's cards without their 900e-12 ohm series resistance, which the solver cannot balance (``doc/design-notes.md``).
-     - ``ac`` lp dc level less vcm 1.4 / 5.9 / -2.0 mV; own rows ``half_a_q`` and ``half_b_q`` 0.671 / 0.651 / 0.688 and 0.705 / 0.683 / 0.722; the fault ``int2_cap_as_c1`` is still caught by ``half_a_q``.
+     - The p-well junctions (250 um2, 64 um each) on taila and tailb and the deep n-well junction (1000 um2, 130 um) on vdd, from the kit's cards without their 900e-12 ohm series resistance, which the solver cannot balance. The halves bench drives in and vcm in antiphase, so that both halves see the same lead from the source nodes (``doc/design-notes.md``).
+     - ``ac`` lp dc level less vcm 1.4 / 5.9 / -2.0 mV. Own rows ``half_a_q`` and ``half_b_q``: 0.683 / 0.664 / 0.702 and 0.709 / 0.685 / 0.730. The fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
+   * - R21
+     - Supply rejection about 27 dB from vdd to lp, with no row.
+     - medium
+     - A bench from vdd (with en tied to it) to lp at 1 kHz, 100 kHz and 1 MHz, and an own row at 40 dB. Three attempts (longer PMOS output copies, bias decoupling, wider lp and bp copies) are in ``doc/design-notes.md``.
+     - Own row ``psrr``: 32.5 / 30.2 / 28.0 dB against 40 dB, unmet and in ``signoff/pending``.
+   * - R22
+     - Wake measured from a forced 0 V start: from the real powered-down state (lp floating near 2.7 V) with the input at vcm - 0.5 V it took 3.57 us at ss_cold.
+     - low
+     - The wake bench starts from the powered-down operating point and runs both input extremes.
+     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.14 / 3.66 / 2.75 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.96 / 3.53 / 2.63 us.
+   * - R23
+     - Band-pass centre from the phase-zero crossing reads 0.816 MHz at tt against a magnitude peak at 0.944 MHz, pulled down by 40 ns of excess delay.
+     - low
+     - The band-pass centre is its magnitude peak, refined by a parabola on a log axis.
+     - pytest case ``test_bandpass_centre_is_not_pulled_by_excess_delay`` on a computed band-pass with delay.

@@ -19,7 +19,7 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | in | input | vcm ± 0.5 V | signal, a gate only |
-| vcm | input | 1.8 V | common mode, gates only |
+| vcm | input | 1.65 to 2.0 V, 1.8 V nominal | common mode, gates only |
 | iref | input | 5 uA | reference current, sunk from the pin at all times |
 | en | input | 0 / vdd | 1 = active, 0 = powered down |
 | code4..code0 | input | 0 / vdd | tuning code, mid code 16 = 10000 |
@@ -27,33 +27,45 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone, simulated on the schematic (every block on transistors, estimated wire loads; no block is drawn yet). Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
+Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone. The core (the four integrators with their MIM capacitors and the summer) is simulated from its Magic extraction (capacitance), the other blocks (vi_stage, bias_dac, iv_output) from their schematics with estimated wire loads between blocks. Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.940 | 1.006 | 0.938 | ac |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.009 (code 19) | 1.005 (code 16) | 1.007 (code 19) | trim |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.703 | 0.692 | 0.704 | ac |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.671 / 0.705 | 0.651 / 0.683 | 0.688 / 0.722 | halves |
-| Q over the codes that trim can use | 0.601 to 0.813 | 0.690 to 0.712 | 0.679 to 0.707 | 0.683 to 0.721 | trim |
-| Passband gain at 10 kHz | ±1 dB | 0.21 | 0.20 | 0.10 | ac |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -47.8 | -43.3 | -50.7 | thd |
-| THD at the trimmed code | ≤ -40 dBc | -47.9 | -43.3 | -51.2 | trim |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise) | ≥ 50 dB | 51.6 | 51.0 | 52.4 | noise |
-| Wake-up to 10 mV, input at vcm + 0.5 V | ≤ 5 us | 2.70 | 3.06 | 2.41 | wake |
-| Overshoot, 50 mV step | ≤ 10 % | 3.6 | 3.0 | 3.9 | step |
-| Output stage phase margin, lowest of three levels | ≥ 45 deg | 70.1 | 71.4 | 58.4 | ivloop |
-| Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi |
-| Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi |
-| Input stage THD, 100 kHz, 1 Vpp | ≤ -55 dBc | -62.5 | -61.5 | -59.8 | vi |
-| Input stage lowest Vds over vcm ± 0.5 V | ≥ 0.15 V | 0.60 | 0.27 | 0.92 | vi |
-| Supply current, active, code 16 | ≤ 300 uA | 270.1 | | | supply |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.1 | | | supply |
-| lp dc level less vcm | ±50 mV | -12.1 | 12.5 | -27.6 | ac |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.944 | 0.998 | 0.939 | ac | extracted core |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.008 | 0.999 | 1.003 | trim | extracted core |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.716 | 0.697 | 0.727 | ac | extracted core |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.683 / 0.709 | 0.664 / 0.685 | 0.702 / 0.730 | halves | extracted core |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.697 to 0.717 | 0.662 to 0.705 | 0.711 to 0.743 | trim | extracted core |
+| Passband gain at 10 kHz | ±1 dB | 0.08 | 0.09 | -0.03 | ac | extracted core |
+| lp dc level less vcm | ±50 mV | 1.4 | 5.9 | -2.0 | ac | extracted core |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -50.6 | -48.7 | -51.1 | thd | extracted core |
+| THD at the trimmed code | ≤ -40 dBc | -51.9 | -48.7 | -52.6 | trim | extracted core |
+| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc | | -42.6 / -43.2 | | thd | extracted core |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.8 | 52.1 | 53.5 | noise | extracted core |
+| Dynamic range at the trimmed code | ≥ 50 dB | 52.3 | 52.1 | 53.1 | trim | extracted core |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.14 / 2.96 | 3.66 / 3.53 | 2.75 / 2.63 | wake | extracted core |
+| Overshoot, 50 mV step | ≤ 10 % | 3.4 | 2.6 | 4.2 | step | extracted core |
+| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 32.5 | 30.2 | 28.0 | psrr | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 273.6 | | | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.63 | | | supply | extracted core |
+| Output stage phase margin, lowest of three levels | ≥ 45 deg | 62.3 | 64.2 | 49.8 | ivloop | schematic |
+| Output stage supply, one instance | ≤ 25 uA | 19.7 | 19.2 | 20.6 | output_stage | schematic |
+| Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 0.986 | 1.165 | 0.828 | output_stage | schematic |
+| Output stage THD alone | ≤ -55 dBc | -70.8 | -74.9 | -69.5 | output_stage | schematic |
+| Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
+| Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
+| Input stage THD, 100 kHz, 1 Vpp | ≤ -55 dBc | -62.5 | -61.5 | -59.8 | vi | schematic |
+| Input stage lowest Vds over vcm ± 0.5 V | ≥ 0.15 V | 0.60 | 0.27 | 0.92 | vi | schematic |
+| bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
+| bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), Q at code 16 spans 0.666 to 0.745 and f0 spans 0.887 to 0.980 MHz. The stretch rows are missed: THD reaches -43.3 dBc at ss_cold against -50 dBc, and wake-up takes 3.06 us at ss_cold against 2 us. The planted fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units) is caught by the half-a Q row, at 0.894 to 0.949 over the three corners. The Verilog-A model, the drawn core, the other planted faults and the datasheet are not built yet; `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.673 to 0.725, f0 spans 0.907 to 0.964 MHz, lp sits -83.0 to 70.8 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 266.5 to 279.5 uA. THD over 10 samples at ss_cold spans -50.9 to -45.2 dBc. The offset row is met with little margin: sigma is about 40 to 50 mV. The stretch rows are missed: THD at ss_cold against -50 dBc, wake-up at every corner against 2 us, offset against ±50 mV and dynamic range at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
 
-`make crossings` runs every bench at four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Every row is met at all four; the results are in `doc/crossings.txt`, schematic, from its last run. The tightest figures are f0 at code 16 with cold MOS and low passives (1.283 MHz against 1.3 MHz), f0 at code 31 with hot MOS and high passives (0.960 MHz, enough for trim to reach 0.95 MHz), and the dynamic range there (50.6 dB). This run is not part of CI.
+The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
+
+`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection and the own dynamic range row at the trimmed code with ff, 85 C, 3.6 V and high passives (49.9 dB against 50 dB at code 31), both in `signoff/pending`. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+
+The Verilog-A model, the summer-ratio fault and the datasheet are not built yet. `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
 
 ## Tools
 

@@ -52,6 +52,8 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
 
+**Input tails at the bottom of the input range.** THD at ss_cold fell to -39.6 dBc at vcm = 1.7 V and -36.8 dBc at 1.65 V. Giving the output stage a supply below vss changed nothing, while ideal tail sinks gave -54.4 dBc at both levels. With in = vcm - 0.5 V, taila sits at 0.24 to 0.29 V there, and the 2/2 tail units left saturation. The units are now 8/2, with the tail diode to match. At ss_cold, `signoff sim signoff/musbiquad.toml thd --at vcm=...` then gives -42.7 dBc at 1.65 V and -45.5 dBc at 1.7 V, and -48.9 dBc at 1.8 V (from -43.3). Their higher output resistance lowered the passband gain from 0.22 to 0.08 dB and f0 by 0.7 %, so the MIM unit went from 19 to 18.5 um.
+
 ## Output stage
 
 **Starved follower.** In the first cut the follower carried 2.4 uA at out = vcm + 0.5 V, and the loop had 38 deg of margin there. The follower source went to 10 uA, and later to 18 uA.
