@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the filter was built, with its cause and the fix. Figures are from simulations of the schematic at tt unless stated.
+Each entry is a failure met while the filter was built, with its cause and the fix. Figures come from `signoff sim signoff/musbiquad.toml` runs of the bench that each entry names, at tt unless stated. Entries marked (extracted) were run with the core simulated from its Magic extraction and the other blocks from their schematics. All others were run on the schematic.
 
 ## Core
 
@@ -16,7 +16,7 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Offset of the PMOS mirrors.** The first review's ten mismatch samples put lp -138 to +181 mV from vcm at tt. An offset budget by device (the change in lp for a 1-sigma shift of each device's threshold, from `signoff sim ... ac` with one device's mismatch at a time) put most of it in the core's 20/2 PMOS mirrors, which carry Io2 and the feedback currents and meet at the sum nodes 1:1. They went to 8/8 (64 um2, the same gate area in a longer device), which cut their share and their flicker noise. Over 10 samples at tt lp then spanned -67 to +115 mV (sigma about 44 mV). Of what is left, about 31 mV comes from bias_dac's copies into the sum nodes, 18.5 mV from the input stage's PMOS copies and 8 mV from the output mirrors.
 
-**Drawn core, f0 low after extraction.** The extracted core runs about 12 % below the schematic in f0: with 19 um MIM units, `signoff sim signoff/musbiquad.toml ac --corner tt` gives 1.063 MHz with `--schematic` and 0.930 MHz on the extraction. Magic reads the MIM about 5 % high, and the extraction adds 345 fF to each C1 node (x1a, x1b) and 500 fF to each C2 node (x2a, x2b), most of it the top-plate routes over the array. The 21 um units of the schematic were taken to 19 um, and the -Io2 copy from 6.2 to 6.5 um to bring Q back to 0.70. With the core extracted, the same bench gives f0 = 0.930 / 0.987 / 0.915 MHz and Q = 0.704 / 0.687 / 0.716 at tt / ss_cold / ff_hot.
+**Drawn core, f0 low after extraction (extracted).** The extracted core runs about 12 % below the schematic in f0: with 19 um MIM units, `signoff sim signoff/musbiquad.toml ac --corner tt` gives 1.063 MHz with `--schematic` and 0.930 MHz on the extraction. Magic reads the MIM about 5 % high, and the extraction adds 345 fF to each C1 node (x1a, x1b) and 500 fF to each C2 node (x2a, x2b), most of it the top-plate routes over the array. The 21 um units of the schematic were taken to 19 um, and the -Io2 copy from 6.2 to 6.5 um to bring Q back to 0.70. With the core extracted, the same bench gives f0 = 0.930 / 0.987 / 0.915 MHz and Q = 0.704 / 0.687 / 0.716 at tt / ss_cold / ff_hot.
 
 **Estimated wire loads and LVS.** The schematic carried capacitors for the estimated wiring of the core's nodes. LVS compares the schematic with the layout and refused the ideal capacitors, which have no drawn device. They left the core's schematic once it was drawn, since the extraction carries the real wiring.
 
@@ -32,13 +32,13 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Phase lag of the folding mirrors.** The first cut used 60/6 PMOS diodes and copies (360 um2 each, for flicker noise). Their gate capacitance put a pole near 12 MHz, and the stage lagged 8.5 deg at 1 MHz. Together with the output stage this made the low-pass response too far from second order for f0 and Q to be fitted. The mirrors are now 30/3 (3.2 deg at 1 MHz).
 
-**Well junctions of the input pair.** The pair's bodies sit on their sources, so each device has its own p-well in one deep n-well tied to vdd. The p-well junctions (250 um2 and 64 um each) load taila and tailb with about 71 fF at 2.4 V of reverse bias, and the deep n-well junction (1000 um2, 130 um) sits between vss and vdd. With the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` and `_ps2dn` subcircuits from `libs.tech/combined`, the whole filter's operating point at tt put lp at 1.076 V, the ac fit missed by 3.2 %, and the halves gave Q = 0.900 and 0.868. Those subcircuits carry rs = 900e-12 ohm, which the area divides into a few pico-ohms. A lone junction at 0.9 V against 3.3 V then draws 2.4 pA from its cathode and none from its anode: the solver has lost the current balance at the anode node, so the lossless loop's operating point can land anywhere that residual allows. Because the error sits in the matrix itself, solver options such as nodesets or gmin stepping do not reach it. `ip/vi_stage.sp` now holds the kit's cards without rs, as in the kit's own `pw2dn_noresistor`. lp then sits within 6 mV of vcm at every corner, and the halves' Q is 0.651 to 0.722.
+**Well junctions of the input pair (extracted).** The pair's bodies sit on their sources, so each device has its own p-well in one deep n-well tied to vdd. The p-well junctions (250 um2 and 64 um each) load taila and tailb with about 71 fF at 2.4 V of reverse bias, and the deep n-well junction (1000 um2, 130 um) sits between vss and vdd. With the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` and `_ps2dn` subcircuits from `libs.tech/combined`, the whole filter's operating point at tt put lp at 1.076 V, the ac fit missed by 3.2 %, and the halves gave Q = 0.900 and 0.868. Those subcircuits carry rs = 900e-12 ohm, which the area divides into a few pico-ohms. A lone junction at 0.9 V against 3.3 V then draws 2.4 pA from its cathode and none from its anode: the solver has lost the current balance at the anode node, so the lossless loop's operating point can land anywhere that residual allows. Because the error sits in the matrix itself, solver options such as nodesets or gmin stepping do not reach it. `ip/vi_stage.sp` now holds the kit's cards without rs, as in the kit's own `pw2dn_noresistor`. lp then sits within 6 mV of vcm at every corner, and the halves' Q is 0.651 to 0.722.
 
 A first version of these cards took cj from the kit's corner parameters. Each reference to them draws a random number, which reshuffled every mismatch sample of the filter (lp offset in sample 1 went from 60 to -128 mV). The cards therefore use the typical cj at every corner. The kit's corners move cj by ±21 %, which moves half a's Q by less than 0.003.
 
 The junctions couple vdd into the source nodes as a common-mode current, which the balanced core cancels only as well as its halves match. Supply rejection at 1 MHz and ss_cold fell from 33.4 to 31.0 dB.
 
-**Halves under the well junctions.** With the input pair's well junctions and the wider tails, the halves bench missed its second-order fit by 3.5 % at ss_cold and read half a's f0 11 % above half b's. The bench drove in alone, so only taila moved, and its capacitance gave half a's input current a lead that half b's lacked. The bench now drives in and vcm in antiphase with half the amplitude each. Both source nodes then move, each half sees the same lead, and the fit holds at every corner and crossing (f0 ratio of the halves 1.04 to 1.05).
+**Halves under the well junctions (extracted).** With the input pair's well junctions and the wider tails, the halves bench missed its second-order fit by 3.5 % at ss_cold and read half a's f0 11 % above half b's. The bench drove in alone, so only taila moved, and its capacitance gave half a's input current a lead that half b's lacked. The bench now drives in and vcm in antiphase with half the amplitude each. Both source nodes then move, each half sees the same lead, and the fit holds at every corner and crossing (f0 ratio of the halves 1.04 to 1.05).
 
 ## Bias and tuning DAC
 
@@ -46,13 +46,13 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Impact ionization at ff_hot.** I_B(16) read 13 % high at 3.6 V and 85 C because DAC units left at full Vds gain about 23 nA each from impact ionization. The DAC segments and the fixed feeds are cascoded.
 
-**Offset over mismatch.** Over 10 mismatch samples at tt, lp sat -56 to +60 mV from vcm (sigma 38 mV). `benches/tb_bias_dac.sp` prints the split between the a and b copy of each bias pair, and 100 nA injected into one node moves lp by 9.8 mV at x1a, 12.0 mV at x2a and -9.0 mV at taila. Over the same samples, bias_dac put 31 mV rms on lp: ibx1 17, tails 20, ibx2 15 and itx1 9 mV. The copies were given a longer L for a lower gm/id and more gate area. The I_B sources went from 2/3 to 2.5/6, the I_B sinks from 2/4 to 2/8 and the I_T removal units from 1/6 to 2/12, which halved each of their splits. The width of the I_B sources keeps them saturated at code 31 at ss, -40 C. Larger tails (4/4, 6/6 and 4/2) halved their split too, but their higher output resistance lowered lp gain by 0.1 to 0.2 dB and f0 by 0.4 to 0.5 %, so that trim picked code 20 at tt and the supply current rose from 287.6 to 296.2 uA. The tails therefore stay at 2/2. The bias_dac share fell to about 21 mV rms and wake-up at ss_cold rose by about 0.1 us. Sample 1 of the ac bench still carries about +100 mV from outside bias_dac.
+**Offset over mismatch (extracted).** Over 10 mismatch samples at tt, lp sat -56 to +60 mV from vcm (sigma 38 mV). `benches/tb_bias_dac.sp` prints the split between the a and b copy of each bias pair, and 100 nA injected into one node moves lp by 9.8 mV at x1a, 12.0 mV at x2a and -9.0 mV at taila. Over the same samples, bias_dac put 31 mV rms on lp: ibx1 17, tails 20, ibx2 15 and itx1 9 mV. The copies were given a longer L for a lower gm/id and more gate area. The I_B sources went from 2/3 to 2.5/6, the I_B sinks from 2/4 to 2/8 and the I_T removal units from 1/6 to 2/12, which halved each of their splits. The width of the I_B sources keeps them saturated at code 31 at ss, -40 C. Larger tails (4/4, 6/6 and 4/2) halved their split too, but their higher output resistance lowered lp gain by 0.1 to 0.2 dB and f0 by 0.4 to 0.5 %, so that trim picked code 20 at tt and the supply current rose from 287.6 to 296.2 uA. The tails therefore stay at 2/2. The bias_dac share fell to about 21 mV rms and wake-up at ss_cold rose by about 0.1 us. Sample 1 of the ac bench still carries about +100 mV from outside bias_dac.
 
 **Wake of the cascode bias.** On wake, the PMOS cascode line overshot to about vdd - Vth and waited for the slow I_T line, so the block took 0.66 us to settle at ss_cold. Smaller cascodes and a pcas sink copied from the ncas stack bring it to 0.40 us.
 
 **Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
 
-**Input tails at the bottom of the input range.** THD at ss_cold fell to -39.6 dBc at vcm = 1.7 V and -36.8 dBc at 1.65 V. Giving the output stage a supply below vss changed nothing, while ideal tail sinks gave -54.4 dBc at both levels. With in = vcm - 0.5 V, taila sits at 0.24 to 0.29 V there, and the 2/2 tail units left saturation. The units are now 8/2, with the tail diode to match. At ss_cold, `signoff sim signoff/musbiquad.toml thd --at vcm=...` then gives -42.7 dBc at 1.65 V and -45.5 dBc at 1.7 V, and -48.9 dBc at 1.8 V (from -43.3). Their higher output resistance lowered the passband gain from 0.22 to 0.08 dB and f0 by 0.7 %, so the MIM unit went from 19 to 18.5 um.
+**Input tails at the bottom of the input range (extracted).** THD at ss_cold fell to -39.6 dBc at vcm = 1.7 V and -36.8 dBc at 1.65 V. Giving the output stage a supply below vss changed nothing, while ideal tail sinks gave -54.4 dBc at both levels. With in = vcm - 0.5 V, taila sits at 0.24 to 0.29 V there, and the 2/2 tail units left saturation. The units are now 8/2, with the tail diode to match. At ss_cold, `signoff sim signoff/musbiquad.toml thd --at vcm=...` then gives -42.7 dBc at 1.65 V and -45.5 dBc at 1.7 V, and -48.9 dBc at 1.8 V (from -43.3). Their higher output resistance lowered the passband gain from 0.22 to 0.08 dB and f0 by 0.7 %, so the MIM unit went from 19 to 18.5 um.
 
 ## Output stage
 
@@ -60,9 +60,9 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Bandwidth.** The first output stage had 4.5 MHz of closed-loop bandwidth and lagged about 17 deg at 1 MHz. A smaller Miller capacitor, a faster second stage and a stronger follower bring the lag to 11.5 deg, with at least 56 deg of phase margin at every corner and level. Pushing the crossover to 13 to 18 MHz made the loop oscillate, because the follower pole (about 25 MHz), the gate node and R_O with the inn capacitance (10.7 MHz) all sit there. A capacitor across R_O gained little margin and was not kept. The remaining lag is carried as excess delay in the f0 and Q fit.
 
-**Bottom of the swing at ss_cold.** With an 18 uA source the 200 um follower carried 23 uA at out = vcm - 0.5 V, and its gate reached 0.1 V at out = 1.20 V. THD of the whole filter at ss_cold was -23.5 dBc at vcm = 1.6 V. The source went to 10 uA and the follower to 300 um, which lowers that point to 1.17 V and the stage's supply from 26.8 to 19.7 uA. The weaker follower pole then left 5.2 dB of gain margin at ss_cold with the 70 kOhm Miller resistor, and the closed loop peaked by 2.7 dB. 60 kOhm restores 7.2 dB. The lag at 1 MHz rises from 11.5 to 14.9 deg, and the fitted f0 at code 16 falls by 1.6 %. At vcm = 1.6 V the filter's THD improves to -31.5 dBc, but the lowest vcm at which it stays within -40 dBc is still 1.71 V. Below that the input tails in bias_dac set the distortion: taila falls to 0.24 V at vcm = 1.65 V, and with ideal tail sinks in their place THD is -53.7 dBc there.
+**Bottom of the swing at ss_cold (extracted).** With an 18 uA source the 200 um follower carried 23 uA at out = vcm - 0.5 V, and its gate reached 0.1 V at out = 1.20 V. THD of the whole filter at ss_cold was -23.5 dBc at vcm = 1.6 V. The source went to 10 uA and the follower to 300 um, which lowers that point to 1.17 V and the stage's supply from 26.8 to 19.7 uA. The weaker follower pole then left 5.2 dB of gain margin at ss_cold with the 70 kOhm Miller resistor, and the closed loop peaked by 2.7 dB. 60 kOhm restores 7.2 dB. The lag at 1 MHz rises from 11.5 to 14.9 deg, and the fitted f0 at code 16 falls by 1.6 %. At vcm = 1.6 V the filter's THD improves to -31.5 dBc, but the lowest vcm at which it stays within -40 dBc is still 1.71 V. Below that the input tails in bias_dac set the distortion: taila falls to 0.24 V at vcm = 1.65 V, and with ideal tail sinks in their place THD is -53.7 dBc there.
 
-**Output stage lag and the second-order fit.** With the 10 uA follower, a 0.8 pF Miller capacitor gave the stage 14.9 deg of lag at 1 MHz. Its pole then bent the filter's magnitude near 2 f0 by more than the fit allows (3.0 % at code 21 at tt, 3.5 % for the halves at ss_cold), and trim failed at three of the seven corners of `make crossings`. At 0.65 pF the phase margin fell to 44.9 deg at ff_hot against 45 deg. At 0.72 pF the lag is 13.7 deg at tt, the margin 62.3 / 64.2 / 49.8 deg, and trim fits every code at all seven corners.
+**Output stage lag and the second-order fit (extracted).** With the 10 uA follower, a 0.8 pF Miller capacitor gave the stage 14.9 deg of lag at 1 MHz. Its pole then bent the filter's magnitude near 2 f0 by more than the fit allows (3.0 % at code 21 at tt, 3.5 % for the halves at ss_cold), and trim failed at three of the seven corners of `make crossings`. At 0.65 pF the phase margin fell to 44.9 deg at ff_hot against 45 deg. At 0.72 pF the lag is 13.7 deg at tt, the margin 62.3 / 64.2 / 49.8 deg, and trim fits every code at all seven corners.
 
 ## Benches and measurement
 
@@ -74,7 +74,9 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Saved vectors.** `.save v(lp)` left `v(vcm)` unsaved, so the dc check after `.op` failed in the step and thd benches. Both save `v(vcm)` too.
 
-**Operating-point check of trim under mismatch.** Trim refused every code whose lp sat more than 50 mV from vcm, to catch a wrong operating point of the lossless loop, which puts lp 0.7 V or more away. Over 10 mismatch samples at tt, the supply bench (which trims first) then failed in 5 samples, where lp sat 50 to 70 mV from vcm, smoothly over the codes. That is offset, not a wrong state. At 100 mV the check still failed one sample, whose offset grows with code to 101 mV at code 25. The check now sits at 250 mV, between mismatch offset and a wrong state. Offset keeps its own rows (50 mV nominal, 100 mV over mismatch at code 16).
+**Operating-point check of trim under mismatch (extracted).** Trim refused every code whose lp sat more than 50 mV from vcm, to catch a wrong operating point of the lossless loop, which puts lp 0.7 V or more away. Over 10 mismatch samples at tt, the supply bench (which trims first) then failed in 5 samples, where lp sat 50 to 70 mV from vcm, smoothly over the codes. That is offset, not a wrong state. At 100 mV the check still failed one sample, whose offset grows with code to 101 mV at code 25. The check now sits at 250 mV, between mismatch offset and a wrong state. Offset keeps its own rows (50 mV nominal, 100 mV over mismatch at code 16).
+
+**Unfitted lowest codes under mismatch (extracted).** In one of 10 mismatch samples at tt (`signoff sim ... supply --samples 10`), the response at code 0 fitted only with 244 ns of excess delay, Q = 0.33 and a gain of 0.49, and the fit refused it, so trim failed as a whole. At the lowest codes I_B is small against the fixed class-A currents, and mismatch there takes the response far from second order. Such codes never matter to trim, because f0 rises with code. Trim now leaves out unfitted codes only when they are the lowest codes and the first fitted code lies below 0.7 MHz, and fails otherwise.
 
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
