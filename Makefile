@@ -6,7 +6,7 @@ JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
 BENCHES := ac halves trim thd noise wake supply step psrr ivloop bias_dac output_stage vi
 
-.PHONY: deps test pytest signoff crossings vcm-range lock layout layout-png $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings vcm-range lock layout layout-png model $(BENCHES) clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -43,6 +43,13 @@ vcm-range: deps layout
 # drawn core, written to build/layout
 layout:
 	cd layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
+
+# verilog-a model, compiled for ngspice's osdi
+model: build/model/musbiquad.osdi
+
+build/model/musbiquad.osdi: model/musbiquad.va
+	mkdir -p $(@D)
+	openvaf model/musbiquad.va -o build/model/musbiquad.osdi
 
 # picture of the drawn core, from the gds that signoff extract writes
 layout-png: layout
