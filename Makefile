@@ -13,14 +13,14 @@ deps:
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 # one bench of the whole filter at one corner, while designing
-$(BENCHES): deps layout
+$(BENCHES): deps layout model
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is pending
-signoff: deps layout
+signoff: deps layout model
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \

@@ -9,9 +9,9 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
 
     // each internal node holds one state, written as a current into 1 ohm so
     // that its potential is the state. bias runs from 0 to 1 and sensed is the
-    // input in volts. the signal currents (input_current, band, low, lp_current,
+    // input in volts. the signal currents (input_current, core_input, band, low, lp_current,
     // bp_current) are held as current times 100 kohm, so 10 ua reads 1 v.
-    electrical bias, sensed, input_current, band, low, lp_current, bp_current;
+    electrical bias, sensed, input_current, core_input, band, low, lp_current, bp_current;
 
     // loop at code_ref, f0 = 1 mhz and q = 0.707
     parameter real tau1 = 112.54e-9 from (0:inf);
@@ -31,12 +31,12 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real a3 = -0.05;
     parameter real r_out = 100e3;
 
-    // excess poles
-    // kept small so that the fitted f0 and q are those of tau1 and tau2. the
-    // transistor stages lag like poles of about 9 and 39 ns, which pull the
-    // fitted f0 down by 3.4 % at code 16 and 5.6 % at code 31.
+    // excess phase of the input stage, the core and the output stage
+    // the defaults leave f0 and q at those of tau1 and tau2
     parameter real tau_in = 2e-9 from [0:inf);
+    parameter real t_core = 0 from [0:inf);
     parameter real tau_out = 5e-9 from [0:inf);
+    parameter real tau_out_zero = 0 from [0:inf);
 
     // outputs
     parameter real vos = 0;
@@ -89,18 +89,26 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         drive = 100e3 * gm_in * (V(sensed) + a2 * pow(V(sensed), 2) + a3 * pow(V(sensed), 3));
         I(input_current) <+ tau_in * ddt(V(input_current)) + V(input_current) - drive;
 
+        // the core's excess delay, as a first-order all-pass: a pole in its
+        // place would also take magnitude, which the core's response does not
+        I(core_input) <+ 0.5 * t_core * ddt(V(core_input)) + V(core_input)
+                       - V(input_current) + 0.5 * t_core * ddt(V(input_current));
+
         // khn loop, relaxing to zero while powered down
         // the code divides both time constants by speed. speed multiplies the
         // right-hand sides instead, because a factor on ddt that depends on
         // the pins makes openvaf add an implicit equation holding dv/dt.
         I(band) <+ tau1 * ddt(V(band))
-                 - speed * (V(bias) * (k_core * V(input_current) - V(band) - V(low)) - (1 - V(bias)) * V(band));
+                 - speed * (V(bias) * (k_core * V(core_input) - V(band) - V(low)) - (1 - V(bias)) * V(band));
         I(low) <+ tau2 * ddt(V(low))
                 - speed * (V(bias) * V(band) - (1 - V(bias)) * V(low));
 
         // output stages
-        I(lp_current) <+ tau_out * ddt(V(lp_current)) + V(lp_current) - V(low);
-        I(bp_current) <+ tau_out * ddt(V(bp_current)) + V(bp_current) - k_bp * V(band);
+        // a pole and a zero each: the input current also reaches the output
+        // through r_out directly, so the response flattens above the loop's band
+        I(lp_current) <+ tau_out * ddt(V(lp_current)) + V(lp_current) - V(low) - tau_out_zero * ddt(V(low));
+        I(bp_current) <+ tau_out * ddt(V(bp_current)) + V(bp_current)
+                       - k_bp * (V(band) + tau_out_zero * ddt(V(band)));
 
         lp_target = V(bias) * (V(vcm, vss) + vos + r_out * V(lp_current) / 100e3) + (1 - V(bias)) * voff;
         bp_target = V(bias) * (V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3) + (1 - V(bias)) * voff;

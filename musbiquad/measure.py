@@ -205,3 +205,109 @@ def pick_trim_code(codes, f0, target):
             raise MeasureError(f"f0 does not rise from code {codes[index - 1]} to {codes[index]}")
     best = int(np.argmin(np.abs(np.asarray(f0) - target)))
     return codes[best], f0[best]
+
+
+def cubic_fit(x, y, span):
+    """Offset, slope and the relative second- and third-order terms of
+    y = offset + slope*(x + a2 x^2 + a3 x^3), fitted over |x| <= span."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise MeasureError("sweep and figure need one value each")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the swept figure is not finite")
+    if x.min() > -span or x.max() < span:
+        raise MeasureError(f"sweep {x.min():g} to {x.max():g} does not cover +-{span:g}")
+    inside = np.abs(x) <= span * (1 + 1e-9)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("fewer than eight points within the span")
+    c3, c2, c1, c0 = np.polyfit(x[inside], y[inside], 3)
+    if c1 == 0:
+        raise MeasureError("the sweep has no slope")
+    return c0, c1, c2 / c1, c3 / c1
+
+
+def pole_time_constant(frequency, response, at, lead_tolerance_deg=2.0):
+    """Time constant of the one pole that gives the response's phase lag
+    at frequency at, taken against its phase at the lowest frequency. A
+    lead within the tolerance (from capacitance on a degeneration) is read
+    as no pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if not frequency[0] < at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    phase = np.unwrap(np.angle(response))
+    lag = phase[0] - np.interp(np.log10(at), np.log10(frequency), phase)
+    if -np.radians(lead_tolerance_deg) <= lag < 0:
+        return 0.0
+    if not 0 <= lag < np.pi / 2:
+        raise MeasureError(f"phase lag of {np.degrees(lag):.1f} deg at {at:g} Hz fits no single pole")
+    return float(np.tan(lag) / (2 * np.pi * at))
+
+
+def first_order_time_constant(settle, step, tolerance):
+    """Time constant of a first-order step of size step that comes within
+    tolerance of its final value after settle."""
+    if step <= tolerance:
+        raise MeasureError(f"a step of {step:g} is already within {tolerance:g}")
+    if settle <= 0:
+        raise MeasureError("the settling time must be positive")
+    return float(settle / np.log(step / tolerance))
+
+
+def fit_noise(frequency, density, shape, tolerance=0.5):
+    """White and 1/f power densities before a known shape |H|^2, and a white
+    floor after it: density^2 = shape (white + flicker/f) + floor, fitted
+    with relative weights and no negative term. Returns the three terms and
+    the largest relative misfit of the density."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    shape = np.asarray(shape, dtype=float)
+    if not (frequency.shape == density.shape == shape.shape) or len(frequency) < 6:
+        raise MeasureError("noise fit needs six or more points with one density and shape each")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)) or not np.all(np.isfinite(shape)):
+        raise MeasureError("noise density is not positive and finite")
+    power = density**2
+    basis = np.stack([shape, shape / frequency, np.ones_like(shape)], axis=1) / power[:, None]
+    terms, _ = optimize.nnls(basis, np.ones_like(power))
+    fitted = basis @ terms * power
+    if np.any(fitted <= 0):
+        raise MeasureError("the noise fit is zero somewhere in the band")
+    misfit = float(np.max(np.abs(np.sqrt(fitted) / density - 1)))
+    if misfit > tolerance:
+        raise MeasureError(f"noise fit misses by {100 * misfit:.0f}%")
+    white, flicker, floor = terms
+    return float(white), float(flicker), float(floor), misfit
+
+
+def fit_pole_zero(frequency, response, low, high, tolerance=0.05):
+    """Time constants of H = (1 + s tau_zero)/(1 + s tau_pole), fitted to the
+    response over low to high after scaling it to 1 at its lowest frequency,
+    with the zero kept in the left half plane. Returns tau_pole, tau_zero
+    and the largest relative misfit."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.ndim != 1:
+        raise MeasureError("response needs one frequency each")
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if response[0] == 0 or not np.all(np.isfinite(response)):
+        raise MeasureError("the response is zero at its start or not finite")
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 5:
+        raise MeasureError("fewer than five points in the band")
+    s = 2j * np.pi * frequency[band]
+    measured = response[band] / response[0]
+    scale = 1 / (2 * np.pi * high)
+
+    def residual(taus):
+        error = ((1 + s * taus[1] * scale) / (1 + s * taus[0] * scale) - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, [1.0, 0.0], bounds=([0.0, 0.0], [np.inf, np.inf]))
+    if not result.success:
+        raise MeasureError(f"the pole-zero fit did not converge ({result.message})")
+    misfit = float(np.max(np.abs(residual(result.x))))
+    if misfit > tolerance:
+        raise MeasureError(f"pole-zero fit misses by {100 * misfit:.1f}%")
+    return float(result.x[0] * scale), float(result.x[1] * scale), misfit

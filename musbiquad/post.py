@@ -66,8 +66,8 @@ def thd(folder=None):
     return {"thd_dbc": measure.thd_dbc(time, plot["v(lp)"].real, THD_FREQUENCY, THD_PERIODS)}
 
 
-def noise(folder=None):
-    plot = _raw("noise.raw", folder)
+def noise(folder=None, name="noise.raw"):
+    plot = _raw(name, folder)
     frequency = plot["frequency"].real
     density = np.abs(plot["onoise_spectrum"])
     vn = measure.integrated_noise(frequency, density, *NOISE_BAND)

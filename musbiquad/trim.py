@@ -32,7 +32,8 @@ foreach code {codes}
   reset
   op
   let offset = v(lp)-v(vcm)
-  echo "trim_op $code $&offset"
+  let supply = -i(vdd)-5u
+  echo "trim_op $code $&offset $&supply"
   ac dec 40 10k 50meg
   write ac_raw_$code v(lp)
 end
@@ -50,33 +51,36 @@ def _ngspice(folder, name, text):
 
 
 def operating_points(log):
-    offsets = {}
+    """{code: (lp less vcm, supply current less the reference)} of each
+    trim_op line."""
+    points = {}
     for line in log.splitlines():
         parts = line.split()
         if parts[:1] == ["trim_op"]:
-            if len(parts) != 3:
+            if len(parts) != 4:
                 raise TrimError(f"unparsed operating-point line '{line}'")
-            offsets[int(parts[1])] = float(parts[2])
-    return offsets
+            points[int(parts[1])] = (float(parts[2]), float(parts[3]))
+    return points
 
 
 def sweep(folder, header, netlist):
     text = SWEEP_DECK.format(header=header, netlist=netlist, root=ROOT, codes=" ".join(str(code) for code in CODES))
-    offsets = operating_points(_ngspice(folder, "trim_sweep.sp", text))
+    points = operating_points(_ngspice(folder, "trim_sweep.sp", text))
     curve = []
     unfitted = {}
     for code in CODES:
-        if code not in offsets:
+        if code not in points:
             raise TrimError(f"no operating point reported for code {code}")
-        if abs(offsets[code]) > OFFSET_LIMIT_V:
-            raise TrimError(f"code {code}: lp sits {1000 * offsets[code]:.0f} mV from vcm, a wrong operating point")
+        offset, supply = points[code]
+        if abs(offset) > OFFSET_LIMIT_V:
+            raise TrimError(f"code {code}: lp sits {1000 * offset:.0f} mV from vcm, a wrong operating point")
         plot = rawfile.read_one(folder / f"ac_raw_{code}")
         try:
             f0, q, gain, _ = measure.fit_lowpass(plot["frequency"].real, plot["v(lp)"])
         except measure.MeasureError as error:
             unfitted[code] = str(error)
             continue
-        curve.append((code, f0, q, gain, offsets[code]))
+        curve.append((code, f0, q, gain, offset, supply * 1e6))
     return usable_curve(curve, unfitted)
 
 
@@ -118,7 +122,7 @@ def trimmed_code(folder, header, netlist):
     curve = sweep(folder, header, netlist)
     code, best = measure.pick_trim_code([row[0] for row in curve], [row[1] for row in curve], TARGET_HZ)
     with open(folder / "tuning_curve.csv", "w") as handle:
-        handle.write("code,f0_hz,q,gain,lp_offset_v\n")
+        handle.write("code,f0_hz,q,gain,lp_offset_v,supply_ua\n")
         for row in curve:
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
     return code, best, curve

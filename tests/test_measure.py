@@ -200,12 +200,12 @@ def test_trim_with_f0_falling_fails():
 def test_trim_reads_operating_points():
     from musbiquad import trim
 
-    log = "noise\ntrim_op 0 -0.0112\ntrim_op 1 0.004\nmore noise\n"
-    assert trim.operating_points(log) == {0: -0.0112, 1: 0.004}
+    log = "noise\ntrim_op 0 -0.0112 2.1e-4\ntrim_op 1 0.004 2.3e-4\nmore noise\n"
+    assert trim.operating_points(log) == {0: (-0.0112, 2.1e-4), 1: (0.004, 2.3e-4)}
 
 
 def test_trim_refuses_an_unparsed_operating_point_line():
     from musbiquad import trim
 
     with pytest.raises(trim.TrimError, match="unparsed"):
-        trim.operating_points("trim_op 3\n")
+        trim.operating_points("trim_op 3 0.01\n")

@@ -1,0 +1,78 @@
+musbiquad closed core with its bias and input stage at rest
+.include $ROOT/benches/model/supplies.inc
+
+* en low until 1 us for the wake-up run
+ven en 0 pwl(0 {vdd*enabled} 1u {vdd*enabled} 1.005u {vdd})
+
+* input at vcm through the 1 kohm source
+rin vcm in 1k
+
+xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
++ x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
+xinput vdd 0 in vcm x1a x1b taila tailb pdb vi_stage
+xcore vdd 0 pd pdb vcn vcp x1a x2a x1b x2b lpi bpi core
+
+* output stages closed on their own, as loads of the bias lines only
+xoutlp vdd 0 vcm lpload lpout lpout iblp pd pdb iv_output
+xoutbp vdd 0 vcm bpload bpout bpout ibbp pd pdb iv_output
+clpout lpout 0 2p
+cbpout bpout 0 2p
+
+* core outputs held at vcm, where the output stages' virtual grounds hold them
+vlp lpi 0 {vcm}
+vbp bpi 0 {vcm}
+
+* test current, into x1a and out of x1b as the input stage drives them
+itesta 0 x1a dc 0 ac 1
+itestb x1b 0 dc 0 ac 1
+
+* wiring between blocks, as in the top level
+cwpd pd 0 100f
+cwpdb pdb 0 100f
+cwtaila taila 0 20f
+cwtailb tailb 0 20f
+cwvcn vcn 0 50f
+cwvcp vcp 0 50f
+
+.control
+op
+let x1a = v(x1a)
+let x1b = v(x1b)
+let x2a = v(x2a)
+let x2b = v(x2b)
+let vcn = v(vcn)
+let vcp = v(vcp)
+let taila = v(taila)
+let lp_current = i(vlp)
+let supply = -i(vdd)
+echo "core_op x1a $&x1a"
+echo "core_op x1b $&x1b"
+echo "core_op x2a $&x2a"
+echo "core_op x2b $&x2b"
+echo "core_op vcn $&vcn"
+echo "core_op vcp $&vcp"
+echo "core_op taila $&taila"
+echo "core_op lp_current $&lp_current"
+echo "core_op supply $&supply"
+ac dec 40 10k 50meg
+write core.raw i(vlp) i(vbp)
+
+* a second code, for the power of the bias current that sets w0
+alterparam code=$CODE2
+reset
+ac dec 40 10k 50meg
+write core_code2.raw i(vlp)
+
+* powered down, at the first code
+alterparam code=$CODE
+alterparam enabled=0
+reset
+op
+let supply_off = -i(vdd)
+echo "core_op supply_off $&supply_off"
+
+* wake-up from power-down, input at vcm
+tran 5n 12u 0 5n
+write core_wake.raw i(vlp) v(en)
+.endc
+.end

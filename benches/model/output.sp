@@ -1,0 +1,41 @@
+musbiquad low-pass output stage with its bias, driven by a current into inn
+.include $ROOT/benches/model/supplies.inc
+
+* en low until 1 us for the wake-up run
+ven en 0 pwl(0 {vdd*enabled} 1u {vdd*enabled} 1.005u {vdd})
+
+itest 0 lpi dc {current} ac 1
+
+xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
++ x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
+xoutlp vdd 0 vcm lpi lp lp iblp pd pdb iv_output
+xoutbp vdd 0 vcm bpload bpout bpout ibbp pd pdb iv_output
+clp lp 0 2p
+cbpout bpout 0 2p
+
+* the core's nodes and the input tails, held at their levels
+vx1a x1a 0 {vx1a}
+vx1b x1b 0 {vx1b}
+vx2a x2a 0 {vx2a}
+vx2b x2b 0 {vx2b}
+vvcn vcn 0 {vvcn}
+vvcp vcp 0 {vvcp}
+vtaila taila 0 {vtail}
+vtailb tailb 0 {vtail}
+
+cwpd pd 0 100f
+cwpdb pdb 0 100f
+
+.control
+dc itest $CURRENT_LOW $CURRENT_HIGH $CURRENT_STEP
+write output_dc.raw v(lp)
+ac dec 20 1k 10meg
+write output_ac.raw v(lp)
+
+* wake-up from power-down, at the core's rest current
+alterparam enabled=0
+reset
+tran 5n 12u 0 5n
+write output_wake.raw v(lp) v(en)
+.endc
+.end

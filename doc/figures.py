@@ -1,0 +1,119 @@
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from musbiquad import rawfile  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SIZE = (6.4, 4.2)
+DPI = 90
+
+
+def tuning_curve(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} holds no code")
+    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+
+
+def tuning(runs, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.2), sharex=True)
+    for corner in CORNERS:
+        curve = tuning_curve(runs / "trim" / "spec" / "trim" / corner / "tuning_curve.csv")
+        top.plot(curve["code"], curve["f0_hz"] / 1e6, "o-", markersize=3, color=COLOURS[corner], label=corner)
+        bottom.plot(curve["code"], curve["supply_ua"], "o-", markersize=3, color=COLOURS[corner], label=corner)
+    top.axhspan(0.95, 1.05, color="0.9")
+    top.set_ylabel("lp f0 (MHz)")
+    top.legend()
+    top.grid(True, alpha=0.3)
+    bottom.set_ylabel("supply, active (uA)")
+    bottom.set_xlabel("code")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def bode(runs, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.2), sharex=True)
+    for corner in CORNERS:
+        plot = rawfile.read_one(runs / "ac" / "spec" / "ac" / corner / "ac.raw")
+        frequency = plot["frequency"].real
+        lp = plot["v(lp)"]
+        bp = plot["v(bp)"]
+        top.semilogx(frequency, 20 * np.log10(np.abs(lp)), color=COLOURS[corner], label=f"lp {corner}")
+        top.semilogx(frequency, 20 * np.log10(np.abs(bp)), "--", color=COLOURS[corner], label=f"bp {corner}")
+        bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(lp))), color=COLOURS[corner])
+        bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(bp))), "--", color=COLOURS[corner])
+    top.set_ylim(-60, 5)
+    top.set_ylabel("gain (dB)")
+    top.legend(fontsize=7, ncol=3)
+    top.grid(True, which="both", alpha=0.3)
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def wake(runs, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for name, style in (("wake.raw", "-"), ("wake_low.raw", "--")):
+            plot = rawfile.read_one(runs / "wake" / "spec" / "wake" / corner / name)
+            time = plot["time"].real * 1e6
+            axis.plot(time, plot["v(lp)"].real, style, color=COLOURS[corner],
+                      label=f"{corner}, in at vcm {'+' if name == 'wake.raw' else '-'} 0.5 V")
+    axis.plot(time, plot["v(en)"].real, color="0.5", label="en (ss_cold)")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def noise(runs, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        plot = rawfile.read_one(runs / "model" / "spec" / "model" / corner / "noise.raw")
+        axis.loglog(plot["frequency"].real, np.abs(plot["onoise_spectrum"]) * 1e9, color=COLOURS[corner],
+                    label=f"{corner}, transistors")
+        plot = rawfile.read_one(runs / "records" / corner / "spectrum.raw")
+        axis.loglog(plot["frequency"].real, np.abs(plot["onoise_spectrum"]) * 1e9, ":", color=COLOURS[corner],
+                    label=f"{corner}, model")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise at lp (nV/rtHz)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise}
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.stderr.write("usage: python3 doc/figures.py RUNS_FOLDER DOC_FOLDER\n")
+        return 2
+    runs, doc = Path(argv[1]), Path(argv[2])
+    for name, draw in PLOTS.items():
+        draw(runs, doc / name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,371 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post, rawfile, spice, trim
+
+ROOT = trim.ROOT
+DECKS = ROOT / "benches" / "model"
+# parameters come from block runs at the mid code and, for the power law of
+# the code, at the code above it. the model is checked against the whole
+# filter over the codes that trim picks at the corners and crossings
+REFERENCE_CODE = 16
+SECOND_CODE = 24
+CHECK_CODES = (8, 16, 31)
+# i_b of bias_dac is proportional to code + 2
+CODE_OFFSET = 2
+INPUT_SPAN_V = 0.5
+SETTLE_TOLERANCE_V = 0.01
+# the input stage's phase is read at f0, and the output stage is fitted
+# over the band where the whole filter's f0 is fitted
+POLE_FREQUENCY_HZ = 1e6
+OUTPUT_FIT_BAND = (1e5, 2e6)
+NOISE_FIT_BAND = (1e3, 10e6)
+TONE_HZ = 100e3
+TONE_PERIODS = 5
+REFERENCE_A = 5e-6
+WAKE_STEPS = 6
+WAKE_TOLERANCE = 0.02
+CARD = "model_card.inc"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+ERRORS = trim.ERRORS + (ModelError,)
+
+
+def spiceinit():
+    """The sign-off's own ngspice start-up (which loads the compiled model)
+    followed by the bench's. A .spiceinit in the run folder hides the one
+    in SPICE_USERINIT_DIR, so both are written into it."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        raise ModelError("SPICE_USERINIT_DIR is not set, so the compiled model cannot be loaded")
+    return Path(folder, ".spiceinit").read_text() + trim.SPICEINIT
+
+
+def run_deck(folder, name, params, tokens, header, netlist, init):
+    """Runs benches/model/NAME.sp with the corner's header and netlist, the
+    given .params after its includes and $TOKENS replaced."""
+    text = (DECKS / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+    for token, value in tokens.items():
+        text = text.replace(token, value)
+    title, _, body = text.partition("\n")
+    lines = [title]
+    if header:
+        lines += [f".include {header}", f".include {netlist}"]
+    head, includes, rest = _split_includes(body)
+    lines += head + includes + [f".param {key}={value:.9g}" for key, value in params.items()] + rest
+    deck = f"model_{name}.sp"
+    (Path(folder) / deck).write_text("\n".join(lines) + "\n")
+    return spice.run(folder, deck, init)
+
+
+def _split_includes(body):
+    lines = body.splitlines()
+    last = max((index for index, line in enumerate(lines) if line.lower().startswith(".include")), default=-1)
+    return [], lines[: last + 1], lines[last + 1 :]
+
+
+def tagged(log, tag):
+    """name value pairs of the lines that start with tag."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if parts[:1] == [tag]:
+            if len(parts) != 3:
+                raise ModelError(f"unparsed line '{line}'")
+            found[parts[1]] = float(parts[2])
+    return found
+
+
+def _needs(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{where} printed no {', '.join(missing)}")
+    return found
+
+
+def core_parameters(folder, code, header, netlist, init):
+    """tau1, tau2, the core's current gains and the power of its bias
+    current, from the closed core driven by a test current on x1a and x1b."""
+    second = SECOND_CODE
+    log = run_deck(folder, "core", {"code": code, "enabled": 1}, {"$CODE2": str(second), "$CODE": str(code)},
+                   header, netlist, init)
+    op = _needs(tagged(log, "core_op"), ("x1a", "x1b", "x2a", "x2b", "vcn", "vcp", "taila", "lp_current",
+                                         "supply", "supply_off"), "the core deck")
+
+    plot = rawfile.read_one(Path(folder) / "core.raw")
+    frequency = plot["frequency"].real
+    lp = plot["i(vlp)"]
+    sign = np.sign(lp[0].real)
+    f0, q, gain, delay = measure.fit_lowpass(frequency, sign * lp)
+    k_core = sign * gain
+    bp = np.interp(np.log10(f0), np.log10(frequency), plot["i(vbp)"].real) \
+        + 1j * np.interp(np.log10(f0), np.log10(frequency), plot["i(vbp)"].imag)
+    k_bp = np.abs(bp) / np.abs(k_core) * np.sign((bp / k_core).real)
+
+    plot = rawfile.read_one(Path(folder) / "core_code2.raw")
+    lp2 = plot["i(vlp)"]
+    f0_second, _, _, _ = measure.fit_lowpass(plot["frequency"].real, np.sign(lp2[0].real) * lp2)
+    alpha = np.log(f0_second / f0) / np.log((second + CODE_OFFSET) / (code + CODE_OFFSET))
+
+    w0 = 2 * np.pi * f0
+    return op, {
+        "tau1": q / w0,
+        "tau2": 1 / (w0 * q),
+        "code_ref": code,
+        "n0": CODE_OFFSET,
+        "alpha": alpha,
+        "k_core": k_core,
+        "k_bp": k_bp,
+        "t_core": delay,
+        "i_active": op["supply"] - REFERENCE_A,
+        "i_off": max(op["supply_off"] - REFERENCE_A, 0.0),
+    }
+
+
+def _held(op):
+    return {"vx1a": op["x1a"], "vx1b": op["x1b"], "vx2a": op["x2a"], "vx2b": op["x2b"],
+            "vvcn": op["vcn"], "vvcp": op["vcp"]}
+
+
+def input_parameters(folder, code, op, vcm, header, netlist, init):
+    """gm_in, its polynomial and its pole, from the input stage alone with
+    its outputs held where the closed core holds them."""
+    tokens = {"$INPUT_LOW": f"{vcm - INPUT_SPAN_V - 0.1:.6g}", "$INPUT_HIGH": f"{vcm + INPUT_SPAN_V + 0.1:.6g}"}
+    run_deck(folder, "input", {"code": code, **_held(op)}, tokens, header, netlist, init)
+
+    plot = rawfile.read_one(Path(folder) / "input_dc.raw")
+    sweep = plot["v(v-sweep)"].real if "v(v-sweep)" in plot else plot["v-sweep"].real
+    differential = (plot["i(vx1a)"].real - plot["i(vx1b)"].real) / 2
+    _, gm, a2, a3 = measure.cubic_fit(sweep - vcm, differential, INPUT_SPAN_V)
+
+    plot = rawfile.read_one(Path(folder) / "input_ac.raw")
+    response = (plot["i(vx1a)"] - plot["i(vx1b)"]) / 2
+    tau_in = measure.pole_time_constant(plot["frequency"].real, np.sign(response[0].real) * response,
+                                        POLE_FREQUENCY_HZ)
+    return {"gm_in": gm, "a2": a2, "a3": a3, "tau_in": tau_in}
+
+
+def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init):
+    """r_out, its pole, lp's offset, its powered-down level and the
+    wake-up time constant, from the lp output stage and bias_dac alone."""
+    span = 1.3 * peak_current + abs(op["lp_current"])
+    tokens = {"$CURRENT_LOW": f"{-span:.6g}", "$CURRENT_HIGH": f"{span:.6g}", "$CURRENT_STEP": f"{span / 12:.6g}"}
+    params = {"code": code, "enabled": 1, "current": op["lp_current"], "vtail": op["taila"], **_held(op)}
+    run_deck(folder, "output", params, tokens, header, netlist, init)
+
+    plot = rawfile.read_one(Path(folder) / "output_dc.raw")
+    current = plot["i(i-sweep)"].real if "i(i-sweep)" in plot else plot["i-sweep"].real
+    lp = plot["v(lp)"].real
+    _, r_out, _, _ = measure.cubic_fit(current - op["lp_current"], lp, peak_current)
+    vos = float(np.interp(op["lp_current"], current, lp)) - vcm
+
+    plot = rawfile.read_one(Path(folder) / "output_ac.raw")
+    tau_out, tau_out_zero, _ = measure.fit_pole_zero(plot["frequency"].real, plot["v(lp)"], *OUTPUT_FIT_BAND)
+
+    settle, voff, final = wake_settle(Path(folder) / "output_wake.raw", "v(lp)", SETTLE_TOLERANCE_V)
+    tau_wake = measure.first_order_time_constant(settle, abs(voff - final), SETTLE_TOLERANCE_V)
+    return {"r_out": r_out, "tau_out": tau_out, "tau_out_zero": tau_out_zero, "vos": vos, "voff": voff,
+            "tau_wake": tau_wake}, settle
+
+
+def wake_settle(path, name, tolerance):
+    """Time from the en edge until the signal stays within tolerance of its
+    final value, its level before the edge and its final value."""
+    plot = rawfile.read_one(path)
+    time = plot["time"].real
+    signal = plot[name].real
+    en = plot["v(en)"].real
+    rising = np.nonzero(en >= 0.5 * en.max())[0]
+    if len(rising) == 0 or rising[0] == 0:
+        raise ModelError(f"{Path(path).name} has no en edge")
+    edge = time[rising[0]]
+    final = float(np.mean(signal[time >= time[-1] - 1e-6]))
+    return measure.settle_time(time, signal, edge, tolerance, final), float(signal[rising[0] - 1]), final
+
+
+def calibrate_wake(folder, parameters, target, init, vdd, vcm, code):
+    """tau_wake such that the model, input at vcm, settles as late as the
+    blocks do, by secant steps on the model's own wake-up."""
+    tried = []
+    tau = parameters["tau_wake"]
+    for _ in range(WAKE_STEPS):
+        parameters["tau_wake"] = tau
+        (Path(folder) / CARD).write_text(card(parameters))
+        run_deck(folder, "wake", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
+        settle, _, _ = wake_settle(Path(folder) / "model_wake_vcm.raw", "v(lp)", SETTLE_TOLERANCE_V)
+        tried.append((tau, settle))
+        if abs(settle / target - 1) <= WAKE_TOLERANCE:
+            return settle
+        if len(tried) == 1 or tried[-1][1] == tried[-2][1]:
+            tau = tau * target / settle
+        else:
+            (tau_a, settle_a), (tau_b, settle_b) = tried[-2:]
+            tau = tau_b + (target - settle_b) * (tau_b - tau_a) / (settle_b - settle_a)
+        if tau <= 0:
+            tau = min(step[0] for step in tried) / 2
+    raise ModelError(f"the model's wake-up came no nearer than {min(abs(s - target) for _, s in tried) * 1e6:.2f} us "
+                     f"to the blocks' {target * 1e6:.2f} us in {WAKE_STEPS} runs")
+
+
+def lowpass_shape(frequency, parameters):
+    """|lp / in|^2 of the model at its reference code, for the noise fit."""
+    s = 2j * np.pi * np.asarray(frequency)
+    tau1, tau2 = parameters["tau1"], parameters["tau2"]
+    gain = parameters["gm_in"] * parameters["k_core"] * parameters["r_out"]
+    response = gain / (s**2 * tau1 * tau2 + s * tau2 + 1) / (1 + s * parameters["tau_in"]) \
+        * (1 - s * parameters["t_core"] / 2) / (1 + s * parameters["t_core"] / 2) \
+        * (1 + s * parameters["tau_out_zero"]) / (1 + s * parameters["tau_out"])
+    return np.abs(response) ** 2
+
+
+def noise_parameters(folder, code, parameters, header, netlist, init):
+    """Input-referred white and 1/f noise and the white floor at lp, fitted
+    to the whole filter's .noise at the code."""
+    fixture = f".include {ROOT}/benches/fixture.inc"
+    text = (DECKS / "noise.sp").read_text().replace("$ROOT", str(ROOT))
+    if fixture not in text:
+        raise ModelError("benches/model/noise.sp does not include the fixture")
+    title, _, body = text.partition("\n")
+    body = body.replace(fixture, f"{fixture}\n.param code={code}")
+    (Path(folder) / "model_noise.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    spice.run(folder, "model_noise.sp", init)
+
+    plot = rawfile.read_one(Path(folder) / "noise.raw")
+    frequency = plot["frequency"].real
+    density = np.abs(plot["onoise_spectrum"])
+    band = (frequency >= NOISE_FIT_BAND[0] * 0.999) & (frequency <= NOISE_FIT_BAND[1] * 1.001)
+    white, flicker, floor, misfit = measure.fit_noise(frequency[band], density[band],
+                                                      lowpass_shape(frequency[band], parameters))
+    return {"vn_white": white, "vn_flicker": flicker, "vn_out": floor}, misfit
+
+
+def card(parameters):
+    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    return f".model musbiquad_model musbiquad {values}\n"
+
+
+def _codes(codes):
+    return {"$CODES": " ".join(str(code) for code in codes)}
+
+
+def fitted(path, name):
+    plot = rawfile.read_one(path)
+    return measure.fit_lowpass(plot["frequency"].real, plot[name])[:3]
+
+
+def filter_response(folder, codes, header, netlist, init):
+    """f0, Q and dc gain of the whole filter's transistors at each code, or
+    the reason why a code's response could not be fitted."""
+    run_deck(folder, "filter", {}, _codes(codes), header, netlist, init)
+    found = {}
+    for code in codes:
+        try:
+            found[code] = fitted(Path(folder) / f"filter_ac_{code}", "v(lp)")
+        except measure.MeasureError as error:
+            found[code] = str(error)
+    return found
+
+
+def run_model(folder, code, codes, vdd, vcm, init):
+    log = run_deck(folder, "run", {"code": code, "vdd": vdd, "vcm": vcm}, {**_codes(codes), "$CODE": str(code)},
+                   None, None, init)
+    op = _needs(tagged(log, "model_op"), ("lp_offset_mv", "supply_ua"), "the model deck")
+    at_codes = {other: fitted(Path(folder) / f"model_ac_{other}", "v(lp)") for other in codes}
+
+    plot = rawfile.read_one(Path(folder) / "model_ac.raw")
+    frequency = plot["frequency"].real
+    f0, q, gain, _ = measure.fit_lowpass(frequency, plot["v(lp)"])
+    figures = {"f0_mhz": f0 / 1e6, "q": q, "gain_db": 20 * np.log10(gain),
+               "bp_f0_mhz": measure.fit_bandpass_peak(frequency, plot["v(bp)"]) / 1e6}
+
+    figures.update({f"{name}": value for name, value in post.noise(folder, "model_noise.raw").items()})
+    plot = rawfile.read_one(Path(folder) / "model_thd.raw")
+    figures["thd_dbc"] = measure.thd_dbc(plot["time"].real, plot["v(lp)"].real, TONE_HZ, TONE_PERIODS)
+
+    settle, _, _ = wake_settle(Path(folder) / "model_wake.raw", "v(lp)", SETTLE_TOLERANCE_V)
+    figures["wake_us"] = settle * 1e6
+    figures["lp_offset_mv"] = op["lp_offset_mv"]
+    figures["supply_ua"] = op["supply_ua"] - REFERENCE_A * 1e6
+    return figures, at_codes
+
+
+def derive(folder, code, vdd, vcm, header, netlist, init):
+    op, parameters = core_parameters(folder, code, header, netlist, init)
+    parameters.update(input_parameters(folder, code, op, vcm, header, netlist, init))
+
+    peak = abs(parameters["k_core"] * parameters["gm_in"]) * INPUT_SPAN_V
+    output, output_settle = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
+    parameters.update(output)
+    noise, misfit = noise_parameters(folder, code, parameters, header, netlist, init)
+    parameters.update(noise)
+
+    # wake-up: the later of the core's lp current and the output stage
+    core_settle, _, _ = wake_settle(Path(folder) / "core_wake.raw", "i(vlp)",
+                                    SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
+    target = max(core_settle, output_settle)
+    settle = calibrate_wake(folder, parameters, target, init, vdd, vcm, code)
+    return parameters, {"noise_fit_misfit_pct": 100 * misfit, "wake_core_us": core_settle * 1e6,
+                        "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    code = REFERENCE_CODE
+    try:
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        init = spiceinit()
+        transistor = filter_response(folder, CHECK_CODES, header, netlist, init)
+        parameters, fit = derive(folder, code, vdd, vcm, header, netlist, init)
+        (folder / CARD).write_text(card(parameters))
+        figures, model = run_model(folder, code, CHECK_CODES, vdd, vcm, init)
+    except ERRORS as error:
+        sys.stderr.write(f"model: {error}\n")
+        return 1
+
+    # a code whose transistor response cannot be fitted leaves f0_error_pct
+    # unprinted, so that its row fails, while the model's own figures stand
+    unfitted = {other: reason for other, reason in transistor.items() if isinstance(reason, str)}
+    for other, reason in unfitted.items():
+        sys.stderr.write(f"model: the whole filter's response at code {other} could not be fitted: {reason}\n")
+    errors = {other: 100 * abs(model[other][0] / transistor[other][0] - 1) for other in CHECK_CODES
+              if other not in unfitted}
+    if not unfitted:
+        print(f"f0_error_pct = {max(errors.values()):.6g}")
+    for other, error in errors.items():
+        print(f"f0_error_code{other}_pct = {error:.6g}")
+    if code not in unfitted:
+        f0, q, gain = transistor[code]
+        print(f"f0_transistor_mhz = {f0 / 1e6:.6g}")
+        print(f"q_transistor = {q:.6g}")
+        print(f"gain_transistor_db = {20 * np.log10(gain):.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"tau1_ns = {parameters['tau1'] * 1e9:.6g}")
+    print(f"tau2_ns = {parameters['tau2'] * 1e9:.6g}")
+    print(f"alpha = {parameters['alpha']:.6g}")
+    print(f"k_core = {parameters['k_core']:.6g}")
+    print(f"gm_in_us = {parameters['gm_in'] * 1e6:.6g}")
+    print(f"a3_per_v2 = {parameters['a3']:.6g}")
+    print(f"r_out_kohm = {parameters['r_out'] / 1e3:.6g}")
+    print(f"tau_in_ns = {parameters['tau_in'] * 1e9:.6g}")
+    print(f"t_core_ns = {parameters['t_core'] * 1e9:.6g}")
+    print(f"tau_out_ns = {parameters['tau_out'] * 1e9:.6g}")
+    print(f"tau_out_zero_ns = {parameters['tau_out_zero'] * 1e9:.6g}")
+    print(f"tau_wake_us = {parameters['tau_wake'] * 1e6:.6g}")
+    for name, value in fit.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
