@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
-BENCHES := ac halves trim thd noise wake supply step psrr ivloop bias_dac output_stage vi
+BENCHES := ac halves trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi
 
 .PHONY: deps test pytest signoff crossings vcm-range lock layout layout-png model $(BENCHES) clean
 

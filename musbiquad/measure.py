@@ -158,6 +158,64 @@ def settle_time(time, signal, start, tolerance, final=None):
     return float(time[last + 1] - start)
 
 
+def switch_edges(time, control, rising=True):
+    """Times at which a switch control crosses halfway between its extremes."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if control.max() - control.min() < 0.1:
+        raise MeasureError("the switch control never switches")
+    threshold = 0.5 * (control.min() + control.max())
+    above = control >= threshold
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - control[indices]) / (control[indices + 1] - control[indices])
+    return time[indices] + fraction * (time[indices + 1] - time[indices])
+
+
+def track_windows(time, control, sampled, level, tolerance):
+    """For each track phase (control high), the time from the switch closing
+    until the sampled voltage stays within tolerance of level. A phase must
+    settle within its first three quarters, so that staying settled shows."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    sampled = np.asarray(sampled, dtype=float)
+    if time.ndim != 1 or time.shape != control.shape or time.shape != sampled.shape or len(time) < 3:
+        raise MeasureError("track windows need time, control and sampled vectors of one length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(sampled)) and np.isfinite(level)):
+        raise MeasureError("a waveform is not finite")
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+
+    closes = switch_edges(time, control, rising=True)
+    opens = switch_edges(time, control, rising=False)
+    if len(closes) == 0:
+        raise MeasureError("the track switch never closes")
+    windows = []
+    for number, close in enumerate(closes):
+        later = opens[opens > close]
+        end = later[0] if len(later) else time[-1]
+        phase = (time >= close) & (time <= end)
+        if np.count_nonzero(phase) < 3:
+            raise MeasureError(f"track phase {number} holds fewer than three points")
+        outside = np.nonzero(phase & (np.abs(sampled - level) > tolerance))[0]
+        if len(outside) == 0:
+            window = 0.0
+        else:
+            last = outside[-1]
+            if last + 1 >= len(time) or time[last + 1] > end:
+                raise MeasureError(f"sample {number} has not settled by the end of its track phase")
+            window = time[last + 1] - close
+        if window > 0.75 * (end - close):
+            raise MeasureError(f"sample {number} settles {window * 1e9:.0f} ns into a "
+                               f"{(end - close) * 1e9:.0f} ns track phase, too late to show that it stays")
+        windows.append(float(window))
+    return windows
+
+
 def overshoot_pct(time, signal, start):
     """Overshoot of a step response past its final value, in % of the step."""
     time = np.asarray(time, dtype=float)

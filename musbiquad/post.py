@@ -11,6 +11,9 @@ INPUT_STEP = 0.05
 SETTLE_TOLERANCE = 0.01
 THD_FREQUENCY = 100e3
 THD_PERIODS = 5
+ADC_SAMPLES = 4
+ADC_CODES = 4096
+RESET_TOLERANCE = 0.01
 
 
 def _raw(name, folder=None):
@@ -106,7 +109,45 @@ def step():
     }
 
 
-BENCHES = {"ac": ac, "halves": halves, "thd": thd, "noise": noise, "wake": wake, "step": step}
+def _sample_windows(name):
+    plot = _raw(name)
+    time = plot["time"].real
+    lp = plot["v(lp)"].real
+    sampled = plot["v(sampled)"].real
+    track = plot["v(track)"].real
+    lsb = np.mean(plot["v(vdd)"].real) / ADC_CODES
+    closes = measure.switch_edges(time, track)
+    if len(closes) != ADC_SAMPLES:
+        raise measure.MeasureError(f"{name}: {len(closes)} samples where {ADC_SAMPLES} were expected")
+
+    # lp must be flat before the first sample, or its level is no reference
+    before = (time >= closes[0] - 1e-6) & (time < closes[0])
+    if time[0] > closes[0] - 1e-6 or np.count_nonzero(before) < 10:
+        raise measure.MeasureError(f"{name}: less than 1 us of lp before the first sample")
+    if np.ptp(lp[before]) > 0.25 * lsb:
+        raise measure.MeasureError(f"{name}: lp moves {np.ptp(lp[before]) * 1e3:.3f} mV in the 1 us before the first sample")
+    level = float(np.mean(lp[before]))
+
+    for number, close in enumerate(closes):
+        start = sampled[time < close][-1]
+        if abs(start) > RESET_TOLERANCE:
+            raise measure.MeasureError(f"{name}: the capacitor holds {start:.3f} V as sample {number} starts, not reset")
+    return measure.track_windows(time, track, sampled, level, lsb), level
+
+
+def adc():
+    high, level_high = _sample_windows("adc.raw")
+    low, level_low = _sample_windows("adc_low.raw")
+    return {
+        "window_high_ns": measure.worst(high, "max") * 1e9,
+        "window_low_ns": measure.worst(low, "max") * 1e9,
+        "window_ns": measure.worst(high + low, "max") * 1e9,
+        "lp_high_v": level_high,
+        "lp_low_v": level_low,
+    }
+
+
+BENCHES = {"ac": ac, "halves": halves, "thd": thd, "noise": noise, "wake": wake, "step": step, "adc": adc}
 
 
 def main(argv):

@@ -209,3 +209,74 @@ def test_trim_refuses_an_unparsed_operating_point_line():
 
     with pytest.raises(trim.TrimError, match="unparsed"):
         trim.operating_points("trim_op 3 0.01\n")
+
+
+def tracked(taus, level=2.3, start=2e-6, period=4e-6, reset=100e-9, step=1e-9):
+    """Track control and sampled voltage for one exponential charge per tau."""
+    time = np.arange(0, start + len(taus) * period, step)
+    control = np.zeros_like(time)
+    sampled = np.zeros_like(time)
+    closes = []
+    for number, tau in enumerate(taus):
+        close = start + number * period + reset
+        phase = (time >= close) & (time < start + (number + 1) * period - 5e-9)
+        control[phase] = 1.0
+        sampled[phase] = level * (1 - np.exp(-(time[phase] - close) / tau))
+        closes.append(close)
+    return time, control, sampled, closes
+
+
+LSB = 3.3 / 4096
+
+
+def test_track_windows_of_exponential_charges():
+    taus = [100e-9, 200e-9, 150e-9]
+    time, control, sampled, _ = tracked(taus)
+    windows = measure.track_windows(time, control, sampled, 2.3, LSB)
+    expected = [tau * np.log(2.3 / LSB) for tau in taus]
+    assert windows == pytest.approx(expected, abs=2e-9)
+
+
+def test_switch_edges_at_half_swing():
+    time, control, _, closes = tracked([100e-9, 100e-9])
+    assert measure.switch_edges(time, control) == pytest.approx(closes, abs=1e-9)
+    assert len(measure.switch_edges(time, control, rising=False)) == 2
+
+
+def test_track_window_that_rings_counts_its_last_excursion():
+    time, control, sampled, closes = tracked([100e-9])
+    ring = (time > closes[0] + 1.2e-6) & (time < closes[0] + 1.3e-6)
+    sampled[ring] += 3 * LSB
+    window = measure.track_windows(time, control, sampled, 2.3, LSB)[0]
+    assert window == pytest.approx(1.3e-6, abs=2e-9)
+
+
+def test_track_window_unsettled_at_the_switch_opening_fails():
+    time, control, sampled, _ = tracked([100e-9, 2e-6])
+    with pytest.raises(measure.MeasureError, match="sample 1 has not settled"):
+        measure.track_windows(time, control, sampled, 2.3, LSB)
+
+
+def test_track_window_settling_late_in_its_phase_fails():
+    time, control, sampled, _ = tracked([100e-9, 400e-9])
+    with pytest.raises(measure.MeasureError, match="too late"):
+        measure.track_windows(time, control, sampled, 2.3, LSB)
+
+
+def test_track_window_against_a_wrong_level_fails():
+    time, control, sampled, _ = tracked([100e-9])
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.track_windows(time, control, sampled, 2.3 + 2 * LSB, LSB)
+
+
+def test_track_windows_without_a_switching_control_fail():
+    time, _, sampled, _ = tracked([100e-9])
+    with pytest.raises(measure.MeasureError, match="never switches"):
+        measure.track_windows(time, np.zeros_like(time), sampled, 2.3, LSB)
+
+
+def test_track_windows_refuse_nan():
+    time, control, sampled, _ = tracked([100e-9])
+    sampled[5000] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.track_windows(time, control, sampled, 2.3, LSB)

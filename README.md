@@ -81,7 +81,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
