@@ -6,7 +6,7 @@ JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
 BENCHES := ac halves trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi
 
-.PHONY: deps test pytest signoff crossings vcm-range lock layout layout-png model $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings vcm-range model-records mismatch datasheet lock layout layout-png model $(BENCHES) clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
@@ -39,6 +39,30 @@ crossings: deps layout
 vcm-range: deps layout
 	-signoff sim $(CONFIG) thd --corner tt,ss_cold,ff_hot --at vcm=$(VCM_LEVELS) --samples 0 -j $(JOBS) --out build/vcm_range
 	$(PYTHON) -m musbiquad.record vcm build/vcm_range/spec doc/vcm_range.md
+
+# outside ci: thd over amplitude and tone, and the noise spectrum, from the
+# verilog-a model with the parameters that the model bench derives at each
+# corner, recorded in doc/model_records.md
+DATASHEET_RUNS := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+
+model-records: deps layout model
+	-signoff sim $(CONFIG) model --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out $(DATASHEET_RUNS)/model
+	$(PYTHON) -m musbiquad.model_records $(DATASHEET_RUNS)/model/spec $(DATASHEET_RUNS)/records doc/model_records.md
+
+# outside ci: untrimmed offset and gain over 30 mismatch samples at tt, in doc/mismatch.md
+mismatch: deps layout model
+	-signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(JOBS) --out $(DATASHEET_RUNS)/mismatch
+	$(PYTHON) -m musbiquad.record mismatch $(DATASHEET_RUNS)/mismatch/spec doc/mismatch.md
+
+# outside ci: the runs behind doc/datasheet.md and its plots. a bench's
+# misses do not stop the target, because the datasheet reports them
+datasheet: model-records mismatch
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	for bench in trim ac wake adc; do \
+	  signoff sim $(CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out $(DATASHEET_RUNS)/$$bench; \
+	done; true
+	$(PYTHON) doc/figures.py $(DATASHEET_RUNS) doc
 
 # drawn core, written to build/layout
 layout:

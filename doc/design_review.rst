@@ -46,7 +46,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
      - medium
      - tau1 and tau2 from runs of the closed core (integrators with summer) at the same corner and code.
-     - Model not built yet (pending).
+     - Model bench at every corner: model f0 within 2.43 / 2.02 / 1.02 % of the whole filter's over codes 8, 16 and 31 (row ``model_f0``, 3 %), model Q 0.717 / 0.699 / 0.732 against 0.713 / 0.696 / 0.729. The summer-ratio fault moves the model's gain to -1.35 to -1.38 dB and fails ``model_gain``.
    * - R8
      - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
      - high

@@ -15,6 +15,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.2)
 DPI = 90
+METADATA = {"Description": "drawn by doc/figures.py from the runs of make datasheet"}
 
 
 def tuning_curve(path):
@@ -39,7 +40,7 @@ def tuning(runs, out):
     bottom.set_xlabel("code")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, metadata=METADATA)
     plt.close(figure)
 
 
@@ -62,7 +63,7 @@ def bode(runs, out):
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, metadata=METADATA)
     plt.close(figure)
 
 
@@ -74,13 +75,15 @@ def wake(runs, out):
             time = plot["time"].real * 1e6
             axis.plot(time, plot["v(lp)"].real, style, color=COLOURS[corner],
                       label=f"{corner}, in at vcm {'+' if name == 'wake.raw' else '-'} 0.5 V")
-    axis.plot(time, plot["v(en)"].real, color="0.5", label="en (ss_cold)")
+    plot = rawfile.read_one(runs / "wake" / "spec" / "wake" / "tt" / "wake.raw")
+    axis.plot(plot["time"].real * 1e6, plot["v(en)"].real, color="0.5", label="en (tt)")
+    axis.set_xlim(0, 8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
     axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, metadata=METADATA)
     plt.close(figure)
 
 
@@ -98,7 +101,7 @@ def noise(runs, out):
     axis.legend(fontsize=7)
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, metadata=METADATA)
     plt.close(figure)
 
 

@@ -3,6 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 
 class RecordError(ValueError):
     pass
@@ -175,15 +177,83 @@ def write_vcm_range(folder, target, limit=-40.0):
     return found
 
 
+MISMATCH_FIGURES = {
+    "lp_offset_mv": ("lp dc level less vcm", "mV"),
+    "lp_gain_db": ("passband gain at 10 kHz", "dB"),
+    "lp_f0_mhz": ("low-pass f0", "MHz"),
+    "lp_q": ("low-pass Q", ""),
+}
+MISMATCH_SAMPLES = 30
+
+
+def read_figures(folder, names):
+    """name = number lines of the logs that a bench run left in folder."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            parts = line.split()
+            if len(parts) >= 3 and parts[0] in names and parts[1] == "=":
+                try:
+                    found[parts[0]] = float(parts[2])
+                except ValueError:
+                    raise RecordError(f"{path}: unparsed figure line '{line}'")
+                if not np.isfinite(found[parts[0]]):
+                    raise RecordError(f"{path}: figure {parts[0]} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{folder} printed no {', '.join(missing)}")
+    return found
+
+
+def mismatch_statistics(samples):
+    """{figure: (mean, sigma, lowest, highest)} over the samples, each a
+    {figure: value}."""
+    if len(samples) < MISMATCH_SAMPLES:
+        raise RecordError(f"{len(samples)} mismatch samples, fewer than {MISMATCH_SAMPLES}")
+    statistics = {}
+    for name in MISMATCH_FIGURES:
+        values = np.array([sample[name] for sample in samples])
+        statistics[name] = (float(values.mean()), float(values.std(ddof=1)), float(values.min()), float(values.max()))
+    return statistics
+
+
+def write_mismatch(folder, target, corner="tt"):
+    runs = sorted(Path(folder).glob(f"ac/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    samples = [read_figures(run, MISMATCH_FIGURES) for run in runs]
+    statistics = mismatch_statistics(samples)
+    lines = [
+        "<!-- written by make mismatch (python3 -m musbiquad.record mismatch) from signoff sim of the ac "
+        "bench; do not edit -->",
+        "",
+        "# Untrimmed offset and gain over mismatch",
+        "",
+        f"The ac bench at code 16 (untrimmed) at {corner}, over {len(samples)} mismatch samples with fixed seeds, "
+        "with the core simulated from its extraction and the other blocks from their schematics.",
+        "",
+        "| Figure | Unit | Mean | Sigma | Lowest | Highest |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, (about, unit) in MISMATCH_FIGURES.items():
+        mean, sigma, low, high = statistics[name]
+        lines.append(f"| {about} | {unit} | {mean:.4g} | {sigma:.3g} | {low:.4g} | {high:.4g} |")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return statistics
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("crossings", "vcm"):
-        sys.stderr.write("usage: python3 -m musbiquad.record crossings|vcm SPEC_FOLDER TARGET\n")
+    if len(argv) != 4 or argv[1] not in ("crossings", "vcm", "mismatch"):
+        sys.stderr.write("usage: python3 -m musbiquad.record crossings|vcm|mismatch SPEC_FOLDER TARGET\n")
         return 2
     try:
         if argv[1] == "crossings":
             write_crossings(argv[2], argv[3])
-        else:
+        elif argv[1] == "vcm":
             write_vcm_range(argv[2], argv[3])
+        else:
+            write_mismatch(argv[2], argv[3])
     except (RecordError, OSError) as error:
         sys.stderr.write(f"record: {error}\n")
         return 1

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from musbiquad import record
@@ -80,3 +81,33 @@ def test_limits_are_read_through_includes(tmp_path):
     (tmp_path / "main.toml").write_text(f'include = "{tmp_path}/limits.toml"\n[[spec]]\nname = "dr"\nfigure = "n.dr"\nmin = 53\nstretch = true\n')
     limits = record.read_limits(tmp_path / "main.toml")
     assert limits == {"lp_q": (0.6, 0.8, False), "dr": (53, None, True)}
+
+
+def write_sample(folder, offset, gain, f0=0.94, q=0.71):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"noise\nlp_dc_v = 1.8\nlp_offset_mv = {offset}\n")
+    (folder / "post.log").write_text(f"lp_f0_mhz = {f0}\nlp_q = {q}\nlp_gain_db = {gain}\n")
+
+
+def test_mismatch_statistics_and_worst_in_both_orders(tmp_path):
+    offsets = [10.0 * (index - 15) for index in range(31)]
+    for order, values in (("rising", offsets), ("falling", offsets[::-1])):
+        for index, offset in enumerate(values):
+            write_sample(tmp_path / order / "ac" / f"tt_sample_{index + 1}", offset, 0.1 - 0.01 * index)
+        found = record.write_mismatch(tmp_path / order, tmp_path / f"{order}.md")
+        assert found["lp_offset_mv"][2] == -150.0
+        assert found["lp_offset_mv"][3] == 150.0
+        assert found["lp_offset_mv"][1] == pytest.approx(np.std(offsets, ddof=1))
+        assert found["lp_gain_db"][2] == pytest.approx(-0.2)
+        assert "| lp dc level less vcm | mV |" in (tmp_path / f"{order}.md").read_text()
+
+
+def test_mismatch_refuses_too_few_samples_or_a_garbled_log(tmp_path):
+    for index in range(29):
+        write_sample(tmp_path / "ac" / f"tt_sample_{index + 1}", 1.0, 0.0)
+    with pytest.raises(record.RecordError, match="fewer than 30"):
+        record.write_mismatch(tmp_path, tmp_path / "out.md")
+    write_sample(tmp_path / "ac" / "tt_sample_30", 1.0, 0.0)
+    (tmp_path / "ac" / "tt_sample_30" / "post.log").write_text("lp_gain_db = nan?\n")
+    with pytest.raises(record.RecordError):
+        record.write_mismatch(tmp_path, tmp_path / "out.md")

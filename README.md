@@ -59,17 +59,25 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.673 to 0.725, f0 spans 0.907 to 0.964 MHz, lp sits -83.0 to 70.8 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 266.5 to 279.5 uA. THD over 10 samples at ss_cold spans -50.9 to -45.2 dBc. The offset row is met with little margin: sigma is about 40 to 50 mV. The stretch rows are missed: THD at ss_cold against -50 dBc, wake-up at every corner against 2 us, offset against ±50 mV and dynamic range at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.673 to 0.725, f0 spans 0.907 to 0.964 MHz, lp sits -83.0 to 70.8 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 266.5 to 279.5 uA. THD over 10 samples at ss_cold spans -50.9 to -45.2 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -95.4 to 99.5 mV from vcm with a sigma of 52.4 mV. The stretch rows are missed: THD at ss_cold against -50 dBc, wake-up at every corner against 2 us, offset against ±50 mV and dynamic range at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection and the own dynamic range row at the trimmed code with ff, 85 C, 3.6 V and high passives (49.9 dB against 50 dB at code 31), both in `signoff/pending`. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run is recorded in `doc/crossings.md`, with the same netlists as above, and was made before the model bench was added, so the model is not checked at the crossings. Every row is met at the four crossings except supply rejection and the own dynamic range row at the trimmed code with ff, 85 C, 3.6 V and high passives (49.9 dB against 50 dB at code 31), both in `signoff/pending`. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
-The Verilog-A model, the summer-ratio fault and the datasheet are not built yet. `signoff/pending` lists them, and the row that compares the model with the transistors stands there unmeasured.
+The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1 and tau2 from the closed core, the gain and the input polynomial from vi_stage, the transresistance and its phase from iv_output, the noise from the whole filter's .noise, wake-up from the core and the output stage), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.43 | 2.02 | 1.02 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | -0.15 | -0.17 | -0.21 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.717 | 0.699 | 0.732 | model | model |
+
+The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`, no row) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 
 ## Tools
 
-The project needs ngspice-45, Magic (the core's layout is drawn from `layout/core.tcl` with the kit's device generators), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which also runs the DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice-45, Magic (the core's layout is drawn from `layout/core.tcl` with the kit's device generators), the SKY130 PDK under `$PDK_ROOT` (sky130A), OpenVAF (the model is compiled from `model/musbiquad.va` by `make model`), Python 3 with numpy, scipy and pytest (matplotlib for `make datasheet` only), and `signoff`, the project's sign-off command, which also runs the DRC, LVS and extraction of the drawn core. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ## Set-up
 
@@ -81,17 +89,18 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make datasheet` runs both, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), core (the four integrators with their capacitors and the summer), iv_output, and the top `musbiquad.sp` |
+| `model/` | `musbiquad.va`, the Verilog-A model of the whole filter |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and `png.py`, which draws its picture |
-| `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, and block testbenches `tb_*.sp` |
-| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the records of the crossing and vcm runs |
+| `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, block testbenches `tb_*.sp`, and in `benches/model/` the decks of the model bench and the model records |
+| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the model bench and its records, the records of the crossing, vcm and mismatch runs |
 | `signoff/` | sign-off configurations (the whole filter, and the drawn core alone), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` only |
 | `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
-| `doc/` | design review table, design notes, the layout picture, and the records written by `make crossings` and `make vcm-range` |
+| `doc/` | datasheet, design review table, design notes, the plots and `figures.py` that draws them, the layout picture, and the records written by `make crossings`, `make vcm-range`, `make mismatch` and `make model-records` |

@@ -64,6 +64,20 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Output stage lag and the second-order fit (extracted).** With the 10 uA follower, a 0.8 pF Miller capacitor gave the stage 14.9 deg of lag at 1 MHz. Its pole then bent the filter's magnitude near 2 f0 by more than the fit allows (3.0 % at code 21 at tt, 3.5 % for the halves at ss_cold), and trim failed at three of the seven corners of `make crossings`. At 0.65 pF the phase margin fell to 44.9 deg at ff_hot against 45 deg. At 0.72 pF the lag is 13.7 deg at tt, the margin 62.3 / 64.2 / 49.8 deg, and trim fits every code at all seven corners.
 
+**Recovery from the ADC's charge (extracted).** The ADC bench resets a 2 pF capacitor to 0 V and connects it to lp through 500 Ohm. With lp at vcm + 0.5 V, the output stage's 10 uA source must recharge it, and R_O drags inn down with lp, so the follower's gate rises near vdd and lp overshoots to about 3.05 V before it settles. lp is within 1 LSB of a 12-bit ADC only 1.54 to 1.76 us after the switch closes (0.48 to 0.61 us at vcm - 0.5 V). No fix yet: a clamp on inn or on the follower's gate would shorten the recovery. The datasheet states the window.
+
+## Verilog-A model
+
+**Output stage as one pole.** The first model bench took the output stage's lag as one pole, from its phase at 1 MHz, and dropped the core's excess delay. Against the whole filter at the trimmed code, model f0 was 2.2 / 3.9 / 0.6 % off at tt / ss_cold / ff_hot. The core's fitted delay (about 23 ns) was then added to the input pole, which gave 1.1 / 2.8 / 0.7 %. A product of the block responses themselves came within 1 % of the transistors, so the error lay in the pole: the output stage loses more magnitude at 1 MHz than one pole with its phase would, and its response flattens near 10 MHz. Fitted as a pole and a zero from 0.1 to 2 MHz, the model came within 0.4 to 0.7 % at the trimmed code.
+
+**Core delay as a pole.** With the core's delay as a pole, the model's response at code 31 missed the second-order fit by 3.3 %, because a pole also takes magnitude near 2 f0 where a delay takes none. The delay is now a first-order all-pass, and the model fits at every code. f0 agrees within 2.43 / 2.02 / 1.02 % over codes 8, 16 and 31.
+
+**Model bench at the trimmed code.** The first model bench ran trim and compared at the code that it picked. With the summer-ratio fault, half a's dc gain falls to 1/1.3 and lp sits 200 to 350 mV below vcm over the codes, so trim stopped at the first code more than 250 mV away (code 21 at tt) and the bench gave no model figure. The parameters now come from code 16, and the model is checked at codes 8, 16 and 31, which span the codes that trim picks at the corners and crossings (10 to 31). This also drops the 32-code sweep from the bench.
+
+**Transistor fit under the fault.** With the summer-ratio fault at ss_cold, the whole filter's response at code 16, the sum of two halves with different f0, missed the second-order fit by 3.2 %, and the bench stopped before it printed the model's figures. A code whose transistor response cannot be fitted now leaves f0_error_pct unprinted, so that its row fails, and the model's own figures are printed.
+
+**Model wake-up.** tau_wake is set so that the model, with the input at vcm, wakes as late as the blocks (the closed core's lp current and the output stage with bias_dac, 2.3 to 2.5 us at tt). The whole filter takes longer: with the input at vcm + 0.5 V the model gives 2.67 / 2.96 / 1.90 us against the wake bench's 3.14 / 3.66 / 2.75 us. The model's wake-up is an estimate and has no row.
+
 ## Benches and measurement
 
 **Second-order fit and excess phase.** The whole filter's lp response carries about 40 ns of excess delay from the input and output stages. A plain second-order fit missed by 29 to 41 %. The fit now has a delay term that stands for the parasitic poles far above f0. It still refuses a pole near f0, a band-pass, an inverted response and a delay above 200 ns. The first bound of 50 ns was too tight at code 0, where the fitted delay is 67 ns.
