@@ -18,6 +18,12 @@ DPI = 90
 METADATA = {"Description": "drawn by doc/figures.py from the runs of make datasheet"}
 
 
+def finish(figure, out):
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI, metadata=METADATA)
+    plt.close(figure)
+
+
 def tuning_curve(path):
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
@@ -39,9 +45,7 @@ def tuning(runs, out):
     bottom.set_ylabel("supply, active (uA)")
     bottom.set_xlabel("code")
     bottom.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=METADATA)
-    plt.close(figure)
+    finish(figure, out)
 
 
 def bode(runs, out):
@@ -62,9 +66,7 @@ def bode(runs, out):
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=METADATA)
-    plt.close(figure)
+    finish(figure, out)
 
 
 def wake(runs, out):
@@ -82,9 +84,7 @@ def wake(runs, out):
     axis.set_ylabel("voltage (V)")
     axis.legend(fontsize=7)
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=METADATA)
-    plt.close(figure)
+    finish(figure, out)
 
 
 def noise(runs, out):
@@ -100,9 +100,7 @@ def noise(runs, out):
     axis.set_ylabel("output noise at lp (nV/rtHz)")
     axis.legend(fontsize=7)
     axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI, metadata=METADATA)
-    plt.close(figure)
+    finish(figure, out)
 
 
 PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise}

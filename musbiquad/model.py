@@ -31,6 +31,15 @@ WAKE_TOLERANCE = 0.02
 CARD = "model_card.inc"
 
 
+# parameters printed with the figures, in units that read near one
+PRINTED = (
+    ("tau1_ns", "tau1", 1e9), ("tau2_ns", "tau2", 1e9), ("alpha", "alpha", 1), ("k_core", "k_core", 1),
+    ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3), ("tau_in_ns", "tau_in", 1e9),
+    ("t_core_ns", "t_core", 1e9), ("tau_out_ns", "tau_out", 1e9), ("tau_out_zero_ns", "tau_out_zero", 1e9),
+    ("tau_wake_us", "tau_wake", 1e6),
+)
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -350,18 +359,8 @@ def main():
         print(f"gain_transistor_db = {20 * np.log10(gain):.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"tau1_ns = {parameters['tau1'] * 1e9:.6g}")
-    print(f"tau2_ns = {parameters['tau2'] * 1e9:.6g}")
-    print(f"alpha = {parameters['alpha']:.6g}")
-    print(f"k_core = {parameters['k_core']:.6g}")
-    print(f"gm_in_us = {parameters['gm_in'] * 1e6:.6g}")
-    print(f"a3_per_v2 = {parameters['a3']:.6g}")
-    print(f"r_out_kohm = {parameters['r_out'] / 1e3:.6g}")
-    print(f"tau_in_ns = {parameters['tau_in'] * 1e9:.6g}")
-    print(f"t_core_ns = {parameters['t_core'] * 1e9:.6g}")
-    print(f"tau_out_ns = {parameters['tau_out'] * 1e9:.6g}")
-    print(f"tau_out_zero_ns = {parameters['tau_out_zero'] * 1e9:.6g}")
-    print(f"tau_wake_us = {parameters['tau_wake'] * 1e6:.6g}")
+    for name, key, scale in PRINTED:
+        print(f"{name} = {parameters[key] * scale:.6g}")
     for name, value in fit.items():
         print(f"{name} = {value:.6g}")
     return 0
