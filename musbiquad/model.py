@@ -59,7 +59,8 @@ def spiceinit():
 
 def run_deck(folder, name, params, tokens, header, netlist, init):
     """Runs benches/model/NAME.sp with the corner's header and netlist, the
-    given .params after its includes and $TOKENS replaced."""
+    given .params after its last include (so they override the fixture's)
+    and $TOKENS replaced."""
     text = (DECKS / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
     for token, value in tokens.items():
         text = text.replace(token, value)
@@ -67,8 +68,8 @@ def run_deck(folder, name, params, tokens, header, netlist, init):
     lines = [title]
     if header:
         lines += [f".include {header}", f".include {netlist}"]
-    head, includes, rest = _split_includes(body)
-    lines += head + includes + [f".param {key}={value:.9g}" for key, value in params.items()] + rest
+    includes, rest = _split_includes(body)
+    lines += includes + [f".param {key}={value:.9g}" for key, value in params.items()] + rest
     deck = f"model_{name}.sp"
     (Path(folder) / deck).write_text("\n".join(lines) + "\n")
     return spice.run(folder, deck, init)
@@ -77,7 +78,7 @@ def run_deck(folder, name, params, tokens, header, netlist, init):
 def _split_includes(body):
     lines = body.splitlines()
     last = max((index for index, line in enumerate(lines) if line.lower().startswith(".include")), default=-1)
-    return [], lines[: last + 1], lines[last + 1 :]
+    return lines[: last + 1], lines[last + 1 :]
 
 
 def tagged(log, tag):
@@ -178,25 +179,10 @@ def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init
     plot = rawfile.read_one(Path(folder) / "output_ac.raw")
     tau_out, tau_out_zero, _ = measure.fit_pole_zero(plot["frequency"].real, plot["v(lp)"], *OUTPUT_FIT_BAND)
 
-    settle, voff, final = wake_settle(Path(folder) / "output_wake.raw", "v(lp)", SETTLE_TOLERANCE_V)
+    settle, final, voff = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
     tau_wake = measure.first_order_time_constant(settle, abs(voff - final), SETTLE_TOLERANCE_V)
     return {"r_out": r_out, "tau_out": tau_out, "tau_out_zero": tau_out_zero, "vos": vos, "voff": voff,
             "tau_wake": tau_wake}, settle
-
-
-def wake_settle(path, name, tolerance):
-    """Time from the en edge until the signal stays within tolerance of its
-    final value, its level before the edge and its final value."""
-    plot = rawfile.read_one(path)
-    time = plot["time"].real
-    signal = plot[name].real
-    en = plot["v(en)"].real
-    rising = np.nonzero(en >= 0.5 * en.max())[0]
-    if len(rising) == 0 or rising[0] == 0:
-        raise ModelError(f"{Path(path).name} has no en edge")
-    edge = time[rising[0]]
-    final = float(np.mean(signal[time >= time[-1] - 1e-6]))
-    return measure.settle_time(time, signal, edge, tolerance, final), float(signal[rising[0] - 1]), final
 
 
 def calibrate_wake(folder, parameters, target, init, vdd, vcm, code):
@@ -208,7 +194,7 @@ def calibrate_wake(folder, parameters, target, init, vdd, vcm, code):
         parameters["tau_wake"] = tau
         (Path(folder) / CARD).write_text(card(parameters))
         run_deck(folder, "wake", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
-        settle, _, _ = wake_settle(Path(folder) / "model_wake_vcm.raw", "v(lp)", SETTLE_TOLERANCE_V)
+        settle, _, _ = post.settle_after_enable("model_wake_vcm.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
         tried.append((tau, settle))
         if abs(settle / target - 1) <= WAKE_TOLERANCE:
             return settle
@@ -237,14 +223,7 @@ def lowpass_shape(frequency, parameters):
 def noise_parameters(folder, code, parameters, header, netlist, init):
     """Input-referred white and 1/f noise and the white floor at lp, fitted
     to the whole filter's .noise at the code."""
-    fixture = f".include {ROOT}/benches/fixture.inc"
-    text = (DECKS / "noise.sp").read_text().replace("$ROOT", str(ROOT))
-    if fixture not in text:
-        raise ModelError("benches/model/noise.sp does not include the fixture")
-    title, _, body = text.partition("\n")
-    body = body.replace(fixture, f"{fixture}\n.param code={code}")
-    (Path(folder) / "model_noise.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    spice.run(folder, "model_noise.sp", init)
+    run_deck(folder, "noise", {"code": code}, {}, header, netlist, init)
 
     plot = rawfile.read_one(Path(folder) / "noise.raw")
     frequency = plot["frequency"].real
@@ -283,22 +262,24 @@ def filter_response(folder, codes, header, netlist, init):
 
 
 def run_model(folder, code, codes, vdd, vcm, init):
+    if code not in codes:
+        raise ModelError(f"code {code} is not among the codes the model deck sweeps")
     log = run_deck(folder, "run", {"code": code, "vdd": vdd, "vcm": vcm}, {**_codes(codes), "$CODE": str(code)},
                    None, None, init)
     op = _needs(tagged(log, "model_op"), ("lp_offset_mv", "supply_ua"), "the model deck")
     at_codes = {other: fitted(Path(folder) / f"model_ac_{other}", "v(lp)") for other in codes}
 
-    plot = rawfile.read_one(Path(folder) / "model_ac.raw")
+    plot = rawfile.read_one(Path(folder) / f"model_ac_{code}")
     frequency = plot["frequency"].real
     f0, q, gain, _ = measure.fit_lowpass(frequency, plot["v(lp)"])
     figures = {"f0_mhz": f0 / 1e6, "q": q, "gain_db": 20 * np.log10(gain),
                "bp_f0_mhz": measure.fit_bandpass_peak(frequency, plot["v(bp)"]) / 1e6}
 
-    figures.update({f"{name}": value for name, value in post.noise(folder, "model_noise.raw").items()})
+    figures.update(post.noise(folder, "model_noise.raw"))
     plot = rawfile.read_one(Path(folder) / "model_thd.raw")
     figures["thd_dbc"] = measure.thd_dbc(plot["time"].real, plot["v(lp)"].real, TONE_HZ, TONE_PERIODS)
 
-    settle, _, _ = wake_settle(Path(folder) / "model_wake.raw", "v(lp)", SETTLE_TOLERANCE_V)
+    settle, _, _ = post.settle_after_enable("model_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
     figures["wake_us"] = settle * 1e6
     figures["lp_offset_mv"] = op["lp_offset_mv"]
     figures["supply_ua"] = op["supply_ua"] - REFERENCE_A * 1e6
@@ -316,8 +297,8 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     parameters.update(noise)
 
     # wake-up: the later of the core's lp current and the output stage
-    core_settle, _, _ = wake_settle(Path(folder) / "core_wake.raw", "i(vlp)",
-                                    SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
+    core_settle, _, _ = post.settle_after_enable("core_wake.raw", folder, "i(vlp)",
+                                                 SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
     target = max(core_settle, output_settle)
     settle = calibrate_wake(folder, parameters, target, init, vdd, vcm, code)
     return parameters, {"noise_fit_misfit_pct": 100 * misfit, "wake_core_us": core_settle * 1e6,

@@ -78,20 +78,25 @@ def noise(folder=None, name="noise.raw"):
     return {"vn_uv": vn * 1e6, "dr_db": 20 * np.log10(signal_rms / vn)}
 
 
-def _settle(name):
-    plot = _raw(name)
+def settle_after_enable(name, folder=None, signal="v(lp)", tolerance=SETTLE_TOLERANCE):
+    """Time from the en edge until the signal stays within tolerance of its
+    final value (the mean of its last 1 us), its final value and its level
+    just before the edge."""
+    plot = _raw(name, folder)
     time = plot["time"].real
     en = plot["v(en)"].real
-    lp = plot["v(lp)"].real
+    values = plot[signal].real
     edge = _crossing_time(time, en, 0.5 * en.max())
-    final = np.mean(lp[time >= time[-1] - 1e-6])
-    return measure.settle_time(time, lp, edge, SETTLE_TOLERANCE, final), final, lp[time < edge][-1]
+    if edge <= time[0]:
+        raise measure.MeasureError(f"{name}: en is high from the start, so it has no edge")
+    final = float(np.mean(values[time >= time[-1] - 1e-6]))
+    return measure.settle_time(time, values, edge, tolerance, final), final, float(values[time < edge][-1])
 
 
 def wake():
     figures = {}
     for name, suffix in (("wake.raw", ""), ("wake_low.raw", "_low")):
-        settle, final, start = _settle(name)
+        settle, final, start = settle_after_enable(name)
         figures[f"settle{suffix}_us"] = settle * 1e6
         figures[f"lp_final{suffix}_v"] = final
         figures[f"lp_off{suffix}_v"] = start

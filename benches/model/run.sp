@@ -25,13 +25,10 @@ foreach code $CODES
   alterparam code=$code
   reset
   ac dec 40 10k 50meg
-  write model_ac_$code v(lp)
+  write model_ac_$code v(lp) v(bp)
 end
 alterparam code=$CODE
 reset
-
-ac dec 40 10k 50meg
-write model_ac.raw v(lp) v(bp)
 
 noise v(lp) vsrc dec 20 1k 10meg
 setplot previous
