@@ -68,6 +68,8 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 ## Verilog-A model
 
+The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
+
 **Output stage as one pole.** The first model bench took the output stage's lag as one pole, from its phase at 1 MHz, and dropped the core's excess delay. Against the whole filter at the trimmed code, model f0 was 2.2 / 3.9 / 0.6 % off at tt / ss_cold / ff_hot. The core's fitted delay (about 23 ns) was then added to the input pole, which gave 1.1 / 2.8 / 0.7 %. A product of the block responses themselves came within 1 % of the transistors, so the error lay in the pole: the output stage loses more magnitude at 1 MHz than one pole with its phase would, and its response flattens near 10 MHz. Fitted as a pole and a zero from 0.1 to 2 MHz, the model came within 0.4 to 0.7 % at the trimmed code.
 
 **Core delay as a pole.** With the core's delay as a pole, the model's response at code 31 missed the second-order fit by 3.3 %, because a pole also takes magnitude near 2 f0 where a delay takes none. The delay is now a first-order all-pass, and the model fits at every code. f0 agrees within 2.43 / 2.02 / 1.02 % over codes 8, 16 and 31.
@@ -95,5 +97,7 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 **Trim file names.** `write ac_$code.raw` made ngspice read a variable named `code.raw`. The raw files are named `ac_raw_N`.
 
 **Binned models at the crossings.** The first crossing header read the kit's binned corner library (`libs.tech/ngspice`). That library has no bin for the output follower's single 200 um finger, and the deck did not load. The crossings are now corners of their own in `crossings/musbiquad.toml`, which signoff runs with the same continuous models as the sign-off corners.
+
+**Plot names in the model decks.** The model deck read its noise spectrum with `setplot noise1` and failed, because every `reset` shifts the plot numbers. It now uses `setplot previous` right after the noise analysis. The deck that sweeps the whole filter over codes first wrote `filter_ac_$code.raw`, which ngspice read as a variable named `code.raw`, the same trap as the trim files. The raw files are named `filter_ac_N` and `model_ac_N`.
 
 **Fault patch context.** After the MIM unit was resized, the int2 capacitor fault's patch no longer applied, and `signoff run` failed the faults check with a rejected hunk. The patch was rewritten against the resized netlist. A change to the capacitor lines must carry the patch with it.
