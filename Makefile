@@ -4,13 +4,16 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
-BENCHES := ac halves trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi
+BENCHES := ac halves trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi cascode
 
 .PHONY: deps test pytest signoff crossings vcm-range model-records mismatch datasheet lock layout layout-png model $(BENCHES) clean
 
+# pip where the interpreter takes it, the distribution's packages where it is
+# externally managed
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest || \
+	  { apt-get update -q && apt-get install -y -q python3-numpy python3-scipy python3-pytest; }
 
 # one bench of the whole filter at one corner, while designing
 $(BENCHES): deps layout model
@@ -58,7 +61,9 @@ mismatch: deps layout model
 # outside ci: the runs behind doc/datasheet.md and its plots. a bench's
 # misses do not stop the target, because the datasheet reports them
 datasheet: model-records mismatch
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib || \
+	  { apt-get update -q && apt-get install -y -q python3-matplotlib; }
 	for bench in trim ac wake adc; do \
 	  signoff sim $(CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out $(DATASHEET_RUNS)/$$bench; \
 	done; true

@@ -22,6 +22,8 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Fault patch on the drawn core.** With the core simulated from its extraction, the int2 capacitor fault changed only the schematic, so LVS failed and the faulty design was never simulated. The patch now also rewires the layout script, so that half a's int2 capacitor is built from four units in both views.
 
+**Cascodes at ss_cold (extracted).** The cascode bench (`benches/tb_cascode.sp`) prints vcp, its sink and the drain of every cascoded copy against its diode. At ss_cold vcp sits at 0.11 V and bias_dac's 2 uA sink for it carries 1.13 uA, and pf1a sits 293 mV above y1a (73 mV at tt, 51 mV at ff_hot). The sink is not the cause. The 8/8 pmos diode needs 1.88 V and the 5.5/6 nmos diode 1.31 V at 10 uA there, 3.18 V together against vdd = 3.0 V, so y sits below x and a copy's drain cannot reach its diode's voltage whatever the cascode bias. A sink of its own in weak inversion (nine 4/1 units on a 2 uA diode) took vcp to 0.04 V and 1.37 uA and pf1a to 253 mV, but its current read 20 % high at ff_hot and moved pf2a from -37 to -146 mV there, so it was not kept. Q (0.697) and the passband gain (0.09 dB) at ss_cold stay within their rows. The fix is wider core mirrors, which need a redraw of the core, and the row stands in `signoff/pending`.
+
 **Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr` on the schematic. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. On the extracted core with the input pair's well junctions, which couple vdd into the source nodes, the last `make crossings` run gives 32.5 / 30.2 / 28.0 dB, lowest at 1 MHz. The remaining paths are at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending`.
 
 ## Input stage
