@@ -5,7 +5,7 @@ vref vcm 0 {vcm}
 vpd pd 0 dc 0
 vpdb pdb 0 dc {vdd}
 iref vdd ibias dc 5u
-xdut vdd 0 vcm inn out out ibias pd pdb iv_output
+xdut vdd 0 vcm inn fb fb out ibias pd pdb iv_output
 
 * adc sampling capacitor
 cload out 0 2p

@@ -216,6 +216,31 @@ def track_windows(time, control, sampled, level, tolerance):
     return windows
 
 
+def track_overshoot(time, control, signal, level):
+    """Highest excursion of signal above level during the track phases
+    (control high), zero when it never rises above level."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != control.shape or time.shape != signal.shape or len(time) < 3:
+        raise MeasureError("the overshoot needs time, control and signal vectors of one length")
+    if not (np.all(np.isfinite(signal)) and np.isfinite(level)):
+        raise MeasureError("a waveform is not finite")
+    closes = switch_edges(time, control, rising=True)
+    opens = switch_edges(time, control, rising=False)
+    if len(closes) == 0:
+        raise MeasureError("the track switch never closes")
+    peak = 0.0
+    for number, close in enumerate(closes):
+        later = opens[opens > close]
+        end = later[0] if len(later) else time[-1]
+        phase = (time >= close) & (time <= end)
+        if np.count_nonzero(phase) < 3:
+            raise MeasureError(f"track phase {number} holds fewer than three points")
+        peak = max(peak, float(np.max(signal[phase] - level)))
+    return peak
+
+
 def overshoot_pct(time, signal, start):
     """Overshoot of a step response past its final value, in % of the step."""
     time = np.asarray(time, dtype=float)

@@ -137,16 +137,19 @@ def _sample_windows(name):
         start = sampled[time < close][-1]
         if abs(start) > RESET_TOLERANCE:
             raise measure.MeasureError(f"{name}: the capacitor holds {start:.3f} V as sample {number} starts, not reset")
-    return measure.track_windows(time, track, sampled, level, lsb), level
+    return measure.track_windows(time, track, sampled, level, lsb), measure.track_overshoot(time, track, lp, level), level
 
 
 def adc():
-    high, level_high = _sample_windows("adc.raw")
-    low, level_low = _sample_windows("adc_low.raw")
+    high, overshoot_high, level_high = _sample_windows("adc.raw")
+    low, overshoot_low, level_low = _sample_windows("adc_low.raw")
     return {
         "window_high_ns": measure.worst(high, "max") * 1e9,
         "window_low_ns": measure.worst(low, "max") * 1e9,
         "window_ns": measure.worst(high + low, "max") * 1e9,
+        "overshoot_high_mv": overshoot_high * 1e3,
+        "overshoot_low_mv": overshoot_low * 1e3,
+        "overshoot_mv": max(overshoot_high, overshoot_low) * 1e3,
         "lp_high_v": level_high,
         "lp_low_v": level_low,
     }

@@ -91,3 +91,26 @@ def test_adc_with_a_garbled_raw_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "adc"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_adc_overshoot_is_the_highest_excursion_above_lp(tmp_path, monkeypatch):
+    high = bench([100e-9] * 4, 2.3)
+    low = bench([100e-9] * 4, 1.3)
+    bump = np.exp(-((high["time"] - 7.1e-6) / 20e-9) ** 2)
+    high["v(lp)"] = high["v(lp)"] + 0.12 * bump
+    low["v(lp)"] = low["v(lp)"] + 0.05 * np.exp(-((low["time"] - 11.1e-6) / 20e-9) ** 2)
+    figures = run(tmp_path, monkeypatch, high, low)
+    assert figures["overshoot_high_mv"] == pytest.approx(120, abs=1)
+    assert figures["overshoot_low_mv"] == pytest.approx(50, abs=1)
+    assert figures["overshoot_mv"] == pytest.approx(120, abs=1)
+
+
+def test_adc_overshoot_of_a_response_that_stays_below_lp_is_zero(tmp_path, monkeypatch):
+    figures = run(tmp_path, monkeypatch, bench([100e-9] * 4, 2.3), bench([100e-9] * 4, 1.3))
+    assert figures["overshoot_mv"] == 0
+
+
+def test_track_overshoot_without_a_track_phase_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.track_overshoot(time, np.zeros_like(time), np.ones_like(time), 1.0)
