@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, and R15 to R23 from a review of the first landing, which read its netlists and ran its benches. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, and R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet). Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
    * - R5
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
-     - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds equals its diode's (measured within 35 mV at every corner when the core was built).
-     - ``ac`` Q at every corner: 0.716 / 0.697 / 0.727; over 10 mismatch samples at tt 0.673 to 0.725. Q over vdd at tt has not been run.
+     - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds follows its diode's. The cascode bench (``benches/tb_cascode.sp``) measures each copy's drain against its diode in the whole filter at rest: within 73 / 293 / 52 mV. At ss_cold the core's PMOS and NMOS diodes need 3.18 V together against vdd = 3.0 V, so the cascode bias falls to 0.11 V and its 2 uA sink carries 1.13 uA. Wider core mirrors would fix it, which is a redraw of the core.
+     - ``ac`` Q at every corner: 0.716 / 0.697 / 0.727; over 10 mismatch samples at tt 0.673 to 0.725. Q over vdd at tt has not been run. Own row ``cascode_drain`` (at most 100 mV): unmet at ss_cold and in ``signoff/pending``.
    * - R6
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
@@ -127,3 +127,8 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - low
      - The band-pass centre is its magnitude peak, refined by a parabola on a log axis.
      - pytest case ``test_bandpass_centre_is_not_pulled_by_excess_delay`` on a computed band-pass with delay.
+   * - R26
+     - The output stage winds up after the ADC's kick. A 2 pF capacitor at 0 V, switched onto lp at vcm + 0.5 V through 500 Ohm, drags lp to 0.23 V and inn through R_O. The second stage pins the follower's gate at vdd, lp recharges through the 10 uA source alone and overshoots to 3.06 V. lp is within 1 LSB of 12 bits only 1.54 to 1.76 us after the switch closes.
+     - high
+     - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
+     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 191 / 211 / 204 ns, ``adc_window_low`` 167 / 160 / 169 ns. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 263 / 242 / 277 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 50.5 / 48.3 / 51.1 and 52.4 / 50.1 / 53.0 deg. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.

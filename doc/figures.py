@@ -103,7 +103,28 @@ def noise(runs, out):
     finish(figure, out)
 
 
-PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise}
+def adc(runs, out):
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]), sharey=True)
+    for axis, name, label in zip(axes, ("adc.raw", "adc_low.raw"), ("vcm + 0.5 V", "vcm - 0.5 V")):
+        for corner in CORNERS:
+            plot = rawfile.read_one(runs / "adc" / "spec" / "adc" / corner / name)
+            time = plot["time"].real
+            track = plot["v(track)"].real
+            close = time[np.argmax(track > 0.5)]
+            shown = (time > close - 50e-9) & (time < close + 400e-9)
+            axis.plot((time[shown] - close) * 1e9, plot["v(lp)"].real[shown], color=COLOURS[corner],
+                      label=f"lp, {corner}")
+            axis.plot((time[shown] - close) * 1e9, plot["v(sampled)"].real[shown], ":", color=COLOURS[corner],
+                      label=f"capacitor, {corner}")
+        axis.set_title(f"input at {label}", fontsize=9)
+        axis.set_xlabel("time from the switch closing (ns)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
+    finish(figure, out)
+
+
+PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise, "adc.png": adc}
 
 
 def main(argv):

@@ -15,6 +15,16 @@ musbiquad is a second-order anti-alias filter for the 3.3 V ADC of a microcontro
 | lp | output | vcm ± 0.5 V | low-pass output, 2 pF load |
 | bp | output | vcm ± 0.5 V | band-pass output, 2 pF load |
 
+en and code4..code0 drive NMOS switches whose sources sit near 1 V and an inverter on vdd, so they must be driven from logic on the same vdd rather than from a lower core supply. The levels below are from the pins bench (`benches/tb_pins.sp`, bias_dac alone with its outputs held at their levels in the filter, `signoff sim signoff/musbiquad.toml pins`, schematic) at tt / ss_cold / ff_hot. iref keeps sinking its 5 uA through the reference diode while the filter is powered down, which the supply figures leave out. No pin has ESD protection: a pin that reaches a pad needs the pad's own protection.
+
+| Pin behaviour | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| en level that switches the filter on (pd crosses vdd/2) | 1.52 | 1.37 | 1.68 | V |
+| code bit level for half its current | 2.12 | 2.34 | 1.91 | V |
+| code bit level for 99 % of its current | 2.31 | 2.50 | 2.13 | V |
+| iref pin voltage, powered down, 5 uA | 2.14 | 1.71 | 2.56 | V |
+| bias_dac's own current, powered down, less iref | 0.37 | 0.29 | 1.34 | nA |
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -55,9 +65,10 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Supply current, active | tt, trimmed code (19), less iref | | 273.6 | | uA | CI, supply | extracted |
 | Supply current, active | code 0 to 31, less iref | 103 | | 387 | uA | make datasheet, trim | extracted |
 | Supply current, powered down | tt, 85 C | | 2.63 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm + 0.5 V | 1543 | 1703 | 1762 | ns | make datasheet, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm - 0.5 V | 481 | 559 | 606 | ns | make datasheet, adc | extracted |
-| Output stage phase margin | 2 pF, lowest of three output levels | 49.8 | 62.3 | 64.2 | deg | CI, ivloop | schematic |
+| ADC sampling window to 1 LSB (12 bit) | lp at vcm + 0.5 V | 191 | 191 | 211 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | lp at vcm - 0.5 V | 160 | 167 | 169 | ns | CI, adc | extracted |
+| lp overshoot during the ADC recovery | either input extreme | 242 | 263 | 277 | mV | CI, adc | extracted |
+| Output stage phase margin | 2 pF through 500 Ohm or 100 fF, lowest of three output levels | 48.3 | 50.5 | 51.1 | deg | CI, ivloop | schematic |
 | Model lp f0 against transistors | codes 8, 16 and 31, worst | 1.02 | 2.43 | 2.43 | % | make model-records, model | model and extracted |
 
 Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ff_hot gives the 28.0 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) draw more than 300 uA.
@@ -121,7 +132,19 @@ The output noise density at lp at code 16 is shown for the transistors (.noise o
 
 ## Driving an ADC
 
-The ADC bench connects a 2 pF capacitor, reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes four samples 4 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. With lp at vcm + 0.5 V the window is 1.54 to 1.76 us, set first by the output stage's 10 uA source charging the capacitor and then by the loop recovering: inn is dragged down with lp, the follower's gate rises towards vdd, and lp overshoots to about 3.05 V before it settles. With lp at vcm - 0.5 V the window is 0.48 to 0.61 us. An ADC that samples lp must therefore hold its sampling window open for at least 1.8 us, or precede the filter with a buffer.
+lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, and the output follower that drives the pin sits outside the loop at the replica's current density, so lp follows the replica's level without carrying R_O's current. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond. A comparator on the output follower's current then switches on a PMOS pull-up, which recharges the capacitor in about 40 ns, and the follower takes over once it conducts again. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
+
+The ADC bench connects a 2 pF capacitor, reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes four samples 4 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level.
+
+| Figure | Input | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Window to 1 LSB of 12 bits | vcm + 0.5 V | 191 | 211 | 204 | ns |
+| Window to 1 LSB of 12 bits | vcm - 0.5 V | 167 | 160 | 169 | ns |
+| Peak of lp above its level during the recovery | either | 263 | 242 | 277 | mV |
+
+An ADC that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 280 mV during the recovery. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 48 deg of phase margin with the capacitor on its output and without it (`ivloop`).
+
+![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
 
 ## Verilog-A model
 

@@ -66,7 +66,15 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Output stage lag and the second-order fit (extracted).** With the 10 uA follower, a 0.8 pF Miller capacitor gave the stage 14.9 deg of lag at 1 MHz. Its pole then bent the filter's magnitude near 2 f0 by more than the fit allows (3.0 % at code 21 at tt, 3.5 % for the halves at ss_cold), and trim failed at three of the seven corners of `make crossings`. At 0.65 pF the phase margin fell to 44.9 deg at ff_hot against 45 deg. At 0.72 pF the lag is 13.7 deg at tt, the margin 62.3 / 64.2 / 49.8 deg, and trim fits every code at all seven corners.
 
-**Recovery from the ADC's charge (extracted).** The ADC bench resets a 2 pF capacitor to 0 V and connects it to lp through 500 Ohm. With lp at vcm + 0.5 V, the output stage's 10 uA source must recharge it, and R_O drags inn down with lp, so the follower's gate rises near vdd and lp overshoots to about 3.05 V before it settles. lp is within 1 LSB of a 12-bit ADC only 1.54 to 1.76 us after the switch closes (0.48 to 0.61 us at vcm - 0.5 V). No fix yet: a clamp on inn or on the follower's gate would shorten the recovery. The datasheet states the window.
+**Recovery from the ADC's charge (extracted).** The ADC bench resets a 2 pF capacitor to 0 V and connects it to lp through 500 Ohm. In the stage with the follower inside the loop, the 10 uA source had to recharge it, and R_O dragged inn down with lp, so the second stage pinned the follower's gate near vdd and lp overshot to about 3.05 V. lp came within 1 LSB of a 12-bit ADC 1.54 to 1.76 us after the switch closed (0.48 to 0.61 us at vcm - 0.5 V).
+
+**Attempt 1, a pull-up on demand with the follower in the loop.** A current comparator on the follower's drain switched a PMOS pull-up on while the follower starved. The recharge took about 40 ns, but the window was still 230 to 340 ns over the corners. The kick couples through the follower's 300 fF into the gate, and through the Miller capacitor and its resistor into the first stage's output, so xcs turned off within 5 ns and the second stage's load wound the gate 0.2 V up. lp then overshot by that much and came back at the loop's own pace.
+
+**Attempt 2, holding the ota during the kick.** A one-shot from lp's fall dumped the ota's tail current, opened the Miller resistor, or cut the second stage's load while the follower starved. One version latched, because a starved follower kept the tail dumped and the dumped ota kept the follower starved. In the others the first stage's output still fell 0.15 to 0.35 V through xcs's gate-drain capacitance before the hold engaged, and the window stayed near 300 ns.
+
+**Attempt 3, a replica follower in the loop (kept).** A small replica follower, its current held at 0.5 uA by a flipped-follower loop, now drives R_O, and the output follower at the same current density drives lp outside the loop. The kick reaches the loop only through the output follower's capacitance to the gate, which a grounded 0.5 pF holds to about a seventh. A one-stage ota with a 30 kOhm zero in its gate capacitance replaced the two-stage one, because the 2 pF no longer sits in the loop. The window is 191 / 211 / 204 ns at vcm + 0.5 V and 167 / 160 / 169 ns at vcm - 0.5 V (tt / ss_cold / ff_hot, adc bench, extracted core), and the stage draws 19.1 to 19.6 uA against 19.7 uA before. The first version had a 60 ns tail of a few millivolts: the pull-up's gate node swung 3.3 V next to a pbias-biased load and moved pbias by 50 mV, which every PMOS source followed. An inverter on the comparator's output replaced that load. The costs, each recorded in the datasheet: the stage alone lags 19.1 / 17.1 / 20.4 deg at 1 MHz against 13.6 / 12.0 / 12.5 deg before (its closed-loop bandwidth is 6.3 / 6.9 / 6.0 MHz against 9.2 / 13.8 / 8.1 MHz, and the whole filter's fitted excess delay rose from 46 / 38 / 51 ns to 71 / 60 / 78 ns), its phase margin fell from 62.3 / 64.2 / 49.8 to 50.5 / 48.3 / 51.1 deg, the output floor at ss_cold rose from 1.17 to 1.19 V against the 1.2 V row, the stage's own THD at ss_cold fell from -74.9 to -55.8 dBc against -55 dBc, lp's dc level sits 8 to 14 mV above vcm against -2 to 6 mV before (the replica's and the output follower's currents come from different mirrors), and lp overshoots by 240 to 280 mV while it recovers. A wider gate capacitor gave more margin but pushed the bandwidth low enough that the second-order fit missed at code 22.
+
+**Wake-up stretch with the new stage.** The 2 us stretch was read from the wake bench at tt: lp follows the core's start-up, which takes it to vdd between 2 and 3 us before it settles at 3.2 us, and the output stage tracks within its own 200 ns. The stretch needs the core's capacitor nodes precharged, which is a change to the drawn core, so it stays unmet at 3.2 to 3.8 us.
 
 ## Verilog-A model
 
