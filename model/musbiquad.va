@@ -10,8 +10,11 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // each internal node holds one state, written as a current into 1 ohm so
     // that its potential is the state. bias runs from 0 to 1 and sensed is the
     // input in volts. the signal currents (input_current, core_input, band, low, lp_current,
-    // bp_current) are held as current times 100 kohm, so 10 ua reads 1 v.
+    // bp_current) are held as current times 100 kohm, so 10 ua reads 1 v. lp_drive and bp_drive
+    // are the output stages' drive, in volts at their pins, and ripple and ripple_rate the
+    // supply term's two states.
     electrical bias, sensed, input_current, core_input, band, low, lp_current, bp_current;
+    electrical lp_drive, bp_drive, ripple, ripple_rate;
 
     // loop at code_ref, f0 = 1 mhz and q = 0.707
     parameter real tau1 = 112.54e-9 from (0:inf);
@@ -41,8 +44,27 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // outputs
     parameter real vos = 0;
     parameter real vos_bp = 0;
-    parameter real voff = 2.62;
-    parameter real r_o = 50 from (0:inf);
+    // the follower's own output resistance, near 1/gm at its bias; far below it newton loses the
+    // slope of the limited pin current at the operating point
+    parameter real r_o = 1e3 from (0:inf);
+    parameter real r_off = 1e9 from (0:inf);
+
+    // output current limits and recovery
+    parameter real slew_rate = 3e6 from (0:inf);
+    parameter real i_source = 10e-6 from (0:inf);
+    parameter real source_headroom = 0.1;
+    parameter real source_knee = 0.1 from (0:inf);
+    parameter real k_sink = 10e-3 from [0:inf);
+    parameter real v_sink = 0.85;
+
+    // supply term, lp per volt of vdd away from vdd_ref:
+    // (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
+    parameter real vdd_ref = 3.3;
+    parameter real supply_b0 = 0;
+    parameter real supply_b1 = 0;
+    parameter real supply_b2 = 0;
+    parameter real supply_a1 = 1e-9 from (0:inf);
+    parameter real supply_a2 = 1e-18 from (0:inf);
 
     // noise, near the transistors' 0.8 mv rms on lp from 1 khz to 2 mhz
     parameter real vn_white = 4.4e-13 from [0:inf);
@@ -56,7 +78,52 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real i_off = 2.63e-9 from [0:inf);
     parameter real r_ref = 200e3 from (0:inf);
 
-    real half, enable, code, speed, vd, drive, lp_target, bp_target;
+    real half, enable, code, speed, vd, drive, lp_target, bp_target, supply_scale, supply_drive;
+    real source_top, drive_top, lp_in, bp_in, wall;
+
+    // soft max(x, 0) of width w, written so that exp cannot overflow
+    analog function real ramp;
+        input x, w;
+        real x, w;
+        ramp = max(x, 0) + w * ln(1 + exp(-abs(x) / w));
+    endfunction
+
+    // error that the drive integrates, at most span. the small linear part keeps
+    // newton moving where the tanh is flat, and adds under 5 % to the slew rate
+    // for an error of a volt
+    analog function real slewed;
+        input error, span;
+        real error, span;
+        slewed = span * tanh(error / span) + 1e-3 * error;
+    endfunction
+
+    // x held between low and high
+    analog function real clip;
+        input x, low, high, w;
+        real x, low, high, w;
+        clip = x - ramp(x - high, w) + ramp(low - x, w);
+    endfunction
+
+    // the pin's current, with a small slope beyond the limits for the same reason
+    analog function real limited;
+        input x, low, high, w;
+        real x, low, high, w;
+        limited = clip(x, low, high, w) + 1e-6 * x;
+    endfunction
+
+    // current that a pull-up with its top at top delivers at v
+    analog function real source_limit;
+        input v, top, current, knee, w;
+        real v, top, current, knee, w;
+        source_limit = current * (1 - exp(-ramp(top - v, w) / knee));
+    endfunction
+
+    // current that the follower sinks at v
+    analog function real sink_limit;
+        input v, threshold, k, w;
+        real v, threshold, k, w;
+        sink_limit = k * pow(ramp(v - threshold, w), 2);
+    endfunction
 
     analog function real level;
         input voltage, threshold, width;
@@ -104,17 +171,57 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
                 - speed * (V(bias) * V(band) - (1 - V(bias)) * V(low));
 
         // output stages
-        // a pole and a zero each: the input current also reaches the output
-        // through r_out directly, so the response flattens above the loop's band
-        I(lp_current) <+ tau_out * ddt(V(lp_current)) + V(lp_current) - V(low) - tau_out_zero * ddt(V(low));
-        I(bp_current) <+ tau_out * ddt(V(bp_current)) + V(bp_current)
-                       - k_bp * (V(band) + tau_out_zero * ddt(V(band)));
+        // a zero here and the drive loop's pole tau_out below: the input current
+        // also reaches the output through r_out directly, so the response
+        // flattens above the loop's band
+        I(lp_current) <+ V(lp_current) - V(low) - tau_out_zero * ddt(V(low));
+        I(bp_current) <+ V(bp_current) - k_bp * (V(band) + tau_out_zero * ddt(V(band)));
 
-        lp_target = V(bias) * (V(vcm, vss) + vos + r_out * V(lp_current) / 100e3) + (1 - V(bias)) * voff;
-        bp_target = V(bias) * (V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3) + (1 - V(bias)) * voff;
-        I(lp, vss) <+ (V(lp, vss) - lp_target) / r_o;
-        I(bp, vss) <+ (V(bp, vss) - bp_target) / r_o;
-        I(lp, vss) <+ white_noise(vn_out / (r_o * r_o), "output_white");
+        // supply term
+        supply_scale = sqrt(supply_a2);
+        I(ripple) <+ supply_scale * ddt(V(ripple)) - V(ripple_rate);
+        I(ripple_rate) <+ supply_a2 / supply_scale * ddt(V(ripple_rate)) + supply_a1 / supply_scale * V(ripple_rate)
+                        + V(ripple) - (V(vdd, vss) - vdd_ref);
+        supply_drive = supply_b0 * V(ripple) + supply_b1 / supply_scale * V(ripple_rate)
+                     + supply_b2 / supply_a2 * (V(vdd, vss) - vdd_ref - V(ripple) - supply_a1 / supply_scale * V(ripple_rate));
+
+        lp_target = V(vcm, vss) + vos + r_out * V(lp_current) / 100e3 + supply_drive;
+        bp_target = V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3;
+
+        // output stages: a drive that slews towards the target, and a pin current
+        // limited by the pull-up and the follower. while the pull-up alone cannot
+        // hold the pin, the drive runs on to its rail and must slew back before the
+        // follower conducts again, so that the pin overshoots. powered down, the
+        // drive follows the pin and the pin is left open.
+        // the drive's rails are ten times as stiff as its loop
+        wall = 10;
+        source_top = V(vdd, vss) - source_headroom;
+        drive_top = V(vdd, vss);
+        lp_in = V(lp_current) / 100e3;
+        bp_in = V(bp_current) / 100e3;
+
+        I(lp_drive) <+ tau_out * ddt(V(lp_drive))
+            - V(bias) * slewed(lp_target - V(lp, vss), slew_rate * tau_out)
+            + (ramp(V(lp_drive) - drive_top, 1e-3) - ramp(-V(lp_drive), 1e-3)) * wall
+            - (1 - V(bias)) * (V(lp, vss) - V(lp_drive));
+        I(bp_drive) <+ tau_out * ddt(V(bp_drive))
+            - V(bias) * slewed(bp_target - V(bp, vss), slew_rate * tau_out)
+            + (ramp(V(bp_drive) - drive_top, 1e-3) - ramp(-V(bp_drive), 1e-3)) * wall
+            - (1 - V(bias)) * (V(bp, vss) - V(bp_drive));
+
+        I(lp, vss) <+ -V(bias) * limited((V(lp_drive) - V(lp, vss)) / r_o,
+                                      -sink_limit(V(lp, vss), v_sink, k_sink, 0.02) + lp_in,
+                                      source_limit(V(lp, vss), source_top, i_source, source_knee, 0.02) + lp_in,
+                                      0.01 * i_source)
+                      + V(lp, vss) / r_off;
+        I(bp, vss) <+ -V(bias) * limited((V(bp_drive) - V(bp, vss)) / r_o,
+                                      -sink_limit(V(bp, vss), v_sink, k_sink, 0.02) + bp_in,
+                                      source_limit(V(bp, vss), source_top, i_source, source_knee, 0.02) + bp_in,
+                                      0.01 * i_source)
+                      + V(bp, vss) / r_off;
+
+        // the output floor enters with the target, because the drive loop holds the pin
+        I(lp_drive) <+ white_noise(vn_out, "output_white");
 
         // supply and reference
         I(vdd, vss) <+ i_off + V(bias) * (i_active - i_off);

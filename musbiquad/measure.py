@@ -338,20 +338,23 @@ def first_order_time_constant(settle, step, tolerance):
     return float(settle / np.log(step / tolerance))
 
 
-def fit_noise(frequency, density, shape, tolerance=0.5):
+def fit_noise(frequency, density, shape, floor_shape=None, tolerance=0.5):
     """White and 1/f power densities before a known shape |H|^2, and a white
-    floor after it: density^2 = shape (white + flicker/f) + floor, fitted
-    with relative weights and no negative term. Returns the three terms and
-    the largest relative misfit of the density."""
+    floor after it, with a shape of its own (flat by default):
+    density^2 = shape (white + flicker/f) + floor floor_shape, fitted with
+    relative weights and no negative term. Returns the three terms and the
+    largest relative misfit of the density."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     shape = np.asarray(shape, dtype=float)
-    if not (frequency.shape == density.shape == shape.shape) or len(frequency) < 6:
+    floor_shape = np.ones_like(shape) if floor_shape is None else np.asarray(floor_shape, dtype=float)
+    if not (frequency.shape == density.shape == shape.shape == floor_shape.shape) or len(frequency) < 6:
         raise MeasureError("noise fit needs six or more points with one density and shape each")
-    if np.any(density <= 0) or not np.all(np.isfinite(density)) or not np.all(np.isfinite(shape)):
+    if np.any(density <= 0) or not np.all(np.isfinite(density)) or not np.all(np.isfinite(shape)) \
+            or not np.all(np.isfinite(floor_shape)):
         raise MeasureError("noise density is not positive and finite")
     power = density**2
-    basis = np.stack([shape, shape / frequency, np.ones_like(shape)], axis=1) / power[:, None]
+    basis = np.stack([shape, shape / frequency, floor_shape], axis=1) / power[:, None]
     terms, _ = optimize.nnls(basis, np.ones_like(power))
     fitted = basis @ terms * power
     if np.any(fitted <= 0):
@@ -394,3 +397,145 @@ def fit_pole_zero(frequency, response, low, high, tolerance=0.05):
     if misfit > tolerance:
         raise MeasureError(f"pole-zero fit misses by {100 * misfit:.1f}%")
     return float(result.x[0] * scale), float(result.x[1] * scale), misfit
+
+
+def ramp(x, width):
+    """Soft max(x, 0) of the given width, as the Verilog-A model writes it."""
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0) + width * np.log1p(np.exp(-np.abs(x) / width))
+
+
+def source_limit(voltage, current, top, knee, width=0.02):
+    """Current of a pull-up whose top is at top: current (1 - exp(-(top - v)/knee))."""
+    return current * (1 - np.exp(-ramp(top - np.asarray(voltage, dtype=float), width) / knee))
+
+
+def sink_limit(voltage, k, threshold, width=0.02):
+    """Current of a follower that sinks k (v - threshold)^2."""
+    return k * ramp(np.asarray(voltage, dtype=float) - threshold, width) ** 2
+
+
+def _limit_points(voltage, current, floor, what):
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape:
+        raise MeasureError(f"{what} needs one current for each voltage")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise MeasureError(f"{what}: a value is not finite")
+    if current.max() <= 0:
+        raise MeasureError(f"{what}: the stage delivers no current")
+    used = current > floor * current.max()
+    if np.count_nonzero(used) < 6:
+        raise MeasureError(f"{what}: fewer than six points above {floor:g} of the largest current")
+    return voltage[used], current[used]
+
+
+def fit_source_limit(voltage, current, rail, floor=0.05, tolerance=0.1):
+    """Current, headroom below rail and knee of the pull-up's limit,
+    current (1 - exp(-(rail - headroom - v)/knee)), fitted to a forced
+    sweep of the pin where it delivers more than floor of its largest
+    current. Returns the three and the largest misfit as a fraction of
+    the largest current."""
+    voltage, current = _limit_points(voltage, current, floor, "source limit")
+    largest = current.max()
+
+    def residual(parameters):
+        return (source_limit(voltage, parameters[0] * largest, rail - parameters[1], parameters[2]) - current) / largest
+
+    result = optimize.least_squares(residual, [1.0, 0.05, 0.1], bounds=([0.0, -1.0, 1e-3], [np.inf, rail, 10.0]))
+    if not result.success:
+        raise MeasureError(f"the source limit fit did not converge ({result.message})")
+    misfit = float(np.max(np.abs(residual(result.x))))
+    if misfit > tolerance:
+        raise MeasureError(f"source limit fit misses by {100 * misfit:.1f}% of its largest current")
+    return float(result.x[0] * largest), float(result.x[1]), float(result.x[2]), misfit
+
+
+def fit_sink_limit(voltage, current, floor=0.05):
+    """k and threshold of the follower's limit k (v - threshold)^2, from a
+    straight line through the square root of the current where it is more
+    than floor of its largest."""
+    voltage, current = _limit_points(voltage, current, floor, "sink limit")
+    slope, intercept = np.polyfit(voltage, np.sqrt(current), 1)
+    if slope <= 0:
+        raise MeasureError("the sink current does not rise with the pin's voltage")
+    return float(slope**2), float(-intercept / slope)
+
+
+def fit_biquadratic(frequency, response, low, high, tolerance=0.1):
+    """b0, b1, b2, a1 and a2 of (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
+    fitted to a complex response over low to high, with both poles in the
+    left half plane. Returns the five and the largest relative misfit."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError("response needs one frequency each")
+    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("the response is zero or not finite")
+    band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
+    if np.count_nonzero(band) < 8:
+        raise MeasureError("fewer than eight points in the band")
+    scale = 1 / (2 * np.pi * high)
+    s = 2j * np.pi * frequency[band] * scale
+    measured = response[band]
+
+    def model(parameters):
+        b0, b1, b2, a1, a2 = parameters
+        return (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
+
+    def residual(parameters):
+        error = (model(parameters) - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    # start from the linear fit of H (1 + a1 s + a2 s^2) = b0 + b1 s + b2 s^2
+    weight = 1 / np.abs(measured)
+    basis = np.stack([np.ones_like(s), s, s**2, -measured * s, -measured * s**2], axis=1) * weight[:, None]
+    system = np.concatenate([basis.real, basis.imag])
+    target = np.concatenate([(measured * weight).real, (measured * weight).imag])
+    start, *_ = np.linalg.lstsq(system, target, rcond=None)
+    start[3] = max(start[3], 1e-3)
+    start[4] = max(start[4], 1e-3)
+    result = optimize.least_squares(residual, start, bounds=([-np.inf] * 3 + [0.0, 0.0], [np.inf] * 5))
+    if not result.success:
+        raise MeasureError(f"the biquadratic fit did not converge ({result.message})")
+    misfit = float(np.max(np.abs(model(result.x) / measured - 1)))
+    if misfit > tolerance:
+        raise MeasureError(f"biquadratic fit misses by {100 * misfit:.1f}%")
+    b0, b1, b2, a1, a2 = result.x
+    if a1 <= 0 or a2 <= 0:
+        raise MeasureError("the fitted supply response has a pole on or right of the imaginary axis")
+    return float(b0), float(b1 * scale), float(b2 * scale**2), float(a1 * scale), float(a2 * scale**2), misfit
+
+
+def solve_bracketed(function, low, high, target, tolerance, steps):
+    """x between low and high at which function(x) comes within tolerance
+    (relative) of target, by bisection on log x. function(low) and
+    function(high) must lie on either side of target. Returns x and its
+    value."""
+    if not 0 < low < high:
+        raise MeasureError("the bracket must be positive and rising")
+    ends = [function(low), function(high)]
+    if not all(np.isfinite(ends)):
+        raise MeasureError("the calibrated figure is not finite at an end of the bracket")
+    for x, value in zip((low, high), ends):
+        if abs(value / target - 1) <= tolerance:
+            return x, value
+    if (ends[0] - target) * (ends[1] - target) > 0:
+        raise MeasureError(f"the figure runs from {ends[0]:g} to {ends[1]:g} over {low:g} to {high:g}, "
+                           f"which does not take in {target:g}")
+    below, above = np.log(low), np.log(high)
+    sign = np.sign(ends[0] - target)
+    for _ in range(steps):
+        middle = 0.5 * (below + above)
+        value = function(float(np.exp(middle)))
+        if not np.isfinite(value):
+            raise MeasureError(f"the calibrated figure is not finite at {np.exp(middle):g}")
+        if abs(value / target - 1) <= tolerance:
+            return float(np.exp(middle)), value
+        if np.sign(value - target) == sign:
+            below = middle
+        else:
+            above = middle
+    raise MeasureError(f"came no nearer than {abs(value / target - 1) * 100:.1f}% to the target in {steps} steps")

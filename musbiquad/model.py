@@ -28,6 +28,15 @@ TONE_PERIODS = 5
 REFERENCE_A = 5e-6
 WAKE_STEPS = 6
 WAKE_TOLERANCE = 0.02
+# the output stage's limits are swept with lp forced and the input current
+# asking for a level this far beyond a rail
+BEYOND_RAIL_V = 1.0
+SUPPLY_FIT_BAND = (1e3, 2e6)
+PSRR_HZ = 1e6
+KICK_STEPS = 8
+KICK_TOLERANCE = 0.02
+SLEW_BRACKET = (1 / 4, 4)
+ADC_CAPACITOR_F = 2e-12
 CARD = "model_card.inc"
 
 
@@ -36,7 +45,10 @@ PRINTED = (
     ("tau1_ns", "tau1", 1e9), ("tau2_ns", "tau2", 1e9), ("alpha", "alpha", 1), ("k_core", "k_core", 1),
     ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3), ("tau_in_ns", "tau_in", 1e9),
     ("t_core_ns", "t_core", 1e9), ("tau_out_ns", "tau_out", 1e9), ("tau_out_zero_ns", "tau_out_zero", 1e9),
-    ("tau_wake_us", "tau_wake", 1e6),
+    ("tau_wake_us", "tau_wake", 1e6), ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
+    ("source_knee_v", "source_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
+    ("slew_v_per_us", "slew_rate", 1e-6), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
+    ("supply_b2_ns2", "supply_b2", 1e18), ("supply_a1_ns", "supply_a1", 1e9), ("supply_a2_ns2", "supply_a2", 1e18),
 )
 
 
@@ -163,8 +175,8 @@ def input_parameters(folder, code, op, vcm, header, netlist, init):
 
 
 def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init):
-    """r_out, its pole, lp's offset, its powered-down level and the
-    wake-up time constant, from the lp output stage and bias_dac alone."""
+    """r_out, its pole, lp's offset and the wake-up time constant, from
+    the lp output stage and bias_dac alone."""
     span = 1.3 * peak_current + abs(op["lp_current"])
     tokens = {"$CURRENT_LOW": f"{-span:.6g}", "$CURRENT_HIGH": f"{span:.6g}", "$CURRENT_STEP": f"{span / 12:.6g}"}
     params = {"code": code, "enabled": 1, "current": op["lp_current"], "vtail": op["taila"], **_held(op)}
@@ -179,10 +191,147 @@ def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init
     plot = rawfile.read_one(Path(folder) / "output_ac.raw")
     tau_out, tau_out_zero, _ = measure.fit_pole_zero(plot["frequency"].real, plot["v(lp)"], *OUTPUT_FIT_BAND)
 
-    settle, final, voff = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
-    tau_wake = measure.first_order_time_constant(settle, abs(voff - final), SETTLE_TOLERANCE_V)
-    return {"r_out": r_out, "tau_out": tau_out, "tau_out_zero": tau_out_zero, "vos": vos, "voff": voff,
+    settle, final, start = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
+    tau_wake = measure.first_order_time_constant(settle, abs(start - final), SETTLE_TOLERANCE_V)
+    return {"r_out": r_out, "tau_out": tau_out, "tau_out_zero": tau_out_zero, "vos": vos,
             "tau_wake": tau_wake}, settle
+
+
+def _same_grid(first, second, what):
+    if first.shape != second.shape or not np.allclose(first, second, rtol=1e-6):
+        raise ModelError(f"{what} were swept over different frequencies")
+
+
+def _sweep(folder, names):
+    """The forced voltage and the forcing source's current of one or more
+    dc sweeps, in order of voltage."""
+    voltage, current = [], []
+    for name in names:
+        plot = rawfile.read_one(Path(folder) / name)
+        voltage.append(plot["v(v-sweep)"].real if "v(v-sweep)" in plot else plot["v-sweep"].real)
+        current.append(plot["i(vforce)"].real)
+    voltage, current = np.concatenate(voltage), np.concatenate(current)
+    order = np.argsort(voltage, kind="stable")
+    return voltage[order], current[order]
+
+
+def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
+    """The lp output stage's current limits, its own supply response and its
+    adc windows, from the stage and bias_dac alone, driven by a current."""
+    rest = op["lp_current"]
+    currents = {
+        "$CURRENT_HIGH": rest + INPUT_SPAN_V / r_out,
+        "$CURRENT_LOW": rest - INPUT_SPAN_V / r_out,
+        "$CURRENT_SOURCE": rest + (vdd + BEYOND_RAIL_V - vcm) / r_out,
+        "$CURRENT_SINK": rest + (-BEYOND_RAIL_V - vcm) / r_out,
+    }
+    tokens = {key: f"{value:.6g}" for key, value in currents.items()}
+    tokens["$VDD"] = f"{vdd:.6g}"
+    tokens["$TOP"] = f"{vdd - 0.3:.6g}"
+    run_deck(folder, "stage", {"code": code, "current": rest, "vtail": op["taila"], **_held(op)}, tokens,
+             header, netlist, init)
+
+    # the input current leaves through r_o, so it is taken out of what the pin delivers
+    forced, current = _sweep(folder, ("stage_source.raw", "stage_source_top.raw"))
+    delivered = current - (currents["$CURRENT_SOURCE"] - rest)
+    i_source, headroom, knee, _ = measure.fit_source_limit(forced, delivered, vdd)
+    forced, current = _sweep(folder, ("stage_sink.raw",))
+    sunk = (currents["$CURRENT_SINK"] - rest) - current
+    k_sink, v_sink = measure.fit_sink_limit(forced, sunk)
+
+    windows = {side: post.sample_windows(f"stage_kick_{side}.raw", folder, samples=1)[0][0] for side in ("high", "low")}
+    return {"i_source": i_source, "source_headroom": headroom, "source_knee": knee, "k_sink": k_sink,
+            "v_sink": v_sink}, windows
+
+
+def supply_parameters(folder, vdd):
+    """lp per volt of vdd: the core's supply current (with bias_dac and
+    vi_stage) through the output stage's transimpedance, plus the output
+    stage's own supply response, fitted as a biquadratic."""
+    core = rawfile.read_one(Path(folder) / "core_supply.raw")
+    stage = rawfile.read_one(Path(folder) / "stage_supply.raw")
+    output = rawfile.read_one(Path(folder) / "output_ac.raw")
+    frequency = core["frequency"].real
+    _same_grid(frequency, stage["frequency"].real, "the core's and the output stage's supply responses")
+    _same_grid(frequency, output["frequency"].real, "the core's supply response and the output stage's transimpedance")
+    response = output["v(lp)"] * core["i(vlp)"] + stage["v(lp)"]
+    b0, b1, b2, a1, a2, misfit = measure.fit_biquadratic(frequency, response, *SUPPLY_FIT_BAND)
+    at = np.interp(np.log10(PSRR_HZ), np.log10(frequency), np.abs(response))
+    return {"vdd_ref": vdd, "supply_b0": b0, "supply_b1": b1, "supply_b2": b2, "supply_a1": a1,
+            "supply_a2": a2}, {"supply_fit_misfit_pct": 100 * misfit, "psrr_1mhz_blocks_db": -20 * np.log10(at)}
+
+
+def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
+    """slew_rate such that the model's two adc windows add up to the output
+    stage's own, with the testbench timing of the stage's run."""
+    found = {}
+
+    def windows(slew):
+        parameters["slew_rate"] = slew
+        (Path(folder) / CARD).write_text(card(parameters))
+        run_deck(folder, "kick", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
+        for side in ("high", "low"):
+            found[side] = post.sample_windows(f"model_kick_{side}.raw", folder, samples=1)[0][0]
+        return found["high"] + found["low"]
+
+    # bracketed about the rate at which the pull-up alone charges the adc's capacitor
+    rate = parameters["i_source"] / ADC_CAPACITOR_F
+    try:
+        slew, _ = measure.solve_bracketed(windows, rate * SLEW_BRACKET[0], rate * SLEW_BRACKET[1],
+                                          targets["high"] + targets["low"], KICK_TOLERANCE, KICK_STEPS)
+    except measure.MeasureError as error:
+        raise ModelError(f"the model's adc windows against the output stage's: {error}") from None
+    windows(slew)
+    return dict(found)
+
+
+def run_bench_deck(folder, deck, params, header, netlist, init, model=False):
+    """Runs a bench of the whole filter (benches/NAME.sp) in its own
+    folder, on the transistors, or on the model in the filter's place."""
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    text = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    lines = [title]
+    if model:
+        filter_include = f".include {ROOT}/ip/musbiquad.sp"
+        if filter_include not in body:
+            raise ModelError(f"benches/{deck} does not include the filter's netlist, so the model cannot stand in")
+        body = body.replace(filter_include, f".include {CARD}\n.include {ROOT}/benches/model/dut.inc")
+        lines += [f".param {key}={value:.9g}" for key, value in params.items()]
+    else:
+        lines += [f".include {header}", f".include {netlist}"]
+    name = Path(deck).name
+    (folder / name).write_text("\n".join(lines + [body]) + "\n")
+    return spice.run(folder, name, init)
+
+
+def printed(log, name):
+    """The value of the last 'name = value' line of a log."""
+    values = [line.split("=", 1)[1].strip() for line in log.splitlines() if line.split("=", 1)[0].strip() == name]
+    if not values:
+        raise ModelError(f"the log printed no {name}")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise ModelError(f"unparsed value '{values[-1]}' of {name}") from None
+
+
+def filter_checks(folder, parameters, vdd, vcm, header, netlist, init):
+    """adc windows and supply rejection at 1 MHz of the whole filter, on
+    the transistors and on the model, each run of the filter's own bench."""
+    figures = {}
+    for source, model in (("transistor", False), ("model", True)):
+        place = Path(folder) / f"{source}_checks"
+        place.mkdir(exist_ok=True)
+        if model:
+            (place / CARD).write_text(card(parameters))
+        run_bench_deck(place, "adc.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
+        windows = post.adc(place)
+        log = run_bench_deck(place, "psrr.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
+        figures[source] = {"high": windows["window_high_ns"], "low": windows["window_low_ns"],
+                           "psrr": printed(log, "psrr_1meg_db")}
+    return figures
 
 
 def calibrate_wake(folder, parameters, target, init, vdd, vcm, code):
@@ -229,8 +378,10 @@ def noise_parameters(folder, code, parameters, header, netlist, init):
     frequency = plot["frequency"].real
     density = np.abs(plot["onoise_spectrum"])
     band = (frequency >= NOISE_FIT_BAND[0] * 0.999) & (frequency <= NOISE_FIT_BAND[1] * 1.001)
+    # the floor enters ahead of the output stage's drive loop, so it falls off with tau_out
+    floor_shape = 1 / np.abs(1 + 2j * np.pi * frequency[band] * parameters["tau_out"]) ** 2
     white, flicker, floor, misfit = measure.fit_noise(frequency[band], density[band],
-                                                      lowpass_shape(frequency[band], parameters))
+                                                      lowpass_shape(frequency[band], parameters), floor_shape)
     return {"vn_white": white, "vn_flicker": flicker, "vn_out": floor}, misfit
 
 
@@ -293,8 +444,20 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     peak = abs(parameters["k_core"] * parameters["gm_in"]) * INPUT_SPAN_V
     output, output_settle = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
     parameters.update(output)
+    stage, stage_windows = stage_parameters(folder, code, op, vcm, vdd, parameters["r_out"], header, netlist, init)
+    parameters.update(stage)
+    # a supply response that cannot be fitted leaves the model without a supply
+    # term and psrr_1mhz_error_db unprinted, so that its row fails while the
+    # model's other figures stand
+    try:
+        supply, supply_fit = supply_parameters(folder, vdd)
+    except measure.MeasureError as error:
+        sys.stderr.write(f"model: the blocks' supply response could not be fitted: {error}\n")
+        supply, supply_fit = {"vdd_ref": vdd}, {}
+    parameters.update(supply)
     noise, misfit = noise_parameters(folder, code, parameters, header, netlist, init)
     parameters.update(noise)
+    kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
 
     # wake-up: the later of the core's lp current and the output stage
     core_settle, _, _ = post.settle_after_enable("core_wake.raw", folder, "i(vlp)",
@@ -302,7 +465,11 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     target = max(core_settle, output_settle)
     settle = calibrate_wake(folder, parameters, target, init, vdd, vcm, code)
     return parameters, {"noise_fit_misfit_pct": 100 * misfit, "wake_core_us": core_settle * 1e6,
-                        "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6}
+                        "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6,
+                        "stage_window_high_ns": stage_windows["high"] * 1e9,
+                        "stage_window_low_ns": stage_windows["low"] * 1e9,
+                        "kick_window_high_ns": kick["high"] * 1e9, "kick_window_low_ns": kick["low"] * 1e9,
+                        **supply_fit}
 
 
 def main():
@@ -318,6 +485,7 @@ def main():
         parameters, fit = derive(folder, code, vdd, vcm, header, netlist, init)
         (folder / CARD).write_text(card(parameters))
         figures, model = run_model(folder, code, CHECK_CODES, vdd, vcm, init)
+        checks = filter_checks(folder, parameters, vdd, vcm, header, netlist, init)
     except ERRORS as error:
         sys.stderr.write(f"model: {error}\n")
         return 1
@@ -340,8 +508,18 @@ def main():
         print(f"gain_transistor_db = {20 * np.log10(gain):.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    transistor, modelled = checks["transistor"], checks["model"]
+    for side in ("high", "low"):
+        print(f"adc_window_{side}_error_pct = {100 * (modelled[side] / transistor[side] - 1):.6g}")
+        print(f"adc_window_{side}_ns = {modelled[side]:.6g}")
+        print(f"adc_window_{side}_transistor_ns = {transistor[side]:.6g}")
+    if "supply_b0" in parameters:
+        print(f"psrr_1mhz_error_db = {modelled['psrr'] - transistor['psrr']:.6g}")
+    print(f"psrr_1mhz_db = {modelled['psrr']:.6g}")
+    print(f"psrr_1mhz_transistor_db = {transistor['psrr']:.6g}")
     for name, key, scale in PRINTED:
-        print(f"{name} = {parameters[key] * scale:.6g}")
+        if key in parameters:
+            print(f"{name} = {parameters[key] * scale:.6g}")
     for name, value in fit.items():
         print(f"{name} = {value:.6g}")
     return 0

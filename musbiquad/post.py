@@ -114,16 +114,19 @@ def step():
     }
 
 
-def _sample_windows(name):
-    plot = _raw(name)
+def sample_windows(name, folder=None, samples=ADC_SAMPLES):
+    """Each sample's window, from the switch closing until the capacitor
+    stays within 1 LSB of lp's level in the 1 us before the first sample,
+    and that level."""
+    plot = _raw(name, folder)
     time = plot["time"].real
     lp = plot["v(lp)"].real
     sampled = plot["v(sampled)"].real
     track = plot["v(track)"].real
     lsb = np.mean(plot["v(vdd)"].real) / ADC_CODES
     closes = measure.switch_edges(time, track)
-    if len(closes) != ADC_SAMPLES:
-        raise measure.MeasureError(f"{name}: {len(closes)} samples where {ADC_SAMPLES} were expected")
+    if len(closes) != samples:
+        raise measure.MeasureError(f"{name}: {len(closes)} samples where {samples} were expected")
 
     # lp must be flat before the first sample, or its level is no reference
     before = (time >= closes[0] - 1e-6) & (time < closes[0])
@@ -140,9 +143,9 @@ def _sample_windows(name):
     return measure.track_windows(time, track, sampled, level, lsb), measure.track_overshoot(time, track, lp, level), level
 
 
-def adc():
-    high, overshoot_high, level_high = _sample_windows("adc.raw")
-    low, overshoot_low, level_low = _sample_windows("adc_low.raw")
+def adc(folder=None):
+    high, overshoot_high, level_high = sample_windows("adc.raw", folder)
+    low, overshoot_low, level_low = sample_windows("adc_low.raw", folder)
     return {
         "window_high_ns": measure.worst(high, "max") * 1e9,
         "window_low_ns": measure.worst(low, "max") * 1e9,

@@ -105,3 +105,111 @@ def test_tagged_lines_and_garbled_lines():
 def test_card_holds_every_parameter():
     text = model.card({"tau1": 1.05e-7, "alpha": 0.46, "r_out": -99443.0})
     assert text == ".model musbiquad_model musbiquad tau1=1.05e-07 alpha=0.46 r_out=-99443\n"
+
+
+VOLTS = np.linspace(0, 3.3, 67)
+
+
+@pytest.mark.parametrize("current, headroom, knee", [(10.2e-6, 0.02, 0.08), (2e-3, 0.4, 0.3), (25e-6, -0.05, 0.05)])
+def test_source_limit_fit_recovers_its_terms(current, headroom, knee):
+    delivered = measure.source_limit(VOLTS, current, 3.3 - headroom, knee)
+    fitted = measure.fit_source_limit(VOLTS, delivered, 3.3)
+    assert fitted[0] == pytest.approx(current, rel=1e-4)
+    assert fitted[1] == pytest.approx(headroom, abs=1e-4)
+    assert fitted[2] == pytest.approx(knee, rel=1e-3)
+    assert fitted[3] < 1e-4
+
+
+def test_source_limit_fit_refuses_garbage():
+    delivered = measure.source_limit(VOLTS, 10e-6, 3.2, 0.1)
+    broken = delivered.copy()
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.fit_source_limit(VOLTS, broken, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_source_limit(VOLTS[:4], delivered[:4], 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_source_limit(VOLTS, -delivered, 3.3)
+    # a current that falls and rises again is no pull-up
+    with pytest.raises(measure.MeasureError):
+        measure.fit_source_limit(VOLTS, 10e-6 * (1 + np.sin(4 * VOLTS)), 3.3)
+
+
+@pytest.mark.parametrize("k, threshold", [(6.9e-3, 0.62), (1e-4, 1.1), (0.05, 0.3)])
+def test_sink_limit_fit_recovers_its_terms(k, threshold):
+    sunk = measure.sink_limit(VOLTS, k, threshold, width=1e-6)
+    fitted_k, fitted_threshold = measure.fit_sink_limit(VOLTS, sunk)
+    assert fitted_k == pytest.approx(k, rel=1e-3)
+    assert fitted_threshold == pytest.approx(threshold, abs=1e-3)
+
+
+def test_sink_limit_fit_refuses_a_falling_or_missing_current():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_sink_limit(VOLTS, measure.sink_limit(3.3 - VOLTS, 1e-3, 0.5))
+    with pytest.raises(measure.MeasureError):
+        measure.fit_sink_limit(VOLTS, np.zeros_like(VOLTS))
+
+
+@pytest.mark.parametrize("b0, b1, b2, a1, a2", [
+    (-7.4e-3, -4.5e-9, -9.4e-16, 2.6e-7, 1.4e-14),
+    (2e-3, 1e-9, 0.0, 1e-7, 1e-15),
+    (-1e-2, 3e-9, 2e-16, 5e-8, 4e-15),
+])
+def test_biquadratic_fit_recovers_its_terms(b0, b1, b2, a1, a2):
+    s = 2j * np.pi * SWEEP
+    response = (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
+    fitted = measure.fit_biquadratic(SWEEP, response, 1e3, 2e6)
+    for value, expected, scale in zip(fitted[:5], (b0, b1, b2, a1, a2), (1e-2, 1e-8, 1e-15, 1e-7, 1e-14)):
+        assert value == pytest.approx(expected, abs=1e-4 * scale)
+    assert fitted[5] < 1e-4
+
+
+def test_biquadratic_fit_refuses_a_short_sweep_and_a_garbled_response():
+    s = 2j * np.pi * SWEEP
+    response = -7e-3 / (1 + 2.6e-7 * s)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_biquadratic(SWEEP[SWEEP < 1e6], response[SWEEP < 1e6], 1e3, 2e6)
+    broken = response.copy()
+    broken[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.fit_biquadratic(SWEEP, broken, 1e3, 2e6)
+    # a fourth-order response does not fit within 10 %
+    fourth = 1 / (1 + 1e-6 * s) ** 4
+    with pytest.raises(measure.MeasureError):
+        measure.fit_biquadratic(SWEEP, fourth, 1e3, 2e6)
+
+
+@pytest.mark.parametrize("slew", [4e5, 1.6e6, 9e6])
+def test_bracketed_solve_recovers_a_known_rate(slew):
+    # a window that falls with the rate, as the adc window falls with the model's slew rate
+    def window(rate):
+        return 0.8e-6 + 1.5 / rate
+
+    found, value = measure.solve_bracketed(window, 1e5, 1e8, window(slew), 1e-4, 40)
+    assert found == pytest.approx(slew, rel=1e-3)
+    assert value == pytest.approx(window(slew), rel=1e-4)
+
+
+def test_bracketed_solve_refuses_a_target_outside_its_bracket_and_a_missing_figure():
+    with pytest.raises(measure.MeasureError):
+        measure.solve_bracketed(lambda rate: 1 / rate, 1.0, 10.0, 5.0, 0.01, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.solve_bracketed(lambda rate: float("nan"), 1.0, 10.0, 0.5, 0.01, 20)
+
+
+def test_noise_fit_with_a_shaped_floor():
+    floor_shape = 1 / np.abs(1 + 2j * np.pi * SWEEP * 46e-9) ** 2
+    density = np.sqrt(shape(SWEEP) * (4e-13 + 1.6e-8 / SWEEP) + 4e-14 * floor_shape)
+    fitted = measure.fit_noise(SWEEP, density, shape(SWEEP), floor_shape)
+    assert fitted[2] == pytest.approx(4e-14, rel=1e-3)
+    # read with a flat floor, the same density leaves a larger misfit
+    assert measure.fit_noise(SWEEP, density, shape(SWEEP))[3] > 10 * fitted[3]
+
+
+def test_printed_figures_and_garbled_lines():
+    log = "psrr_1k_db = 42.61\npsrr_1meg_db = 32.497\n"
+    assert model.printed(log, "psrr_1meg_db") == 32.497
+    with pytest.raises(model.ModelError):
+        model.printed(log, "psrr_db")
+    with pytest.raises(model.ModelError):
+        model.printed("psrr_1meg_db = $&at_1meg\n", "psrr_1meg_db")

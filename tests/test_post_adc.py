@@ -114,3 +114,15 @@ def test_track_overshoot_without_a_track_phase_fails():
     time = np.linspace(0, 1e-6, 100)
     with pytest.raises(measure.MeasureError):
         measure.track_overshoot(time, np.zeros_like(time), np.ones_like(time), 1.0)
+
+
+@pytest.mark.parametrize("tau", [150e-9, 250e-9])
+def test_one_sample_window_from_a_named_folder(tmp_path, tau):
+    write_raw(tmp_path / "stage_kick_high.raw", bench([tau], 2.3, start=1.1e-6, period=3.3e-6))
+    windows, _, level = post.sample_windows("stage_kick_high.raw", tmp_path, samples=1)
+    assert windows[0] * 1e9 == pytest.approx(window_ns(tau, 2.3), abs=3)
+    assert level == pytest.approx(2.3)
+    with pytest.raises(measure.MeasureError):
+        post.sample_windows("stage_kick_high.raw", tmp_path, samples=4)
+    with pytest.raises(OSError):
+        post.sample_windows("stage_kick_low.raw", tmp_path, samples=1)

@@ -57,6 +57,13 @@ echo "core_op supply $&supply"
 ac dec 40 10k 50meg
 write core.raw i(vlp) i(vbp)
 
+* ripple on vdd alone, for the supply term
+alter @vdd[acmag] = 1
+alter @itesta[acmag] = 0
+alter @itestb[acmag] = 0
+ac dec 20 1k 10meg
+write core_supply.raw i(vlp)
+
 * a second code, for the power of the bias current that sets w0
 alterparam code=$CODE2
 reset
