@@ -457,7 +457,14 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     parameters.update(supply)
     noise, misfit = noise_parameters(folder, code, parameters, header, netlist, init)
     parameters.update(noise)
-    kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
+    # likewise a recovery that cannot be matched leaves the adc rows unprinted,
+    # with the drive slewing as fast as the pull-up charges the adc's capacitor
+    try:
+        kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
+    except ModelError as error:
+        sys.stderr.write(f"model: {error}\n")
+        parameters["slew_rate"] = parameters["i_source"] / ADC_CAPACITOR_F
+        kick = {}
 
     # wake-up: the later of the core's lp current and the output stage
     core_settle, _, _ = post.settle_after_enable("core_wake.raw", folder, "i(vlp)",
@@ -468,7 +475,7 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
                         "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6,
                         "stage_window_high_ns": stage_windows["high"] * 1e9,
                         "stage_window_low_ns": stage_windows["low"] * 1e9,
-                        "kick_window_high_ns": kick["high"] * 1e9, "kick_window_low_ns": kick["low"] * 1e9,
+                        **{f"kick_window_{side}_ns": window * 1e9 for side, window in kick.items()},
                         **supply_fit}
 
 
@@ -510,7 +517,8 @@ def main():
         print(f"{name} = {value:.6g}")
     transistor, modelled = checks["transistor"], checks["model"]
     for side in ("high", "low"):
-        print(f"adc_window_{side}_error_pct = {100 * (modelled[side] / transistor[side] - 1):.6g}")
+        if f"kick_window_{side}_ns" in fit:
+            print(f"adc_window_{side}_error_pct = {100 * (modelled[side] / transistor[side] - 1):.6g}")
         print(f"adc_window_{side}_ns = {modelled[side]:.6g}")
         print(f"adc_window_{side}_transistor_ns = {transistor[side]:.6g}")
     if "supply_b0" in parameters:
