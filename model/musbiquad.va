@@ -11,10 +11,10 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // that its potential is the state. bias runs from 0 to 1 and sensed is the
     // input in volts. the signal currents (input_current, core_input, band, low, lp_current,
     // bp_current) are held as current times 100 kohm, so 10 ua reads 1 v. lp_drive and bp_drive
-    // are the output stages' drive, in volts at their pins, and ripple and ripple_rate the
-    // supply term's two states.
+    // are the output stages' replica level in volts, lp_rate and bp_rate their loops' second
+    // states, and ripple and ripple_rate the supply term's two states.
     electrical bias, sensed, input_current, core_input, band, low, lp_current, bp_current;
-    electrical lp_drive, bp_drive, ripple, ripple_rate;
+    electrical lp_drive, bp_drive, lp_rate, bp_rate, ripple, ripple_rate;
 
     // loop at code_ref, f0 = 1 mhz and q = 0.707
     parameter real tau1 = 112.54e-9 from (0:inf);
@@ -38,19 +38,22 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // the defaults leave f0 and q at those of tau1 and tau2
     parameter real tau_in = 2e-9 from [0:inf);
     parameter real t_core = 0 from [0:inf);
-    parameter real tau_out = 5e-9 from [0:inf);
     parameter real tau_out_zero = 0 from [0:inf);
+
+    // output stage loop, replica level over target: 1/(1 + loop_a1 s + loop_a2 s^2)
+    parameter real loop_a1 = 50e-9 from (0:inf);
+    parameter real loop_a2 = 1e-15 from (0:inf);
 
     // outputs
     parameter real vos = 0;
     parameter real vos_bp = 0;
-    // the follower's own output resistance, near 1/gm at its bias; far below it newton loses the
-    // slope of the limited pin current at the operating point
-    parameter real r_o = 1e3 from (0:inf);
+    // the output follower's own output resistance, near 1/gm at its bias
+    parameter real r_o = 6e3 from (0:inf);
     parameter real r_off = 1e9 from (0:inf);
 
     // output current limits and recovery
     parameter real slew_rate = 3e6 from (0:inf);
+    parameter real kick_share = 0.1 from [0:1);
     parameter real i_source = 10e-6 from (0:inf);
     parameter real source_headroom = 0.1;
     parameter real source_knee = 0.1 from (0:inf);
@@ -79,7 +82,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real r_ref = 200e3 from (0:inf);
 
     real half, enable, code, speed, vd, drive, lp_target, bp_target, supply_scale, supply_drive;
-    real source_top, drive_top, lp_in, bp_in, wall;
+    real source_top, drive_top, wall, loop_scale, lp_input, bp_input;
 
     // soft max(x, 0) of width w, written so that exp cannot overflow
     analog function real ramp;
@@ -171,9 +174,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
                 - speed * (V(bias) * V(band) - (1 - V(bias)) * V(low));
 
         // output stages
-        // a zero here and the drive loop's pole tau_out below: the input current
-        // also reaches the output through r_out directly, so the response
-        // flattens above the loop's band
+        // the output stage's zero here, its loop's poles below
         I(lp_current) <+ V(lp_current) - V(low) - tau_out_zero * ddt(V(low));
         I(bp_current) <+ V(bp_current) - k_bp * (V(band) + tau_out_zero * ddt(V(band)));
 
@@ -188,40 +189,45 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         lp_target = V(vcm, vss) + vos + r_out * V(lp_current) / 100e3 + supply_drive;
         bp_target = V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3;
 
-        // output stages: a drive that slews towards the target, and a pin current
-        // limited by the pull-up and the follower. while the pull-up alone cannot
-        // hold the pin, the drive runs on to its rail and must slew back before the
-        // follower conducts again, so that the pin overshoots. powered down, the
-        // drive follows the pin and the pin is left open.
-        // the drive's rails are ten times as stiff as its loop
+        // output stages: a loop that brings the replica level to the target,
+        // slewing at slew_rate, and a follower outside it that drives the pin,
+        // limited by the pull-up and by what the follower sinks. the pin's fall
+        // under the adc's kick reaches the loop only through the follower's
+        // gate, as kick_share of the pin's step against the replica.
+        // powered down, the replica level follows the pin and the pin is left
+        // open, and the loop wakes with the bias.
+        // the loop's rails are ten times as stiff as the loop
         wall = 10;
         source_top = V(vdd, vss) - source_headroom;
         drive_top = V(vdd, vss);
-        lp_in = V(lp_current) / 100e3;
-        bp_in = V(bp_current) / 100e3;
+        loop_scale = sqrt(loop_a2);
+        lp_input = V(bias) * lp_target + (1 - V(bias)) * V(lp, vss);
+        bp_input = V(bias) * bp_target + (1 - V(bias)) * V(bp, vss);
 
-        I(lp_drive) <+ tau_out * ddt(V(lp_drive))
-            - V(bias) * slewed(lp_target - V(lp, vss), slew_rate * tau_out)
-            + (ramp(V(lp_drive) - drive_top, 1e-3) - ramp(-V(lp_drive), 1e-3)) * wall
-            - (1 - V(bias)) * (V(lp, vss) - V(lp_drive));
-        I(bp_drive) <+ tau_out * ddt(V(bp_drive))
-            - V(bias) * slewed(bp_target - V(bp, vss), slew_rate * tau_out)
-            + (ramp(V(bp_drive) - drive_top, 1e-3) - ramp(-V(bp_drive), 1e-3)) * wall
-            - (1 - V(bias)) * (V(bp, vss) - V(bp_drive));
+        I(lp_drive) <+ loop_scale * ddt(V(lp_drive)) - kick_share * loop_scale * ddt(V(lp, vss) - V(lp_drive))
+            - V(bias) * slewed(V(lp_rate), slew_rate * loop_scale) - (1 - V(bias)) * (V(lp, vss) - V(lp_drive))
+            + (ramp(V(lp_drive) - drive_top, 1e-3) - ramp(-V(lp_drive), 1e-3)) * wall;
+        I(lp_rate) <+ loop_a2 / loop_scale * ddt(V(lp_rate)) + loop_a1 / loop_scale * V(lp_rate)
+            + V(lp_drive) - lp_input;
+        I(bp_drive) <+ loop_scale * ddt(V(bp_drive)) - kick_share * loop_scale * ddt(V(bp, vss) - V(bp_drive))
+            - V(bias) * slewed(V(bp_rate), slew_rate * loop_scale) - (1 - V(bias)) * (V(bp, vss) - V(bp_drive))
+            + (ramp(V(bp_drive) - drive_top, 1e-3) - ramp(-V(bp_drive), 1e-3)) * wall;
+        I(bp_rate) <+ loop_a2 / loop_scale * ddt(V(bp_rate)) + loop_a1 / loop_scale * V(bp_rate)
+            + V(bp_drive) - bp_input;
 
         I(lp, vss) <+ -V(bias) * limited((V(lp_drive) - V(lp, vss)) / r_o,
-                                      -sink_limit(V(lp, vss), v_sink, k_sink, 0.02) + lp_in,
-                                      source_limit(V(lp, vss), source_top, i_source, source_knee, 0.02) + lp_in,
+                                      -sink_limit(V(lp, vss), v_sink, k_sink, 0.02),
+                                      source_limit(V(lp, vss), source_top, i_source, source_knee, 0.02),
                                       0.01 * i_source)
                       + V(lp, vss) / r_off;
         I(bp, vss) <+ -V(bias) * limited((V(bp_drive) - V(bp, vss)) / r_o,
-                                      -sink_limit(V(bp, vss), v_sink, k_sink, 0.02) + bp_in,
-                                      source_limit(V(bp, vss), source_top, i_source, source_knee, 0.02) + bp_in,
+                                      -sink_limit(V(bp, vss), v_sink, k_sink, 0.02),
+                                      source_limit(V(bp, vss), source_top, i_source, source_knee, 0.02),
                                       0.01 * i_source)
                       + V(bp, vss) / r_off;
 
-        // the output floor enters with the target, because the drive loop holds the pin
-        I(lp_drive) <+ white_noise(vn_out, "output_white");
+        // the output floor enters with the target, ahead of the loop
+        I(lp_rate) <+ white_noise(vn_out, "output_white");
 
         // supply and reference
         I(vdd, vss) <+ i_off + V(bias) * (i_active - i_off);

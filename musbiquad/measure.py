@@ -399,6 +399,109 @@ def fit_pole_zero(frequency, response, low, high, tolerance=0.05):
     return float(result.x[0] * scale), float(result.x[1] * scale), misfit
 
 
+def fit_pole_pair(frequency, response, low, high, load_time=0.0, tolerance=0.05):
+    """a1, a2 and tau_zero of (1 + s tau_zero)/(1 + a1 s + a2 s^2), fitted
+    over low to high to a response scaled to 1 at its lowest frequency,
+    after the pole of a load with time constant load_time is taken out.
+    Both poles and the zero stay in the left half plane. Returns the three
+    and the largest relative misfit."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError("response needs one frequency each")
+    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("the response is zero or not finite")
+    band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
+    if np.count_nonzero(band) < 6:
+        raise MeasureError("fewer than six points in the band")
+    scale = 1 / (2 * np.pi * high)
+    s = 2j * np.pi * frequency[band] * scale
+    # scaled by a real number, because the lowest point's own phase would turn the whole response
+    measured = response[band] / response[0].real * (1 + s * load_time / scale)
+
+    def model(parameters):
+        a1, a2, zero = parameters
+        return (1 + s * zero) / (1 + a1 * s + a2 * s**2)
+
+    def residual(parameters):
+        error = (model(parameters) - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    # start from the linear fit of H (1 + a1 s + a2 s^2) = 1 + tau_zero s
+    weight = 1 / np.abs(measured)
+    basis = np.stack([-measured * s, -measured * s**2, s], axis=1) * weight[:, None]
+    system = np.concatenate([basis.real, basis.imag])
+    target = np.concatenate([((measured - 1) * weight).real, ((measured - 1) * weight).imag])
+    start, *_ = np.linalg.lstsq(system, target, rcond=None)
+    start = np.maximum(start, [1e-3, 1e-3, 0.0])
+    result = optimize.least_squares(residual, start, bounds=([0.0, 0.0, 0.0], [np.inf, np.inf, np.inf]),
+                                    xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise MeasureError(f"the pole pair fit did not converge ({result.message})")
+    misfit = float(np.max(np.abs(model(result.x) / measured - 1)))
+    if misfit > tolerance:
+        raise MeasureError(f"pole pair fit misses by {100 * misfit:.1f}%")
+    a1, a2, zero = result.x
+    if a1 <= 0 or a2 <= 0:
+        raise MeasureError("the fitted output stage has a pole on or right of the imaginary axis")
+    return float(a1 * scale), float(a2 * scale**2), float(zero * scale), misfit
+
+
+def output_resistance(frequency, impedance, at):
+    """Real part of a pin's impedance at the frequency at, read from a
+    sweep that covers it."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape:
+        raise MeasureError("impedance needs one frequency each")
+    if not np.all(np.isfinite(impedance)):
+        raise MeasureError("the impedance is not finite")
+    if frequency[0] > at or frequency[-1] < at:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {at:g} Hz")
+    resistance = float(np.interp(np.log10(at), np.log10(frequency), impedance.real))
+    if resistance <= 0:
+        raise MeasureError(f"the pin's resistance at {at:g} Hz is {resistance:g} ohm")
+    return resistance
+
+
+def load_admittance(frequency, admittance, at):
+    """Conductance at the lowest frequency and capacitance at the frequency
+    at of a load's admittance G + s C, read from a sweep that covers it."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 2:
+        raise MeasureError("admittance needs one frequency each")
+    if not np.all(np.isfinite(admittance)):
+        raise MeasureError("the admittance is not finite")
+    if frequency[0] > at or frequency[-1] < at:
+        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {at:g} Hz")
+    susceptance = float(np.interp(np.log10(at), np.log10(frequency), admittance.imag))
+    capacitance = susceptance / (2 * np.pi * at)
+    if capacitance <= 0:
+        raise MeasureError(f"the load is not capacitive at {at:g} Hz")
+    return float(admittance[0].real), capacitance
+
+
+def max_slope(time, signal):
+    """Largest rate of change of a transient, in units a second, from
+    differences over steps of the time axis."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 10:
+        raise MeasureError("a slope needs ten or more points, one value each")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the transient is not finite")
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise MeasureError("the time axis does not rise")
+    slope = float(np.max(np.abs(np.diff(signal)) / step))
+    if slope == 0:
+        raise MeasureError("the transient never moves")
+    return slope
+
+
 def ramp(x, width):
     """Soft max(x, 0) of the given width, as the Verilog-A model writes it."""
     x = np.asarray(x, dtype=float)

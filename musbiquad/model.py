@@ -19,9 +19,12 @@ CODE_OFFSET = 2
 INPUT_SPAN_V = 0.5
 SETTLE_TOLERANCE_V = 0.01
 # the input stage's phase is read at f0, and the output stage is fitted
-# over the band where the whole filter's f0 is fitted
+# over the band where the whole filter's f0 is fitted. its follower's
+# resistance is read well below the follower's pole with the 2 pF load
 POLE_FREQUENCY_HZ = 1e6
 OUTPUT_FIT_BAND = (1e5, 2e6)
+OUTPUT_LOAD_F = 2e-12
+RESISTANCE_HZ = 100e3
 NOISE_FIT_BAND = (1e3, 10e6)
 TONE_HZ = 100e3
 TONE_PERIODS = 5
@@ -34,9 +37,8 @@ BEYOND_RAIL_V = 1.0
 SUPPLY_FIT_BAND = (1e3, 2e6)
 PSRR_HZ = 1e6
 KICK_STEPS = 8
-KICK_TOLERANCE = 0.02
-SLEW_BRACKET = (1 / 4, 4)
-ADC_CAPACITOR_F = 2e-12
+KICK_TOLERANCE = 0.05
+KICK_SHARE_BRACKET = (0.01, 0.5)
 CARD = "model_card.inc"
 
 
@@ -44,7 +46,8 @@ CARD = "model_card.inc"
 PRINTED = (
     ("tau1_ns", "tau1", 1e9), ("tau2_ns", "tau2", 1e9), ("alpha", "alpha", 1), ("k_core", "k_core", 1),
     ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3), ("tau_in_ns", "tau_in", 1e9),
-    ("t_core_ns", "t_core", 1e9), ("tau_out_ns", "tau_out", 1e9), ("tau_out_zero_ns", "tau_out_zero", 1e9),
+    ("t_core_ns", "t_core", 1e9), ("loop_a1_ns", "loop_a1", 1e9), ("loop_a2_ns2", "loop_a2", 1e18),
+    ("tau_out_zero_ns", "tau_out_zero", 1e9), ("r_o_kohm", "r_o", 1e-3), ("kick_share", "kick_share", 1),
     ("tau_wake_us", "tau_wake", 1e6), ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
     ("source_knee_v", "source_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
     ("slew_v_per_us", "slew_rate", 1e-6), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
@@ -136,6 +139,10 @@ def core_parameters(folder, code, header, netlist, init):
     f0_second, _, _, _ = measure.fit_lowpass(plot["frequency"].real, np.sign(lp2[0].real) * lp2)
     alpha = np.log(f0_second / f0) / np.log((second + CODE_OFFSET) / (code + CODE_OFFSET))
 
+    # the core's lp output loads the output stage's input in the stage's runs
+    plot = rawfile.read_one(Path(folder) / "core_load.raw")
+    op["g_inn"], op["c_inn"] = measure.load_admittance(plot["frequency"].real, -plot["i(vlp)"], POLE_FREQUENCY_HZ)
+
     w0 = 2 * np.pi * f0
     return op, {
         "tau1": q / w0,
@@ -154,6 +161,10 @@ def core_parameters(folder, code, header, netlist, init):
 def _held(op):
     return {"vx1a": op["x1a"], "vx1b": op["x1b"], "vx2a": op["x2a"], "vx2b": op["x2b"],
             "vvcn": op["vcn"], "vvcp": op["vcp"]}
+
+
+def _inn_load(op):
+    return {"g_inn": op["g_inn"], "c_inn": op["c_inn"]}
 
 
 def input_parameters(folder, code, op, vcm, header, netlist, init):
@@ -175,11 +186,14 @@ def input_parameters(folder, code, op, vcm, header, netlist, init):
 
 
 def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init):
-    """r_out, its pole, lp's offset and the wake-up time constant, from
-    the lp output stage and bias_dac alone."""
+    """r_out, the loop's poles and zero, the follower's resistance, the
+    slew rate, lp's offset and the wake-up time constant, from the lp output
+    stage and bias_dac alone."""
     span = 1.3 * peak_current + abs(op["lp_current"])
-    tokens = {"$CURRENT_LOW": f"{-span:.6g}", "$CURRENT_HIGH": f"{span:.6g}", "$CURRENT_STEP": f"{span / 12:.6g}"}
-    params = {"code": code, "enabled": 1, "current": op["lp_current"], "vtail": op["taila"], **_held(op)}
+    tokens = {"$CURRENT_LOW": f"{-span:.6g}", "$CURRENT_HIGH": f"{span:.6g}", "$CURRENT_STEP": f"{span / 12:.6g}",
+              "$CURRENT_RISE": f"{span - op['lp_current']:.6g}"}
+    params = {"code": code, "enabled": 1, "current": op["lp_current"], "vtail": op["taila"], **_held(op),
+              **_inn_load(op)}
     run_deck(folder, "output", params, tokens, header, netlist, init)
 
     plot = rawfile.read_one(Path(folder) / "output_dc.raw")
@@ -188,13 +202,21 @@ def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init
     _, r_out, _, _ = measure.cubic_fit(current - op["lp_current"], lp, peak_current)
     vos = float(np.interp(op["lp_current"], current, lp)) - vcm
 
+    # the follower sits outside the loop, so its pole with the load is taken
+    # out of the transimpedance and the loop's own poles are left
+    plot = rawfile.read_one(Path(folder) / "output_z.raw")
+    r_o = measure.output_resistance(plot["frequency"].real, plot["v(lp)"], RESISTANCE_HZ)
     plot = rawfile.read_one(Path(folder) / "output_ac.raw")
-    tau_out, tau_out_zero, _ = measure.fit_pole_zero(plot["frequency"].real, plot["v(lp)"], *OUTPUT_FIT_BAND)
+    loop_a1, loop_a2, tau_out_zero, misfit = measure.fit_pole_pair(plot["frequency"].real, plot["v(lp)"],
+                                                                   *OUTPUT_FIT_BAND, r_o * OUTPUT_LOAD_F)
+
+    plot = rawfile.read_one(Path(folder) / "output_step.raw")
+    slew = measure.max_slope(plot["time"].real, plot["v(lp)"].real)
 
     settle, final, start = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
     tau_wake = measure.first_order_time_constant(settle, abs(start - final), SETTLE_TOLERANCE_V)
-    return {"r_out": r_out, "tau_out": tau_out, "tau_out_zero": tau_out_zero, "vos": vos,
-            "tau_wake": tau_wake}, settle
+    return {"r_out": r_out, "loop_a1": loop_a1, "loop_a2": loop_a2, "tau_out_zero": tau_out_zero, "r_o": r_o,
+            "slew_rate": slew, "vos": vos, "tau_wake": tau_wake}, settle, misfit
 
 
 def _same_grid(first, second, what):
@@ -228,16 +250,14 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
     tokens = {key: f"{value:.6g}" for key, value in currents.items()}
     tokens["$VDD"] = f"{vdd:.6g}"
     tokens["$TOP"] = f"{vdd - 0.3:.6g}"
-    run_deck(folder, "stage", {"code": code, "current": rest, "vtail": op["taila"], **_held(op)}, tokens,
+    run_deck(folder, "stage", {"code": code, "current": rest, "vtail": op["taila"], **_held(op), **_inn_load(op)}, tokens,
              header, netlist, init)
 
-    # the input current leaves through r_o, so it is taken out of what the pin delivers
-    forced, current = _sweep(folder, ("stage_source.raw", "stage_source_top.raw"))
-    delivered = current - (currents["$CURRENT_SOURCE"] - rest)
+    # the input current leaves through the replica, so the pin delivers only the follower's and the pull-up's
+    forced, delivered = _sweep(folder, ("stage_source.raw", "stage_source_top.raw"))
     i_source, headroom, knee, _ = measure.fit_source_limit(forced, delivered, vdd)
     forced, current = _sweep(folder, ("stage_sink.raw",))
-    sunk = (currents["$CURRENT_SINK"] - rest) - current
-    k_sink, v_sink = measure.fit_sink_limit(forced, sunk)
+    k_sink, v_sink = measure.fit_sink_limit(forced, -current)
 
     windows = {side: post.sample_windows(f"stage_kick_{side}.raw", folder, samples=1)[0][0] for side in ("high", "low")}
     return {"i_source": i_source, "source_headroom": headroom, "source_knee": knee, "k_sink": k_sink,
@@ -255,33 +275,35 @@ def supply_parameters(folder, vdd):
     _same_grid(frequency, stage["frequency"].real, "the core's and the output stage's supply responses")
     _same_grid(frequency, output["frequency"].real, "the core's supply response and the output stage's transimpedance")
     response = output["v(lp)"] * core["i(vlp)"] + stage["v(lp)"]
-    b0, b1, b2, a1, a2, misfit = measure.fit_biquadratic(frequency, response, *SUPPLY_FIT_BAND)
+    # the model's supply term enters ahead of its output stage, so the stage's own shape is taken out
+    shape = output["v(lp)"] / output["v(lp)"][0]
+    b0, b1, b2, a1, a2, misfit = measure.fit_biquadratic(frequency, response / shape, *SUPPLY_FIT_BAND)
     at = np.interp(np.log10(PSRR_HZ), np.log10(frequency), np.abs(response))
     return {"vdd_ref": vdd, "supply_b0": b0, "supply_b1": b1, "supply_b2": b2, "supply_a1": a1,
             "supply_a2": a2}, {"supply_fit_misfit_pct": 100 * misfit, "psrr_1mhz_blocks_db": -20 * np.log10(at)}
 
 
 def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
-    """slew_rate such that the model's two adc windows add up to the output
+    """kick_share such that the model's two adc windows add up to the output
     stage's own, with the testbench timing of the stage's run."""
     found = {}
 
-    def windows(slew):
-        parameters["slew_rate"] = slew
+    def windows(share):
+        parameters["kick_share"] = share
         (Path(folder) / CARD).write_text(card(parameters))
         run_deck(folder, "kick", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
         for side in ("high", "low"):
             found[side] = post.sample_windows(f"model_kick_{side}.raw", folder, samples=1)[0][0]
+        sys.stderr.write(f"model: kick_share {share:.4g}, adc windows {found['high'] * 1e9:.1f} and "
+                         f"{found['low'] * 1e9:.1f} ns\n")
         return found["high"] + found["low"]
 
-    # bracketed about the rate at which the pull-up alone charges the adc's capacitor
-    rate = parameters["i_source"] / ADC_CAPACITOR_F
     try:
-        slew, _ = measure.solve_bracketed(windows, rate * SLEW_BRACKET[0], rate * SLEW_BRACKET[1],
-                                          targets["high"] + targets["low"], KICK_TOLERANCE, KICK_STEPS)
+        share, _ = measure.solve_bracketed(windows, *KICK_SHARE_BRACKET, targets["high"] + targets["low"],
+                                           KICK_TOLERANCE, KICK_STEPS)
     except measure.MeasureError as error:
         raise ModelError(f"the model's adc windows against the output stage's: {error}") from None
-    windows(slew)
+    windows(share)
     return dict(found)
 
 
@@ -365,8 +387,15 @@ def lowpass_shape(frequency, parameters):
     gain = parameters["gm_in"] * parameters["k_core"] * parameters["r_out"]
     response = gain / (s**2 * tau1 * tau2 + s * tau2 + 1) / (1 + s * parameters["tau_in"]) \
         * (1 - s * parameters["t_core"] / 2) / (1 + s * parameters["t_core"] / 2) \
-        * (1 + s * parameters["tau_out_zero"]) / (1 + s * parameters["tau_out"])
+        * (1 + s * parameters["tau_out_zero"]) * output_shape(frequency, parameters)
     return np.abs(response) ** 2
+
+
+def output_shape(frequency, parameters):
+    """The model's output loop and follower with the 2 pF load."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return 1 / (1 + s * parameters["loop_a1"] + s**2 * parameters["loop_a2"]) \
+        / (1 + s * parameters["r_o"] * OUTPUT_LOAD_F)
 
 
 def noise_parameters(folder, code, parameters, header, netlist, init):
@@ -378,8 +407,8 @@ def noise_parameters(folder, code, parameters, header, netlist, init):
     frequency = plot["frequency"].real
     density = np.abs(plot["onoise_spectrum"])
     band = (frequency >= NOISE_FIT_BAND[0] * 0.999) & (frequency <= NOISE_FIT_BAND[1] * 1.001)
-    # the floor enters ahead of the output stage's drive loop, so it falls off with tau_out
-    floor_shape = 1 / np.abs(1 + 2j * np.pi * frequency[band] * parameters["tau_out"]) ** 2
+    # the floor enters ahead of the output stage's loop, so it falls off with it
+    floor_shape = np.abs(output_shape(frequency[band], parameters)) ** 2
     white, flicker, floor, misfit = measure.fit_noise(frequency[band], density[band],
                                                       lowpass_shape(frequency[band], parameters), floor_shape)
     return {"vn_white": white, "vn_flicker": flicker, "vn_out": floor}, misfit
@@ -442,7 +471,7 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     parameters.update(input_parameters(folder, code, op, vcm, header, netlist, init))
 
     peak = abs(parameters["k_core"] * parameters["gm_in"]) * INPUT_SPAN_V
-    output, output_settle = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
+    output, output_settle, output_misfit = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
     parameters.update(output)
     stage, stage_windows = stage_parameters(folder, code, op, vcm, vdd, parameters["r_out"], header, netlist, init)
     parameters.update(stage)
@@ -458,12 +487,12 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     noise, misfit = noise_parameters(folder, code, parameters, header, netlist, init)
     parameters.update(noise)
     # likewise a recovery that cannot be matched leaves the adc rows unprinted,
-    # with the drive slewing as fast as the pull-up charges the adc's capacitor
+    # with the kick's share at the lower end of its bracket
     try:
         kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
     except ModelError as error:
         sys.stderr.write(f"model: {error}\n")
-        parameters["slew_rate"] = parameters["i_source"] / ADC_CAPACITOR_F
+        parameters["kick_share"] = KICK_SHARE_BRACKET[0]
         kick = {}
 
     # wake-up: the later of the core's lp current and the output stage
@@ -471,7 +500,8 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
                                                  SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
     target = max(core_settle, output_settle)
     settle = calibrate_wake(folder, parameters, target, init, vdd, vcm, code)
-    return parameters, {"noise_fit_misfit_pct": 100 * misfit, "wake_core_us": core_settle * 1e6,
+    return parameters, {"output_fit_misfit_pct": 100 * output_misfit, "noise_fit_misfit_pct": 100 * misfit,
+                        "wake_core_us": core_settle * 1e6,
                         "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6,
                         "stage_window_high_ns": stage_windows["high"] * 1e9,
                         "stage_window_low_ns": stage_windows["low"] * 1e9,

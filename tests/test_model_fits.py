@@ -213,3 +213,100 @@ def test_printed_figures_and_garbled_lines():
         model.printed(log, "psrr_db")
     with pytest.raises(model.ModelError):
         model.printed("psrr_1meg_db = $&at_1meg\n", "psrr_1meg_db")
+
+
+@pytest.mark.parametrize("a1, a2, zero, load", [
+    (33e-9, 4.8e-16, 0.0, 19e-9),
+    (50e-9, 4e-16, 2e-9, 0.0),
+    (80e-9, 1.2e-15, 0.0, 13e-9),
+])
+def test_pole_pair_fit_recovers_the_loop_behind_a_load_pole(a1, a2, zero, load):
+    s = 2j * np.pi * SWEEP
+    response = -99e3 * (1 + s * zero) / (1 + a1 * s + a2 * s**2) / (1 + s * load)
+    fitted_a1, fitted_a2, fitted_zero, misfit = measure.fit_pole_pair(SWEEP, response, 1e5, 2e6, load)
+    assert fitted_a1 == pytest.approx(a1, rel=0.02)
+    assert fitted_a2 == pytest.approx(a2, rel=0.1)
+    assert fitted_zero == pytest.approx(zero, abs=1e-9)
+    assert misfit < 1e-3
+
+
+def test_pole_pair_fit_refuses_a_short_sweep_a_garbled_response_and_a_third_order_one():
+    s = 2j * np.pi * SWEEP
+    response = 1 / (1 + 33e-9 * s + 4.8e-16 * s**2)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_pole_pair(SWEEP[SWEEP < 1e6], response[SWEEP < 1e6], 1e5, 2e6)
+    broken = response.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.fit_pole_pair(SWEEP, broken, 1e5, 2e6)
+    third = 1 / (1 + 1.5e-7 * s) ** 3
+    with pytest.raises(measure.MeasureError):
+        measure.fit_pole_pair(SWEEP, third, 1e5, 2e6)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(9.6e3, 2.1e-12), (4e3, 0.2e-12)])
+def test_output_resistance_of_a_follower_with_its_load(resistance, capacitance):
+    impedance = resistance / (1 + 2j * np.pi * SWEEP * resistance * capacitance)
+    assert measure.output_resistance(SWEEP, impedance, 1e5) == pytest.approx(resistance, rel=0.005)
+
+
+def test_output_resistance_refuses_an_uncovered_or_negative_or_garbled_impedance():
+    impedance = np.full(SWEEP.shape, 9.6e3 + 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.output_resistance(SWEEP[SWEEP > 1e6], impedance[SWEEP > 1e6], 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.output_resistance(SWEEP, -impedance, 1e5)
+    broken = impedance.copy()
+    broken[3] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.output_resistance(SWEEP, broken, 1e5)
+
+
+@pytest.mark.parametrize("conductance, capacitance", [(2e-8, 0.9e-12), (-1e-9, 0.3e-12), (0.0, 0.15e-12)])
+def test_load_admittance_recovers_conductance_and_capacitance(conductance, capacitance):
+    admittance = conductance + 2j * np.pi * SWEEP * capacitance
+    fitted_conductance, fitted_capacitance = measure.load_admittance(SWEEP, admittance, 1e6)
+    assert fitted_conductance == pytest.approx(conductance, abs=1e-15)
+    assert fitted_capacitance == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_load_admittance_refuses_an_inductive_uncovered_or_garbled_load():
+    with pytest.raises(measure.MeasureError):
+        measure.load_admittance(SWEEP, 1 / (2j * np.pi * SWEEP * 1e-6), 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.load_admittance(SWEEP[SWEEP < 1e5], 2j * np.pi * SWEEP[SWEEP < 1e5] * 1e-12, 1e6)
+    broken = 2j * np.pi * SWEEP * 1e-12
+    broken[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.load_admittance(SWEEP, broken, 1e6)
+
+
+@pytest.mark.parametrize("rate", [2.9e6, 6e6])
+def test_max_slope_of_a_slewing_step(rate):
+    time = np.linspace(0, 1.5e-6, 1501)
+    signal = 1.8 + np.clip((time - 0.5e-6) * rate, 0, 0.65)
+    assert measure.max_slope(time, signal) == pytest.approx(rate, rel=1e-6)
+    assert measure.max_slope(time, 3.6 - signal) == pytest.approx(rate, rel=1e-6)
+
+
+def test_max_slope_refuses_a_flat_short_or_garbled_transient():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.max_slope(time, np.ones_like(time))
+    with pytest.raises(measure.MeasureError):
+        measure.max_slope(time[:5], time[:5])
+    broken = time.copy()
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.max_slope(time, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.max_slope(time[::-1], time)
+
+
+def test_output_shape_is_the_loop_and_the_follower_with_its_load():
+    parameters = {"loop_a1": 33e-9, "loop_a2": 4.8e-16, "r_o": 9.6e3}
+    shape = model.output_shape(np.array([1.0, 1e6]), parameters)
+    s = 2j * np.pi * 1e6
+    expected = 1 / (1 + 33e-9 * s + 4.8e-16 * s**2) / (1 + s * 9.6e3 * 2e-12)
+    assert shape[0] == pytest.approx(1, abs=1e-6)
+    assert shape[1] == pytest.approx(expected, rel=1e-9)

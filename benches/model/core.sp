@@ -64,6 +64,12 @@ alter @itestb[acmag] = 0
 ac dec 20 1k 10meg
 write core_supply.raw i(vlp)
 
+* the core's lp output as the load on the output stage's input
+alter @vdd[acmag] = 0
+alter @vlp[acmag] = 1
+ac dec 20 1k 10meg
+write core_load.raw i(vlp)
+
 * a second code, for the power of the bias current that sets w0
 alterparam code=$CODE2
 reset

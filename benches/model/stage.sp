@@ -25,8 +25,9 @@ vtailb tailb 0 {vtail}
 cwpd pd 0 100f
 cwpdb pdb 0 100f
 
-* summer output mirrors and wiring at inn, as in the output stage's own testbench
-cinn lpi 0 150f
+* the core's lp output, as the closed core's own run loads it
+cinn lpi 0 {c_inn}
+ginn lpi vcm lpi vcm {g_inn}
 
 * forcing source, joined to lp only for the limit sweeps
 vforce force 0 dc 0
