@@ -88,7 +88,15 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 
 **Transistor fit under the fault.** With the summer-ratio fault at ss_cold, the whole filter's response at code 16, the sum of two halves with different f0, missed the second-order fit by 3.2 %, and the bench stopped before it printed the model's figures. A code whose transistor response cannot be fitted now leaves f0_error_pct unprinted, so that its row fails, and the model's own figures are printed.
 
-**Model wake-up.** tau_wake is set so that the model, with the input at vcm, wakes as late as the blocks (the closed core's lp current and the output stage with bias_dac, 2.3 to 2.5 us at tt). The whole filter takes longer: with the input at vcm + 0.5 V the model gives 2.67 / 2.96 / 1.90 us against the wake bench's 3.14 / 3.66 / 2.75 us. The model's wake-up is an estimate and has no row.
+**Model wake-up.** tau_wake is set so that the model, with the input at vcm, wakes as late as the blocks (the closed core's lp current and the output stage with bias_dac, 2.3 to 2.5 us at tt). Before the output stage was rebuilt, the model gave 2.67 / 2.96 / 1.90 us with the input at vcm + 0.5 V against the wake bench's 3.14 / 3.66 / 2.75 us. The model's wake-up is an estimate and has no row.
+
+**Output limits and the ADC kick.** The model's 50 Ohm outputs settled an ADC sample within a nanosecond against 1.7 us on the transistors. The first cut gave the outputs the stage's current limits and a slewing drive, with the stage's own pole closing the drive loop. At the operating point Newton stalled on the clipped pin current and the flat tanh, so a 1 kOhm follower resistance and small linear slopes beyond both limits were added, and the transient's operating point still needs gmin or source stepping.
+
+**The rebuilt output stage in the model.** The rebuilt stage has two poles near 1 MHz, the loop's and the output follower's with the load, so the model fits a pole pair behind the follower's pole (misfit 0.12 to 0.15 %). The stage alone recovers from the ADC's kick as the whole filter does only when its input is loaded with the core's output: with the core's measured lp output admittance on inn it takes 189 / 163 ns against 191 / 167 ns in the whole filter at tt, and with a 150 fF estimate 364 / 317 ns. kick_share is bisected to within 5 % of the stage's windows, because at 2 % the bisection stalled near 3 %. Against the whole filter the model's ADC windows are within -9.3 to +5.3 % at the three corners.
+
+**Model supply term.** The first cut fitted a second-order vdd term to the blocks' supply response and missed by 20.8 % at ss_cold. With the output stage's own shape divided out and the fit band narrowed, it missed by 22.5 % at ss_cold and 22.0 % at ff_hot, because the blocks' response turns through more than 200 deg near 1 MHz at ff_hot. At tt the model's rejection at 1 MHz is 34.03 dB against 34.10 dB.
+
+**Model wake-up with the rebuilt stage.** The model now wakes in 6.0 to 7.9 us with the input at vcm + 0.5 V, against about 3 us on the transistors, because its lp starts from the open pin and tau_wake is still set with the input at vcm. It has no row.
 
 ## Benches and measurement
 
