@@ -12,9 +12,9 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // input in volts. the signal currents (input_current, core_input, band, low, lp_current,
     // bp_current) are held as current times 100 kohm, so 10 ua reads 1 v. lp_drive and bp_drive
     // are the output stages' replica level in volts, lp_rate and bp_rate their loops' second
-    // states, and ripple and ripple_rate the supply term's two states.
+    // states, and supply_lag, ripple and ripple_rate the supply term's three states.
     electrical bias, sensed, input_current, core_input, band, low, lp_current, bp_current;
-    electrical lp_drive, bp_drive, lp_rate, bp_rate, ripple, ripple_rate;
+    electrical lp_drive, bp_drive, lp_rate, bp_rate, supply_lag, ripple, ripple_rate;
 
     // loop at code_ref, f0 = 1 mhz and q = 0.707
     parameter real tau1 = 112.54e-9 from (0:inf);
@@ -61,8 +61,10 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real v_sink = 0.85;
 
     // supply term, lp per volt of vdd away from vdd_ref:
-    // (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
+    // (1 + tau_zero s)/(1 + tau_pole s) (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
     parameter real vdd_ref = 3.3;
+    parameter real supply_tau_zero = 0;
+    parameter real supply_tau_pole = 1e-9 from (0:inf);
     parameter real supply_b0 = 0;
     parameter real supply_b1 = 0;
     parameter real supply_b2 = 0;
@@ -81,7 +83,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real i_off = 2.63e-9 from [0:inf);
     parameter real r_ref = 200e3 from (0:inf);
 
-    real half, enable, code, speed, vd, drive, lp_target, bp_target, supply_scale, supply_drive;
+    real half, enable, code, speed, vd, drive, lp_target, bp_target, ripple_input, supply_scale, supply_drive;
     real source_top, drive_top, wall, loop_scale, lp_input, bp_input;
 
     // soft max(x, 0) of width w, written so that exp cannot overflow
@@ -178,13 +180,16 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         I(lp_current) <+ V(lp_current) - V(low) - tau_out_zero * ddt(V(low));
         I(bp_current) <+ V(bp_current) - k_bp * (V(band) + tau_out_zero * ddt(V(band)));
 
-        // supply term
+        // supply term: a lead-lag, then the biquadratic
+        I(supply_lag) <+ supply_tau_pole * ddt(V(supply_lag)) + V(supply_lag) - (V(vdd, vss) - vdd_ref);
+        ripple_input = V(supply_lag) + supply_tau_zero / supply_tau_pole * (V(vdd, vss) - vdd_ref - V(supply_lag));
+
         supply_scale = sqrt(supply_a2);
         I(ripple) <+ supply_scale * ddt(V(ripple)) - V(ripple_rate);
         I(ripple_rate) <+ supply_a2 / supply_scale * ddt(V(ripple_rate)) + supply_a1 / supply_scale * V(ripple_rate)
-                        + V(ripple) - (V(vdd, vss) - vdd_ref);
+                        + V(ripple) - ripple_input;
         supply_drive = supply_b0 * V(ripple) + supply_b1 / supply_scale * V(ripple_rate)
-                     + supply_b2 / supply_a2 * (V(vdd, vss) - vdd_ref - V(ripple) - supply_a1 / supply_scale * V(ripple_rate));
+                     + supply_b2 / supply_a2 * (ripple_input - V(ripple) - supply_a1 / supply_scale * V(ripple_rate));
 
         lp_target = V(vcm, vss) + vos + r_out * V(lp_current) / 100e3 + supply_drive;
         bp_target = V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3;

@@ -565,10 +565,22 @@ def fit_sink_limit(voltage, current, floor=0.05):
     return float(slope**2), float(-intercept / slope)
 
 
-def fit_biquadratic(frequency, response, low, high, tolerance=0.1):
-    """b0, b1, b2, a1 and a2 of (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
-    fitted to a complex response over low to high, with both poles in the
-    left half plane. Returns the five and the largest relative misfit."""
+def _real_root(coefficients):
+    """A real root of the polynomial with these rising coefficients (the one
+    nearest the real axis, and of those the largest), and the polynomial
+    divided by (1 - s/root)."""
+    roots = np.roots(coefficients[::-1])
+    index = min(range(len(roots)), key=lambda k: (round(abs(roots[k].imag), 9), -abs(roots[k])))
+    root = roots[index].real
+    quotient, _ = np.polynomial.polynomial.polydiv(coefficients, [1, -1 / root])
+    return root, quotient.real
+
+
+def fit_third_order(frequency, response, low, high, tolerance=0.1):
+    """zero, pole, b0, b1, b2, a1 and a2 of
+    (1 + zero s)/(1 + pole s) (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
+    fitted to a complex response over low to high, with every pole in the
+    left half plane. Returns the seven and the largest relative misfit."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != response.shape:
@@ -578,38 +590,49 @@ def fit_biquadratic(frequency, response, low, high, tolerance=0.1):
     if not np.all(np.isfinite(response)) or np.any(response == 0):
         raise MeasureError("the response is zero or not finite")
     band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    if np.count_nonzero(band) < 8:
-        raise MeasureError("fewer than eight points in the band")
+    if np.count_nonzero(band) < 12:
+        raise MeasureError("fewer than twelve points in the band")
     scale = 1 / (2 * np.pi * high)
     s = 2j * np.pi * frequency[band] * scale
     measured = response[band]
 
     def model(parameters):
-        b0, b1, b2, a1, a2 = parameters
-        return (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
+        zero, pole, b0, b1, b2, a1, a2 = parameters
+        return (1 + zero * s) / (1 + pole * s) * (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
 
     def residual(parameters):
         error = (model(parameters) - measured) / np.abs(measured)
         return np.concatenate([error.real, error.imag])
 
-    # start from the linear fit of H (1 + a1 s + a2 s^2) = b0 + b1 s + b2 s^2
-    weight = 1 / np.abs(measured)
-    basis = np.stack([np.ones_like(s), s, s**2, -measured * s, -measured * s**2], axis=1) * weight[:, None]
-    system = np.concatenate([basis.real, basis.imag])
-    target = np.concatenate([(measured * weight).real, (measured * weight).imag])
-    start, *_ = np.linalg.lstsq(system, target, rcond=None)
-    start[3] = max(start[3], 1e-3)
-    start[4] = max(start[4], 1e-3)
-    result = optimize.least_squares(residual, start, bounds=([-np.inf] * 3 + [0.0, 0.0], [np.inf] * 5))
+    # start from the linear fit of H D = N, reweighted by the last D, then
+    # split N and D each into a first-order and a second-order factor
+    denominator = np.ones_like(s)
+    for _ in range(10):
+        weight = 1 / np.abs(measured * denominator)
+        basis = np.stack([np.ones_like(s), s, s**2, s**3, -measured * s, -measured * s**2, -measured * s**3], axis=1)
+        basis = basis * weight[:, None]
+        system = np.concatenate([basis.real, basis.imag])
+        target = np.concatenate([(measured * weight).real, (measured * weight).imag])
+        linear, *_ = np.linalg.lstsq(system, target, rcond=None)
+        denominator = 1 + linear[4] * s + linear[5] * s**2 + linear[6] * s**3
+    zero_root, quadratic = _real_root(linear[:4])
+    pole_root, poles = _real_root(np.concatenate([[1.0], linear[4:]]))
+    start = np.array([-1 / zero_root, 1 / abs(pole_root), *quadratic, abs(poles[1]), abs(poles[2])])
+    # poles are kept within ten times the band's top: the band says little about
+    # poles beyond, and a pair that runs away there makes the model stiff
+    lower = np.array([-np.inf, 0.1, -np.inf, -np.inf, -np.inf, 0.0, 0.01])
+    start = np.maximum(start, lower + 1e-3)
+    result = optimize.least_squares(residual, start, bounds=(lower, [np.inf] * 7))
     if not result.success:
-        raise MeasureError(f"the biquadratic fit did not converge ({result.message})")
+        raise MeasureError(f"the third-order fit did not converge ({result.message})")
     misfit = float(np.max(np.abs(model(result.x) / measured - 1)))
     if misfit > tolerance:
-        raise MeasureError(f"biquadratic fit misses by {100 * misfit:.1f}%")
-    b0, b1, b2, a1, a2 = result.x
-    if a1 <= 0 or a2 <= 0:
-        raise MeasureError("the fitted supply response has a pole on or right of the imaginary axis")
-    return float(b0), float(b1 * scale), float(b2 * scale**2), float(a1 * scale), float(a2 * scale**2), misfit
+        raise MeasureError(f"third-order fit misses by {100 * misfit:.1f}%")
+    zero, pole, b0, b1, b2, a1, a2 = result.x
+    if pole <= 0 or a1 <= 0 or a2 <= 0:
+        raise MeasureError("the fitted response has a pole on or right of the imaginary axis")
+    return (float(zero * scale), float(pole * scale), float(b0), float(b1 * scale), float(b2 * scale**2),
+            float(a1 * scale), float(a2 * scale**2), misfit)
 
 
 def solve_bracketed(function, low, high, target, tolerance, steps):

@@ -50,7 +50,8 @@ PRINTED = (
     ("tau_out_zero_ns", "tau_out_zero", 1e9), ("r_o_kohm", "r_o", 1e-3), ("kick_share", "kick_share", 1),
     ("tau_wake_us", "tau_wake", 1e6), ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
     ("source_knee_v", "source_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
-    ("slew_v_per_us", "slew_rate", 1e-6), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
+    ("slew_v_per_us", "slew_rate", 1e-6), ("supply_tau_zero_ns", "supply_tau_zero", 1e9),
+    ("supply_tau_pole_ns", "supply_tau_pole", 1e9), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
     ("supply_b2_ns2", "supply_b2", 1e18), ("supply_a1_ns", "supply_a1", 1e9), ("supply_a2_ns2", "supply_a2", 1e18),
 )
 
@@ -267,7 +268,7 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
 def supply_parameters(folder, vdd):
     """lp per volt of vdd: the core's supply current (with bias_dac and
     vi_stage) through the output stage's transimpedance, plus the output
-    stage's own supply response, fitted as a biquadratic."""
+    stage's own supply response, fitted as a lead-lag and a biquadratic."""
     core = rawfile.read_one(Path(folder) / "core_supply.raw")
     stage = rawfile.read_one(Path(folder) / "stage_supply.raw")
     output = rawfile.read_one(Path(folder) / "output_ac.raw")
@@ -277,10 +278,10 @@ def supply_parameters(folder, vdd):
     response = output["v(lp)"] * core["i(vlp)"] + stage["v(lp)"]
     # the model's supply term enters ahead of its output stage, so the stage's own shape is taken out
     shape = output["v(lp)"] / output["v(lp)"][0]
-    b0, b1, b2, a1, a2, misfit = measure.fit_biquadratic(frequency, response / shape, *SUPPLY_FIT_BAND)
+    zero, pole, b0, b1, b2, a1, a2, misfit = measure.fit_third_order(frequency, response / shape, *SUPPLY_FIT_BAND)
     at = np.interp(np.log10(PSRR_HZ), np.log10(frequency), np.abs(response))
-    return {"vdd_ref": vdd, "supply_b0": b0, "supply_b1": b1, "supply_b2": b2, "supply_a1": a1,
-            "supply_a2": a2}, {"supply_fit_misfit_pct": 100 * misfit, "psrr_1mhz_blocks_db": -20 * np.log10(at)}
+    return {"vdd_ref": vdd, "supply_tau_zero": zero, "supply_tau_pole": pole, "supply_b0": b0, "supply_b1": b1,
+            "supply_b2": b2, "supply_a1": a1, "supply_a2": a2}, {"supply_fit_misfit_pct": 100 * misfit, "psrr_1mhz_blocks_db": -20 * np.log10(at)}
 
 
 def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from musbiquad import measure, model
+from musbiquad import measure, model, rawfile
 
 SWEEP = np.logspace(3, 7, 161)
 
@@ -150,33 +150,57 @@ def test_sink_limit_fit_refuses_a_falling_or_missing_current():
         measure.fit_sink_limit(VOLTS, np.zeros_like(VOLTS))
 
 
-@pytest.mark.parametrize("b0, b1, b2, a1, a2", [
-    (-7.4e-3, -4.5e-9, -9.4e-16, 2.6e-7, 1.4e-14),
-    (2e-3, 1e-9, 0.0, 1e-7, 1e-15),
-    (-1e-2, 3e-9, 2e-16, 5e-8, 4e-15),
+@pytest.mark.parametrize("zero, pole, b0, b1, b2, a1, a2", [
+    (5.4e-7, 2.5e-8, -1.55e-2, -1.4e-9, -3.6e-16, 1.74e-7, 2.1e-14),
+    (9.6e-8, 3.5e-8, -3.6e-3, 3.3e-9, -1.0e-15, 1.88e-7, 2.95e-14),
+    (-2e-8, 1e-7, 2e-3, 1e-10, 2e-16, 1e-7, 1e-14),
 ])
-def test_biquadratic_fit_recovers_its_terms(b0, b1, b2, a1, a2):
+def test_third_order_fit_recovers_its_terms(zero, pole, b0, b1, b2, a1, a2):
+    # complex zeros and poles in the biquadratic leave one way to split the response
     s = 2j * np.pi * SWEEP
-    response = (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
-    fitted = measure.fit_biquadratic(SWEEP, response, 1e3, 2e6)
-    for value, expected, scale in zip(fitted[:5], (b0, b1, b2, a1, a2), (1e-2, 1e-8, 1e-15, 1e-7, 1e-14)):
-        assert value == pytest.approx(expected, abs=1e-4 * scale)
-    assert fitted[5] < 1e-4
+    response = (1 + zero * s) / (1 + pole * s) * (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
+    fitted = measure.fit_third_order(SWEEP, response, 1e3, 2e6)
+    for value, expected in zip(fitted[:7], (zero, pole, b0, b1, b2, a1, a2)):
+        assert value == pytest.approx(expected, rel=1e-3)
+    assert fitted[7] < 1e-4
 
 
-def test_biquadratic_fit_refuses_a_short_sweep_and_a_garbled_response():
+def test_third_order_fit_takes_a_biquadratic():
+    s = 2j * np.pi * SWEEP
+    response = (-7.4e-3 - 4.5e-9 * s - 9.4e-16 * s**2) / (1 + 2.6e-7 * s + 1.4e-14 * s**2)
+    zero, pole, b0, b1, b2, a1, a2, misfit = measure.fit_third_order(SWEEP, response, 1e3, 2e6)
+    fitted = (1 + zero * s) / (1 + pole * s) * (b0 + b1 * s + b2 * s**2) / (1 + a1 * s + a2 * s**2)
+    band = SWEEP <= 2e6
+    assert np.max(np.abs(fitted[band] / response[band] - 1)) == pytest.approx(misfit)
+    assert misfit < 1e-3
+
+
+def test_third_order_fit_refuses_a_short_sweep_and_a_garbled_response():
     s = 2j * np.pi * SWEEP
     response = -7e-3 / (1 + 2.6e-7 * s)
     with pytest.raises(measure.MeasureError):
-        measure.fit_biquadratic(SWEEP[SWEEP < 1e6], response[SWEEP < 1e6], 1e3, 2e6)
+        measure.fit_third_order(SWEEP[SWEEP < 1e6], response[SWEEP < 1e6], 1e3, 2e6)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_third_order(SWEEP[:10], response[:10], 1e3, 1.2e3)
     broken = response.copy()
     broken[40] = np.nan
     with pytest.raises(measure.MeasureError):
-        measure.fit_biquadratic(SWEEP, broken, 1e3, 2e6)
-    # a fourth-order response does not fit within 10 %
-    fourth = 1 / (1 + 1e-6 * s) ** 4
+        measure.fit_third_order(SWEEP, broken, 1e3, 2e6)
     with pytest.raises(measure.MeasureError):
-        measure.fit_biquadratic(SWEEP, fourth, 1e3, 2e6)
+        measure.fit_third_order(SWEEP, np.zeros_like(response), 1e3, 2e6)
+    # a sixth-order response does not fit within 10 %
+    sixth = 1 / (1 + 1e-6 * s) ** 6
+    with pytest.raises(measure.MeasureError):
+        measure.fit_third_order(SWEEP, sixth, 1e3, 2e6)
+
+
+def test_supply_parameters_refuse_missing_and_unparsed_runs(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.supply_parameters(tmp_path, 3.3)
+    for name in ("core_supply.raw", "stage_supply.raw", "output_ac.raw"):
+        (tmp_path / name).write_text("Title: supply\nNo. Variables: two\n")
+    with pytest.raises(rawfile.RawFileError):
+        model.supply_parameters(tmp_path, 3.3)
 
 
 @pytest.mark.parametrize("slew", [4e5, 1.6e6, 9e6])
