@@ -131,4 +131,4 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The output stage winds up after the ADC's kick. A 2 pF capacitor at 0 V, switched onto lp at vcm + 0.5 V through 500 Ohm, drags lp to 0.23 V and inn through R_O. The second stage pins the follower's gate at vdd, lp recharges through the 10 uA source alone and overshoots to 3.06 V. lp is within 1 LSB of 12 bits only 1.54 to 1.76 us after the switch closes.
      - high
      - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
-     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 191 / 211 / 204 ns, ``adc_window_low`` 167 / 160 / 169 ns. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 263 / 242 / 277 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 50.5 / 48.3 / 51.1 and 52.4 / 50.1 / 53.0 deg. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
+     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 191 / 211 / 204 ns, ``adc_window_low`` 167 / 160 / 169 ns. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 263 / 242 / 277 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 50.5 / 48.3 / 51.1 and 52.4 / 50.1 / 53.2 deg. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.

@@ -157,12 +157,12 @@ An ADC that samples lp must hold its sampling window open for at least 250 ns. l
 - the output stage's loop as r_out with a zero tau_out_zero and a pole pair (loop_a1, loop_a2) from the target to the replica level, slewing at slew_rate, with an offset vos;
 - the output follower outside that loop, which drives the pin through r_o between two limits: the switched pull-up, i_source below vdd less source_headroom with a knee source_knee, and the square-law current k_sink (v - v_sink)² that the follower sinks;
 - the ADC's kick on the loop, a share kick_share of the pin's step coupled onto the loop through the follower's gate;
-- a vdd term on lp, a rational function of s per volt of vdd away from vdd_ref;
+- a vdd term on lp per volt of vdd away from vdd_ref, a lead-lag (1 + tau_zero s)/(1 + tau_pole s) ahead of a biquadratic (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²);
 - input-referred white and 1/f noise (vn_white, vn_flicker) and a white floor at lp (vn_out);
 - wake-up as a smooth bias state b with time constant tau_wake, driven by en, which gates the loop, and an open pin (1 GOhm) while powered down;
 - the supply current, active and powered down, and a resistor on iref.
 
-The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2, k_core and t_core come from a fit to the closed core (integrators with the summer, with bias_dac and vi_stage at rest) driven by a test current, and alpha from the same core at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and tau_in from its phase at 1 MHz. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, r_o is lp's resistance at 100 kHz, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is set so that the model's two ADC windows on the stage alone add up to the stage's own. The vdd term is fitted from 1 kHz to 2 MHz to the closed core's supply current through the stage's transimpedance plus the stage's own supply response. The noise terms are fitted to the whole filter's .noise, and tau_wake is set so that the model wakes, with the input at vcm, as late as the later of the core's current and the output stage. The bench then runs the whole filter's adc and psrr benches on the transistors and on the model and compares their ADC windows and their supply rejection at 1 MHz.
+The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2, k_core and t_core come from a fit to the closed core (integrators with the summer, with bias_dac and vi_stage at rest) driven by a test current, and alpha from the same core at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and tau_in from its phase at 1 MHz. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, r_o is lp's resistance at 100 kHz, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is set so that the model's two ADC windows on the stage alone add up to the stage's own. The vdd term is fitted from 1 kHz to 2 MHz, with its poles kept below 20 MHz, to the closed core's supply current through the stage's transimpedance plus the stage's own supply response. The noise terms are fitted to the whole filter's .noise, and tau_wake is set so that the model wakes, with the input at vcm, as late as the later of the core's current and the output stage. The bench then runs the whole filter's adc and psrr benches on the transistors and on the model and compares their ADC windows and their supply rejection at 1 MHz.
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|

@@ -94,7 +94,7 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 
 **The rebuilt output stage in the model.** The rebuilt stage has two poles near 1 MHz, the loop's and the output follower's with the load, so the model fits a pole pair behind the follower's pole (misfit 0.12 to 0.15 %). The stage alone recovers from the ADC's kick as the whole filter does only when its input is loaded with the core's output: with the core's measured lp output admittance on inn it takes 189 / 163 ns against 191 / 167 ns in the whole filter at tt, and with a 150 fF estimate 364 / 317 ns. kick_share is bisected to within 5 % of the stage's windows, because at 2 % the bisection stalled near 3 %. Against the whole filter the model's ADC windows are within -9.3 to +5.3 % at the three corners.
 
-**Model supply term.** The first cut fitted a second-order vdd term to the blocks' supply response and missed by 20.8 % at ss_cold. With the output stage's own shape divided out and the fit band narrowed, it missed by 22.5 % at ss_cold and 22.0 % at ff_hot, because the blocks' response turns through more than 200 deg near 1 MHz at ff_hot. At tt the model's rejection at 1 MHz is 34.03 dB against 34.10 dB.
+**Model supply term.** The model's vdd term on lp was first a biquadratic fitted from 1 kHz to 2 MHz to the blocks' supply response (the closed core's supply current through the output stage's transimpedance, plus the stage's own response). It missed by 20.8 % at ss_cold. With the output stage's shape divided out and the band narrowed, it still missed by 21 to 22.5 %, because near 1 MHz the response turns through more than 200 deg at ff_hot. Injecting the ripple into the model's own biquad missed by 4 to 29 % with unstable poles, because the closed core's supply response does not share the model's loop poles. The term is now a lead-lag ahead of the biquadratic, (1 + tau_zero s)/(1 + tau_pole s) (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²), a general third-order response fitted to the same block runs with every pole kept below 20 MHz, because the band says little about poles beyond it. Without that bound the tt fit put a pole in the right half plane at 28 MHz. The fit misses by 1.12 / 0.25 / 2.08 % at tt / ss_cold / ff_hot, and the model's rejection at 1 MHz is 34.05 / 30.99 / 27.84 dB against the whole filter's 34.10 / 31.02 / 27.87 dB.
 
 **Model wake-up with the rebuilt stage.** The model now wakes in 6.0 to 7.9 us with the input at vcm + 0.5 V, against about 3 us on the transistors, because its lp starts from the open pin and tau_wake is still set with the input at vcm. It has no row.
 
