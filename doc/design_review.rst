@@ -132,3 +132,8 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - high
      - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
      - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 191 / 211 / 204 ns, ``adc_window_low`` 167 / 160 / 169 ns. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 263 / 242 / 277 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 50.5 / 48.3 / 51.1 and 52.4 / 50.1 / 53.2 deg. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
+   * - R27
+     - The model drives lp as a 50 Ohm source with no slew or current limit and no supply term: an ADC kick settles within a nanosecond on the model against 1.7 us on the transistors, its supply rejection is infinite, and powered down it holds lp at voff through 50 Ohm where the part is open.
+     - medium
+     - The model's output stage is the rebuilt stage's loop (a pole pair behind the follower's pole, slewing), the output follower between the switched pull-up's and the follower's own current limits, the kick's share on the loop, an open pin while powered down, and a third-order vdd term on lp, each fitted from block runs by the model bench (the output stage with bias_dac and the core's measured lp output on its input, the closed core's supply current), never from the adc or psrr runs they are compared with. Three recorded attempts at the supply term are in ``doc/design-notes.md``.
+     - Own rows on ``model``: ``model_adc_window_high`` -9.3 / -8.6 / -8.0 % and ``model_adc_window_low`` -2.6 / -8.6 / +5.3 % against ±25 %, ``model_psrr_1mhz`` -0.05 / -0.03 / -0.03 dB against ±3 dB. Locked ``model_f0`` 2.75 / 2.49 / 1.79 % against 3 %. The model's wake-up (no row) rose to 6.0 to 7.9 us against about 3 us on the transistors.
