@@ -31,27 +31,30 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.944 | 0.998 | 0.939 | ac | extracted core |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.008 | 0.999 | 1.003 | trim | extracted core |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.716 | 0.697 | 0.727 | ac | extracted core |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.683 / 0.709 | 0.664 / 0.685 | 0.702 / 0.730 | halves | extracted core |
-| Q over the codes that trim can use | 0.601 to 0.813 | 0.697 to 0.717 | 0.662 to 0.705 | 0.711 to 0.743 | trim | extracted core |
-| Passband gain at 10 kHz | ±1 dB | 0.08 | 0.09 | -0.03 | ac | extracted core |
-| lp dc level less vcm | ±50 mV | 1.4 | 5.9 | -2.0 | ac | extracted core |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -50.6 | -48.7 | -51.1 | thd | extracted core |
-| THD at the trimmed code | ≤ -40 dBc | -51.9 | -48.7 | -52.6 | trim | extracted core |
-| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc | | -42.6 / -43.2 | | thd | extracted core |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.8 | 52.1 | 53.5 | noise | extracted core |
-| Dynamic range at the trimmed code | ≥ 50 dB | 52.3 | 52.1 | 53.1 | trim | extracted core |
-| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.14 / 2.96 | 3.66 / 3.53 | 2.75 / 2.63 | wake | extracted core |
-| Overshoot, 50 mV step | ≤ 10 % | 3.4 | 2.6 | 4.2 | step | extracted core |
-| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 32.5 | 30.2 | 28.0 | psrr | extracted core |
-| Supply current, active, at the trimmed code | ≤ 300 uA | 273.6 | | | supply | extracted core |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.63 | | | supply | extracted core |
-| Output stage phase margin, lowest of three levels | ≥ 45 deg | 62.3 | 64.2 | 49.8 | ivloop | schematic |
-| Output stage supply, one instance | ≤ 25 uA | 19.7 | 19.2 | 20.6 | output_stage | schematic |
-| Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 0.986 | 1.165 | 0.828 | output_stage | schematic |
-| Output stage THD alone | ≤ -55 dBc | -70.8 | -74.9 | -69.5 | output_stage | schematic |
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.970 | 1.044 | 0.944 | ac | extracted core |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.993 | 0.990 | 1.009 | trim | extracted core |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.706 | 0.685 | 0.724 | ac | extracted core |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.708 | 0.664 / 0.683 | 0.702 / 0.730 | halves | extracted core |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.689 to 0.708 | 0.665 to 0.694 | 0.706 to 0.740 | trim | extracted core |
+| Passband gain at 10 kHz | ±1 dB | 0.09 | 0.09 | -0.01 | ac | extracted core |
+| lp dc level less vcm | ±50 mV | 10.0 | 13.9 | 8.3 | ac | extracted core |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -52.2 | -50.6 | -53.8 | thd | extracted core |
+| THD at the trimmed code | ≤ -40 dBc | -52.8 | -49.7 | -56.1 | trim | extracted core |
+| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc | | -43.6 / -43.7 | | thd | extracted core |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.7 | 51.9 | 53.5 | noise | extracted core |
+| Dynamic range at the trimmed code | ≥ 50 dB | 52.5 | 52.3 | 53.0 | trim | extracted core |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.45 / 2.97 | 3.82 / 3.35 | 3.17 / 2.65 | wake | extracted core |
+| Overshoot, 50 mV step | ≤ 10 % | 3.5 | 2.9 | 4.3 | step | extracted core |
+| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 34.1 | 31.0 | 27.9 | psrr | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 255.5 | | | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.69 | | | supply | extracted core |
+| Output stage phase margin, lowest of three levels, adc capacitor through its switch / wiring alone | ≥ 45 deg | 50.5 / 52.4 | 48.3 / 50.1 | 51.1 / 53.2 | ivloop | schematic |
+| Output stage supply, one instance | ≤ 25 uA | 19.4 | 19.1 | 19.6 | output_stage | schematic |
+| Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.009 | 1.191 | 0.858 | output_stage | schematic |
+| Output stage THD alone | ≤ -55 dBc | -64.2 | -55.8 | -62.5 | output_stage | schematic |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 191 / 167 | 211 / 160 | 204 / 169 | adc | extracted core |
+| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 263 | 242 | 277 | adc | extracted core |
+| Core cascodes, largest copy drain less its diode | ≤ 100 mV | 73 | 293 | 51 | cascode | extracted core |
 | Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
 | Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
 | Input stage THD, 100 kHz, 1 Vpp | ≤ -55 dBc | -62.5 | -61.5 | -59.8 | vi | schematic |
@@ -69,11 +72,13 @@ The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.43 | 2.02 | 1.02 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | -0.15 | -0.17 | -0.21 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.717 | 0.699 | 0.732 | model | model |
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.75 | 2.49 | 1.79 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | -0.03 | -0.03 | -0.15 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.706 | 0.686 | 0.728 | model | model |
+| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -9.3 / -2.6 | -8.6 / -8.6 | -8.0 / +5.3 | model | model and extracted core |
+| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.05 | -0.03 | -0.03 | model | model and extracted core |
 
-The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`, no row) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
+The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 
 ## Tools
 
