@@ -68,7 +68,7 @@ The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC er
 
 `make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run is recorded in `doc/crossings.md`, with the same netlists as above, and was made before the model bench was added, so the model is not checked at the crossings. Every row is met at the four crossings except supply rejection and the own dynamic range row at the trimmed code with ff, 85 C, 3.6 V and high passives (49.9 dB against 50 dB at code 31), both in `signoff/pending`. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
-The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1 and tau2 from the closed core, the gain and the input polynomial from vi_stage, the transresistance and its phase from iv_output, the noise from the whole filter's .noise, wake-up from the core and the output stage), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31:
+The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1 and tau2 from the closed core, the gain and the input polynomial from vi_stage, the transresistance, its poles, its current limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core and the output stage), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
