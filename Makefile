@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
-BENCHES := ac halves trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi cascode
+BENCHES := ac halves trim firmware_trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi cascode
 
-.PHONY: deps test pytest signoff crossings vcm-range model-records mismatch datasheet lock layout layout-png model $(BENCHES) clean
+.PHONY: deps test pytest signoff crossings vcm-range model-records mismatch datasheet firmware-constants lock layout layout-png model $(BENCHES) clean
 
 # pip where the interpreter takes it, the distribution's packages where it is
 # externally managed
@@ -68,6 +68,19 @@ datasheet: model-records mismatch
 	  signoff sim $(CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out $(DATASHEET_RUNS)/$$bench; \
 	done; true
 	$(PYTHON) doc/figures.py $(DATASHEET_RUNS) doc
+
+# outside ci: the firmware trim's track time and target, which follow the
+# output stage, from the adc bench at the three corners and the firmware_trim
+# bench at the corners and crossings. copy the printed track_us and
+# target_ratio into musbiquad/firmware_trim.py
+FIRMWARE_RUNS := build/firmware
+CROSSINGS := ss_cold_typical,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
+
+firmware-constants: deps layout model
+	-signoff sim $(CONFIG) adc --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/adc
+	-signoff sim $(CONFIG) firmware_trim --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/corners
+	-signoff sim crossings/musbiquad.toml firmware_trim --corner $(CROSSINGS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/crossings
+	$(PYTHON) -m musbiquad.firmware_trim constants $(FIRMWARE_RUNS) $(DATASHEET_CORNERS),$(CROSSINGS)
 
 # drawn core, written to build/layout
 layout:

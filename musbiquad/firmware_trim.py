@@ -1,0 +1,425 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, rawfile, spice, trim
+
+ROOT = trim.ROOT
+DECKS = ROOT / "benches" / "firmware_trim"
+CODES = range(32)
+TARGET_HZ = 1e6
+
+# tone an octave above f0, where |H| is near (f0/f)^2: its amplitude carries
+# no delay, moves about twice as fast as f0 and depends little on Q
+TONE_HZ = 2e6
+TONE_AMPLITUDE_V = 0.5
+
+# microcontroller adc
+ADC_BITS = 12
+CONVERSION_S = 1e-6
+RESET_S = 100e-9
+GAP_S = 5e-9
+SAMPLES = 4
+EDGE_S = 2e-9
+# in is driven through 1 kohm, so its own conversions take the adc's longest
+# programmable track time and need no derivation
+INPUT_TRACK_S = 0.25e-6
+ENABLE_S = 0.1e-6
+HOLD_READ_S = 20e-9
+RESET_TOLERANCE_V = 0.01
+
+# the three figures below follow the output stage. derive them again after
+# any change to vi_stage or iv_output (make firmware-constants):
+# track time, the adc bench's window at the three corners rounded up to 0.25 us
+TRACK_S = 2.0e-6
+# wait, the wake-up row's limit, which the wake bench meets at every corner
+WAIT_S = 5e-6
+# target, the geometric middle of ratio_1mhz over the corners and crossings
+TARGET_RATIO = 0.2242
+
+MAX_TRANSIENTS = 6
+# where the ratio hardly moves with code, neighbouring readings can cross by
+# their quantisation, so only a larger fall counts against monotonic
+MONOTONIC_TOLERANCE = 0.01
+# runs whose ratio rises more slowly than f0 locate no f0, and leave the target
+SLOPE_FLOOR = 1.0
+TRACK_ROUNDING_S = 0.25e-6
+SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class FirmwareTrimError(RuntimeError):
+    pass
+
+
+def parameters(environment=os.environ):
+    """Track time and wait (s), from the bench parameters track_us and
+    wait_us where set."""
+    values = []
+    for name, default in (("TRACK_US", TRACK_S), ("WAIT_US", WAIT_S)):
+        text = environment.get(f"SIGNOFF_{name}")
+        if text is None:
+            values.append(default)
+            continue
+        try:
+            value = float(text) * 1e-6
+        except ValueError:
+            raise FirmwareTrimError(f"bench parameter {name.lower()} = '{text}' is not a number") from None
+        if not value > 0:
+            raise FirmwareTrimError(f"bench parameter {name.lower()} must be positive")
+        values.append(value)
+    return tuple(values)
+
+
+def conversion_spacing(track, frequency=TONE_HZ):
+    """Shortest spacing of conversions that holds a reset, a track phase and
+    a conversion and moves the tone on by a quarter period."""
+    period = 1 / frequency
+    busy = RESET_S + GAP_S + track + CONVERSION_S
+    return (math.ceil(busy / period - 0.25) + 0.25) * period
+
+
+class Schedule:
+    """Sampling instants (ends of track phases) of the lp conversions after
+    the wait, then of the in conversions when asked."""
+
+    def __init__(self, track, wait, with_input, count=SAMPLES, frequency=TONE_HZ):
+        self.track = track
+        spacing = conversion_spacing(track, frequency)
+        closes = ENABLE_S + wait + spacing * np.arange(count)
+        self.lp = closes + track
+        self.input = np.array([])
+        if with_input:
+            start = self.lp[-1] + CONVERSION_S + RESET_S + GAP_S
+            closes_in = start + conversion_spacing(INPUT_TRACK_S, frequency) * np.arange(count)
+            self.input = closes_in + INPUT_TRACK_S
+        last = self.input[-1] if len(self.input) else self.lp[-1]
+        self.stop = last + 5 * HOLD_READ_S
+
+    def resets(self):
+        closes = np.concatenate([self.lp - self.track, self.input - INPUT_TRACK_S])
+        return closes - GAP_S - RESET_S, closes - GAP_S
+
+
+def pwl(phases, name, node):
+    """A 0/1 pwl source that is high over each (start, end), edges centred
+    on the instants."""
+    points = [(0.0, 0)]
+    for start, end in phases:
+        points += [(start - EDGE_S / 2, 0), (start + EDGE_S / 2, 1), (end - EDGE_S / 2, 1), (end + EDGE_S / 2, 0)]
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise FirmwareTrimError(f"{name}: phases overlap or fall out of order")
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {time:.12g} {level}" for time, level in points]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def schedule_include(schedule, code):
+    lines = [f".param code={code}", f".param amplitude={TONE_AMPLITUDE_V:g} tone={TONE_HZ:g}",
+             f"ven ensrc 0 pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 5e-9:g} {{vdd}})"]
+    lines.append(pwl(zip(schedule.lp - schedule.track, schedule.lp), "vtracklp", "tracklp"))
+    lines.append(pwl(zip(schedule.input - INPUT_TRACK_S, schedule.input), "vtrackin", "trackin"))
+    lines.append(pwl(zip(*schedule.resets()), "vreset", "reset"))
+    return "\n".join(lines) + "\n"
+
+
+def sampled_values(time, control, sampled, instants, lsb, bits=ADC_BITS):
+    """ADC codes of the values that the sampling capacitor holds after each
+    track phase of one switch, checked against the scheduled instants."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    sampled = np.asarray(sampled, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.ndim != 1 or time.shape != control.shape or time.shape != sampled.shape:
+        raise measure.MeasureError("time, switch control and capacitor need one value each")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(sampled))):
+        raise measure.MeasureError("a waveform is not finite")
+    closes = measure.switch_edges(time, control, rising=True)
+    opens = measure.switch_edges(time, control, rising=False)
+    if len(opens) != len(instants) or len(closes) != len(instants):
+        raise measure.MeasureError(f"{len(opens)} track phases where {len(instants)} were scheduled")
+    values = []
+    for number, (close, opened, instant) in enumerate(zip(closes, opens, instants)):
+        if abs(opened - instant) > EDGE_S:
+            raise measure.MeasureError(f"sample {number} ends at {opened * 1e6:.4f} us, not at {instant * 1e6:.4f} us")
+        before = sampled[time < close]
+        if len(before) == 0 or abs(before[-1]) > RESET_TOLERANCE_V:
+            raise measure.MeasureError(f"the capacitor is not reset as sample {number} starts")
+        if time[-1] < opened + 2 * HOLD_READ_S:
+            raise measure.MeasureError(f"the record ends before sample {number} is held")
+        held, later = np.interp([opened + HOLD_READ_S, opened + 2 * HOLD_READ_S], time, sampled)
+        if abs(later - held) > lsb / 4:
+            raise measure.MeasureError(f"the capacitor does not hold sample {number}")
+        values.append(held)
+    return np.clip(np.round(np.array(values) / lsb), 0, 2**bits - 1).astype(int)
+
+
+def tone_fit(instants, values, frequency):
+    """Amplitude, phase (deg, of A cos(w t + phase)) and mean of a tone of
+    known frequency from samples at known instants."""
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if instants.ndim != 1 or instants.shape != values.shape or len(instants) < 3:
+        raise measure.MeasureError("a tone needs three or more samples, one value each")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a sample is not finite")
+    angle = 2 * np.pi * frequency * instants
+    basis = np.stack([np.cos(angle), np.sin(angle), np.ones_like(angle)], axis=1)
+    if np.linalg.cond(basis) > 10:
+        raise measure.MeasureError("the samples do not spread over the tone's period")
+    (a, b, mean), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(a, b)), float(np.degrees(np.arctan2(-b, a))), float(mean)
+
+
+def search(read, target, codes=CODES, limit=MAX_TRANSIENTS):
+    """Code whose reading lies nearest the target (on a log scale), for
+    readings that rise with code. Halving finds the lowest code that reads
+    at or above the target, and the code below it has then been read too.
+    The top code is taken to read high, and gets a reading of its own only
+    when every other code read low. Returns the code and the readings."""
+    codes = sorted(codes)
+    if not target > 0 or len(codes) < 2:
+        raise FirmwareTrimError("the search needs a positive target and two or more codes")
+    readings = {}
+
+    def reading(index):
+        code = codes[index]
+        if code not in readings:
+            if len(readings) >= limit:
+                raise FirmwareTrimError(f"the search needs more than {limit} transients")
+            value = read(code)
+            if not (np.isfinite(value) and value > 0):
+                raise FirmwareTrimError(f"code {code} reads {value}")
+            readings[code] = float(value)
+            order = sorted(readings)
+            for lower, upper in zip(order, order[1:]):
+                if readings[upper] < readings[lower] * (1 - MONOTONIC_TOLERANCE):
+                    raise FirmwareTrimError(f"the reading falls from code {lower} to {upper}")
+        return readings[code]
+
+    low, high = 0, len(codes) - 1
+    while low < high:
+        middle = (low + high) // 2
+        if reading(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [index for index in (low - 1, low) if index >= 0]
+    best = min(candidates, key=lambda index: abs(math.log(reading(index) / target)))
+    return codes[best], readings
+
+
+def read_samples(path, schedule):
+    plot = rawfile.read_one(path)
+    time = plot["time"].real
+    lsb = float(np.mean(plot["v(vdd)"].real)) / 2**ADC_BITS
+    sampled = plot["v(sampled)"].real
+    lp = sampled_values(time, plot["v(tracklp)"].real, sampled, schedule.lp, lsb)
+    found = {"lp": lp}
+    if len(schedule.input):
+        found["in"] = sampled_values(time, plot["v(trackin)"].real, sampled, schedule.input, lsb)
+    return found, lsb
+
+
+def run_code(folder, header, netlist, code, track, wait, with_input):
+    """One transient from power-up at a code, and the adc codes that its
+    conversions read."""
+    folder = Path(folder)
+    schedule = Schedule(track, wait, with_input)
+    (folder / "schedule.inc").write_text(schedule_include(schedule, code))
+    text = (DECKS / "tone.sp").read_text().replace("$ROOT", str(ROOT)).replace("$STOP", f"{schedule.stop:.9g}")
+    title, _, body = text.partition("\n")
+    deck = f"tone_{code}.sp"
+    (folder / deck).write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    spice.run(folder, deck, trim.SPICEINIT)
+    raw = folder / f"tone_{code}.raw"
+    os.replace(folder / "tone.raw", raw)
+    samples, lsb = read_samples(raw, schedule)
+    return schedule, samples, lsb
+
+
+def ac_near(folder, header, netlist, code):
+    """Fitted f0, the ratio of lp to in at the tone, the lag of lp at the
+    target, supply and offset at the code and its neighbours."""
+    neighbours = [value for value in (code - 1, code, code + 1) if value in CODES]
+    text = (DECKS / "ac.sp").read_text().replace("$ROOT", str(ROOT)).replace("$CODES", " ".join(map(str, neighbours)))
+    title, _, body = text.partition("\n")
+    (Path(folder) / "tone_ac.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    points = trim.operating_points(spice.run(folder, "tone_ac.sp", trim.SPICEINIT))
+    rows = {}
+    for value in neighbours:
+        if value not in points:
+            raise FirmwareTrimError(f"no operating point reported for code {value}")
+        offset, supply = points[value]
+        if abs(offset) > trim.OFFSET_LIMIT_V:
+            raise FirmwareTrimError(f"code {value}: lp sits {1000 * offset:.0f} mV from vcm, a wrong operating point")
+        plot = rawfile.read_one(Path(folder) / f"ac_raw_{value}")
+        frequency = plot["frequency"].real
+        response = plot["v(lp)"] / plot["v(in)"]
+        f0, q, _, delay = measure.fit_lowpass(frequency, response)
+        rows[value] = {"f0": f0, "q": q, "delay": delay, "offset": offset, "supply": supply,
+                       "ratio": _at(frequency, np.abs(response), TONE_HZ),
+                       "lag": -_at(frequency, np.degrees(np.unwrap(np.angle(response))), TARGET_HZ)}
+    return rows
+
+
+def _at(frequency, values, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise measure.MeasureError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(frequency), values))
+
+
+def at_target(rows):
+    """The ac ratio and lag at f0 = 1 MHz, and the ratio's slope against f0
+    on log scales, from the two neighbouring codes whose f0 lie nearest
+    either side of 1 MHz (or the two nearest where none lies beyond)."""
+    codes = sorted(rows, key=lambda code: rows[code]["f0"])
+    if len(codes) < 2:
+        raise FirmwareTrimError("two codes are needed to reach 1 MHz")
+    f0 = np.log([rows[code]["f0"] for code in codes])
+    index = int(np.clip(np.searchsorted(f0, math.log(TARGET_HZ)), 1, len(codes) - 1))
+    low, high = codes[index - 1], codes[index]
+    span = math.log(rows[high]["f0"] / rows[low]["f0"])
+    if not span > 0:
+        raise FirmwareTrimError(f"f0 does not rise from code {low} to {high}")
+    fraction = (math.log(TARGET_HZ) - math.log(rows[low]["f0"])) / span
+    ratio = math.exp((1 - fraction) * math.log(rows[low]["ratio"]) + fraction * math.log(rows[high]["ratio"]))
+    lag = (1 - fraction) * rows[low]["lag"] + fraction * rows[high]["lag"]
+    slope = math.log(rows[high]["ratio"] / rows[low]["ratio"]) / span
+    return ratio, lag, slope
+
+
+def figures_of(path):
+    """The name = number lines of a bench's log, every line parsed."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not equals or not name.strip() or number is None:
+            raise FirmwareTrimError(f"{path}: unparsed line '{line}'")
+        found[name.strip()] = number
+    return found
+
+
+def _figure(figures, name, path):
+    if name not in figures:
+        raise FirmwareTrimError(f"{path} has no {name}")
+    return figures[name]
+
+
+def constants(folder, corners):
+    """Track time and target from the adc bench's runs at the sign-off
+    corners and this bench's runs at every corner named, all under folder.
+    Returns the figures to print."""
+    folder = Path(folder)
+    windows = {path.parent.name: _figure(figures_of(path), "window_ns", path)
+               for path in sorted(folder.glob("adc/spec/adc/*/post.log"))}
+    runs = {path.parent.name: figures_of(path) for path in sorted(folder.glob("*/spec/firmware_trim/*/command.log"))}
+    missing = [corner for corner in SIGNOFF_CORNERS if corner not in windows]
+    missing += [corner for corner in corners if corner not in runs]
+    if missing:
+        raise FirmwareTrimError(f"{folder} lacks the runs at {', '.join(missing)}")
+    runs = {corner: runs[corner] for corner in corners}
+    rounding = TRACK_ROUNDING_S * 1e9
+    found = {"track_us": math.ceil(max(windows.values()) / rounding) * rounding / 1e3}
+    tracking = {}
+    for corner, figures in runs.items():
+        ratio = _figure(figures, "ratio_1mhz", corner)
+        slope = _figure(figures, "ratio_slope", corner)
+        found[f"ratio_1mhz_{corner}"] = ratio
+        found[f"ratio_slope_{corner}"] = slope
+        if slope >= SLOPE_FLOOR:
+            tracking[corner] = (ratio, slope)
+    if not tracking:
+        raise FirmwareTrimError("no run has a ratio that follows f0")
+    ratios = [ratio for ratio, _ in tracking.values()]
+    target = math.sqrt(min(ratios) * max(ratios))
+    found["target_ratio"] = target
+    found["target_spread_pct"] = max(100 * abs((target / ratio) ** (1 / slope) - 1) for ratio, slope in tracking.values())
+    found["runs_left_out"] = len(runs) - len(tracking)
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        if len(argv) != 3 or argv[0] != "constants":
+            sys.stderr.write("usage: python3 -m musbiquad.firmware_trim [constants FOLDER CORNER,...]\n")
+            return 2
+        try:
+            found = constants(argv[1], argv[2].split(","))
+        except (FirmwareTrimError, OSError) as error:
+            sys.stderr.write(f"firmware_trim: {error}\n")
+            return 1
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    tones = {}
+
+    def read(code):
+        schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, with_input=not tones)
+        tones["lsb"] = lsb
+        if "in" in samples:
+            tones["in"] = tone_fit(schedule.input, samples["in"], TONE_HZ)
+        tones[code] = tone_fit(schedule.lp, samples["lp"], TONE_HZ)
+        return tones[code][0] / tones["in"][0]
+
+    try:
+        track, wait = parameters()
+        code, readings = search(read, TARGET_RATIO)
+        rows = ac_near(folder, header, netlist, code)
+        ratio_1mhz, lag_1mhz, slope = at_target(rows)
+    except (FirmwareTrimError,) + trim.ERRORS as error:
+        sys.stderr.write(f"firmware_trim: {error}\n")
+        return 1
+
+    # what the procedure reads at f0 = 1 MHz: the ac ratio there, scaled as
+    # the samples read against the ac at the picked code
+    picked = rows[code]
+    read_1mhz = ratio_1mhz * readings[code] / picked["ratio"]
+    amplitude_in, phase_in, _ = tones["in"]
+    amplitude_lp, phase_lp, _ = tones[code]
+    figures = {
+        "code": code,
+        "lp_f0_mhz": picked["f0"] / 1e6,
+        "supply_ua": picked["supply"] * 1e6,
+        "lp_q": picked["q"],
+        "lp_delay_ns": picked["delay"] * 1e9,
+        "ratio": readings[code],
+        "ratio_target": TARGET_RATIO,
+        "ratio_ac": picked["ratio"],
+        "ratio_error_pct": 100 * (readings[code] / picked["ratio"] - 1),
+        "ratio_1mhz_ac": ratio_1mhz,
+        "ratio_1mhz": read_1mhz,
+        "ratio_slope": slope,
+        "target_f0_error_pct": 100 * ((TARGET_RATIO / read_1mhz) ** (1 / slope) - 1),
+        "lag_1mhz_deg": lag_1mhz,
+        "lp_lag_deg": (phase_in - phase_lp) % 360,
+        "in_amplitude_lsb": amplitude_in,
+        "lp_amplitude_lsb": amplitude_lp,
+        "lp_amplitude_mv": 1e3 * amplitude_lp * tones["lsb"],
+        "transients": len(readings),
+        "track_us": track * 1e6,
+        "wait_us": wait * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for value, reading in sorted(readings.items()):
+        print(f"ratio_code{value} = {reading:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

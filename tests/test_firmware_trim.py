@@ -1,0 +1,317 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from musbiquad import firmware_trim, measure
+
+CASES = Path(__file__).parent / "cases"
+LSB = 3.3 / 4096
+TONE = firmware_trim.TONE_HZ
+
+
+def capacitor(schedule_lp, levels, step=1e-9, hold=200e-9, track=firmware_trim.TRACK_S):
+    """Switch control and capacitor voltage of an adc that settles at once
+    to each level over its track phase and holds it after."""
+    time = np.arange(0, schedule_lp[-1] + hold, step)
+    control = np.zeros_like(time)
+    sampled = np.zeros_like(time)
+    for instant, level in zip(schedule_lp, levels):
+        phase = (time >= instant - track) & (time < instant)
+        control[phase] = 1.0
+        sampled[phase] = level
+        held = (time >= instant) & (time < instant + hold / 2)
+        sampled[held] = level
+    return time, control, sampled
+
+
+def instants(count=4, spacing=None):
+    spacing = spacing or firmware_trim.conversion_spacing(firmware_trim.TRACK_S)
+    return 10e-6 + spacing * np.arange(count)
+
+
+# schedule
+
+@pytest.mark.parametrize("track", [0.1e-6, 0.25e-6, 2e-6])
+def test_conversions_step_the_tone_by_a_quarter_period(track):
+    spacing = firmware_trim.conversion_spacing(track)
+    period = 1 / TONE
+    assert spacing >= firmware_trim.RESET_S + firmware_trim.GAP_S + track + firmware_trim.CONVERSION_S
+    assert (spacing / period) % 1 == pytest.approx(0.25)
+    assert spacing - period < firmware_trim.RESET_S + firmware_trim.GAP_S + track + firmware_trim.CONVERSION_S
+
+
+def test_the_input_is_converted_after_the_last_lp_conversion():
+    schedule = firmware_trim.Schedule(2e-6, 5e-6, with_input=True)
+    assert schedule.lp[0] == pytest.approx(firmware_trim.ENABLE_S + 5e-6 + 2e-6)
+    assert schedule.input[0] - firmware_trim.INPUT_TRACK_S > schedule.lp[-1] + firmware_trim.CONVERSION_S
+    starts, ends = schedule.resets()
+    closes = np.concatenate([schedule.lp - 2e-6, schedule.input - firmware_trim.INPUT_TRACK_S])
+    assert np.all(ends < closes) and np.all(starts < ends)
+    assert schedule.stop > schedule.input[-1]
+
+
+def test_overlapping_phases_are_refused():
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="overlap"):
+        firmware_trim.pwl([(1e-6, 3e-6), (2e-6, 4e-6)], "vtrack", "track")
+
+
+# sampled-value reader
+
+def test_samples_are_read_at_the_end_of_each_track_phase_and_quantised():
+    levels = [1.80, 1.91, 1.8004, 1.69]
+    times = instants()
+    time, control, sampled = capacitor(times, levels)
+    codes = firmware_trim.sampled_values(time, control, sampled, times, LSB)
+    assert list(codes) == [round(level / LSB) for level in levels]
+    assert codes.dtype.kind == "i"
+
+
+def test_a_missing_sample_fails():
+    times = instants()
+    time, control, sampled = capacitor(times[:3], [1.8, 1.9, 1.7])
+    with pytest.raises(measure.MeasureError, match="3 track phases where 4"):
+        firmware_trim.sampled_values(time, control, sampled, times, LSB)
+
+
+def test_a_sample_off_its_instant_fails():
+    times = instants()
+    time, control, sampled = capacitor(times, [1.8, 1.9, 1.7, 1.8])
+    with pytest.raises(measure.MeasureError, match="not at"):
+        firmware_trim.sampled_values(time, control, sampled, times + 20e-9, LSB)
+
+
+def test_a_capacitor_that_is_not_reset_fails():
+    times = instants()
+    time, control, sampled = capacitor(times, [1.8, 1.9, 1.7, 1.8])
+    sampled[(time > times[0] + 150e-9) & (control < 0.5)] = 1.8
+    with pytest.raises(measure.MeasureError, match="not reset"):
+        firmware_trim.sampled_values(time, control, sampled, times, LSB)
+
+
+def test_a_capacitor_that_droops_fails():
+    times = instants()
+    time, control, sampled = capacitor(times, [1.8, 1.9, 1.7, 1.8])
+    droop = (time >= times[1]) & (time < times[1] + 100e-9)
+    sampled[droop] = 1.9 - 1e5 * (time[droop] - times[1])
+    with pytest.raises(measure.MeasureError, match="does not hold sample 1"):
+        firmware_trim.sampled_values(time, control, sampled, times, LSB)
+
+
+def test_a_record_that_ends_before_the_hold_fails():
+    times = instants()
+    time, control, sampled = capacitor(times, [1.8, 1.9, 1.7, 1.8])
+    keep = time < times[-1] + 10e-9
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        firmware_trim.sampled_values(time[keep], control[keep], sampled[keep], times, LSB)
+
+
+def test_a_switch_that_never_closes_fails():
+    times = instants()
+    time, _, sampled = capacitor(times, [1.8, 1.9, 1.7, 1.8])
+    with pytest.raises(measure.MeasureError, match="never switches"):
+        firmware_trim.sampled_values(time, np.zeros_like(time), sampled, times, LSB)
+
+
+# amplitude and phase from samples
+
+@pytest.mark.parametrize("phase", [-150.0, -90.0, 0.0, 37.0, 179.0])
+def test_quadrature_samples_give_amplitude_phase_and_mean(phase):
+    times = instants()
+    values = 2234 + 135 * np.cos(2 * np.pi * TONE * times + np.radians(phase))
+    amplitude, fitted, mean = firmware_trim.tone_fit(times, values, TONE)
+    assert amplitude == pytest.approx(135, rel=1e-9)
+    assert (fitted - phase + 180) % 360 - 180 == pytest.approx(0, abs=1e-7)
+    assert mean == pytest.approx(2234)
+
+
+def test_quantised_samples_keep_the_amplitude_within_half_an_lsb():
+    times = instants()
+    for phase in np.linspace(0, 90, 7):
+        values = np.round(2234.3 + 135 * np.cos(2 * np.pi * TONE * times + np.radians(phase)))
+        amplitude, _, _ = firmware_trim.tone_fit(times, values, TONE)
+        assert abs(amplitude - 135) <= 0.5
+
+
+def test_samples_a_whole_period_apart_fail():
+    times = 10e-6 + 3 / TONE * np.arange(4)
+    with pytest.raises(measure.MeasureError, match="spread"):
+        firmware_trim.tone_fit(times, np.full(4, 2000.0), TONE)
+
+
+def test_too_few_or_unfinished_samples_fail():
+    times = instants()
+    with pytest.raises(measure.MeasureError, match="three or more"):
+        firmware_trim.tone_fit(times[:2], [1.0, 2.0], TONE)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        firmware_trim.tone_fit(times, [1.0, np.nan, 2.0, 1.0], TONE)
+
+
+def test_ngspice_samples_of_known_tones_give_their_ratio_and_lag(tmp_path):
+    schedule = firmware_trim.Schedule(0.25e-6, 1e-6, with_input=True)
+    (tmp_path / "schedule.inc").write_text(firmware_trim.schedule_include(schedule, 16))
+    deck = (CASES / "sampler.sp").read_text().replace("$STOP", f"{schedule.stop:.9g}")
+    (tmp_path / "sampler.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "sampler.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    samples, lsb = firmware_trim.read_samples(tmp_path / "tone.raw", schedule)
+    assert lsb == pytest.approx(3.3 / 4096)
+    lp, lp_phase, lp_mean = firmware_trim.tone_fit(schedule.lp, samples["lp"], TONE)
+    source, in_phase, _ = firmware_trim.tone_fit(schedule.input, samples["in"], TONE)
+    assert source * lsb == pytest.approx(0.5, rel=2e-3)
+    assert lp / source == pytest.approx(0.2, rel=5e-3)
+    assert lp_mean * lsb == pytest.approx(1.8, abs=lsb)
+    # in lags its source by the 1.5 kohm and 2 pf of the track phase, lp by 500 ohm and 2 pf
+    expected = 60 - math.degrees(math.atan(2 * np.pi * TONE * 3e-9) - math.atan(2 * np.pi * TONE * 1e-9))
+    assert (in_phase - lp_phase) % 360 == pytest.approx(expected, abs=0.5)
+
+
+# search
+
+def plant(offset=0.0):
+    """Ratio of a filter whose f0 goes as (code + 2)^0.45, read an octave
+    above 1 MHz."""
+    def ratio(code):
+        f0 = 0.944e6 * ((code + 2) / 18) ** 0.45 * (1 + offset)
+        return 0.2245 * (f0 / 1e6) ** 1.95
+    return ratio
+
+
+def nearest(read, target):
+    return min(firmware_trim.CODES, key=lambda code: abs(math.log(read(code) / target)))
+
+
+@pytest.mark.parametrize("offset", [-0.25, -0.1, -0.03, 0.0, 0.02, 0.06, 0.15, 0.3])
+def test_the_search_picks_the_code_nearest_the_target(offset):
+    read = plant(offset)
+    calls = []
+
+    def counted(code):
+        calls.append(code)
+        return read(code)
+
+    code, readings = firmware_trim.search(counted, firmware_trim.TARGET_RATIO)
+    assert code == nearest(read, firmware_trim.TARGET_RATIO)
+    assert len(calls) == len(set(calls)) == len(readings)
+    assert len(calls) <= firmware_trim.MAX_TRANSIENTS
+
+
+def test_every_code_of_a_plant_gives_itself_back():
+    read = plant()
+    for wanted in firmware_trim.CODES:
+        target = read(wanted)
+        code, readings = firmware_trim.search(read, target)
+        assert code == wanted
+        assert len(readings) == (6 if wanted == 31 else 5)
+
+
+def test_a_plant_that_never_reaches_the_target_gets_the_top_code():
+    code, readings = firmware_trim.search(plant(-0.5), firmware_trim.TARGET_RATIO)
+    assert code == 31
+    assert 30 in readings and 31 in readings
+
+
+def test_a_plant_above_the_target_everywhere_gets_code_0():
+    code, _ = firmware_trim.search(plant(2.0), firmware_trim.TARGET_RATIO)
+    assert code == 0
+
+
+def test_a_reading_that_falls_with_code_fails():
+    def read(code):
+        return plant()(code) * (0.5 if code == 23 else 1.0)
+
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="falls"):
+        firmware_trim.search(read, plant()(25))
+
+
+def test_a_reading_that_is_not_a_number_fails():
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="reads nan"):
+        firmware_trim.search(lambda code: float("nan"), firmware_trim.TARGET_RATIO)
+
+
+def test_a_search_beyond_its_transients_fails():
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="more than 3"):
+        firmware_trim.search(plant(), firmware_trim.TARGET_RATIO, limit=3)
+
+
+# ac figures at f0 = 1 MHz
+
+def butterworth_rows(codes, step=0.02):
+    rows = {}
+    for code in codes:
+        f0 = 1e6 * (1 + step) ** (code - 19.4)
+        x = firmware_trim.TONE_HZ / f0
+        rows[code] = {"f0": f0, "ratio": 1 / math.sqrt(1 + x**4), "lag": 0.0}
+    return rows
+
+
+def test_the_ratio_at_1_mhz_is_interpolated_between_the_codes_either_side():
+    ratio, _, slope = firmware_trim.at_target(butterworth_rows([18, 19, 20]))
+    assert ratio == pytest.approx(1 / math.sqrt(17), rel=1e-3)
+    assert slope == pytest.approx(2 * 16 / 17, rel=0.02)
+
+
+def test_one_code_cannot_reach_1_mhz():
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="two codes"):
+        firmware_trim.at_target(butterworth_rows([19]))
+
+
+# constants from earlier runs
+
+def write_runs(folder, ratios, windows=(1703.4, 1540.0, 1760.2)):
+    for corner, window in zip(firmware_trim.SIGNOFF_CORNERS, windows):
+        path = folder / "adc" / "spec" / "adc" / corner / "post.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"window_high_ns = {window}\nwindow_ns = {window}\n")
+    for corner, (ratio, slope) in ratios.items():
+        path = folder / "corners" / "spec" / "firmware_trim" / corner / "command.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(f"code = 18\nratio_1mhz = {ratio}\nratio_slope = {slope}\n")
+
+
+def test_constants_take_the_middle_of_the_runs_that_follow_f0(tmp_path):
+    ratios = {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93), "saturated": (0.2004, 0.34)}
+    write_runs(tmp_path, ratios)
+    found = firmware_trim.constants(tmp_path, list(ratios))
+    assert found["track_us"] == pytest.approx(2.0)
+    assert found["target_ratio"] == pytest.approx(math.sqrt(0.2208 * 0.2276))
+    assert found["runs_left_out"] == 1
+    spread = 100 * ((found["target_ratio"] / 0.2208) ** (1 / 2.14) - 1)
+    assert found["target_spread_pct"] == pytest.approx(max(spread, 100 * (1 - (found["target_ratio"] / 0.2276) ** (1 / 1.93))))
+
+
+def test_constants_without_a_named_run_fail(tmp_path):
+    write_runs(tmp_path, {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93)})
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="ff_hot_low_supply"):
+        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot", "ff_hot_low_supply"])
+
+
+def test_a_log_with_an_unparsed_line_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("code = 18\nratio_1mhz 0.2233\n")
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="unparsed line 'ratio_1mhz 0.2233'"):
+        firmware_trim.figures_of(path)
+
+
+def test_a_log_without_the_figure_fails(tmp_path):
+    write_runs(tmp_path, {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93)})
+    log = tmp_path / "corners" / "spec" / "firmware_trim" / "tt" / "command.log"
+    log.write_text("code = 18\nratio_slope = 1.9\n")
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="no ratio_1mhz"):
+        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot"])
+
+
+# parameters
+
+def test_parameters_default_and_read_the_bench_parameters():
+    assert firmware_trim.parameters({}) == (firmware_trim.TRACK_S, firmware_trim.WAIT_S)
+    track, wait = firmware_trim.parameters({"SIGNOFF_TRACK_US": "0.25", "SIGNOFF_WAIT_US": "8"})
+    assert track == pytest.approx(0.25e-6)
+    assert wait == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("text", ["fast", "0", "-1"])
+def test_a_bad_parameter_fails(text):
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="track_us"):
+        firmware_trim.parameters({"SIGNOFF_TRACK_US": text})

@@ -89,7 +89,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make datasheet` runs both, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` reruns the adc bench at the three corners and the firmware_trim bench at the corners and crossings, and prints the track time and the target ratio that `musbiquad/firmware_trim.py` must hold, since both follow the output stage. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make datasheet` runs both, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 
@@ -98,8 +98,8 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 | `ip/` | one subcircuit a file: vi_stage, bias_dac (typed out by `bias_dac.py`), core (the four integrators with their capacitors and the summer), iv_output, and the top `musbiquad.sp` |
 | `model/` | `musbiquad.va`, the Verilog-A model of the whole filter |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and `png.py`, which draws its picture |
-| `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, block testbenches `tb_*.sp`, and in `benches/model/` the decks of the model bench and the model records |
-| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the model bench and its records, the records of the crossing, vcm and mismatch runs |
+| `benches/` | ngspice decks: the sign-off benches, `fixture.inc` shared by the whole-filter benches, block testbenches `tb_*.sp`, in `benches/model/` the decks of the model bench and the model records, and in `benches/firmware_trim/` the decks of the firmware trim bench |
+| `musbiquad/` | measurement package: raw-file reader, fits and figures, bench post-processing, the trim search, the firmware trim procedure, the model bench and its records, the records of the crossing, vcm and mismatch runs |
 | `signoff/` | sign-off configurations (the whole filter, and the drawn core alone), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` only |
 | `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
