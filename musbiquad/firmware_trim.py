@@ -31,13 +31,12 @@ ENABLE_S = 0.1e-6
 HOLD_READ_S = 20e-9
 RESET_TOLERANCE_V = 0.01
 
-# the three figures below follow the output stage. derive them again after
-# any change to vi_stage or iv_output (make firmware-constants):
-# track time, the adc bench's window at the three corners rounded up to 0.25 us
+# these follow vi_stage and iv_output. make firmware-constants derives the
+# track time (the adc bench's window at the three corners, rounded up to
+# 0.25 us) and the target (the geometric middle of ratio_1mhz over the
+# corners and crossings). the wait is the wake-up row's limit
 TRACK_S = 2.0e-6
-# wait, the wake-up row's limit, which the wake bench meets at every corner
 WAIT_S = 5e-6
-# target, the geometric middle of ratio_1mhz over the corners and crossings
 TARGET_RATIO = 0.2242
 
 MAX_TRANSIENTS = 6
