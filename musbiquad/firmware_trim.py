@@ -13,7 +13,10 @@ CODES = range(32)
 TARGET_HZ = 1e6
 
 # tone an octave above f0, where |H| is near (f0/f)^2: its amplitude carries
-# no delay, moves about twice as fast as f0 and depends little on Q
+# no delay, moves about twice as fast as f0 and depends little on Q. the
+# reading is divided by the passband gain, taken with the tone held at a
+# trough, because at ff, 85 C and 3.0 V the gain falls over the top codes and
+# the undivided reading stops rising there
 TONE_HZ = 2e6
 TONE_AMPLITUDE_V = 0.5
 
@@ -24,20 +27,28 @@ RESET_S = 100e-9
 GAP_S = 5e-9
 SAMPLES = 4
 EDGE_S = 2e-9
-# in is driven through 1 kohm, so its own conversions take the adc's longest
-# programmable track time and need no derivation
-INPUT_TRACK_S = 0.25e-6
+# shortest track time that the adc programs, and its step
+TRACK_STEP_S = 0.25e-6
+# in is driven through 1 kohm with no kick of an output stage, so its
+# conversions take the shortest track time and need no derivation
+INPUT_TRACK_S = TRACK_STEP_S
 ENABLE_S = 0.1e-6
 HOLD_READ_S = 20e-9
+# the tone stops at a trough and stays there. lp steps from mid-swing to the
+# held level and must settle to well under an lsb before its held conversion.
+# the trough is taken because lp recovers from the adc's kick more slowly at
+# vcm + 0.5 V (340 ns against 189 ns at ss, -40 C, 3.0 V with low passives)
+HELD_SETTLE_S = 2e-6
 RESET_TOLERANCE_V = 0.01
 
 # these follow vi_stage and iv_output. make firmware-constants derives the
-# track time (the adc bench's window at the three corners, rounded up to
-# 0.25 us) and the target (the geometric middle of ratio_1mhz over the
-# corners and crossings). the wait is the wake-up row's limit
-TRACK_S = 2.0e-6
+# track time (the adc bench's window at the three corners, rounded up to the
+# adc's step) and the target (the geometric middle of ratio_1mhz over the
+# corners and crossings, over the passband gain). the wait is the wake-up
+# row's limit
+TRACK_S = 0.25e-6
 WAIT_S = 5e-6
-TARGET_RATIO = 0.2242
+TARGET_RATIO = 0.2200
 
 MAX_TRANSIENTS = 6
 # where the ratio hardly moves with code, neighbouring readings can cross by
@@ -45,7 +56,6 @@ MAX_TRANSIENTS = 6
 MONOTONIC_TOLERANCE = 0.01
 # runs whose ratio rises more slowly than f0 locate no f0, and leave the target
 SLOPE_FLOOR = 1.0
-TRACK_ROUNDING_S = 0.25e-6
 SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -80,9 +90,18 @@ def conversion_spacing(track, frequency=TONE_HZ):
     return (math.ceil(busy / period - 0.25) + 0.25) * period
 
 
+def first_trough(after, frequency=TONE_HZ):
+    """First instant at or after the given one where the tone, zero in phase
+    at time zero, reaches its trough."""
+    period = 1 / frequency
+    return (math.ceil(after / period - 0.75 - 1e-9) + 0.75) * period
+
+
 class Schedule:
-    """Sampling instants (ends of track phases) of the lp conversions after
-    the wait, then of the in conversions when asked."""
+    """Sampling instants (ends of track phases) of the lp conversions of the
+    tone after the wait, then of the in conversions when asked, then, with
+    the tone held at a trough, of one lp conversion and, when asked, one in
+    conversion."""
 
     def __init__(self, track, wait, with_input, count=SAMPLES, frequency=TONE_HZ):
         self.track = track
@@ -95,10 +114,23 @@ class Schedule:
             closes_in = start + conversion_spacing(INPUT_TRACK_S, frequency) * np.arange(count)
             self.input = closes_in + INPUT_TRACK_S
         last = self.input[-1] if len(self.input) else self.lp[-1]
+        self.hold = first_trough(last + CONVERSION_S, frequency)
+        self.lp_held = self.hold + HELD_SETTLE_S + track
+        self.input_held = None
+        last = self.lp_held
+        if with_input:
+            self.input_held = self.lp_held + CONVERSION_S + RESET_S + GAP_S + INPUT_TRACK_S
+            last = self.input_held
         self.stop = last + 5 * HOLD_READ_S
 
+    def lp_instants(self):
+        return np.append(self.lp, self.lp_held)
+
+    def input_instants(self):
+        return self.input if self.input_held is None else np.append(self.input, self.input_held)
+
     def resets(self):
-        closes = np.concatenate([self.lp - self.track, self.input - INPUT_TRACK_S])
+        closes = np.sort(np.concatenate([self.lp_instants() - self.track, self.input_instants() - INPUT_TRACK_S]))
         return closes - GAP_S - RESET_S, closes - GAP_S
 
 
@@ -117,10 +149,12 @@ def pwl(phases, name, node):
 
 
 def schedule_include(schedule, code):
-    lines = [f".param code={code}", f".param amplitude={TONE_AMPLITUDE_V:g} tone={TONE_HZ:g}",
+    lines = [f".param code={code}", f".param amplitude={TONE_AMPLITUDE_V:g} tone={TONE_HZ:g} hold={schedule.hold:.12g}",
              f"ven ensrc 0 pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 5e-9:g} {{vdd}})"]
-    lines.append(pwl(zip(schedule.lp - schedule.track, schedule.lp), "vtracklp", "tracklp"))
-    lines.append(pwl(zip(schedule.input - INPUT_TRACK_S, schedule.input), "vtrackin", "trackin"))
+    lp = schedule.lp_instants()
+    input_instants = schedule.input_instants()
+    lines.append(pwl(zip(lp - schedule.track, lp), "vtracklp", "tracklp"))
+    lines.append(pwl(zip(input_instants - INPUT_TRACK_S, input_instants), "vtrackin", "trackin"))
     lines.append(pwl(zip(*schedule.resets()), "vreset", "reset"))
     return "\n".join(lines) + "\n"
 
@@ -173,6 +207,19 @@ def tone_fit(instants, values, frequency):
     return float(np.hypot(a, b)), float(np.degrees(np.arctan2(-b, a))), float(mean)
 
 
+def held_gain(held, mean):
+    """Passband gain from the held level and the tone's mean of lp, over the
+    same of in, all in adc codes."""
+    lp_step = held["lp"] - mean["lp"]
+    in_step = held["in"] - mean["in"]
+    if not abs(in_step) > 0:
+        raise measure.MeasureError("in does not move from the tone's mean to its held level")
+    gain = lp_step / in_step
+    if not gain > 0:
+        raise measure.MeasureError(f"lp moves {lp_step:.1f} codes from its mean against {in_step:.1f} codes on in")
+    return float(gain)
+
+
 def search(read, target, codes=CODES, limit=MAX_TRANSIENTS):
     """Code whose reading lies nearest the target (on a log scale), for
     readings that rise with code. Halving finds the lowest code that reads
@@ -216,10 +263,11 @@ def read_samples(path, schedule):
     time = plot["time"].real
     lsb = float(np.mean(plot["v(vdd)"].real)) / 2**ADC_BITS
     sampled = plot["v(sampled)"].real
-    lp = sampled_values(time, plot["v(tracklp)"].real, sampled, schedule.lp, lsb)
-    found = {"lp": lp}
-    if len(schedule.input):
-        found["in"] = sampled_values(time, plot["v(trackin)"].real, sampled, schedule.input, lsb)
+    lp = sampled_values(time, plot["v(tracklp)"].real, sampled, schedule.lp_instants(), lsb)
+    found = {"lp": lp[:-1], "lp_held": lp[-1]}
+    if schedule.input_held is not None:
+        found_in = sampled_values(time, plot["v(trackin)"].real, sampled, schedule.input_instants(), lsb)
+        found["in"], found["in_held"] = found_in[:-1], found_in[-1]
     return found, lsb
 
 
@@ -241,8 +289,9 @@ def run_code(folder, header, netlist, code, track, wait, with_input):
 
 
 def ac_near(folder, header, netlist, code):
-    """Fitted f0, the ratio of lp to in at the tone, the lag of lp at the
-    target, supply and offset at the code and its neighbours."""
+    """Fitted f0, the ratio of lp to in at the tone over the passband gain,
+    the lag of lp at the target, supply and offset at the code and its
+    neighbours."""
     neighbours = [value for value in (code - 1, code, code + 1) if value in CODES]
     text = (DECKS / "ac.sp").read_text().replace("$ROOT", str(ROOT)).replace("$CODES", " ".join(map(str, neighbours)))
     title, _, body = text.partition("\n")
@@ -259,8 +308,9 @@ def ac_near(folder, header, netlist, code):
         frequency = plot["frequency"].real
         response = plot["v(lp)"] / plot["v(in)"]
         f0, q, _, delay = measure.fit_lowpass(frequency, response)
-        rows[value] = {"f0": f0, "q": q, "delay": delay, "offset": offset, "supply": supply,
-                       "ratio": _at(frequency, np.abs(response), TONE_HZ),
+        gain = float(np.abs(response[0]))
+        rows[value] = {"f0": f0, "q": q, "delay": delay, "offset": offset, "supply": supply, "gain": gain,
+                       "ratio": _at(frequency, np.abs(response), TONE_HZ) / gain,
                        "lag": -_at(frequency, np.degrees(np.unwrap(np.angle(response))), TARGET_HZ)}
     return rows
 
@@ -289,6 +339,14 @@ def at_target(rows):
     lag = (1 - fraction) * rows[low]["lag"] + fraction * rows[high]["lag"]
     slope = math.log(rows[high]["ratio"] / rows[low]["ratio"]) / span
     return ratio, lag, slope
+
+
+def code_step_pct(rows, code):
+    """Larger f0 step from the code to either neighbour, in %."""
+    steps = [abs(math.log(rows[code]["f0"] / rows[other]["f0"])) for other in (code - 1, code + 1) if other in rows]
+    if not steps:
+        raise FirmwareTrimError(f"code {code} has no neighbour to step to")
+    return 100 * (math.exp(max(steps)) - 1)
 
 
 def figures_of(path):
@@ -327,8 +385,8 @@ def constants(folder, corners):
     if missing:
         raise FirmwareTrimError(f"{folder} lacks the runs at {', '.join(missing)}")
     runs = {corner: runs[corner] for corner in corners}
-    rounding = TRACK_ROUNDING_S * 1e9
-    found = {"track_us": math.ceil(max(windows.values()) / rounding) * rounding / 1e3}
+    steps = max(1, math.ceil(max(windows.values()) * 1e-9 / TRACK_STEP_S - 1e-9))
+    found = {"track_us": steps * TRACK_STEP_S * 1e6}
     tracking = {}
     for corner, figures in runs.items():
         ratio = _figure(figures, "ratio_1mhz", corner)
@@ -366,14 +424,18 @@ def main(argv=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     tones = {}
+    gains = {}
 
     def read(code):
         schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, with_input=not tones)
         tones["lsb"] = lsb
         if "in" in samples:
             tones["in"] = tone_fit(schedule.input, samples["in"], TONE_HZ)
+            tones["in_held"] = samples["in_held"]
         tones[code] = tone_fit(schedule.lp, samples["lp"], TONE_HZ)
-        return tones[code][0] / tones["in"][0]
+        gains[code] = held_gain({"lp": samples["lp_held"], "in": tones["in_held"]},
+                                {"lp": tones[code][2], "in": tones["in"][2]})
+        return tones[code][0] / tones["in"][0] / gains[code]
 
     try:
         track, wait = parameters()
@@ -396,6 +458,9 @@ def main(argv=None):
         "supply_ua": picked["supply"] * 1e6,
         "lp_q": picked["q"],
         "lp_delay_ns": picked["delay"] * 1e9,
+        "gain": gains[code],
+        "gain_ac": picked["gain"],
+        "code_step_pct": code_step_pct(rows, code),
         "ratio": readings[code],
         "ratio_target": TARGET_RATIO,
         "ratio_ac": picked["ratio"],

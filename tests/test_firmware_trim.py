@@ -48,9 +48,30 @@ def test_the_input_is_converted_after_the_last_lp_conversion():
     assert schedule.lp[0] == pytest.approx(firmware_trim.ENABLE_S + 5e-6 + 2e-6)
     assert schedule.input[0] - firmware_trim.INPUT_TRACK_S > schedule.lp[-1] + firmware_trim.CONVERSION_S
     starts, ends = schedule.resets()
-    closes = np.concatenate([schedule.lp - 2e-6, schedule.input - firmware_trim.INPUT_TRACK_S])
+    closes = np.sort(np.concatenate([schedule.lp_instants() - 2e-6, schedule.input_instants() - firmware_trim.INPUT_TRACK_S]))
     assert np.all(ends < closes) and np.all(starts < ends)
-    assert schedule.stop > schedule.input[-1]
+    assert np.all(closes[1:] - ends[1:] < closes[1:] - starts[1:])
+    assert schedule.stop > schedule.input_held > schedule.lp_held
+
+
+@pytest.mark.parametrize("with_input", [True, False])
+def test_the_held_conversions_follow_the_tone_held_at_a_trough(with_input):
+    track = 0.25e-6
+    schedule = firmware_trim.Schedule(track, 5e-6, with_input)
+    last = schedule.input[-1] if with_input else schedule.lp[-1]
+    assert schedule.hold >= last + firmware_trim.CONVERSION_S
+    assert schedule.hold - last - firmware_trim.CONVERSION_S < 1 / TONE
+    assert math.sin(2 * math.pi * TONE * schedule.hold) == pytest.approx(-1)
+    assert schedule.lp_held - track == pytest.approx(schedule.hold + firmware_trim.HELD_SETTLE_S)
+    assert len(schedule.lp_instants()) == firmware_trim.SAMPLES + 1
+    assert len(schedule.input_instants()) == (firmware_trim.SAMPLES + 1 if with_input else 0)
+
+
+def test_a_trough_already_reached_is_kept():
+    trough = 3.75 / TONE
+    assert firmware_trim.first_trough(trough) == pytest.approx(trough)
+    assert firmware_trim.first_trough(trough + 1e-9) == pytest.approx(trough + 1 / TONE)
+    assert firmware_trim.first_trough(3.5 / TONE) == pytest.approx(trough)
 
 
 def test_overlapping_phases_are_refused():
@@ -158,13 +179,32 @@ def test_ngspice_samples_of_known_tones_give_their_ratio_and_lag(tmp_path):
     samples, lsb = firmware_trim.read_samples(tmp_path / "tone.raw", schedule)
     assert lsb == pytest.approx(3.3 / 4096)
     lp, lp_phase, lp_mean = firmware_trim.tone_fit(schedule.lp, samples["lp"], TONE)
-    source, in_phase, _ = firmware_trim.tone_fit(schedule.input, samples["in"], TONE)
+    source, in_phase, in_mean = firmware_trim.tone_fit(schedule.input, samples["in"], TONE)
     assert source * lsb == pytest.approx(0.5, rel=2e-3)
     assert lp / source == pytest.approx(0.2, rel=5e-3)
     assert lp_mean * lsb == pytest.approx(1.8, abs=lsb)
+    assert samples["lp_held"] * lsb == pytest.approx(1.675, abs=lsb)
+    assert samples["in_held"] * lsb == pytest.approx(1.3, abs=lsb)
+    gain = firmware_trim.held_gain({"lp": samples["lp_held"], "in": samples["in_held"]}, {"lp": lp_mean, "in": in_mean})
+    assert gain == pytest.approx(0.25, rel=5e-3)
     # in lags its source by the 1.5 kohm and 2 pf of the track phase, lp by 500 ohm and 2 pf
     expected = 60 - math.degrees(math.atan(2 * np.pi * TONE * 3e-9) - math.atan(2 * np.pi * TONE * 1e-9))
     assert (in_phase - lp_phase) % 360 == pytest.approx(expected, abs=0.5)
+
+
+def test_the_gain_is_the_step_of_lp_over_the_step_of_in():
+    gain = firmware_trim.held_gain({"lp": 2764.0, "in": 2854.0}, {"lp": 2219.5, "in": 2234.0})
+    assert gain == pytest.approx(544.5 / 620)
+
+
+def test_an_input_that_is_not_held_away_from_its_mean_fails():
+    with pytest.raises(measure.MeasureError, match="does not move"):
+        firmware_trim.held_gain({"lp": 2764.0, "in": 2234.0}, {"lp": 2219.5, "in": 2234.0})
+
+
+def test_lp_that_steps_against_in_fails():
+    with pytest.raises(measure.MeasureError, match="moves"):
+        firmware_trim.held_gain({"lp": 2000.0, "in": 2854.0}, {"lp": 2219.5, "in": 2234.0})
 
 
 # search
@@ -252,6 +292,14 @@ def test_the_ratio_at_1_mhz_is_interpolated_between_the_codes_either_side():
     assert slope == pytest.approx(2 * 16 / 17, rel=0.02)
 
 
+def test_the_code_step_is_the_larger_one_to_a_neighbour():
+    rows = {17: {"f0": 0.96e6}, 18: {"f0": 0.99e6}, 19: {"f0": 1.03e6}}
+    assert firmware_trim.code_step_pct(rows, 18) == pytest.approx(100 * (1.03 / 0.99 - 1))
+    assert firmware_trim.code_step_pct(rows, 19) == pytest.approx(100 * (1.03 / 0.99 - 1))
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="no neighbour"):
+        firmware_trim.code_step_pct({18: {"f0": 0.99e6}}, 18)
+
+
 def test_one_code_cannot_reach_1_mhz():
     with pytest.raises(firmware_trim.FirmwareTrimError, match="two codes"):
         firmware_trim.at_target(butterworth_rows([19]))
@@ -279,6 +327,13 @@ def test_constants_take_the_middle_of_the_runs_that_follow_f0(tmp_path):
     assert found["runs_left_out"] == 1
     spread = 100 * ((found["target_ratio"] / 0.2208) ** (1 / 2.14) - 1)
     assert found["target_spread_pct"] == pytest.approx(max(spread, 100 * (1 - (found["target_ratio"] / 0.2276) ** (1 / 1.93))))
+
+
+@pytest.mark.parametrize("windows, track", [((190.6, 210.9, 204.1), 0.25), ((12.0, 8.0, 10.0), 0.25),
+                                             ((250.0, 200.0, 200.0), 0.25), ((180.0, 251.0, 200.0), 0.5)])
+def test_the_track_time_is_the_longest_window_in_whole_steps_of_the_adc(tmp_path, windows, track):
+    write_runs(tmp_path, {"tt": (0.2233, 1.95)}, windows)
+    assert firmware_trim.constants(tmp_path, ["tt"])["track_us"] == pytest.approx(track)
 
 
 def test_constants_without_a_named_run_fail(tmp_path):

@@ -5,8 +5,9 @@ musbiquad firmware trim, one code from power-up with a tone on in
 * code, en edge and the adc's switch controls, from the procedure's schedule
 .include schedule.inc
 
-* tone from the firmware, which knows its phase: zero at time zero
-vsrc src 0 sin({vcm} {amplitude} {tone} 0 0 0)
+* tone from the firmware, which knows its phase: zero at time zero, held at
+* the trough from hold on
+bsrc src 0 v = {vcm} + {amplitude}*(time < {hold} ? sin(2*pi*{tone}*time) : -1)
 
 * adc: multiplexer switches onto one 2 pf capacitor, reset to 0 v before each track phase
 slp lp sampled tracklp 0 sampleswitch

@@ -5,12 +5,13 @@ adc sampling of ideal tones for the firmware trim's sample reader
 vdd vdd 0 {vdd}
 ren ensrc 0 1k
 
-* tone on in through the fixture's 1 kohm
-vsrc src 0 sin({vcm} {amplitude} {tone} 0 0 0)
+* tone on in through the fixture's 1 kohm, held at its trough from hold on
+bsrc src 0 v = {vcm} + {amplitude}*(time < {hold} ? sin(2*pi*{tone}*time) : -1)
 rin src in 1k
 
-* lp as an ideal tone, a fifth of the input's amplitude, lagging by 60 deg
-vlp lp 0 sin({vcm} {amplitude/5} {tone} 0 0 -60)
+* lp as an ideal tone, a fifth of the input's amplitude, lagging by 60 deg,
+* then held a quarter of the input's amplitude below vcm
+blp lp 0 v = {vcm} + {amplitude}*(time < {hold} ? 0.2*sin(2*pi*{tone}*time - pi/3) : -0.25)
 
 slp lp sampled tracklp 0 sampleswitch
 sin in sampled trackin 0 sampleswitch
