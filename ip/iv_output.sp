@@ -9,8 +9,8 @@ xbias4 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 
 xbias5 ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail1 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half a unit by length, for 2.5 uA in the tail
-xtail3 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter unit by length, for 2.25 uA in the tail
+xtail3 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpref pbias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -40,9 +40,9 @@ xcgz cgz vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * replica follower, which alone closes the loop through r_o
 * a flipped follower holds its current at 0.5 uA whatever r_o draws, so its
 * vsg matches the output follower's, whose load is only capacitive.
-* the 7 uA pull-up covers the 5.6 uA that r_o takes at vcm + 0.5 V at
-* ff, 85 C, plus the replica. at 6.5 uA the sink under it cut off after a
-* kick there and the flipped loop took 150 ns to recover
+* the 7.5 uA pull-up covers the 5.6 uA that r_o takes at vcm + 0.5 V with
+* low resistors, plus the replica. with 7 uA the sink under it cut off after
+* a kick at ss, -40 C with low passives, and lp took 340 ns to settle
 xrep x gate replica replica sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrb x ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrm replica x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,6 +53,7 @@ xrp4 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 xrp5 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp6 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp7 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp8 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output follower, eleven times the replica at eleven times its current
 * the adc's kick lands here, outside the loop, so the ota does not wind up.

@@ -37,7 +37,7 @@ HOLD_READ_S = 20e-9
 # the tone stops at a trough and stays there. lp steps from mid-swing to the
 # held level and must settle to well under an lsb before its held conversion.
 # the trough is taken because lp recovers from the adc's kick more slowly at
-# vcm + 0.5 V (340 ns against 189 ns at ss, -40 C, 3.0 V with low passives)
+# vcm + 0.5 V (248 ns against 198 ns at ss, -40 C, 3.0 V with low passives)
 HELD_SETTLE_S = 2e-6
 RESET_TOLERANCE_V = 0.01
 
@@ -48,7 +48,7 @@ RESET_TOLERANCE_V = 0.01
 # row's limit
 TRACK_S = 0.25e-6
 WAIT_S = 5e-6
-TARGET_RATIO = 0.2200
+TARGET_RATIO = 0.2151
 
 MAX_TRANSIENTS = 6
 # where the ratio hardly moves with code, neighbouring readings can cross by
