@@ -16,112 +16,112 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A single-ended core at tt, code 16, 100 kHz and 1 Vpp: the mirror's square law gives HD2 = m/8, and the loop suppresses a distortion injected at Io1 only by about 0.28 at 200 kHz, so THD is about -36 dBc.
      - high
      - Balanced core: two KHN halves driven by +i and -i, lp and bp taken as their differences.
-     - ``thd`` at every corner: -50.6 / -48.7 / -51.1 dBc. ``trim`` THD at the trimmed code: -51.9 / -48.7 / -52.6 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``): 0.683 / 0.664 / 0.702 and 0.709 / 0.685 / 0.730. The planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
+     - ``thd`` at every corner: -51.9 / -50.3 / -53.2 dBc. ``trim`` THD at the trimmed code: -52.5 / -49.4 / -55.3 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``): 0.682 / 0.664 / 0.702 and 0.709 / 0.684 / 0.731. The planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
    * - R2
      - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
      - high
      - Source-coupled pair with R_S between the sources, tails from bias_dac, bodies tied to sources.
-     - ``thd`` and ``ac`` gain at every corner, passband gain 0.08 / 0.09 / -0.03 dB. Bench ``vi`` (the stage alone), own rows: THD -62.5 / -61.5 / -59.8 dBc against -55 dBc, gm R_S 24.2 / 33.3 / 18.3 against 10, current per volt -1.4 / -2.7 / -0.3 % from 1/(R_S + 2/gm) against ±5 %.
+     - ``thd`` and ``ac`` gain at every corner, passband gain 0.09 / 0.09 / -0.01 dB. Bench ``vi`` (the stage alone), own rows: THD -62.5 / -61.5 / -59.8 dBc against -55 dBc, gm R_S 24.2 / 33.3 / 18.3 against 10, current per volt -1.4 / -2.7 / -0.3 % from 1/(R_S + 2/gm) against ±5 %.
    * - R3
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.14 / 3.66 / 2.75 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.45 / 3.84 / 3.18 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
      - Tails come from bias_dac and open in power-down; in and vcm drive gates only.
-     - ``supply`` off current at tt and 85 C: 2.63 nA against 100 nA.
+     - ``supply`` off current at tt and 85 C: 2.70 nA against 100 nA.
    * - R5
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
      - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds follows its diode's. The cascode bench (``benches/tb_cascode.sp``) measures each copy's drain against its diode in the whole filter at rest: within 73 / 293 / 52 mV. At ss_cold the core's PMOS and NMOS diodes need 3.18 V together against vdd = 3.0 V, so the cascode bias falls to 0.11 V and its 2 uA sink carries 1.13 uA. Wider core mirrors would fix it, which is a redraw of the core.
-     - ``ac`` Q at every corner: 0.716 / 0.697 / 0.727; over 10 mismatch samples at tt 0.673 to 0.725. Q over vdd at tt has not been run. Own row ``cascode_drain`` (at most 100 mV): unmet at ss_cold and in ``signoff/pending``.
+     - ``ac`` Q at every corner: 0.707 / 0.687 / 0.725; over 10 mismatch samples at tt 0.666 to 0.715. Q over vdd at tt has not been run. Own row ``cascode_drain`` (at most 100 mV): unmet at ss_cold and in ``signoff/pending``.
    * - R6
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
      - Trim sweeps all 32 codes, checks every code's lp dc level, fits f0 and Q with the tested package, checks that f0 rises with code and picks the nearest. The dc check sits at 250 mV, between mismatch offset and a wrong loop state. Codes that cannot be fitted are left out only where they are the lowest codes and lie below the untrimmed range.
-     - ``trim`` at every corner, f0 1.008 / 0.999 / 1.003 MHz; pytest cases ``test_missing_crossing_fails``, ``test_trim_with_f0_falling_fails`` and the cases of ``usable_curve`` in ``tests/test_trimmed_runs.py`` pass.
+     - ``trim`` at every corner, f0 0.992 / 0.988 / 1.008 MHz; pytest cases ``test_missing_crossing_fails``, ``test_trim_with_f0_falling_fails`` and the cases of ``usable_curve`` in ``tests/test_trimmed_runs.py`` pass.
    * - R7
      - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
      - medium
      - tau1 and tau2 from runs of the closed core (integrators with summer) at the same corner and code.
-     - Model bench at every corner: model f0 within 2.43 / 2.02 / 1.02 % of the whole filter's over codes 8, 16 and 31 (row ``model_f0``, 3 %), model Q 0.717 / 0.699 / 0.732 against 0.713 / 0.696 / 0.729. The summer-ratio fault moves the model's gain to -1.35 to -1.38 dB and fails ``model_gain``.
+     - Model bench at every corner: model f0 within 2.81 / 2.60 / 1.61 % of the whole filter's over codes 8, 16 and 31 (row ``model_f0``, 3 %), model Q 0.707 / 0.687 / 0.728 against 0.706 / 0.688 / 0.724. The summer-ratio fault moves the model's gain to -1.35 to -1.38 dB and fails ``model_gain``.
    * - R8
      - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
      - high
      - Zero-dc difference current into a transimpedance stage: OTA referenced to vcm, PMOS follower, R_O feedback.
-     - ``ac`` lp dc level less vcm: 1.4 / 5.9 / -2.0 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 62.3 / 64.2 / 49.8 deg.
+     - ``ac`` lp dc level less vcm: 9.9 / 13.8 / 8.0 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 53.0 / 50.7 / 53.8 deg.
    * - R9
      - ss MOS at -40 C with low MIM capacitance: f0 at code 16 of 1.32 to 1.37 MHz, above 1.3 MHz, at a crossing that the sign-off corners do not pair.
      - medium
      - Code 16 centred below 1 MHz (0.944 MHz at tt on the extracted core), N0 = 2.
-     - ``make crossings``: f0 at code 16 is 1.190 MHz with ss, -40 C and low passives, 1.090 MHz with typical passives.
+     - ``make crossings``: f0 at code 16 is 1.216 MHz with ss, -40 C and low passives, 1.126 MHz with typical passives.
    * - R10
      - The input stage's fixed I_T reaches the sum node and, with nothing stated about the node's dc balance, sets int2's bias; Q then follows the code (0.94 at the code that lowers f0 by 25 %).
      - high
      - Each sum node gets 2 I_B(code) from bias_dac and a fixed sink of I_T, so both integrators of a half carry I_B(code) at every code.
-     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz, lowest 0.697 / 0.662 / 0.711 and highest 0.717 / 0.705 / 0.743; over the seven corners of ``make crossings`` 0.635 to 0.743.
+     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz, lowest 0.690 / 0.663 / 0.707 and highest 0.709 / 0.693 / 0.740; over the seven corners of ``make crossings`` 0.624 to 0.740.
    * - R11
      - THD checked at code 16 only; at the lowest code that trim picks, with cold MOS and low MIM capacitance, the signal-to-bias ratio reaches 0.51 and the sum of the three blocks is about -37 dBc.
      - medium
      - THD measured at each corner's trimmed code by the trim bench, to the same limit.
-     - Own row ``thd_trimmed``: -51.9 / -48.7 / -52.6 dBc. At the crossing of ss, -40 C and low passives: -42.4 dBc (``make crossings``).
+     - Own row ``thd_trimmed``: -52.5 / -49.4 / -55.3 dBc. At the crossing of ss, -40 C and low passives: -42.9 dBc (``make crossings``).
    * - R12
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
      - ``ivloop`` carries 150 fF at inn as the estimate of the summer's drains and wiring, and reports the lowest margin of out = vcm and vcm ± 0.5 V.
-     - ``ivloop``: 62.3 / 64.2 / 49.8 deg, lowest at out = vcm + 0.5 V.
+     - ``ivloop``: 53.0 / 50.7 / 53.8 deg, lowest at out = vcm + 0.5 V (the rebuilt stage, R26).
    * - R13
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
      - medium
      - f0 at code 16 centred near 0.94 MHz at tt, because the opposite crossing (R14) needs the top code to reach 0.95 MHz.
-     - ``make crossings``: 1.190 MHz at this crossing; ``ac`` at the sign-off corners: 0.944 / 0.998 / 0.939 MHz.
+     - ``make crossings``: 1.216 MHz at this crossing; ``ac`` at the sign-off corners: 0.968 / 1.042 / 0.942 MHz.
    * - R14
      - The plan takes f0 as I_B^0.6. The core's diodes (5.5/6 um) sit in strong inversion and give I_B^0.45, so code 31 lifts f0 by 1.31, not 1.44. With ff, 85 C, 3.6 V and high passives, f0 at code 16 was 0.696 MHz and trim reached only 0.911 MHz at code 31.
      - medium
      - I_B(16) raised to 10.2 uA with the MIM unit re-centred, which gives less THD at the low trimmed codes. The bias units that feed the core were made longer, which cuts their noise (three attempts in ``doc/design-notes.md``).
-     - ``make crossings`` at this crossing: f0 0.782 MHz at code 16 and 1.005 MHz after trim; dynamic range at the trimmed code (code 31) 49.9 dB against the own row's 50 dB, unmet and in ``signoff/pending``.
+     - ``make crossings`` at this crossing: f0 0.800 MHz at code 16 and 0.995 MHz after trim (code 28); dynamic range at the trimmed code 50.1 dB against the own row's 50 dB, met with the rebuilt output stage (49.9 dB at code 31 before).
    * - R15
      - Output offset over mismatch: lp -138 to +181 mV from vcm over 10 samples at tt. Every class-A dc current that meets at a sum node reaches lp 1:1.
      - high
      - An offset budget by device. The core's PMOS mirrors went from 20/2 to 8/8, and bias_dac's copies into the sum nodes were made longer (I_B sources 2.5/6, I_B sinks 2/8, I_T removal 2/12), which cut bias_dac's share from about 31 to 22 mV rms (``doc/design-notes.md``). The input tails, the largest share left in bias_dac at that point, were then widened to w/l 4 for headroom (R19), which also gives them four times the gate area. No budget by device has been run since.
-     - Own row ``lp_offset_mismatch`` (10 samples at tt, ±100 mV): -83.0 to 70.8 mV, met. Stretch row (±50 mV): missed. The margin is thin: sigma is about 40 to 50 mV, and a different draw of 10 samples reached -128 mV.
+     - Own row ``lp_offset_mismatch`` (10 samples at tt, ±100 mV): -69.3 to 70.6 mV, met. Stretch row (±50 mV): missed. The margin is thin: sigma is about 40 to 50 mV, and a different draw of 10 samples reached -128 mV.
    * - R16
      - THD over mismatch: -41.1 dBc at ss_cold over 10 samples (nominal -43.3), because mismatched halves cancel less even order.
      - medium
      - The matching of R15, and input tails at w/l 4 that stay saturated at the bottom of the input range (R19).
-     - Own row ``thd_mismatch`` (10 samples at ss_cold, at most -40 dBc): -50.9 to -45.2 dBc.
+     - Own row ``thd_mismatch`` (10 samples at ss_cold, at most -40 dBc): -52.8 to -46.3 dBc.
    * - R17
      - Flicker noise sets the dynamic range: 538 of 925 uV at tt is 1/f, and the margin is 1.0 dB at ss_cold.
      - medium
      - Gate area where the breakdown points: the core's PMOS mirrors at 8/8, bias_dac's copies into the core longer.
-     - Own row ``dynamic_range_trimmed``, at the code that trim picks: 52.3 / 52.1 / 53.1 dB. The stretch row at 53 dB is missed at tt and ss_cold.
+     - Own row ``dynamic_range_trimmed``, at the code that trim picks: 52.5 / 52.3 / 53.0 dB. The stretch row at 53 dB is missed at tt and ss_cold.
    * - R18
      - Supply current measured at code 16, while trim picks code 19 at tt and mismatch moves the code up to about 21 (316 uA at code 21).
      - high
      - The supply bench trims first and measures at the code that trim picks. Margin was won back in the output stage, whose follower went from 18 to 10 uA (the stage from 27 to 20 uA).
-     - Locked ``supply_active`` at the trimmed code: 273.6 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 266.5 to 279.5 uA against 300 uA.
+     - Locked ``supply_active`` at the trimmed code: 255.4 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 253.2 to 262.7 uA against 300 uA.
    * - R19
      - The output clips near 1.1 V at ss_cold: THD -14.3 dBc at vcm = 1.5 V, -39.6 at 1.7 V, while the benches hold vcm at 1.8 V.
      - high
      - The cause was mostly the input tails, not the output stage: 2/2 units left saturation at taila = 0.24 V. They are now w/l 4 units. The output follower went to 300 um at 10 uA, which lowers the stage's own floor to 1.17 V at ss_cold. ``make vcm-range`` records THD over vcm (``doc/vcm_range.md``), from which the stated range is 1.65 to 2.0 V.
-     - Own rows at ss_cold: ``thd_vcm_low`` (vcm = 1.65 V) -42.6 dBc and ``thd_vcm_high`` (vcm = 2.0 V) -43.2 dBc, against -40 dBc. Block rows ``output_stage_floor``: 0.99 / 1.17 / 0.83 V.
+     - Own rows at ss_cold: ``thd_vcm_low`` (vcm = 1.65 V) -44.4 dBc and ``thd_vcm_high`` (vcm = 2.0 V) -43.6 dBc, against -40 dBc. Block rows ``output_stage_floor``: 1.01 / 1.19 / 0.86 V (the rebuilt stage, R26).
    * - R20
      - The input pair's bodies are tied to its sources, which needs isolated p-wells in a deep n-well, and their junctions were missing from the schematic. Added with the kit's subcircuits, they moved the whole filter's operating point at tt to lp = 1.076 V and the halves' Q to 0.900 and 0.868.
      - medium
      - The p-well junctions (250 um2, 64 um each) on taila and tailb and the deep n-well junction (1000 um2, 130 um) on vdd, from the kit's cards without their 900e-12 ohm series resistance, which the solver cannot balance. The halves bench drives in and vcm in antiphase, so that both halves see the same lead from the source nodes (``doc/design-notes.md``).
-     - ``ac`` lp dc level less vcm 1.4 / 5.9 / -2.0 mV. Own rows ``half_a_q`` and ``half_b_q``: 0.683 / 0.664 / 0.702 and 0.709 / 0.685 / 0.730. The fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
+     - ``ac`` lp dc level less vcm 9.9 / 13.8 / 8.0 mV. Own rows ``half_a_q`` and ``half_b_q``: 0.682 / 0.664 / 0.702 and 0.709 / 0.684 / 0.731. The fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
    * - R21
      - Supply rejection about 27 dB from vdd to lp, with no row.
      - medium
      - A bench from vdd (with en tied to it) to lp at 1 kHz, 100 kHz and 1 MHz, and an own row at 40 dB. Three attempts (longer PMOS output copies, bias decoupling, wider lp and bp copies) are in ``doc/design-notes.md``.
-     - Own row ``psrr``: 32.5 / 30.2 / 28.0 dB against 40 dB, unmet and in ``signoff/pending``.
+     - Own row ``psrr``: 34.2 / 31.1 / 27.9 dB against 40 dB, unmet and in ``signoff/pending``.
    * - R22
      - Wake measured from a forced 0 V start: from the real powered-down state (lp floating near 2.7 V) with the input at vcm - 0.5 V it took 3.57 us at ss_cold.
      - low
      - The wake bench starts from the powered-down operating point and runs both input extremes.
-     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.14 / 3.66 / 2.75 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.96 / 3.53 / 2.63 us.
+     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.45 / 3.84 / 3.18 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.98 / 3.35 / 2.65 us.
    * - R23
      - Band-pass centre from the phase-zero crossing reads 0.816 MHz at tt against a magnitude peak at 0.944 MHz, pulled down by 40 ns of excess delay.
      - low
@@ -131,9 +131,14 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The output stage winds up after the ADC's kick. A 2 pF capacitor at 0 V, switched onto lp at vcm + 0.5 V through 500 Ohm, drags lp to 0.23 V and inn through R_O. The second stage pins the follower's gate at vdd, lp recharges through the 10 uA source alone and overshoots to 3.06 V. lp is within 1 LSB of 12 bits only 1.54 to 1.76 us after the switch closes.
      - high
      - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
-     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 191 / 211 / 204 ns, ``adc_window_low`` 167 / 160 / 169 ns. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 263 / 242 / 277 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 50.5 / 48.3 / 51.1 and 52.4 / 50.1 / 53.2 deg. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
+     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 200 / 187 / 205 ns, ``adc_window_low`` 178 / 171 / 181 ns, and at most 248 ns at the crossings. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 255 / 236 / 258 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 53.0 / 50.7 / 53.8 and 54.9 / 52.4 / 56.0 deg. Over 10 mismatch samples the supply at the trimmed code stays within 253.2 to 262.7 uA. Wake-up stretch (2 us): 3.45 / 3.84 / 3.18 us, set by the core's start-up. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
    * - R27
      - The model drives lp as a 50 Ohm source with no slew or current limit and no supply term: an ADC kick settles within a nanosecond on the model against 1.7 us on the transistors, its supply rejection is infinite, and powered down it holds lp at voff through 50 Ohm where the part is open.
      - medium
      - The model's output stage is the rebuilt stage's loop (a pole pair behind the follower's pole, slewing), the output follower between the switched pull-up's and the follower's own current limits, the kick's share on the loop, an open pin while powered down, and a third-order vdd term on lp, each fitted from block runs by the model bench (the output stage with bias_dac and the core's measured lp output on its input, the closed core's supply current), never from the adc or psrr runs they are compared with. Three recorded attempts at the supply term are in ``doc/design-notes.md``.
-     - Own rows on ``model``: ``model_adc_window_high`` -9.3 / -8.6 / -8.0 % and ``model_adc_window_low`` -2.6 / -8.6 / +5.3 % against ±25 %, ``model_psrr_1mhz`` -0.05 / -0.03 / -0.03 dB against ±3 dB. Locked ``model_f0`` 2.75 / 2.49 / 1.79 % against 3 %. The model's wake-up (no row) rose to 6.0 to 7.9 us against about 3 us on the transistors.
+     - Own rows on ``model``: ``model_adc_window_high`` -6.2 / +13.3 / -8.3 % and ``model_adc_window_low`` +2.7 / -7.9 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.07 / -0.04 / -0.02 dB against ±3 dB. Locked ``model_f0`` 2.81 / 2.60 / 1.61 % against 3 %; at the crossing of ss, -40 C, 3.0 V and low passives 3.45 %, pending. The model's wake-up (no row) rose to 5.7 to 7.5 us against about 3 us on the transistors.
+   * - R24
+     - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
+     - high
+     - Firmware reads lp's amplitude against in's at a 2 MHz tone, from four ADC conversions of each, divided by the passband gain taken with the tone held at a trough, and searches the codes by halving for the reading 0.2151. The amplitude carries no delay, and the phase corrected for the delay would have spread by ±2.4 deg (±2.9 % of f0) over the corners and crossings. The ``firmware_trim`` command bench plays the procedure through the ADC's switch and 2 pF, one fresh transient from power-down a code, reading only the sampled values. ``make firmware-constants`` derives the track time and the target.
+     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 0.992 / 0.988 / 0.987 MHz, and at the crossings 0.971 / 0.975 / 1.030 / 1.036 MHz. ``supply_firmware_trim`` (at most 300 uA at tt) 255.4 uA. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit and the search.

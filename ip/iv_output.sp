@@ -30,7 +30,7 @@ xskb gate sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4
 * dominant pole at the gate
 * 0.5 pf straight to vss keeps the output follower's kick to about a seventh on the
 * gate. 0.24 pf through 30 kohm adds a zero near the pole of r_o with the
-* core's capacitance at inn, for 48 deg or more at every corner
+* core's capacitance at inn, for 50 deg or more at every corner
 xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrg1 gate rg1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.69 l=20

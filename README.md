@@ -31,29 +31,31 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.970 | 1.044 | 0.944 | ac | extracted core |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.993 | 0.990 | 1.009 | trim | extracted core |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.706 | 0.685 | 0.724 | ac | extracted core |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.708 | 0.664 / 0.683 | 0.702 / 0.730 | halves | extracted core |
-| Q over the codes that trim can use | 0.601 to 0.813 | 0.689 to 0.708 | 0.665 to 0.694 | 0.706 to 0.740 | trim | extracted core |
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.968 | 1.042 | 0.942 | ac | extracted core |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.992 | 0.988 | 1.008 | trim | extracted core |
+| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 0.992 | 0.988 | 0.987 | firmware_trim | extracted core |
+| Supply current at the firmware procedure's code | ≤ 300 uA | 255.4 | | | firmware_trim | extracted core |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.707 | 0.687 | 0.725 | ac | extracted core |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.709 | 0.664 / 0.684 | 0.702 / 0.731 | halves | extracted core |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.690 to 0.709 | 0.663 to 0.693 | 0.707 to 0.740 | trim | extracted core |
 | Passband gain at 10 kHz | ±1 dB | 0.09 | 0.09 | -0.01 | ac | extracted core |
-| lp dc level less vcm | ±50 mV | 10.0 | 13.9 | 8.3 | ac | extracted core |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -52.2 | -50.6 | -53.8 | thd | extracted core |
-| THD at the trimmed code | ≤ -40 dBc | -52.8 | -49.7 | -56.1 | trim | extracted core |
-| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc | | -43.6 / -43.7 | | thd | extracted core |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.7 | 51.9 | 53.5 | noise | extracted core |
+| lp dc level less vcm | ±50 mV | 9.9 | 13.8 | 8.0 | ac | extracted core |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -51.9 | -50.3 | -53.2 | thd | extracted core |
+| THD at the trimmed code | ≤ -40 dBc | -52.5 | -49.4 | -55.3 | trim | extracted core |
+| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -44.4 / -43.6 |  | thd | extracted core |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.7 | 52.0 | 53.5 | noise | extracted core |
 | Dynamic range at the trimmed code | ≥ 50 dB | 52.5 | 52.3 | 53.0 | trim | extracted core |
-| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.45 / 2.97 | 3.82 / 3.35 | 3.17 / 2.65 | wake | extracted core |
-| Overshoot, 50 mV step | ≤ 10 % | 3.5 | 2.9 | 4.3 | step | extracted core |
-| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 34.1 | 31.0 | 27.9 | psrr | extracted core |
-| Supply current, active, at the trimmed code | ≤ 300 uA | 255.5 | | | supply | extracted core |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.69 | | | supply | extracted core |
-| Output stage phase margin, lowest of three levels, adc capacitor through its switch / wiring alone | ≥ 45 deg | 50.5 / 52.4 | 48.3 / 50.1 | 51.1 / 53.2 | ivloop | schematic |
-| Output stage supply, one instance | ≤ 25 uA | 19.4 | 19.1 | 19.6 | output_stage | schematic |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.45 / 2.98 | 3.84 / 3.35 | 3.18 / 2.65 | wake | extracted core |
+| Overshoot, 50 mV step | ≤ 10 % | 3.5 | 2.8 | 4.3 | step | extracted core |
+| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 34.2 | 31.1 | 27.9 | psrr | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 255.4 |  |  | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.70 |  |  | supply | extracted core |
+| Output stage phase margin, lowest of three levels, adc capacitor through its switch / wiring alone | ≥ 45 deg | 53.0 / 54.9 | 50.7 / 52.4 | 53.8 / 56.0 | ivloop | schematic |
+| Output stage supply, one instance | ≤ 25 uA | 19.3 | 19.0 | 19.6 | output_stage | schematic |
 | Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.009 | 1.191 | 0.858 | output_stage | schematic |
-| Output stage THD alone | ≤ -55 dBc | -64.2 | -55.8 | -62.5 | output_stage | schematic |
-| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 191 / 167 | 211 / 160 | 204 / 169 | adc | extracted core |
-| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 263 | 242 | 277 | adc | extracted core |
+| Output stage THD alone | ≤ -55 dBc | -66.0 | -57.0 | -64.4 | output_stage | schematic |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 200 / 178 | 187 / 171 | 205 / 181 | adc | extracted core |
+| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 255 | 236 | 258 | adc | extracted core |
 | Core cascodes, largest copy drain less its diode | ≤ 100 mV | 73 | 293 | 51 | cascode | extracted core |
 | Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
 | Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
@@ -62,21 +64,21 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.673 to 0.725, f0 spans 0.907 to 0.964 MHz, lp sits -83.0 to 70.8 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 266.5 to 279.5 uA. THD over 10 samples at ss_cold spans -50.9 to -45.2 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -95.4 to 99.5 mV from vcm with a sigma of 52.4 mV. The stretch rows are missed: THD at ss_cold against -50 dBc, wake-up at every corner against 2 us, offset against ±50 mV and dynamic range at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.666 to 0.715, f0 spans 0.924 to 0.990 MHz, lp sits -69.3 to 70.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 253.2 to 262.7 uA. THD over 10 samples at ss_cold spans -52.8 to -46.3 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run is recorded in `doc/crossings.md`, with the same netlists as above, and was made before the model bench was added, so the model is not checked at the crossings. Every row is met at the four crossings except supply rejection and the own dynamic range row at the trimmed code with ff, 85 C, 3.6 V and high passives (49.9 dB against 50 dB at code 31), both in `signoff/pending`. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design with the model and firmware trim benches, is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection, the core cascodes at the two ss crossings and at ff, 85 C, 3.0 V, and the model's f0 at ss, -40 C, 3.0 V with low passives (3.45 % at code 31 against 3 %), each in `signoff/pending`. The ADC window reaches 248 ns there and the firmware trim's f0 lies within 0.971 to 1.036 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
 The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1 and tau2 from the closed core, the gain and the input polynomial from vi_stage, the transresistance, its poles, its current limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core and the output stage), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.75 | 2.49 | 1.79 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | -0.03 | -0.03 | -0.15 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.706 | 0.686 | 0.728 | model | model |
-| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -9.3 / -2.6 | -8.6 / -8.6 | -8.0 / +5.3 | model | model and extracted core |
-| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.05 | -0.03 | -0.03 | model | model and extracted core |
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.81 | 2.60 | 1.61 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | -0.04 | -0.03 | -0.16 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.707 | 0.687 | 0.728 | model | model |
+| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -6.2 / +2.7 | +13.3 / -7.9 | -8.3 / -1.5 | model | model and extracted core |
+| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.07 | -0.04 | -0.02 | model | model and extracted core |
 
 The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 

@@ -45,59 +45,66 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lp f0, untrimmed | code 16 | 0.939 | 0.944 | 0.998 | MHz | CI, ac | extracted |
-| lp f0, trimmed | code that trim picks | 0.999 | 1.008 | 1.008 | MHz | CI, trim | extracted |
-| lp Q | code 16 | 0.697 | 0.716 | 0.727 | | CI, ac | extracted |
-| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.662 | | 0.743 | | CI, trim | extracted |
-| Passband gain | 10 kHz, code 16 | -0.03 | 0.08 | 0.09 | dB | CI, ac | extracted |
-| bp centre | magnitude peak, code 16 | 0.954 | 0.962 | 1.021 | MHz | make datasheet, ac | extracted |
-| lp dc level less vcm | code 16 | -2.0 | 1.4 | 5.9 | mV | CI, ac | extracted |
-| THD | 100 kHz, 1 Vpp, code 16 | -51.1 | -50.6 | -48.7 | dBc | CI, thd | extracted |
-| THD | 100 kHz, 1 Vpp, trimmed code | -52.6 | -51.9 | -48.7 | dBc | CI, trim | extracted |
-| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 746 | 809 | 877 | uV rms | CI, noise | extracted |
-| Output noise density | 100 kHz, code 16 | 753 | 840 | 926 | nV/rtHz | make model-records | extracted |
-| Dynamic range, 1 Vpp over noise | code 16 | 52.1 | 52.8 | 53.5 | dB | CI, noise | extracted |
-| Dynamic range | trimmed code | 52.1 | 52.3 | 53.1 | dB | CI, trim | extracted |
-| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 2.75 | 3.14 | 3.66 | us | CI, wake | extracted |
-| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.63 | 2.96 | 3.53 | us | CI, wake | extracted |
-| Overshoot | 50 mV input step | 2.6 | 3.4 | 4.2 | % | CI, step | extracted |
-| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 28.0 | 32.5 | 32.5 | dB | CI, psrr | extracted |
-| Supply current, active | tt, trimmed code (19), less iref | | 273.6 | | uA | CI, supply | extracted |
-| Supply current, active | code 0 to 31, less iref | 103 | | 387 | uA | make datasheet, trim | extracted |
-| Supply current, powered down | tt, 85 C | | 2.63 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm + 0.5 V | 191 | 191 | 211 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm - 0.5 V | 160 | 167 | 169 | ns | CI, adc | extracted |
-| lp overshoot during the ADC recovery | either input extreme | 242 | 263 | 277 | mV | CI, adc | extracted |
-| Output stage phase margin | 2 pF through 500 Ohm or 100 fF, lowest of three output levels | 48.3 | 50.5 | 51.1 | deg | CI, ivloop | schematic |
-| Model lp f0 against transistors | codes 8, 16 and 31, worst | 1.02 | 2.43 | 2.43 | % | make model-records, model | model and extracted |
+| lp f0, untrimmed | code 16 | 0.942 | 0.968 | 1.042 | MHz | CI, ac | extracted |
+| lp f0, trimmed | code that trim picks | 0.988 | 0.992 | 1.008 | MHz | CI, trim | extracted |
+| lp f0, firmware trim | code that the firmware procedure picks | 0.987 | 0.992 | 0.992 | MHz | CI, firmware_trim | extracted |
+| lp Q | code 16 | 0.687 | 0.707 | 0.725 | | CI, ac | extracted |
+| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.663 | | 0.740 | | CI, trim | extracted |
+| lp excess delay | fitted with f0 and Q, code 16 | 63 | 74 | 81 | ns | make datasheet, ac | extracted |
+| Passband gain | 10 kHz, code 16 | -0.01 | 0.09 | 0.09 | dB | CI, ac | extracted |
+| bp centre | magnitude peak, code 16 | 0.955 | 0.982 | 1.059 | MHz | make datasheet, ac | extracted |
+| lp dc level less vcm | code 16 | 8.0 | 9.9 | 13.8 | mV | CI, ac | extracted |
+| THD | 100 kHz, 1 Vpp, code 16 | -53.2 | -51.9 | -50.3 | dBc | CI, thd | extracted |
+| THD | 100 kHz, 1 Vpp, trimmed code | -55.3 | -52.5 | -49.4 | dBc | CI, trim | extracted |
+| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 749 | 820 | 893 | uV rms | CI, noise | extracted |
+| Output noise density | 100 kHz, code 16 | 754 | 841 | 925 | nV/rtHz | make model-records | extracted |
+| Dynamic range, 1 Vpp over noise | code 16 | 52.0 | 52.7 | 53.5 | dB | CI, noise | extracted |
+| Dynamic range | trimmed code | 52.3 | 52.5 | 53.0 | dB | CI, trim | extracted |
+| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.18 | 3.45 | 3.84 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.65 | 2.98 | 3.35 | us | CI, wake | extracted |
+| Overshoot | 50 mV input step | 2.8 | 3.5 | 4.3 | % | CI, step | extracted |
+| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 27.9 | 34.2 | 34.2 | dB | CI, psrr | extracted |
+| Supply current, active | tt, trimmed code (17), less iref | | 255.4 | | uA | CI, supply | extracted |
+| Supply current, active | code 0 to 31, less iref | 103 | | 385 | uA | make datasheet, trim | extracted |
+| Supply current, powered down | tt, 85 C | | 2.70 | | nA | CI, supply | extracted |
+| ADC sampling window to 1 LSB (12 bit) | lp at vcm + 0.5 V | 187 | 200 | 205 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | lp at vcm - 0.5 V | 171 | 178 | 181 | ns | CI, adc | extracted |
+| lp overshoot during the ADC recovery | either input extreme | 236 | 255 | 258 | mV | CI, adc | extracted |
+| Output stage phase margin | 2 pF through 500 Ohm, lowest of three output levels | 50.7 | 53.0 | 53.8 | deg | CI, ivloop | schematic |
+| Output stage phase margin | 100 fF on out, lowest of three output levels | 52.4 | 54.9 | 56.0 | deg | CI, ivloop | schematic |
+| Model lp f0 against transistors | codes 8, 16 and 31, worst | 1.61 | 2.81 | 2.81 | % | make model-records, model | model and extracted |
 
-Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ff_hot gives the 28.0 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) draw more than 300 uA.
+Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ff_hot gives the 27.9 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) draw more than 300 uA.
 
 ## Tuning and trim
 
 ![f0 and supply current over code](tuning.png)
 
-f0 rises monotonically with the code, from 0.33 to 1.20 MHz at tt (0.34 to 1.27 MHz at ss_cold, 0.36 to 1.21 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
+f0 rises monotonically with the code, from 0.33 to 1.24 MHz at tt (0.35 to 1.35 MHz at ss_cold, 0.36 to 1.22 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
 
-Trim picks the code whose f0 lies nearest 1 MHz. The trim bench does this by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware carries it out with a test tone, because it cannot measure f0 directly:
+The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware trims f0 from the ADC's own conversions of `lp` and `in` with a test tone, because it cannot measure f0 directly. The tone is 2 MHz, an octave above f0, where the response's magnitude moves about twice as fast as f0, carries none of the input and output stages' excess delay (60 to 80 ns) and depends little on Q. The procedure below is simulated end to end by the `firmware_trim` bench (`python3 -m musbiquad.firmware_trim`, in CI at every corner), through the ADC's 500 Ohm switch and 2 pF capacitor, which is reset to 0 V before each conversion, with one fresh transient from power-down for each code it tries.
 
-1. Drive `in` with a 1 MHz tone of at least 0.2 Vpp about vcm (for example a timer output through an RC network), and set en high.
-2. Set a code and wait 10 us for the bias and the loop to settle.
-3. Convert `lp` once with the sampling window ending at the tone's positive peak. Open the window at least 1.8 us before that instant (the sampling window below), and leave at least 4 us between conversions.
-4. `lp` lags the tone by exactly 90 deg when f0 equals the tone, so lp sits at vcm at the tone's peak. A reading above vcm means f0 is above 1 MHz, and a reading below vcm means it is below.
-5. Search the codes by halving (five steps), because the sign changes once over the codes. Of the two codes on either side of the change, keep the one whose reading lies nearer vcm.
+| Step | Setting |
+|---|---|
+| Tone on `in` | 2 MHz, 0.5 V amplitude about vcm, with its phase known to the firmware |
+| Each code | write the code with en low, set en high, wait 5 us |
+| lp conversions of the tone | 4, track time 0.25 us, sampling instants 1.625 us (3.25 tone periods) apart, so that they fall a quarter period apart on the tone |
+| Held level | stop the tone at the first trough at least 1 us after the last sampling instant, wait 2 us, then convert `lp` once (track time 0.25 us) |
+| in conversions | first code only: 4 of the tone after the lp conversions at the same spacing, then 1 at the held level after the held lp conversion |
+| Conversions | 5 a code, 10 on the first code |
+| Codes tried | 5, or 6 when the top code is reached |
 
-The phase test and the fitted f0 pick the same code unless f0 lies almost midway between two codes, where they can differ by one code (about 2 % of f0). The firmware procedure was not simulated. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 6 % between the corners.
+A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R of at least 0.2151. Of that code and the one below it, the one whose R lies nearer 0.2151 on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. The track time of 0.25 us covers the 205 ns that `lp` needs at most at the three corners to recover from the kick (248 ns at the crossings). The target and the track time come from `make firmware-constants` (the adc bench at the three corners and the firmware_trim bench at the corners and the four crossings), where the target spreads by 3.4 % over six of the seven runs. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
 
-| Corner | Code that trim picks | Trimmed f0, MHz | Run |
-|---|---|---|---|
-| tt | 19 | 1.008 | CI, trim |
-| ss_cold | 16 | 0.999 | CI, trim |
-| ff_hot | 19 | 1.003 | CI, trim |
-| ss, -40 C, 3.0 V, typical passives | 13 | 1.008 | make crossings |
-| ss, -40 C, 3.0 V, passives low | 10 | 0.998 | make crossings |
-| ff, 85 C, 3.0 V, typical passives | 29 | 0.996 | make crossings |
-| ff, 85 C, 3.6 V, passives high | 31 | 1.005 | make crossings |
+| Corner | Code, trim bench | f0, MHz | Code, firmware | f0, MHz | Run |
+|---|---|---|---|---|---|
+| tt | 17 | 0.992 | 17 | 0.992 | CI, trim and firmware_trim |
+| ss_cold | 14 | 0.988 | 14 | 0.988 | CI, trim and firmware_trim |
+| ff_hot | 19 | 1.008 | 18 | 0.987 | CI, trim and firmware_trim |
+| ss, -40 C, 3.0 V, typical passives | 12 | 1.005 | 11 | 0.971 | make crossings |
+| ss, -40 C, 3.0 V, passives low | 10 | 1.014 | 9 | 0.975 | make crossings |
+| ff, 85 C, 3.0 V, typical passives | 27 | 1.006 | 29 | 1.030 | make crossings |
+| ff, 85 C, 3.6 V, passives high | 28 | 0.995 | 31 | 1.036 | make crossings |
 
 ## Untrimmed offset and gain over mismatch
 
@@ -105,12 +112,12 @@ Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `
 
 | Figure | Mean | Sigma | Lowest | Highest | Unit |
 |---|---|---|---|---|---|
-| lp dc level less vcm | -6.8 | 52.4 | -95.4 | 99.5 | mV |
-| Passband gain at 10 kHz | 0.11 | 0.093 | -0.07 | 0.29 | dB |
-| lp f0 | 0.943 | 0.0145 | 0.907 | 0.970 | MHz |
-| lp Q | 0.714 | 0.016 | 0.673 | 0.742 | |
+| lp dc level less vcm | -0.1 | 47.6 | -94.3 | 90.6 | mV |
+| Passband gain at 10 kHz | 0.12 | 0.088 | -0.09 | 0.28 | dB |
+| lp f0 | 0.967 | 0.0158 | 0.924 | 0.991 | MHz |
+| lp Q | 0.706 | 0.015 | 0.666 | 0.735 | |
 
-The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is -0.03, 0.08 and 0.09 dB (CI, ac).
+The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is -0.01, 0.09 and 0.09 dB (CI, ac).
 
 ## Frequency response
 
@@ -122,13 +129,13 @@ The Bode plots are the ac bench at code 16 at the three corners (`make datasheet
 
 ![lp after the en edge, both input extremes](wake.png)
 
-en rises at 1 us from the powered-down state. Powered down, lp floats at 2.4 to 2.6 V. The output then swings through its final level as the bias and the loop start, and settles within 10 mV in 2.6 to 3.7 us (`make datasheet`, wake bench, extracted).
+en rises at 1 us from the powered-down state. Powered down, lp floats at 2.7 to 3.2 V. The output then swings through its final level as the bias and the core start, up to vdd for a while, and settles within 10 mV in 2.7 to 3.8 us (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
 
 ## Noise
 
 ![output noise density at lp](noise.png)
 
-The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 840 nV/rtHz (tt), and above f0 it falls to a floor near 115 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
+The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 840 nV/rtHz (tt), and above f0 it falls to about 43 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
 
 ## Driving an ADC
 
@@ -138,11 +145,11 @@ The ADC bench connects a 2 pF capacitor, reset to 0 V before each sample, to lp 
 
 | Figure | Input | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Window to 1 LSB of 12 bits | vcm + 0.5 V | 191 | 211 | 204 | ns |
-| Window to 1 LSB of 12 bits | vcm - 0.5 V | 167 | 160 | 169 | ns |
-| Peak of lp above its level during the recovery | either | 263 | 242 | 277 | mV |
+| Window to 1 LSB of 12 bits | vcm + 0.5 V | 200 | 187 | 205 | ns |
+| Window to 1 LSB of 12 bits | vcm - 0.5 V | 178 | 171 | 181 | ns |
+| Peak of lp above its level during the recovery | either | 255 | 236 | 258 | mV |
 
-An ADC that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 280 mV during the recovery. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 48 deg of phase margin with the capacitor on its output and without it (`ivloop`).
+An ADC that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 260 mV during the recovery. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 50 deg of phase margin with the capacitor on its output and without it (`ivloop`). At the four crossings of `make crossings` the window reaches 248 ns (ss, -40 C, 3.0 V, low passives) and the overshoot 272 mV.
 
 ![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
 
@@ -166,16 +173,19 @@ The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives ev
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lp f0, model, MHz | 0.952 | 1.007 | 0.945 | model |
-| lp f0, transistors, MHz | 0.945 | 0.999 | 0.939 | extracted |
-| f0 error, codes 8 / 16 / 31, % | 2.43 / 0.74 / 1.34 | 1.24 / 0.79 / 2.02 | 0.35 / 0.73 / 1.02 | model and extracted |
-| Q, model / transistors | 0.717 / 0.713 | 0.699 / 0.696 | 0.732 / 0.729 | model and extracted |
-| Passband gain, model / transistors, dB | -0.15 / -0.13 | -0.17 / -0.16 | -0.21 / -0.20 | model and extracted |
+| lp f0, model, MHz | 0.981 | 1.058 | 0.953 | model |
+| lp f0, transistors, MHz | 0.968 | 1.041 | 0.943 | extracted |
+| f0 error, codes 8 / 16 / 31, % | 2.81 / 1.34 / 2.39 | 1.59 / 1.60 / 2.60 | 0.60 / 1.05 / 1.61 | model and extracted |
+| Q, model / transistors | 0.707 / 0.706 | 0.687 / 0.688 | 0.728 / 0.724 | model and extracted |
+| Passband gain, model / transistors, dB | -0.04 / -0.04 | -0.03 / -0.05 | -0.16 / -0.14 | model and extracted |
+| ADC window at vcm + 0.5 V, model / transistors, ns | 188 / 200 | 212 / 187 | 188 / 205 | model and extracted |
+| ADC window at vcm - 0.5 V, model / transistors, ns | 183 / 178 | 158 / 171 | 178 / 181 | model and extracted |
+| Supply rejection at 1 MHz, model / transistors, dB | 34.16 / 34.23 | 31.06 / 31.10 | 27.91 / 27.93 | model and extracted |
 | THD, 100 kHz, 1 Vpp, model, dBc | -54.7 | -50.0 | -57.0 | model |
-| Dynamic range, model, dB | 52.7 | 52.0 | 53.5 | model |
-| Wake-up, in = vcm + 0.5 V, model, us | 2.67 | 2.96 | 1.90 | model |
+| Dynamic range, model, dB | 52.6 | 51.9 | 53.4 | model |
+| Wake-up, in = vcm + 0.5 V, model, us | 6.59 | 7.53 | 5.70 | model |
 
-These are from `make model-records` (the model bench at the three corners). The specification's 3 % on f0 is met at every corner and code checked, with 2.43 % at code 8 at tt the worst. The model's only nonlinearity is the input stage's, so its THD is lower than the transistors' (-50.6, -48.7 and -51.1 dBc), which include the core's own distortion. Its wake-up comes from the blocks alone and is 0.5 to 0.9 us shorter than the whole filter's. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model. No recorded point exceeds -40 dBc.
+These are from `make model-records` (the model bench at the three corners). The specification's 3 % on f0 is met at every corner and code checked, with 2.81 % at code 8 at tt the worst, and the model's ADC windows and supply rejection meet their own rows (within 25 % and 3 dB). At the crossing of ss, -40 C, 3.0 V and low passives the model's f0 at code 31 is 3.45 % off (`doc/crossings.md`). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors' (-51.9, -50.3 and -53.2 dBc), which include the core's own distortion. Its wake-up starts from the open pin and is calibrated with the input at vcm, so with the input at vcm + 0.5 V it is about twice the whole filter's. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model. No recorded point exceeds -40 dBc.
 
 ## Area
 
@@ -190,10 +200,11 @@ Area is reported without a limit.
 ## What is not covered
 
 - vi_stage, bias_dac and the two iv_output stages are not drawn. They are simulated from their schematics with estimated wire loads, and their area is an estimate.
-- Supply rejection misses the project's own 40 dB row at every corner (28.0 to 32.5 dB) and is pending.
-- At the crossing of ff, 85 C, 3.6 V and high passives, the own dynamic range row at the trimmed code misses by 0.1 dB (49.9 dB at code 31, `doc/crossings.md`), and is pending.
-- `make crossings` was last run before the model bench was added, so the model is checked at the three sign-off corners only.
-- The firmware trim procedure above was not simulated. The trim bench picks the code from a fitted sweep.
+- Supply rejection misses the project's own 40 dB row at every corner (27.9 to 34.2 dB) and is pending.
+- The core's cascodes miss the project's own 100 mV row at ss_cold (293 mV) and at three crossings, and are pending.
+- At the crossing of ss, -40 C, 3.0 V and low passives the model's f0 at code 31 misses the 3 % limit (3.45 %), and is pending.
+- The ADC window misses its 110 ns stretch row (171 to 205 ns), and wake-up its 2 us stretch row.
+- The output stage's block benches load inn with a 150 fF estimate, where the core's measured output is the real load.
 - Q over the supply range at a fixed temperature was not run.
-- The model's THD covers the input stage only, and its wake-up is shorter than the transistors'.
+- The model's THD covers the input stage only, and its wake-up is about twice the transistors'.
 - Noise is an estimate from .noise.

@@ -72,9 +72,9 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Attempt 2, holding the ota during the kick.** A one-shot from lp's fall dumped the ota's tail current, opened the Miller resistor, or cut the second stage's load while the follower starved. One version latched, because a starved follower kept the tail dumped and the dumped ota kept the follower starved. In the others the first stage's output still fell 0.15 to 0.35 V through xcs's gate-drain capacitance before the hold engaged, and the window stayed near 300 ns.
 
-**Attempt 3, a replica follower in the loop (kept).** A small replica follower, its current held at 0.5 uA by a flipped-follower loop, now drives R_O, and the output follower at the same current density drives lp outside the loop. The kick reaches the loop only through the output follower's capacitance to the gate, which a grounded 0.5 pF holds to about a seventh. A one-stage ota with a 30 kOhm zero in its gate capacitance replaced the two-stage one, because the 2 pF no longer sits in the loop. The window is 191 / 211 / 204 ns at vcm + 0.5 V and 167 / 160 / 169 ns at vcm - 0.5 V (tt / ss_cold / ff_hot, adc bench, extracted core), and the stage draws 19.1 to 19.6 uA against 19.7 uA before. The first version had a 60 ns tail of a few millivolts: the pull-up's gate node swung 3.3 V next to a pbias-biased load and moved pbias by 50 mV, which every PMOS source followed. An inverter on the comparator's output replaced that load. The costs, each recorded in the datasheet: the stage alone lags 19.1 / 17.1 / 20.4 deg at 1 MHz against 13.6 / 12.0 / 12.5 deg before (its closed-loop bandwidth is 6.3 / 6.9 / 6.0 MHz against 9.2 / 13.8 / 8.1 MHz, and the whole filter's fitted excess delay rose from 46 / 38 / 51 ns to 71 / 60 / 78 ns), its phase margin fell from 62.3 / 64.2 / 49.8 to 50.5 / 48.3 / 51.1 deg, the output floor at ss_cold rose from 1.17 to 1.19 V against the 1.2 V row, the stage's own THD at ss_cold fell from -74.9 to -55.8 dBc against -55 dBc, lp's dc level sits 8 to 14 mV above vcm against -2 to 6 mV before (the replica's and the output follower's currents come from different mirrors), and lp overshoots by 240 to 280 mV while it recovers. A wider gate capacitor gave more margin but pushed the bandwidth low enough that the second-order fit missed at code 22.
+**Attempt 3, a replica follower in the loop (kept).** A small replica follower, its current held at 0.5 uA by a flipped-follower loop, now drives R_O, and the output follower at the same current density drives lp outside the loop. The kick reaches the loop only through the output follower's capacitance to the gate, which a grounded 0.5 pF holds to about a seventh. A one-stage ota with a 30 kOhm zero in its gate capacitance replaced the two-stage one, because the 2 pF no longer sits in the loop. The window is 200 / 187 / 205 ns at vcm + 0.5 V and 178 / 171 / 181 ns at vcm - 0.5 V (tt / ss_cold / ff_hot, adc bench, extracted core, `make crossings`), and the stage draws 19.3 / 19.0 / 19.6 uA against 19.7 / 19.2 / 20.6 uA before. At ss, -40 C, 3.0 V with low passives the first version needed 340 ns and overshot by 324 mV: R_O draws 5.6 uA from the replica there at vcm + 0.5 V, and the 7 uA pull-up of the flipped follower left its sink cut off after the kick. 0.5 uA more pull-up, taken from the ota's tail, brings that crossing to 248 ns and 272 mV. The first version had a 60 ns tail of a few millivolts: the pull-up's gate node swung 3.3 V next to a pbias-biased load and moved pbias by 50 mV, which every PMOS source followed. An inverter on the comparator's output replaced that load. The costs: the stage alone lags 20.4 / 18.3 / 21.8 deg at 1 MHz against 13.6 / 12.0 / 12.5 deg before (its closed-loop bandwidth is 5.8 / 6.4 / 5.5 MHz against 9.2 / 13.8 / 8.1 MHz, and the whole filter's fitted excess delay rose from 46 / 38 / 51 ns to 74 / 63 / 81 ns), its phase margin moved from 62.3 / 64.2 / 49.8 to 53.0 / 50.7 / 53.8 deg, the output floor at ss_cold rose from 1.17 to 1.19 V against the 1.2 V row, the stage's own THD at ss_cold fell from -74.9 to -57.0 dBc against -55 dBc, lp's dc level sits 8 to 14 mV above vcm against -2 to 6 mV before (the replica's and the output follower's currents come from different mirrors), and lp overshoots by 236 to 258 mV while it recovers. A wider gate capacitor gave more margin but pushed the bandwidth low enough that the second-order fit missed at code 22.
 
-**Wake-up stretch with the new stage.** The 2 us stretch was read from the wake bench at tt: lp follows the core's start-up, which takes it to vdd between 2 and 3 us before it settles at 3.2 us, and the output stage tracks within its own 200 ns. The stretch needs the core's capacitor nodes precharged, which is a change to the drawn core, so it stays unmet at 3.2 to 3.8 us.
+**Wake-up stretch with the new stage.** The 2 us stretch was read from the wake bench at tt: lp follows the core's start-up, which takes it to vdd between 2 and 3 us before it settles at 3.2 us, and the output stage tracks within its own 200 ns. The stretch needs the core's capacitor nodes precharged, which is a change to the drawn core, so it stays unmet at 3.18 / 3.45 / 3.84 us (ff_hot / tt / ss_cold).
 
 ## Verilog-A model
 
@@ -92,13 +92,17 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 
 **Output limits and the ADC kick.** The model's 50 Ohm outputs settled an ADC sample within a nanosecond against 1.7 us on the transistors. The first cut gave the outputs the stage's current limits and a slewing drive, with the stage's own pole closing the drive loop. At the operating point Newton stalled on the clipped pin current and the flat tanh, so a 1 kOhm follower resistance and small linear slopes beyond both limits were added, and the transient's operating point still needs gmin or source stepping.
 
-**The rebuilt output stage in the model.** The rebuilt stage has two poles near 1 MHz, the loop's and the output follower's with the load, so the model fits a pole pair behind the follower's pole (misfit 0.12 to 0.15 %). The stage alone recovers from the ADC's kick as the whole filter does only when its input is loaded with the core's output: with the core's measured lp output admittance on inn it takes 189 / 163 ns against 191 / 167 ns in the whole filter at tt, and with a 150 fF estimate 364 / 317 ns. kick_share is bisected to within 5 % of the stage's windows, because at 2 % the bisection stalled near 3 %. Against the whole filter the model's ADC windows are within -9.3 to +5.3 % at the three corners.
+**The rebuilt output stage in the model.** The rebuilt stage has two poles near 1 MHz, the loop's and the output follower's with the load, so the model fits a pole pair behind the follower's pole (misfit 0.12 to 0.15 %). The stage alone recovers from the ADC's kick as the whole filter does only when its input is loaded with the core's output: with the core's measured lp output admittance on inn it takes 189 / 163 ns against 191 / 167 ns in the whole filter at tt, and with a 150 fF estimate 364 / 317 ns. kick_share is bisected to within 5 % of the stage's windows, because at 2 % the bisection stalled near 3 %. Against the whole filter the model's ADC windows are within -8.3 to +13.3 % at the three corners (`make model-records`).
 
-**Model supply term.** The model's vdd term on lp was first a biquadratic fitted from 1 kHz to 2 MHz to the blocks' supply response (the closed core's supply current through the output stage's transimpedance, plus the stage's own response). It missed by 20.8 % at ss_cold. With the output stage's shape divided out and the band narrowed, it still missed by 21 to 22.5 %, because near 1 MHz the response turns through more than 200 deg at ff_hot. Injecting the ripple into the model's own biquad missed by 4 to 29 % with unstable poles, because the closed core's supply response does not share the model's loop poles. The term is now a lead-lag ahead of the biquadratic, (1 + tau_zero s)/(1 + tau_pole s) (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²), a general third-order response fitted to the same block runs with every pole kept below 20 MHz, because the band says little about poles beyond it. Without that bound the tt fit put a pole in the right half plane at 28 MHz. The fit misses by 1.12 / 0.25 / 2.08 % at tt / ss_cold / ff_hot, and the model's rejection at 1 MHz is 34.05 / 30.99 / 27.84 dB against the whole filter's 34.10 / 31.02 / 27.87 dB.
+**Model supply term.** The model's vdd term on lp was first a biquadratic fitted from 1 kHz to 2 MHz to the blocks' supply response (the closed core's supply current through the output stage's transimpedance, plus the stage's own response). It missed by 20.8 % at ss_cold. With the output stage's shape divided out and the band narrowed, it still missed by 21 to 22.5 %, because near 1 MHz the response turns through more than 200 deg at ff_hot. Injecting the ripple into the model's own biquad missed by 4 to 29 % with unstable poles, because the closed core's supply response does not share the model's loop poles. The term is now a lead-lag ahead of the biquadratic, (1 + tau_zero s)/(1 + tau_pole s) (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²), a general third-order response fitted to the same block runs with every pole kept below 20 MHz, because the band says little about poles beyond it. Without that bound the tt fit put a pole in the right half plane at 28 MHz. The fit misses by 1.12 / 0.25 / 2.08 % at tt / ss_cold / ff_hot, and the model's rejection at 1 MHz is 34.16 / 31.06 / 27.91 dB against the whole filter's 34.23 / 31.10 / 27.93 dB on the final output stage (`make model-records`).
 
-**Model wake-up with the rebuilt stage.** The model now wakes in 6.0 to 7.9 us with the input at vcm + 0.5 V, against about 3 us on the transistors, because its lp starts from the open pin and tau_wake is still set with the input at vcm. It has no row.
+**Model wake-up with the rebuilt stage.** The model now wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V, against about 3 us on the transistors, because its lp starts from the open pin and tau_wake is still set with the input at vcm. It has no row.
 
 ## Benches and measurement
+
+**Firmware trim from lp's phase.** The first procedure took lp to lag a 1 MHz tone by 90 deg at f0 = 1 MHz. lp carries 38 to 51 ns of excess delay from vi_stage and iv_output (60 to 80 ns with the rebuilt output stage), so at tt it picked code 31 (1.20 MHz). A target corrected for the delay would still spread by ±2.4 deg over the corners and crossings, which is ±2.9 % of f0. The procedure now reads lp's amplitude against in's at 2 MHz from the ADC's samples. The samples read 0.6 to 5.4 % below the ac ratio, depending on corner, because lp lags while the ADC's capacitor is on it, and the target absorbs the middle of that spread.
+
+**Firmware trim at ff, 85 C and 3.0 V.** There the ratio of lp to in at 2 MHz stopped rising over codes 29 to 31, because Q falls to 0.63 and the passband gain to 0.94, and the search took code 31 at 1.052 MHz. The reading is now divided by the passband gain from one more conversion with the tone held at a trough. A crest was tried first, but lp at vcm + 0.5 V recovered from the kick too slowly at ss, -40 C with low passives, and the held gain read 20 % high. With the rebuilt output stage the track time fell from 2.0 to 0.25 us, and the target, from `make firmware-constants` on the final stage, is 0.2151 with a spread of 3.4 % over six of the seven runs (the ff, 85 C, 3.0 V crossing is left out, where the reading moves 0.9 times as fast as f0).
 
 **Second-order fit and excess phase.** The whole filter's lp response carries about 40 ns of excess delay from the input and output stages. A plain second-order fit missed by 29 to 41 %. The fit now has a delay term that stands for the parasitic poles far above f0. It still refuses a pole near f0, a band-pass, an inverted response and a delay above 200 ns. The first bound of 50 ns was too tight at code 0, where the fitted delay is 67 ns.
 

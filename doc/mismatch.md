@@ -6,7 +6,7 @@ The ac bench at code 16 (untrimmed) at tt, over 30 mismatch samples with fixed s
 
 | Figure | Unit | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| lp dc level less vcm | mV | -6.834 | 52.4 | -95.43 | 99.54 |
-| passband gain at 10 kHz | dB | 0.1098 | 0.0933 | -0.06888 | 0.288 |
-| low-pass f0 | MHz | 0.9432 | 0.0145 | 0.9068 | 0.9704 |
-| low-pass Q |  | 0.7138 | 0.0156 | 0.6727 | 0.7423 |
+| lp dc level less vcm | mV | -0.05115 | 47.6 | -94.25 | 90.57 |
+| passband gain at 10 kHz | dB | 0.1169 | 0.0877 | -0.09251 | 0.2799 |
+| low-pass f0 | MHz | 0.9665 | 0.0158 | 0.9243 | 0.9908 |
+| low-pass Q |  | 0.7058 | 0.0154 | 0.6656 | 0.7345 |
