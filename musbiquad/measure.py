@@ -399,12 +399,9 @@ def fit_pole_zero(frequency, response, low, high, tolerance=0.05):
     return float(result.x[0] * scale), float(result.x[1] * scale), misfit
 
 
-def fit_pole_pair(frequency, response, low, high, load_time=0.0, tolerance=0.05):
-    """a1, a2 and tau_zero of (1 + s tau_zero)/(1 + a1 s + a2 s^2), fitted
-    over low to high to a response scaled to 1 at its lowest frequency,
-    after the pole of a load with time constant load_time is taken out.
-    Both poles and the zero stay in the left half plane. Returns the three
-    and the largest relative misfit."""
+def _response_band(frequency, response, low, high, minimum):
+    """Checked arrays of a swept response and the mask of its points from
+    low to high, which must hold at least minimum points."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != response.shape:
@@ -414,8 +411,18 @@ def fit_pole_pair(frequency, response, low, high, load_time=0.0, tolerance=0.05)
     if not np.all(np.isfinite(response)) or np.any(response == 0):
         raise MeasureError("the response is zero or not finite")
     band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    if np.count_nonzero(band) < 6:
-        raise MeasureError("fewer than six points in the band")
+    if np.count_nonzero(band) < minimum:
+        raise MeasureError(f"fewer than {minimum} points in the band")
+    return frequency, response, band
+
+
+def fit_pole_pair(frequency, response, low, high, load_time=0.0, tolerance=0.05):
+    """a1, a2 and tau_zero of (1 + s tau_zero)/(1 + a1 s + a2 s^2), fitted
+    over low to high to a response scaled to 1 at its lowest frequency,
+    after the pole of a load with time constant load_time is taken out.
+    Both poles and the zero stay in the left half plane. Returns the three
+    and the largest relative misfit."""
+    frequency, response, band = _response_band(frequency, response, low, high, 6)
     scale = 1 / (2 * np.pi * high)
     s = 2j * np.pi * frequency[band] * scale
     # scaled by a real number, because the lowest point's own phase would turn the whole response
@@ -581,17 +588,7 @@ def fit_third_order(frequency, response, low, high, tolerance=0.1):
     (1 + zero s)/(1 + pole s) (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
     fitted to a complex response over low to high, with every pole in the
     left half plane. Returns the seven and the largest relative misfit."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape:
-        raise MeasureError("response needs one frequency each")
-    if frequency[0] > low * 1.0001 or frequency[-1] < high * 0.9999:
-        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
-    if not np.all(np.isfinite(response)) or np.any(response == 0):
-        raise MeasureError("the response is zero or not finite")
-    band = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
-    if np.count_nonzero(band) < 12:
-        raise MeasureError("fewer than twelve points in the band")
+    frequency, response, band = _response_band(frequency, response, low, high, 12)
     scale = 1 / (2 * np.pi * high)
     s = 2j * np.pi * frequency[band] * scale
     measured = response[band]
