@@ -174,6 +174,24 @@ def switch_edges(time, control, rising=True):
     return time[indices] + fraction * (time[indices + 1] - time[indices])
 
 
+def track_phases(time, control):
+    """Each track phase (control high) as its closing time, its end and the
+    mask of its points; a phase still open at the end runs to the last point."""
+    closes = switch_edges(time, control, rising=True)
+    opens = switch_edges(time, control, rising=False)
+    if len(closes) == 0:
+        raise MeasureError("the track switch never closes")
+    phases = []
+    for number, close in enumerate(closes):
+        later = opens[opens > close]
+        end = later[0] if len(later) else time[-1]
+        phase = (time >= close) & (time <= end)
+        if np.count_nonzero(phase) < 3:
+            raise MeasureError(f"track phase {number} holds fewer than three points")
+        phases.append((close, end, phase))
+    return phases
+
+
 def track_windows(time, control, sampled, level, tolerance):
     """For each track phase (control high), the time from the switch closing
     until the sampled voltage stays within tolerance of level. A phase must
@@ -190,17 +208,8 @@ def track_windows(time, control, sampled, level, tolerance):
     if not tolerance > 0:
         raise MeasureError("the tolerance must be positive")
 
-    closes = switch_edges(time, control, rising=True)
-    opens = switch_edges(time, control, rising=False)
-    if len(closes) == 0:
-        raise MeasureError("the track switch never closes")
     windows = []
-    for number, close in enumerate(closes):
-        later = opens[opens > close]
-        end = later[0] if len(later) else time[-1]
-        phase = (time >= close) & (time <= end)
-        if np.count_nonzero(phase) < 3:
-            raise MeasureError(f"track phase {number} holds fewer than three points")
+    for number, (close, end, phase) in enumerate(track_phases(time, control)):
         outside = np.nonzero(phase & (np.abs(sampled - level) > tolerance))[0]
         if len(outside) == 0:
             window = 0.0
@@ -226,17 +235,8 @@ def track_overshoot(time, control, signal, level):
         raise MeasureError("the overshoot needs time, control and signal vectors of one length")
     if not (np.all(np.isfinite(signal)) and np.isfinite(level)):
         raise MeasureError("a waveform is not finite")
-    closes = switch_edges(time, control, rising=True)
-    opens = switch_edges(time, control, rising=False)
-    if len(closes) == 0:
-        raise MeasureError("the track switch never closes")
     peak = 0.0
-    for number, close in enumerate(closes):
-        later = opens[opens > close]
-        end = later[0] if len(later) else time[-1]
-        phase = (time >= close) & (time <= end)
-        if np.count_nonzero(phase) < 3:
-            raise MeasureError(f"track phase {number} holds fewer than three points")
+    for close, end, phase in track_phases(time, control):
         peak = max(peak, float(np.max(signal[phase] - level)))
     return peak
 
