@@ -34,9 +34,8 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real a3 = -0.05;
     parameter real r_out = 100e3;
 
-    // excess phase of the input stage, the core and the output stage
+    // excess phase of the input stage with the core, and of the output stage.
     // the defaults leave f0 and q at those of tau1 and tau2
-    parameter real tau_in = 2e-9 from [0:inf);
     parameter real t_core = 0 from [0:inf);
     parameter real tau_out_zero = 0 from [0:inf);
 
@@ -50,6 +49,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // the output follower's own output resistance, near 1/gm at its bias
     parameter real r_o = 6e3 from (0:inf);
     parameter real r_off = 1e9 from (0:inf);
+    parameter real v_off = 0;
 
     // output current limits and recovery
     parameter real slew_rate = 3e6 from (0:inf);
@@ -76,14 +76,17 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real vn_flicker = 1.6e-8 from [0:inf);
     parameter real vn_out = 1e-14 from [0:inf);
 
-    // power-down, supply and reference
-    parameter real tau_wake = 0.56e-6 from (0:inf);
+    // power-down, supply and reference. the bias lines wake with tau_wake,
+    // the core core_delay after the en edge within about core_rise
+    parameter real tau_wake = 0.4e-6 from (0:inf);
+    parameter real core_delay = 1.9e-6 from (0:inf);
+    parameter real core_rise = 0.1e-6 from (0:inf);
     parameter real en_width = 0.1 from (0:inf);
     parameter real i_active = 273.6e-6 from [0:inf);
     parameter real i_off = 2.63e-9 from [0:inf);
     parameter real r_ref = 200e3 from (0:inf);
 
-    real half, enable, code, speed, vd, drive, lp_target, bp_target, ripple_input, supply_scale, supply_drive;
+    real half, enable, awake, core_threshold, core_width, code, speed, vd, drive, lp_target, bp_target, ripple_input, supply_scale, supply_drive;
     real source_top, drive_top, wall, loop_scale, lp_input, bp_input;
 
     // soft max(x, 0) of width w, written so that exp cannot overflow
@@ -143,6 +146,13 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         enable = level(V(en, vss), half, en_width);
         I(bias) <+ tau_wake * ddt(V(bias)) + V(bias) - enable;
 
+        // the core turns on where the bias has risen for core_delay, over
+        // about core_rise. the level is scaled to reach exactly 1 with the
+        // bias, so that it leaves no loss in the loop once awake
+        core_threshold = 1 - exp(-core_delay / tau_wake);
+        core_width = (1 - core_threshold) * core_rise / tau_wake;
+        awake = level(V(bias), core_threshold, core_width) / level(1, core_threshold, core_width);
+
         // tuning code
         code = 16 * level(V(code4, vss), half, code_width)
              + 8 * level(V(code3, vss), half, code_width)
@@ -159,21 +169,22 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
 
         // input stage
         drive = 100e3 * gm_in * (V(sensed) + a2 * pow(V(sensed), 2) + a3 * pow(V(sensed), 3));
-        I(input_current) <+ tau_in * ddt(V(input_current)) + V(input_current) - drive;
+        I(input_current) <+ V(input_current) - drive;
 
-        // the core's excess delay, as a first-order all-pass: a pole in its
-        // place would also take magnitude, which the core's response does not
-        I(core_input) <+ 0.5 * t_core * ddt(V(core_input)) + V(core_input)
-                       - V(input_current) + 0.5 * t_core * ddt(V(input_current));
+        // excess delay of the input stage with the core, as a first-order
+        // all-pass: a pole in its place would also take magnitude, which
+        // their response does not. it scales with the core's time constants
+        I(core_input) <+ 0.5 * t_core * ddt(V(core_input)) + speed * (V(core_input) - V(input_current))
+                       + 0.5 * t_core * ddt(V(input_current));
 
         // khn loop, relaxing to zero while powered down
         // the code divides both time constants by speed. speed multiplies the
         // right-hand sides instead, because a factor on ddt that depends on
         // the pins makes openvaf add an implicit equation holding dv/dt.
         I(band) <+ tau1 * ddt(V(band))
-                 - speed * (V(bias) * (k_core * V(core_input) - V(band) - V(low)) - (1 - V(bias)) * V(band));
+                 - speed * (awake * (k_core * V(core_input) - V(band) - V(low)) - (1 - awake) * V(band));
         I(low) <+ tau2 * ddt(V(low))
-                - speed * (V(bias) * V(band) - (1 - V(bias)) * V(low));
+                - speed * (awake * V(band) - (1 - awake) * V(low));
 
         // output stages
         // the output stage's zero here, its loop's poles below
@@ -224,12 +235,12 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
                                       -sink_limit(V(lp, vss), v_sink, k_sink, 0.02),
                                       source_limit(V(lp, vss), source_top, i_source, source_knee, 0.02),
                                       0.01 * i_source)
-                      + V(lp, vss) / r_off;
+                      + (V(lp, vss) - v_off) / r_off;
         I(bp, vss) <+ -V(bias) * limited((V(bp_drive) - V(bp, vss)) / r_o,
                                       -sink_limit(V(bp, vss), v_sink, k_sink, 0.02),
                                       source_limit(V(bp, vss), source_top, i_source, source_knee, 0.02),
                                       0.01 * i_source)
-                      + V(bp, vss) / r_off;
+                      + (V(bp, vss) - v_off) / r_off;
 
         // the output floor enters with the target, ahead of the loop
         I(lp_rate) <+ white_noise(vn_out, "output_white");

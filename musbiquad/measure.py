@@ -310,34 +310,6 @@ def cubic_fit(x, y, span):
     return c0, c1, c2 / c1, c3 / c1
 
 
-def pole_time_constant(frequency, response, at, lead_tolerance_deg=2.0):
-    """Time constant of the one pole that gives the response's phase lag
-    at frequency at, taken against its phase at the lowest frequency. A
-    lead within the tolerance (from capacitance on a degeneration) is read
-    as no pole."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if not frequency[0] < at <= frequency[-1]:
-        raise MeasureError(f"{at:g} Hz lies outside the sweep")
-    phase = np.unwrap(np.angle(response))
-    lag = phase[0] - np.interp(np.log10(at), np.log10(frequency), phase)
-    if -np.radians(lead_tolerance_deg) <= lag < 0:
-        return 0.0
-    if not 0 <= lag < np.pi / 2:
-        raise MeasureError(f"phase lag of {np.degrees(lag):.1f} deg at {at:g} Hz fits no single pole")
-    return float(np.tan(lag) / (2 * np.pi * at))
-
-
-def first_order_time_constant(settle, step, tolerance):
-    """Time constant of a first-order step of size step that comes within
-    tolerance of its final value after settle."""
-    if step <= tolerance:
-        raise MeasureError(f"a step of {step:g} is already within {tolerance:g}")
-    if settle <= 0:
-        raise MeasureError("the settling time must be positive")
-    return float(settle / np.log(step / tolerance))
-
-
 def fit_noise(frequency, density, shape, floor_shape=None, tolerance=0.5):
     """White and 1/f power densities before a known shape |H|^2, and a white
     floor after it, with a shape of its own (flat by default):
@@ -662,3 +634,30 @@ def solve_bracketed(function, low, high, target, tolerance, steps):
         else:
             above = middle
     raise MeasureError(f"came no nearer than {abs(value / target - 1) * 100:.1f}% to the target in {steps} steps")
+
+
+def solve_secant(function, start, target, tolerance, steps):
+    """x > 0 at which function(x) comes within tolerance (relative) of
+    target, by secant steps from start. The first step, and any step after
+    which the value stood still, scales x by target over the value. Returns
+    x and its value."""
+    if not (start > 0 and target > 0):
+        raise MeasureError("the start and the target must be positive")
+    tried = []
+    x = float(start)
+    for _ in range(steps):
+        value = function(x)
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"the calibrated figure is {value:g} at {x:g}")
+        tried.append((x, value))
+        if abs(value / target - 1) <= tolerance:
+            return x, value
+        if len(tried) == 1 or tried[-1][1] == tried[-2][1]:
+            x = x * target / value
+        else:
+            (x_a, value_a), (x_b, value_b) = tried[-2:]
+            x = x_b + (target - value_b) * (x_b - x_a) / (value_b - value_a)
+        if x <= 0:
+            x = min(step[0] for step in tried) / 2
+    nearest = min(abs(value / target - 1) for _, value in tried)
+    raise MeasureError(f"came no nearer than {nearest * 100:.1f}% to the target in {steps} steps")

@@ -31,6 +31,14 @@ TONE_PERIODS = 5
 REFERENCE_A = 5e-6
 WAKE_STEPS = 6
 WAKE_TOLERANCE = 0.02
+# the model's wake-up search starts from these, the core's delay as a
+# share of the core's own wake-up time
+TAU_WAKE_START = 0.4e-6
+CORE_DELAY_START = 0.6
+# the model's internal node that holds the core's lp current, in volts per
+# CORE_CURRENT_SCALE amperes
+MODEL_CORE_CURRENT = "ndut#lp_current"
+CORE_CURRENT_SCALE = 100e3
 # the output stage's limits are swept with lp forced and the input current
 # asking for a level this far beyond a rail
 BEYOND_RAIL_V = 1.0
@@ -45,10 +53,11 @@ CARD = "model_card.inc"
 # parameters printed with the figures, in units that read near one
 PRINTED = (
     ("tau1_ns", "tau1", 1e9), ("tau2_ns", "tau2", 1e9), ("alpha", "alpha", 1), ("k_core", "k_core", 1),
-    ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3), ("tau_in_ns", "tau_in", 1e9),
+    ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3),
     ("t_core_ns", "t_core", 1e9), ("loop_a1_ns", "loop_a1", 1e9), ("loop_a2_ns2", "loop_a2", 1e18),
     ("tau_out_zero_ns", "tau_out_zero", 1e9), ("r_o_kohm", "r_o", 1e-3), ("kick_share", "kick_share", 1),
-    ("tau_wake_us", "tau_wake", 1e6), ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
+    ("tau_wake_us", "tau_wake", 1e6), ("core_delay_us", "core_delay", 1e6), ("v_off_v", "v_off", 1),
+    ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
     ("source_knee_v", "source_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
     ("slew_v_per_us", "slew_rate", 1e-6), ("supply_tau_zero_ns", "supply_tau_zero", 1e9),
     ("supply_tau_pole_ns", "supply_tau_pole", 1e9), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
@@ -117,8 +126,12 @@ def _needs(found, names, where):
 
 
 def core_parameters(folder, code, header, netlist, init):
-    """tau1, tau2, the core's current gains and the power of its bias
-    current, from the closed core driven by a test current on x1a and x1b."""
+    """tau1, tau2, the excess delay, the bp gain and the power of the bias
+    current, from the closed core with vi_stage driven at in, and that
+    drive's lp current per volt at dc. The input stage's outputs carry a
+    common-mode share (capacitive from in, about 0.1 pF) that the core's
+    unequal halves turn into lp, so the core is driven as the filter drives
+    it and not by a test current."""
     second = SECOND_CODE
     log = run_deck(folder, "core", {"code": code, "enabled": 1}, {"$CODE2": str(second), "$CODE": str(code)},
                    header, netlist, init)
@@ -130,10 +143,10 @@ def core_parameters(folder, code, header, netlist, init):
     lp = plot["i(vlp)"]
     sign = np.sign(lp[0].real)
     f0, q, gain, delay = measure.fit_lowpass(frequency, sign * lp)
-    k_core = sign * gain
+    transfer = sign * gain
     bp = np.interp(np.log10(f0), np.log10(frequency), plot["i(vbp)"].real) \
         + 1j * np.interp(np.log10(f0), np.log10(frequency), plot["i(vbp)"].imag)
-    k_bp = np.abs(bp) / np.abs(k_core) * np.sign((bp / k_core).real)
+    k_bp = np.abs(bp) / np.abs(transfer) * np.sign((bp / transfer).real)
 
     plot = rawfile.read_one(Path(folder) / "core_code2.raw")
     lp2 = plot["i(vlp)"]
@@ -151,12 +164,11 @@ def core_parameters(folder, code, header, netlist, init):
         "code_ref": code,
         "n0": CODE_OFFSET,
         "alpha": alpha,
-        "k_core": k_core,
         "k_bp": k_bp,
         "t_core": delay,
         "i_active": op["supply"] - REFERENCE_A,
         "i_off": max(op["supply_off"] - REFERENCE_A, 0.0),
-    }
+    }, transfer
 
 
 def _held(op):
@@ -169,8 +181,8 @@ def _inn_load(op):
 
 
 def input_parameters(folder, code, op, vcm, header, netlist, init):
-    """gm_in, its polynomial and its pole, from the input stage alone with
-    its outputs held where the closed core holds them."""
+    """gm_in and its polynomial, from the input stage alone with its
+    outputs held where the closed core holds them."""
     tokens = {"$INPUT_LOW": f"{vcm - INPUT_SPAN_V - 0.1:.6g}", "$INPUT_HIGH": f"{vcm + INPUT_SPAN_V + 0.1:.6g}"}
     run_deck(folder, "input", {"code": code, **_held(op)}, tokens, header, netlist, init)
 
@@ -178,21 +190,20 @@ def input_parameters(folder, code, op, vcm, header, netlist, init):
     sweep = plot["v(v-sweep)"].real if "v(v-sweep)" in plot else plot["v-sweep"].real
     differential = (plot["i(vx1a)"].real - plot["i(vx1b)"].real) / 2
     _, gm, a2, a3 = measure.cubic_fit(sweep - vcm, differential, INPUT_SPAN_V)
-
-    plot = rawfile.read_one(Path(folder) / "input_ac.raw")
-    response = (plot["i(vx1a)"] - plot["i(vx1b)"]) / 2
-    tau_in = measure.pole_time_constant(plot["frequency"].real, np.sign(response[0].real) * response,
-                                        POLE_FREQUENCY_HZ)
-    return {"gm_in": gm, "a2": a2, "a3": a3, "tau_in": tau_in}
+    return {"gm_in": gm, "a2": a2, "a3": a3}
 
 
 def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init):
     """r_out, the loop's poles and zero, the follower's resistance, the
-    slew rate, lp's offset and the wake-up time constant, from the lp output
-    stage and bias_dac alone."""
+    slew rate, lp's offset and its level while powered down, from the lp
+    output stage and bias_dac alone, and the stage's wake-up times with its
+    input current at rest and at either end of its span, keyed by lp's
+    level (vcm, high, low)."""
     span = 1.3 * peak_current + abs(op["lp_current"])
     tokens = {"$CURRENT_LOW": f"{-span:.6g}", "$CURRENT_HIGH": f"{span:.6g}", "$CURRENT_STEP": f"{span / 12:.6g}",
-              "$CURRENT_RISE": f"{span - op['lp_current']:.6g}"}
+              "$CURRENT_RISE": f"{span - op['lp_current']:.6g}",
+              "$CURRENT_WAKE_HIGH": f"{op['lp_current'] + peak_current:.6g}",
+              "$CURRENT_WAKE_LOW": f"{op['lp_current'] - peak_current:.6g}"}
     params = {"code": code, "enabled": 1, "current": op["lp_current"], "vtail": op["taila"], **_held(op),
               **_inn_load(op)}
     run_deck(folder, "output", params, tokens, header, netlist, init)
@@ -214,10 +225,26 @@ def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init
     plot = rawfile.read_one(Path(folder) / "output_step.raw")
     slew = measure.max_slope(plot["time"].real, plot["v(lp)"].real)
 
-    settle, final, start = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
-    tau_wake = measure.first_order_time_constant(settle, abs(start - final), SETTLE_TOLERANCE_V)
+    settle, v_off = output_wake(folder)
     return {"r_out": r_out, "loop_a1": loop_a1, "loop_a2": loop_a2, "tau_out_zero": tau_out_zero, "r_o": r_o,
-            "slew_rate": slew, "vos": vos, "tau_wake": tau_wake}, settle, misfit
+            "slew_rate": slew, "vos": vos, "v_off": v_off}, settle, misfit
+
+
+def output_wake(folder):
+    """The output stage's wake-up times, keyed by where lp ends (vcm, high,
+    low), and lp's level while powered down. Which end of the input current
+    puts lp high follows the sign of the transresistance, so the two runs
+    at the ends are told apart by their final levels."""
+    settle = {}
+    settle["vcm"], _, v_off = post.settle_after_enable("output_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
+    ends = [post.settle_after_enable(f"output_wake_current_{end}.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)[:2]
+            for end in ("high", "low")]
+    ends.sort(key=lambda end: end[1])
+    if ends[1][1] - ends[0][1] < INPUT_SPAN_V:
+        raise ModelError(f"the output stage's wake-up runs end {ends[1][1] - ends[0][1]:.3f} V apart, "
+                         f"short of {INPUT_SPAN_V:g} V")
+    settle["low"], settle["high"] = ends[0][0], ends[1][0]
+    return settle, v_off
 
 
 def _same_grid(first, second, what):
@@ -341,8 +368,9 @@ def printed(log, name):
 
 
 def filter_checks(folder, parameters, vdd, vcm, header, netlist, init):
-    """adc windows and supply rejection at 1 MHz of the whole filter, on
-    the transistors and on the model, each run of the filter's own bench."""
+    """adc windows, supply rejection at 1 MHz and wake-up times of the
+    whole filter, on the transistors and on the model, each run of the
+    filter's own bench."""
     figures = {}
     for source, model in (("transistor", False), ("model", True)):
         place = Path(folder) / f"{source}_checks"
@@ -352,33 +380,63 @@ def filter_checks(folder, parameters, vdd, vcm, header, netlist, init):
         run_bench_deck(place, "adc.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
         windows = post.adc(place)
         log = run_bench_deck(place, "psrr.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
+        run_bench_deck(place, "wake.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
+        wake = post.wake(place)
         figures[source] = {"high": windows["window_high_ns"], "low": windows["window_low_ns"],
-                           "psrr": printed(log, "psrr_1meg_db")}
+                           "psrr": printed(log, "psrr_1meg_db"),
+                           "wake_high": wake["settle_us"], "wake_low": wake["settle_low_us"]}
     return figures
 
 
-def calibrate_wake(folder, parameters, target, init, vdd, vcm, code):
-    """tau_wake such that the model, input at vcm, settles as late as the
-    blocks do, by secant steps on the model's own wake-up."""
-    tried = []
-    tau = parameters["tau_wake"]
-    for _ in range(WAKE_STEPS):
+def core_wake(folder, r_out):
+    """The closed core's wake-up times, its lp current to within the
+    current that moves lp by SETTLE_TOLERANCE_V, with the input at either
+    extreme."""
+    tolerance = SETTLE_TOLERANCE_V / abs(r_out)
+    return {side: post.settle_after_enable(f"core_wake_{side}.raw", folder, "i(vlp)", tolerance)[0]
+            for side in ("high", "low")}
+
+
+def model_wake(folder, parameters, side, init, vdd, vcm, code):
+    """The model's wake-up times with the input at vcm + 0.5 V * side: of
+    lp, and of its core's lp current, read from the model's own state."""
+    name = {0: "vcm", 1: "high", -1: "low"}[side]
+    (Path(folder) / CARD).write_text(card(parameters))
+    run_deck(folder, "wake", {"code": code, "vdd": vdd, "vcm": vcm, "side": side}, {"$SIDE": name}, None, None, init)
+    raw = f"model_wake_{name}.raw"
+    lp, _, _ = post.settle_after_enable(raw, folder, "v(lp)", SETTLE_TOLERANCE_V)
+    core, _, _ = post.settle_after_enable(raw, folder, f"v({MODEL_CORE_CURRENT})",
+                                          CORE_CURRENT_SCALE * SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
+    return lp, core
+
+
+def calibrate_wake(folder, parameters, core, output, init, vdd, vcm, code):
+    """tau_wake such that the model, input at vcm, wakes as late as the
+    output stage does at the core's rest current, and then core_delay such
+    that the model's core current settles, summed over the two input
+    extremes, as late as the closed core's does, each by secant steps."""
+    run = (folder, parameters)
+    found = {}
+
+    def at_vcm(tau):
         parameters["tau_wake"] = tau
-        (Path(folder) / CARD).write_text(card(parameters))
-        run_deck(folder, "wake", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
-        settle, _, _ = post.settle_after_enable("model_wake_vcm.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
-        tried.append((tau, settle))
-        if abs(settle / target - 1) <= WAKE_TOLERANCE:
-            return settle
-        if len(tried) == 1 or tried[-1][1] == tried[-2][1]:
-            tau = tau * target / settle
-        else:
-            (tau_a, settle_a), (tau_b, settle_b) = tried[-2:]
-            tau = tau_b + (target - settle_b) * (tau_b - tau_a) / (settle_b - settle_a)
-        if tau <= 0:
-            tau = min(step[0] for step in tried) / 2
-    raise ModelError(f"the model's wake-up came no nearer than {min(abs(s - target) for _, s in tried) * 1e6:.2f} us "
-                     f"to the blocks' {target * 1e6:.2f} us in {WAKE_STEPS} runs")
+        found["vcm"] = model_wake(*run, 0, init, vdd, vcm, code)[0]
+        return found["vcm"]
+
+    def at_extremes(delay):
+        parameters["core_delay"] = delay
+        for side, sign in (("high", 1), ("low", -1)):
+            found[side], found[f"core_{side}"] = model_wake(*run, sign, init, vdd, vcm, code)
+        return found["core_high"] + found["core_low"]
+
+    try:
+        measure.solve_secant(at_vcm, parameters.get("tau_wake", TAU_WAKE_START), output["vcm"], WAKE_TOLERANCE,
+                             WAKE_STEPS)
+        target = core["high"] + core["low"]
+        measure.solve_secant(at_extremes, CORE_DELAY_START * target / 2, target, WAKE_TOLERANCE, WAKE_STEPS)
+    except measure.MeasureError as error:
+        raise ModelError(f"the model's wake-up against the blocks': {error}") from None
+    return dict(found)
 
 
 def lowpass_shape(frequency, parameters):
@@ -386,7 +444,7 @@ def lowpass_shape(frequency, parameters):
     s = 2j * np.pi * np.asarray(frequency)
     tau1, tau2 = parameters["tau1"], parameters["tau2"]
     gain = parameters["gm_in"] * parameters["k_core"] * parameters["r_out"]
-    response = gain / (s**2 * tau1 * tau2 + s * tau2 + 1) / (1 + s * parameters["tau_in"]) \
+    response = gain / (s**2 * tau1 * tau2 + s * tau2 + 1) \
         * (1 - s * parameters["t_core"] / 2) / (1 + s * parameters["t_core"] / 2) \
         * (1 + s * parameters["tau_out_zero"]) * output_shape(frequency, parameters)
     return np.abs(response) ** 2
@@ -460,19 +518,18 @@ def run_model(folder, code, codes, vdd, vcm, init):
     plot = rawfile.read_one(Path(folder) / "model_thd.raw")
     figures["thd_dbc"] = measure.thd_dbc(plot["time"].real, plot["v(lp)"].real, TONE_HZ, TONE_PERIODS)
 
-    settle, _, _ = post.settle_after_enable("model_wake.raw", folder, "v(lp)", SETTLE_TOLERANCE_V)
-    figures["wake_us"] = settle * 1e6
     figures["lp_offset_mv"] = op["lp_offset_mv"]
     figures["supply_ua"] = op["supply_ua"] - REFERENCE_A * 1e6
     return figures, at_codes
 
 
 def derive(folder, code, vdd, vcm, header, netlist, init):
-    op, parameters = core_parameters(folder, code, header, netlist, init)
+    op, parameters, transfer = core_parameters(folder, code, header, netlist, init)
     parameters.update(input_parameters(folder, code, op, vcm, header, netlist, init))
+    parameters["k_core"] = transfer / parameters["gm_in"]
 
     peak = abs(parameters["k_core"] * parameters["gm_in"]) * INPUT_SPAN_V
-    output, output_settle, output_misfit = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
+    output, output_wake, output_misfit = output_parameters(folder, code, op, vcm, peak, header, netlist, init)
     parameters.update(output)
     stage, stage_windows = stage_parameters(folder, code, op, vcm, vdd, parameters["r_out"], header, netlist, init)
     parameters.update(stage)
@@ -496,14 +553,12 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
         parameters["kick_share"] = KICK_SHARE_BRACKET[0]
         kick = {}
 
-    # wake-up: the later of the core's lp current and the output stage
-    core_settle, _, _ = post.settle_after_enable("core_wake.raw", folder, "i(vlp)",
-                                                 SETTLE_TOLERANCE_V / abs(parameters["r_out"]))
-    target = max(core_settle, output_settle)
-    settle = calibrate_wake(folder, parameters, target, init, vdd, vcm, code)
+    core = core_wake(folder, parameters["r_out"])
+    wake = calibrate_wake(folder, parameters, core, output_wake, init, vdd, vcm, code)
     return parameters, {"output_fit_misfit_pct": 100 * output_misfit, "noise_fit_misfit_pct": 100 * misfit,
-                        "wake_core_us": core_settle * 1e6,
-                        "wake_output_us": output_settle * 1e6, "wake_vcm_us": settle * 1e6,
+                        **{f"wake_core_{side}_us": value * 1e6 for side, value in core.items()},
+                        **{f"wake_output_{side}_us": value * 1e6 for side, value in output_wake.items()},
+                        **{f"wake_model_{side}_us": value * 1e6 for side, value in wake.items()},
                         "stage_window_high_ns": stage_windows["high"] * 1e9,
                         "stage_window_low_ns": stage_windows["low"] * 1e9,
                         **{f"kick_window_{side}_ns": window * 1e9 for side, window in kick.items()},
@@ -552,6 +607,10 @@ def main():
             print(f"adc_window_{side}_error_pct = {100 * (modelled[side] / transistor[side] - 1):.6g}")
         print(f"adc_window_{side}_ns = {modelled[side]:.6g}")
         print(f"adc_window_{side}_transistor_ns = {transistor[side]:.6g}")
+    for side in ("high", "low"):
+        print(f"wake_{side}_error_pct = {100 * (modelled['wake_' + side] / transistor['wake_' + side] - 1):.6g}")
+        print(f"wake_{side}_us = {modelled['wake_' + side]:.6g}")
+        print(f"wake_{side}_transistor_us = {transistor['wake_' + side]:.6g}")
     if "supply_b0" in parameters:
         print(f"psrr_1mhz_error_db = {modelled['psrr'] - transistor['psrr']:.6g}")
     print(f"psrr_1mhz_db = {modelled['psrr']:.6g}")

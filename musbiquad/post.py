@@ -93,10 +93,10 @@ def settle_after_enable(name, folder=None, signal="v(lp)", tolerance=SETTLE_TOLE
     return measure.settle_time(time, values, edge, tolerance, final), final, float(values[time < edge][-1])
 
 
-def wake():
+def wake(folder=None):
     figures = {}
     for name, suffix in (("wake.raw", ""), ("wake_low.raw", "_low")):
-        settle, final, start = settle_after_enable(name)
+        settle, final, start = settle_after_enable(name, folder)
         figures[f"settle{suffix}_us"] = settle * 1e6
         figures[f"lp_final{suffix}_v"] = final
         figures[f"lp_off{suffix}_v"] = start

@@ -31,28 +31,6 @@ def test_cubic_fit_refuses_garbage():
         measure.cubic_fit(x, y, 0.5)
 
 
-@pytest.mark.parametrize("tau", [10e-9, 40e-9, 80e-9])
-def test_pole_time_constant(tau):
-    response = -3.0 / (1 + 2j * np.pi * SWEEP * tau)
-    assert measure.pole_time_constant(SWEEP, response, 1e6) == pytest.approx(tau, rel=3e-3)
-
-
-def test_pole_time_constant_reads_a_small_lead_as_no_pole_and_refuses_a_large_one():
-    small = 1 + 2j * np.pi * SWEEP * 2e-9
-    assert measure.pole_time_constant(SWEEP, small, 1e6) == 0.0
-    large = 1 + 2j * np.pi * SWEEP * 50e-9
-    with pytest.raises(measure.MeasureError):
-        measure.pole_time_constant(SWEEP, large, 1e6)
-
-
-def test_first_order_time_constant():
-    tau = 0.4e-6
-    settle = tau * np.log(1.3 / 0.01)
-    assert measure.first_order_time_constant(settle, 1.3, 0.01) == pytest.approx(tau, rel=1e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.first_order_time_constant(settle, 0.005, 0.01)
-
-
 @pytest.mark.parametrize("pole, zero", [(46e-9, 11e-9), (32e-9, 0.0), (57e-9, 24e-9)])
 def test_pole_zero_fit(pole, zero):
     s = 2j * np.pi * SWEEP

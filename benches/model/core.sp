@@ -1,11 +1,13 @@
-musbiquad closed core with its bias and input stage at rest
+musbiquad closed core with its bias and input stage, driven at in
 .include $ROOT/benches/model/supplies.inc
 
 * en low until 1 us for the wake-up run
 ven en 0 pwl(0 {vdd*enabled} 1u {vdd*enabled} 1.005u {vdd})
 
-* input at vcm through the 1 kohm source
-rin vcm in 1k
+* input at vcm + 0.5 v * side through the 1 kohm source
+.param side=0
+vsrc src 0 dc {vcm+0.5*side} ac 1
+rin src in 1k
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
 + x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
@@ -21,10 +23,6 @@ cbpout bpout 0 2p
 * core outputs held at vcm, where the output stages' virtual grounds hold them
 vlp lpi 0 {vcm}
 vbp bpi 0 {vcm}
-
-* test current, into x1a and out of x1b as the input stage drives them
-itesta 0 x1a dc 0 ac 1
-itestb x1b 0 dc 0 ac 1
 
 * wiring between blocks, as in the top level
 cwpd pd 0 100f
@@ -59,8 +57,7 @@ write core.raw i(vlp) i(vbp)
 
 * ripple on vdd alone, for the supply term
 alter @vdd[acmag] = 1
-alter @itesta[acmag] = 0
-alter @itestb[acmag] = 0
+alter @vsrc[acmag] = 0
 ac dec 20 1k 10meg
 write core_supply.raw i(vlp)
 
@@ -84,8 +81,14 @@ op
 let supply_off = -i(vdd)
 echo "core_op supply_off $&supply_off"
 
-* wake-up from power-down, input at vcm
-tran 5n 12u 0 5n
-write core_wake.raw i(vlp) v(en)
+* wake-up from power-down, input at either extreme
+alterparam side=1
+reset
+tran 5n 7u 0 5n
+write core_wake_high.raw i(vlp) v(en)
+alterparam side=-1
+reset
+tran 5n 7u 0 5n
+write core_wake_low.raw i(vlp) v(en)
 .endc
 .end

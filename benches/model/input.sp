@@ -3,7 +3,7 @@ musbiquad input stage with its bias, outputs held at the core's levels
 
 ven en 0 {vdd}
 
-vsrc src 0 dc {vcm} ac 1
+vsrc src 0 dc {vcm}
 rin src in 1k
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
@@ -30,7 +30,5 @@ cwtailb tailb 0 20f
 .control
 dc vsrc $INPUT_LOW $INPUT_HIGH 0.05
 write input_dc.raw i(vx1a) i(vx1b)
-ac dec 20 1k 10meg
-write input_ac.raw i(vx1a) i(vx1b)
 .endc
 .end

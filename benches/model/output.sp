@@ -49,10 +49,19 @@ alter @istep[pulse] = [ 0 $CURRENT_RISE 0.5u 1n 1n 1 2 ]
 tran 1n 1.5u 0 1n
 write output_step.raw v(lp)
 
-* wake-up from power-down, at the core's rest current
+* wake-up from power-down, at the core's rest current and at the two ends
+* of its signal span
 alterparam enabled=0
 reset
-tran 5n 12u 0 5n
+tran 5n 5u 0 5n
 write output_wake.raw v(lp) v(en)
+alterparam current=$CURRENT_WAKE_HIGH
+reset
+tran 5n 5u 0 5n
+write output_wake_current_high.raw v(lp) v(en)
+alterparam current=$CURRENT_WAKE_LOW
+reset
+tran 5n 5u 0 5n
+write output_wake_current_low.raw v(lp) v(en)
 .endc
 .end

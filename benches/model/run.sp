@@ -2,11 +2,11 @@ musbiquad verilog-a model in the filter's fixture
 .include $ROOT/benches/model/supplies.inc
 .include model_card.inc
 
-* input at vcm + 0.5 v * side, with a tone of amplitude amp
-.param side=0 amp=0.5 tone=100k enabled=1
-vsrc src 0 dc {vcm+0.5*side} ac 1 sin({vcm+0.5*side} {amp} {tone})
+* input at vcm, with a tone of amplitude amp
+.param amp=0.5 tone=100k
+vsrc src 0 dc {vcm} ac 1 sin({vcm} {amp} {tone})
 rin src in 1k
-ven ensrc 0 pwl(0 {vdd*enabled} 1u {vdd*enabled} 1.005u {vdd})
+ven ensrc 0 {vdd}
 ren ensrc en 1k
 
 ndut vdd 0 in vcm iref en code4 code3 code2 code1 code0 lp bp musbiquad_model
@@ -37,13 +37,5 @@ setplot const
 
 tran 20n 60u 0 20n
 write model_thd.raw v(lp)
-
-* wake-up from power-down, input at vcm + 0.5 v
-alterparam side=1
-alterparam amp=0
-alterparam enabled=0
-reset
-tran 5n 16u 0 5n
-write model_wake.raw v(lp) v(en)
 .endc
 .end

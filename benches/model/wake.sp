@@ -1,8 +1,8 @@
-musbiquad verilog-a model waking up with its input at vcm
+musbiquad verilog-a model waking up with its input held at vcm + 0.5 v * side
 .include $ROOT/benches/model/supplies.inc
 .include model_card.inc
 
-vsrc src 0 {vcm}
+vsrc src 0 {vcm+0.5*side}
 rin src in 1k
 ven ensrc 0 pwl(0 0 1u 0 1.005u {vdd})
 ren ensrc en 1k
@@ -13,6 +13,6 @@ cbp bp 0 2p
 
 .control
 tran 5n 12u 0 5n
-write model_wake_vcm.raw v(lp) v(en)
+write model_wake_$SIDE.raw v(lp) v(en) v(ndut#lp_current)
 .endc
 .end
