@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, and R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet). Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R35 from a review of the third landing. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The model drives lp as a 50 Ohm source with no slew or current limit and no supply term: an ADC kick settles within a nanosecond on the model against 1.7 us on the transistors, its supply rejection is infinite, and powered down it holds lp at voff through 50 Ohm where the part is open.
      - medium
      - The model's output stage is the rebuilt stage's loop (a pole pair behind the follower's pole, slewing), the output follower between the switched pull-up's and the follower's own current limits, the kick's share on the loop, an open pin while powered down, and a third-order vdd term on lp, each fitted from block runs by the model bench (the output stage with bias_dac and the core's measured lp output on its input, the closed core's supply current), never from the adc or psrr runs they are compared with. Three recorded attempts at the supply term are in ``doc/design-notes.md``.
-     - Own rows on ``model``: ``model_adc_window_high`` -6.2 / +13.3 / -8.3 % and ``model_adc_window_low`` +2.7 / -7.9 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.07 / -0.04 / -0.02 dB against ±3 dB. Locked ``model_f0`` 2.81 / 2.60 / 1.61 % against 3 %; at the crossing of ss, -40 C, 3.0 V and low passives 3.45 %, pending. The model's wake-up (no row) rose to 5.7 to 7.5 us against about 3 us on the transistors.
+     - Own rows on ``model``: ``model_adc_window_high`` -6.2 / +11.2 / -8.3 % and ``model_adc_window_low`` +2.7 / -7.9 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.07 / -0.04 / -0.02 dB against ±3 dB. Locked ``model_f0`` 1.58 / 0.36 / 0.59 % against 3 %, and 1.01 % at the crossing of ss, -40 C, 3.0 V and low passives (``signoff sim crossings/musbiquad.toml model``), where it was 3.45 % before the core was fitted with vi_stage driven at in.
+   * - R35
+     - The model wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V against 3.2 to 3.8 us on the transistors, because its pin starts from 0 V, its loop's gain rises with a first-order bias state, and tau_wake is set with the input at vcm. No row compares it.
+     - medium
+     - The pin starts at the output stage's own powered-down level. The bias and the output stage wake with tau_wake, set from the output stage's own wake-up at rest, and the loop turns on core_delay after the en edge, set so that the model's core current settles as late as the closed core's in its own runs at both input extremes. The model bench runs the wake bench on the transistors and on the model.
+     - Own rows on ``model`` (±25 %): ``model_wake_high`` -13.3 / -12.1 / -16.5 % and ``model_wake_low`` +0.5 / +0.8 / +0.1 %. The high side is short because the whole filter's lp runs into vdd while its core's current overshoots (``doc/design-notes.md``).
    * - R24
      - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
      - high

@@ -68,17 +68,18 @@ Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 1
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design with the model and firmware trim benches, is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection, the core cascodes at the two ss crossings and at ff, 85 C, 3.0 V, and the model's f0 at ss, -40 C, 3.0 V with low passives (3.45 % at code 31 against 3 %), each in `signoff/pending`. The ADC window reaches 248 ns there and the firmware trim's f0 lies within 0.971 to 1.036 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design with the model and firmware trim benches, is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection and the core cascodes at the two ss crossings and at ff, 85 C, 3.0 V, each in `signoff/pending`. That run also missed the model's f0 at ss, -40 C, 3.0 V with low passives (3.45 % at code 31 against 3 %). Since the model's core is fitted with vi_stage driven at in, the model bench gives 1.01 % there (`signoff sim crossings/musbiquad.toml model --corner ss_cold_passives_low --samples 0`). The ADC window reaches 248 ns there and the firmware trim's f0 lies within 0.971 to 1.036 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
-The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1 and tau2 from the closed core, the gain and the input polynomial from vi_stage, the transresistance, its poles, its current limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core and the output stage), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31:
+The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, its current limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 2.81 | 2.60 | 1.61 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | -0.04 | -0.03 | -0.16 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.707 | 0.687 | 0.728 | model | model |
-| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -6.2 / +2.7 | +13.3 / -7.9 | -8.3 / -1.5 | model | model and extracted core |
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 1.58 | 0.36 | 0.59 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | -0.09 | -0.11 | -0.21 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.712 | 0.695 | 0.732 | model | model |
+| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -6.2 / +2.7 | +11.2 / -7.9 | -8.3 / -1.5 | model | model and extracted core |
 | Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.07 | -0.04 | -0.02 | model | model and extracted core |
+| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -13.3 / +0.5 | -12.1 / +0.8 | -16.5 / +0.1 | model | model and extracted core |
 
 The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 

@@ -159,33 +159,34 @@ An ADC that samples lp must hold its sampling window open for at least 250 ns. l
 
 - the KHN state equations, tau1 dy2/dt = k_core u - y2 - y1 and tau2 dy1/dt = y2, so that w0 = 1/sqrt(tau1 tau2) and Q = sqrt(tau1/tau2);
 - the code, read smoothly from code4..code0, which divides both time constants by ((code + 2)/18)^alpha;
-- the input stage as gm_in (vd + a2 vd² + a3 vd³), with one pole tau_in;
-- the core's excess delay t_core as a first-order all-pass ahead of the loop;
+- the input stage as gm_in (vd + a2 vd² + a3 vd³);
+- the excess delay of the input stage with the core, t_core at code 16, as a first-order all-pass ahead of the loop that scales with the loop's time constants;
 - the output stage's loop as r_out with a zero tau_out_zero and a pole pair (loop_a1, loop_a2) from the target to the replica level, slewing at slew_rate, with an offset vos;
 - the output follower outside that loop, which drives the pin through r_o between two limits: the switched pull-up, i_source below vdd less source_headroom with a knee source_knee, and the square-law current k_sink (v - v_sink)² that the follower sinks;
 - the ADC's kick on the loop, a share kick_share of the pin's step coupled onto the loop through the follower's gate;
 - a vdd term on lp per volt of vdd away from vdd_ref, a lead-lag (1 + tau_zero s)/(1 + tau_pole s) ahead of a biquadratic (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²);
 - input-referred white and 1/f noise (vn_white, vn_flicker) and a white floor at lp (vn_out);
-- wake-up as a smooth bias state b with time constant tau_wake, driven by en, which gates the loop, and an open pin (1 GOhm) while powered down;
+- wake-up as a smooth bias state b with time constant tau_wake, driven by en, which wakes the output stage, and a smooth turn-on of the loop core_delay after the en edge, with the pin open (1 GOhm to v_off, the stage's own powered-down level) while powered down;
 - the supply current, active and powered down, and a resistor on iref.
 
-The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2, k_core and t_core come from a fit to the closed core (integrators with the summer, with bias_dac and vi_stage at rest) driven by a test current, and alpha from the same core at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and tau_in from its phase at 1 MHz. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, r_o is lp's resistance at 100 kHz, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is set so that the model's two ADC windows on the stage alone add up to the stage's own. The vdd term is fitted from 1 kHz to 2 MHz, with its poles kept below 20 MHz, to the closed core's supply current through the stage's transimpedance plus the stage's own supply response. The noise terms are fitted to the whole filter's .noise, and tau_wake is set so that the model wakes, with the input at vcm, as late as the later of the core's current and the output stage. The bench then runs the whole filter's adc and psrr benches on the transistors and on the model and compares their ADC windows and their supply rejection at 1 MHz.
+The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2 and t_core come from a fit to the closed core (integrators with the summer, with bias_dac) driven through vi_stage at in, and alpha from the same run at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and k_core is the closed core's dc gain over gm_in. The core is driven at in rather than by a test current because vi_stage's outputs carry a common-mode share that the core's unequal halves turn into lp, which lowers f0 by 1.5 to 3 %. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, r_o is lp's resistance at 100 kHz, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is set so that the model's two ADC windows on the stage alone add up to the stage's own. The vdd term is fitted from 1 kHz to 2 MHz, with its poles kept below 20 MHz, to the closed core's supply current through the stage's transimpedance plus the stage's own supply response. The noise terms are fitted to the whole filter's .noise. tau_wake is set so that the model wakes, with the input at vcm, as late as the output stage alone at rest, and core_delay so that the model's core current settles, summed over the two input extremes, as late as the closed core's in its own wake-up runs. The bench then runs the whole filter's adc, psrr and wake benches on the transistors and on the model and compares their ADC windows, their supply rejection at 1 MHz and their wake-up times.
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lp f0, model, MHz | 0.981 | 1.058 | 0.953 | model |
+| lp f0, model, MHz | 0.966 | 1.037 | 0.939 | model |
 | lp f0, transistors, MHz | 0.968 | 1.041 | 0.943 | extracted |
-| f0 error, codes 8 / 16 / 31, % | 2.81 / 1.34 / 2.39 | 1.59 / 1.60 / 2.60 | 0.60 / 1.05 / 1.61 | model and extracted |
-| Q, model / transistors | 0.707 / 0.706 | 0.687 / 0.688 | 0.728 / 0.724 | model and extracted |
-| Passband gain, model / transistors, dB | -0.04 / -0.04 | -0.03 / -0.05 | -0.16 / -0.14 | model and extracted |
-| ADC window at vcm + 0.5 V, model / transistors, ns | 188 / 200 | 212 / 187 | 188 / 205 | model and extracted |
+| f0 error, codes 8 / 16 / 31, % | 1.58 / 0.27 / 0.28 | 0.16 / 0.36 / 0.09 | 0.59 / 0.41 / 0.13 | model and extracted |
+| Q, model / transistors | 0.712 / 0.706 | 0.695 / 0.688 | 0.732 / 0.724 | model and extracted |
+| Passband gain, model / transistors, dB | -0.09 / -0.04 | -0.11 / -0.05 | -0.21 / -0.14 | model and extracted |
+| ADC window at vcm + 0.5 V, model / transistors, ns | 188 / 200 | 208 / 187 | 188 / 205 | model and extracted |
 | ADC window at vcm - 0.5 V, model / transistors, ns | 183 / 178 | 158 / 171 | 178 / 181 | model and extracted |
 | Supply rejection at 1 MHz, model / transistors, dB | 34.16 / 34.23 | 31.06 / 31.10 | 27.91 / 27.93 | model and extracted |
 | THD, 100 kHz, 1 Vpp, model, dBc | -54.7 | -50.0 | -57.0 | model |
-| Dynamic range, model, dB | 52.6 | 51.9 | 53.4 | model |
-| Wake-up, in = vcm + 0.5 V, model, us | 6.59 | 7.53 | 5.70 | model |
+| Dynamic range, model, dB | 52.7 | 51.9 | 53.5 | model |
+| Wake-up, in = vcm + 0.5 V, model / transistors, us | 2.99 / 3.45 | 3.37 / 3.84 | 2.66 / 3.18 | model and extracted |
+| Wake-up, in = vcm - 0.5 V, model / transistors, us | 2.99 / 2.98 | 3.38 / 3.35 | 2.66 / 2.65 | model and extracted |
 
-These are from `make model-records` (the model bench at the three corners). The specification's 3 % on f0 is met at every corner and code checked, with 2.81 % at code 8 at tt the worst, and the model's ADC windows and supply rejection meet their own rows (within 25 % and 3 dB). At the crossing of ss, -40 C, 3.0 V and low passives the model's f0 at code 31 is 3.45 % off (`doc/crossings.md`). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors' (-51.9, -50.3 and -53.2 dBc), which include the core's own distortion. Its wake-up starts from the open pin and is calibrated with the input at vcm, so with the input at vcm + 0.5 V it is about twice the whole filter's. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model. No recorded point exceeds -40 dBc.
+These are from `make model-records` (the model bench at the three corners). The specification's 3 % on f0 is met at every corner and code checked, with 1.58 % at code 8 at tt the worst, and 1.01 % at the crossing of ss, -40 C, 3.0 V and low passives. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors' (-51.9, -50.3 and -53.2 dBc), which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 12 to 17 % short of the whole filter's, whose lp runs into vdd for about 0.4 us while the core's current overshoots; the model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model. No recorded point exceeds -40 dBc.
 
 ## Area
 
@@ -202,9 +203,8 @@ Area is reported without a limit.
 - vi_stage, bias_dac and the two iv_output stages are not drawn. They are simulated from their schematics with estimated wire loads, and their area is an estimate.
 - Supply rejection misses the project's own 40 dB row at every corner (27.9 to 34.2 dB) and is pending.
 - The core's cascodes miss the project's own 100 mV row at ss_cold (293 mV) and at three crossings, and are pending.
-- At the crossing of ss, -40 C, 3.0 V and low passives the model's f0 at code 31 misses the 3 % limit (3.45 %), and is pending.
 - The ADC window misses its 110 ns stretch row (171 to 205 ns), and wake-up its 2 us stretch row.
 - The output stage's block benches load inn with a 150 fF estimate, where the core's measured output is the real load.
 - Q over the supply range at a fixed temperature was not run.
-- The model's THD covers the input stage only, and its wake-up is about twice the transistors'.
+- The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 12 to 17 % short of the transistors'.
 - Noise is an estimate from .noise.

@@ -98,6 +98,10 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 
 **Model wake-up with the rebuilt stage.** The model now wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V, against about 3 us on the transistors, because its lp starts from the open pin and tau_wake is still set with the input at vcm. It has no row.
 
+**Model wake-up at the input extremes.** The model's pin started from 0 V, where the powered-down pin floats at 2.67 to 3.16 V, and the loop's gain rose with the bias state itself, so the loop's error at vcm + 0.5 V decayed with tau_wake and took about four of them to reach 10 mV. The closed core's own runs at either extreme show it idle for about 1.6 us after the en edge and then settling within about 1.3 us (2.94 / 2.91 us at tt, lp current to within 10 mV of lp). The model now starts the pin at the output stage's own powered-down level (v_off). The bias and the output stage wake with tau_wake, set so that the model at vcm wakes as the stage does at rest (1.49 us at tt). The core turns on core_delay after the edge, set so that the model's core current, read from its internal node, settles as late as the closed core's, summed over both extremes. Against the wake bench the model is -13.3 / +0.5 % off at tt, -12.1 / +0.8 % at ss_cold and -16.5 / +0.1 % at ff_hot (vcm + 0.5 V / vcm - 0.5 V), and now has rows. The high side stays short because the whole filter's core current overshoots to about twice its final value and drives lp into vdd for 0.4 us, which the model's output stage does not. Letting the model's input into the loop 0.8 us ahead of its feedback gave its core current the same overshoot (11.7 against 10.9 uA at tt), but lp stayed below 2.9 V and both sides settled together, so it was not kept. The output stage alone wakes within 1.2 to 1.7 us at either end of its current span, before the core starts, so those runs are printed and bound nothing.
+
+**Model f0 at the top code.** At ss, -40 C, 3.0 V with low passives the model's f0 was 3.45 % off at code 31 (1.90 and 2.02 % at codes 8 and 16), and the model sat above the transistors at every code and corner. The code law was not the cause: the closed core alone gave 1.6244 MHz at code 31 against the law's 1.6298 MHz. Nor was the output stage: the core with the real stage on its lp output gave 1.2372 MHz at the pin at code 16. The core driven by a test current on x1a and x1b gave 1.2424 MHz, the same core driven through vi_stage from in gave 1.2196 MHz, and the whole filter 1.2167 MHz. vi_stage's two outputs carry a common-mode share (about 0.1 pF from in, 11 % of the differential current at 1 MHz), which the core's unequal halves turn into lp, and the model took the differential current only. tau1, tau2, t_core and the core's gain now come from the core driven at in, with k_core taken as that drive's dc gain over gm_in, and tau_in is dropped because the fit holds the input stage's phase. The fitted excess delay fell with code (22.9, 16.5 and 11.3 ns at codes 8, 16 and 31), so t_core now scales with the core's time constants. The model's f0 is then within 1.01 % at that crossing and 1.58 / 0.36 / 0.59 % at tt / ss_cold / ff_hot over codes 8, 16 and 31.
+
 ## Benches and measurement
 
 **Firmware trim from lp's phase.** The first procedure took lp to lag a 1 MHz tone by 90 deg at f0 = 1 MHz. lp carries 38 to 51 ns of excess delay from vi_stage and iv_output (60 to 80 ns with the rebuilt output stage), so at tt it picked code 31 (1.20 MHz). A target corrected for the delay would still spread by ±2.4 deg over the corners and crossings, which is ±2.9 % of f0. The procedure now reads lp's amplitude against in's at 2 MHz from the ADC's samples. The samples read 0.6 to 5.4 % below the ac ratio, depending on corner, because lp lags while the ADC's capacitor is on it, and the target absorbs the middle of that spread.
