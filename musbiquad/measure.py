@@ -225,9 +225,9 @@ def track_windows(time, control, sampled, level, tolerance):
     return windows
 
 
-def track_overshoot(time, control, signal, level):
-    """Highest excursion of signal above level during the track phases
-    (control high), zero when it never rises above level."""
+def track_overshoots(time, control, signal, level):
+    """Highest excursion of signal above level during each track phase
+    (control high), zero where it never rises above level."""
     time = np.asarray(time, dtype=float)
     control = np.asarray(control, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -235,10 +235,7 @@ def track_overshoot(time, control, signal, level):
         raise MeasureError("the overshoot needs time, control and signal vectors of one length")
     if not (np.all(np.isfinite(signal)) and np.isfinite(level)):
         raise MeasureError("a waveform is not finite")
-    peak = 0.0
-    for close, end, phase in track_phases(time, control):
-        peak = max(peak, float(np.max(signal[phase] - level)))
-    return peak
+    return [max(0.0, float(np.max(signal[phase] - level))) for _, _, phase in track_phases(time, control)]
 
 
 def overshoot_pct(time, signal, start):

@@ -11,7 +11,7 @@ INPUT_STEP = 0.05
 SETTLE_TOLERANCE = 0.01
 THD_FREQUENCY = 100e3
 THD_PERIODS = 5
-ADC_SAMPLES = 4
+ADC_SAMPLES = 2
 ADC_CODES = 4096
 RESET_TOLERANCE = 0.01
 
@@ -114,10 +114,10 @@ def step():
     }
 
 
-def sample_windows(name, folder=None, samples=ADC_SAMPLES):
+def adc_samples(name, folder=None, samples=ADC_SAMPLES):
     """Each sample's window, from the switch closing until the capacitor
     stays within 1 LSB of lp's level in the 1 us before the first sample,
-    and that level."""
+    each sample's overshoot of lp above that level, the level and the LSB."""
     plot = _raw(name, folder)
     time = plot["time"].real
     lp = plot["v(lp)"].real
@@ -140,22 +140,51 @@ def sample_windows(name, folder=None, samples=ADC_SAMPLES):
         start = sampled[time < close][-1]
         if abs(start) > RESET_TOLERANCE:
             raise measure.MeasureError(f"{name}: the capacitor holds {start:.3f} V as sample {number} starts, not reset")
-    return measure.track_windows(time, track, sampled, level, lsb), measure.track_overshoot(time, track, lp, level), level
+    windows = measure.track_windows(time, track, sampled, level, lsb)
+    overshoots = measure.track_overshoots(time, track, lp, level)
+    return windows, overshoots, level, float(lsb)
+
+
+def sample_windows(name, folder=None, samples=ADC_SAMPLES):
+    """Each sample's window, the highest overshoot of lp over the samples
+    and lp's level."""
+    windows, overshoots, level, _ = adc_samples(name, folder, samples)
+    return windows, max(overshoots), level
+
+
+def step_change_pct(coarse, fine, floor):
+    """Change of a figure from the run at the bench's step to the run at
+    half of it, in % of the larger reading, taken as at least floor."""
+    if not (np.isfinite(coarse) and np.isfinite(fine)):
+        raise measure.MeasureError("a figure to compare across steps is not finite")
+    if not floor > 0:
+        raise measure.MeasureError("the floor of a step change must be positive")
+    return float(100 * abs(fine - coarse) / max(abs(coarse), abs(fine), floor))
 
 
 def adc(folder=None):
-    high, overshoot_high, level_high = sample_windows("adc.raw", folder)
-    low, overshoot_low, level_low = sample_windows("adc_low.raw", folder)
-    return {
-        "window_high_ns": measure.worst(high, "max") * 1e9,
-        "window_low_ns": measure.worst(low, "max") * 1e9,
-        "window_ns": measure.worst(high + low, "max") * 1e9,
-        "overshoot_high_mv": overshoot_high * 1e3,
-        "overshoot_low_mv": overshoot_low * 1e3,
-        "overshoot_mv": max(overshoot_high, overshoot_low) * 1e3,
-        "lp_high_v": level_high,
-        "lp_low_v": level_low,
-    }
+    figures = {}
+    changes = {"window": [], "overshoot": []}
+    for side, suffix in (("high", ""), ("low", "_low")):
+        windows, overshoots, level, lsb = adc_samples(f"adc{suffix}.raw", folder)
+        figures[f"window_{side}_ns"] = measure.worst(windows, "max") * 1e9
+        figures[f"overshoot_{side}_mv"] = max(overshoots) * 1e3
+        figures[f"lp_{side}_v"] = level
+
+        # the first sample again at half the step. an overshoot within 1 lsb
+        # is no more than the window resolves, so changes are taken against
+        # at least 1 lsb, and a window's against at least 1 ns
+        (window_half,), (overshoot_half,), level_half, _ = adc_samples(f"adc{suffix}_half.raw", folder, samples=1)
+        if abs(level_half - level) > lsb:
+            raise measure.MeasureError(f"lp sits at {level:.4f} V in the {side} run and at {level_half:.4f} V at half the step")
+        changes["window"].append(step_change_pct(windows[0], window_half, 1e-9))
+        changes["overshoot"].append(step_change_pct(overshoots[0], overshoot_half, lsb))
+
+    figures["window_ns"] = max(figures["window_high_ns"], figures["window_low_ns"])
+    figures["overshoot_mv"] = max(figures["overshoot_high_mv"], figures["overshoot_low_mv"])
+    figures["window_step_change_pct"] = measure.worst(changes["window"], "max")
+    figures["overshoot_step_change_pct"] = measure.worst(changes["overshoot"], "max")
+    return figures
 
 
 BENCHES = {"ac": ac, "halves": halves, "thd": thd, "noise": noise, "wake": wake, "step": step, "adc": adc}
