@@ -9,7 +9,6 @@ VPP = 1.0
 NOISE_BAND = (1e3, 2e6)
 INPUT_STEP = 0.05
 SETTLE_TOLERANCE = 0.01
-THD_FREQUENCY = 100e3
 THD_PERIODS = 5
 ADC_SAMPLES = 2
 ADC_CODES = 4096
@@ -63,10 +62,23 @@ def halves():
     return figures
 
 
+def tone_frequency(plot):
+    """The tone's frequency, which the deck carries as the dc level of v(tone)."""
+    tone = plot["v(tone)"].real
+    frequency = float(np.mean(tone))
+    if not (np.all(np.isfinite(tone)) and frequency > 0):
+        raise measure.MeasureError("v(tone) holds no positive frequency")
+    if np.ptp(tone) > 1e-6 * frequency:
+        raise measure.MeasureError("v(tone) moves, so it holds no one frequency")
+    return frequency
+
+
 def thd(folder=None):
     plot = _raw("thd.raw", folder)
     time = plot["time"].real
-    return {"thd_dbc": measure.thd_dbc(time, plot["v(lp)"].real, THD_FREQUENCY, THD_PERIODS)}
+    frequency = tone_frequency(plot)
+    return {"thd_dbc": measure.thd_dbc(time, plot["v(lp)"].real, frequency, THD_PERIODS),
+            "tone_khz": frequency / 1e3}
 
 
 def noise(folder=None, name="noise.raw"):
