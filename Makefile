@@ -6,7 +6,7 @@ JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
 BENCHES := ac halves trim firmware_trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi cascode
 
-.PHONY: deps test pytest signoff crossings vcm-range model-records mismatch datasheet firmware-constants lock layout layout-png model $(BENCHES) clean
+.PHONY: deps matplotlib test pytest signoff crossings vcm-range model-records mismatch adc-capacitance thd-frequency datasheet firmware-constants lock layout layout-png model $(BENCHES) clean
 
 # pip where the interpreter takes it, the distribution's packages where it is
 # externally managed
@@ -58,29 +58,57 @@ mismatch: deps layout model
 	-signoff sim $(CONFIG) ac --corner tt --samples 30 -j $(JOBS) --out $(DATASHEET_RUNS)/mismatch
 	$(PYTHON) -m musbiquad.record mismatch $(DATASHEET_RUNS)/mismatch/spec doc/mismatch.md
 
-# outside ci: the runs behind doc/datasheet.md and its plots. a bench's
-# misses do not stop the target, because the datasheet reports them
-datasheet: model-records mismatch
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib || \
 	  { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+
+# outside ci: the adc window against the sampling capacitance, in
+# doc/adc_capacitance.md and .png. the 5 and 8 pF windows miss their row on
+# purpose of the record, so misses do not stop the target
+ADC_CAPACITANCES := 1e-12,2e-12,5e-12,8e-12
+
+adc-capacitance: deps layout model matplotlib
+	-signoff sim $(CONFIG) adc --corner $(DATASHEET_CORNERS) --at cadc=$(ADC_CAPACITANCES) --samples 0 -j 2 --out $(DATASHEET_RUNS)/adc_capacitance
+	$(PYTHON) -m musbiquad.record adc-capacitance $(DATASHEET_RUNS)/adc_capacitance/spec doc/adc_capacitance.md
+	$(PYTHON) doc/figures.py $(DATASHEET_RUNS) doc adc_capacitance.png
+
+# outside ci: thd of lp against the tone's frequency, in doc/thd_frequency.md
+# and .png. vcm is set too, so that the thd rows at the ends of the vcm range
+# fold into the one run at each corner and tone
+THD_TONES := 100e3,200e3,500e3,1e6
+
+thd-frequency: deps layout model matplotlib
+	-signoff sim $(CONFIG) thd --corner $(DATASHEET_CORNERS) --at ftone=$(THD_TONES) --at vcm=1.8 --samples 0 -j 2 --out $(DATASHEET_RUNS)/thd_frequency
+	$(PYTHON) -m musbiquad.record thd-frequency $(DATASHEET_RUNS)/thd_frequency/spec doc/thd_frequency.md
+	$(PYTHON) doc/figures.py $(DATASHEET_RUNS) doc thd_frequency.png
+
+# outside ci: the runs behind doc/datasheet.md and its plots. a bench's
+# misses do not stop the target, because the datasheet reports them
+datasheet: model-records mismatch adc-capacitance thd-frequency matplotlib
 	for bench in trim ac wake adc; do \
 	  signoff sim $(CONFIG) $$bench --corner $(DATASHEET_CORNERS) --samples 0 -j 3 --out $(DATASHEET_RUNS)/$$bench; \
 	done; true
 	$(PYTHON) doc/figures.py $(DATASHEET_RUNS) doc
 
-# outside ci: the firmware trim's track time and target, which follow the
-# output stage, from the adc bench at the three corners and the firmware_trim
-# bench at the corners and crossings. copy the printed track_us and
-# target_ratio into musbiquad/firmware_trim.py
+# outside ci: the firmware trim's track time and target for each adc
+# capacitance, which follow the output stage. for each, the adc bench at the
+# three corners gives the track time, which the table takes before the
+# firmware_trim bench runs at the corners and crossings, and those runs give
+# the target. both land in musbiquad/firmware_constants.csv
 FIRMWARE_RUNS := build/firmware
+FIRMWARE_CAPACITANCES_PF := 2 8
 CROSSINGS := ss_cold_typical,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 
 firmware-constants: deps layout model
-	-signoff sim $(CONFIG) adc --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/adc
-	-signoff sim $(CONFIG) firmware_trim --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/corners
-	-signoff sim crossings/musbiquad.toml firmware_trim --corner $(CROSSINGS) --samples 0 -j 2 --out $(FIRMWARE_RUNS)/crossings
-	$(PYTHON) -m musbiquad.firmware_trim constants $(FIRMWARE_RUNS) $(DATASHEET_CORNERS),$(CROSSINGS)
+	@set -e; for pf in $(FIRMWARE_CAPACITANCES_PF); do \
+	  runs=$(FIRMWARE_RUNS)/$${pf}p; \
+	  signoff sim $(CONFIG) adc --corner $(DATASHEET_CORNERS) --at cadc=$${pf}e-12 --samples 0 -j 2 --out $$runs/adc || true; \
+	  $(PYTHON) -m musbiquad.firmware_trim track $$runs $$pf; \
+	  signoff sim $(CONFIG) firmware_trim --corner $(DATASHEET_CORNERS) --at cadc=$${pf}e-12 --samples 0 -j 2 --out $$runs/corners || true; \
+	  signoff sim crossings/musbiquad.toml firmware_trim --corner $(CROSSINGS) --at cadc=$${pf}e-12 --samples 0 -j 2 --out $$runs/crossings || true; \
+	  $(PYTHON) -m musbiquad.firmware_trim constants $$runs $$pf $(DATASHEET_CORNERS),$(CROSSINGS); \
+	done
 
 # drawn core, written to build/layout
 layout:

@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import sys
@@ -41,14 +42,16 @@ HOLD_READ_S = 20e-9
 HELD_SETTLE_S = 2e-6
 RESET_TOLERANCE_V = 0.01
 
-# these follow vi_stage and iv_output. make firmware-constants derives the
-# track time (the adc bench's window at the three corners, rounded up to the
-# adc's step) and the target (the geometric middle of ratio_1mhz over the
-# corners and crossings, over the passband gain). the wait is the wake-up
-# row's limit
-TRACK_S = 0.25e-6
+# the track time and target follow vi_stage, iv_output and the adc's
+# capacitance. make firmware-constants writes them for each capacitance into
+# CONSTANTS: the track time is the adc bench's window at the three corners,
+# rounded up to the adc's step, and the target the geometric middle of
+# ratio_1mhz over the corners and crossings. the wait is the wake-up row's
+# limit
+CONSTANTS = Path(__file__).with_name("firmware_constants.csv")
+CONSTANT_COLUMNS = ("cadc_pf", "track_us", "target_ratio", "target_spread_pct", "runs_left_out")
+ADC_CAPACITANCE_F = 2e-12
 WAIT_S = 5e-6
-TARGET_RATIO = 0.2151
 
 MAX_TRANSIENTS = 6
 # where the ratio hardly moves with code, neighbouring readings can cross by
@@ -63,23 +66,77 @@ class FirmwareTrimError(RuntimeError):
     pass
 
 
-def parameters(environment=os.environ):
-    """Track time and wait (s), from the bench parameters track_us and
-    wait_us where set."""
-    values = []
-    for name, default in (("TRACK_US", TRACK_S), ("WAIT_US", WAIT_S)):
-        text = environment.get(f"SIGNOFF_{name}")
-        if text is None:
-            values.append(default)
-            continue
-        try:
-            value = float(text) * 1e-6
-        except ValueError:
-            raise FirmwareTrimError(f"bench parameter {name.lower()} = '{text}' is not a number") from None
-        if not value > 0:
-            raise FirmwareTrimError(f"bench parameter {name.lower()} must be positive")
-        values.append(value)
-    return tuple(values)
+def read_table(path=CONSTANTS):
+    """{capacitance (F): {column: value}} of the table of constants that
+    make firmware-constants writes."""
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        if reader.fieldnames is None or tuple(reader.fieldnames) != CONSTANT_COLUMNS:
+            raise FirmwareTrimError(f"{path} does not have the columns {', '.join(CONSTANT_COLUMNS)}")
+        for line in reader:
+            try:
+                row = {name: float(line[name]) for name in CONSTANT_COLUMNS}
+            except (TypeError, ValueError):
+                raise FirmwareTrimError(f"{path}: unparsed line {line}") from None
+            if not all(math.isfinite(row[name]) and row[name] > 0 for name in CONSTANT_COLUMNS[:3]):
+                raise FirmwareTrimError(f"{path}: the constants for {line['cadc_pf']} pF must be positive")
+            capacitance = row.pop("cadc_pf") * 1e-12
+            if any(math.isclose(capacitance, known, rel_tol=1e-3) for known in table):
+                raise FirmwareTrimError(f"{path} gives {capacitance * 1e12:g} pF twice")
+            table[capacitance] = row
+    if not table:
+        raise FirmwareTrimError(f"{path} holds no capacitance")
+    return table
+
+
+def read_constants(path=CONSTANTS):
+    """{capacitance (F): (track time (s), target ratio)}."""
+    return {capacitance: (row["track_us"] * 1e-6, row["target_ratio"]) for capacitance, row in read_table(path).items()}
+
+
+def write_constants(table, path=CONSTANTS):
+    """Writes {capacitance (F): {column: value}} as the table of constants."""
+    lines = ["# written by make firmware-constants (python3 -m musbiquad.firmware_trim); do not edit",
+             ",".join(CONSTANT_COLUMNS)]
+    for capacitance in sorted(table):
+        row = {"cadc_pf": capacitance * 1e12, **table[capacitance]}
+        lines.append(",".join(f"{row[name]:.6g}" for name in CONSTANT_COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def constants_for(capacitance, table):
+    """Track time and target for an adc of the given capacitance, which
+    must be one that the table states."""
+    for known, values in table.items():
+        if math.isclose(known, capacitance, rel_tol=1e-3):
+            return values
+    stated = ", ".join(f"{known * 1e12:g}" for known in sorted(table))
+    raise FirmwareTrimError(f"no constants for an adc of {capacitance * 1e12:g} pF (stated for {stated} pF)")
+
+
+def _parameter(environment, name, scale, default):
+    text = environment.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    try:
+        value = float(text) * scale
+    except ValueError:
+        raise FirmwareTrimError(f"bench parameter {name} = '{text}' is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise FirmwareTrimError(f"bench parameter {name} must be positive")
+    return value
+
+
+def parameters(environment=os.environ, table=None):
+    """ADC capacitance (F), track time (s), wait (s) and target, from the
+    bench parameters cadc, track_us and wait_us where set, and the table of
+    constants for that capacitance."""
+    capacitance = _parameter(environment, "cadc", 1.0, ADC_CAPACITANCE_F)
+    track, target = constants_for(capacitance, read_constants() if table is None else table)
+    track = _parameter(environment, "track_us", 1e-6, track)
+    wait = _parameter(environment, "wait_us", 1e-6, WAIT_S)
+    return capacitance, track, wait, target
 
 
 def conversion_spacing(track, frequency=TONE_HZ):
@@ -148,8 +205,8 @@ def pwl(phases, name, node):
     return "\n".join(lines)
 
 
-def schedule_include(schedule, code):
-    lines = [f".param code={code}", f".param amplitude={TONE_AMPLITUDE_V:g} tone={TONE_HZ:g} hold={schedule.hold:.12g}",
+def schedule_include(schedule, code, capacitance=ADC_CAPACITANCE_F):
+    lines = [f".param code={code} cadc={capacitance:.6g}", f".param amplitude={TONE_AMPLITUDE_V:g} tone={TONE_HZ:g} hold={schedule.hold:.12g}",
              f"ven ensrc 0 pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 5e-9:g} {{vdd}})"]
     lp = schedule.lp_instants()
     input_instants = schedule.input_instants()
@@ -271,12 +328,12 @@ def read_samples(path, schedule):
     return found, lsb
 
 
-def run_code(folder, header, netlist, code, track, wait, with_input):
+def run_code(folder, header, netlist, code, track, wait, with_input, capacitance=ADC_CAPACITANCE_F):
     """One transient from power-up at a code, and the adc codes that its
     conversions read."""
     folder = Path(folder)
     schedule = Schedule(track, wait, with_input)
-    (folder / "schedule.inc").write_text(schedule_include(schedule, code))
+    (folder / "schedule.inc").write_text(schedule_include(schedule, code, capacitance))
     text = (DECKS / "tone.sp").read_text().replace("$ROOT", str(ROOT)).replace("$STOP", f"{schedule.stop:.9g}")
     title, _, body = text.partition("\n")
     deck = f"tone_{code}.sp"
@@ -372,25 +429,53 @@ def _figure(figures, name, path):
     return figures[name]
 
 
-def constants(folder, corners):
-    """Track time and target from the adc bench's runs at the sign-off
-    corners and this bench's runs at every corner named, all under folder.
-    Returns the figures to print."""
+def run_corner(name, capacitance):
+    """The corner of a run folder named CORNER or CORNER_cadc_VALUE, after
+    checking that the run had the given adc capacitance."""
+    corner, marker, value = name.partition("_cadc_")
+    try:
+        ran = float(value) if marker else ADC_CAPACITANCE_F
+    except ValueError:
+        raise FirmwareTrimError(f"unparsed run folder '{name}'") from None
+    if not math.isclose(ran, capacitance, rel_tol=1e-3):
+        raise FirmwareTrimError(f"run {name} had {ran * 1e12:g} pF, not {capacitance * 1e12:g} pF")
+    return corner
+
+
+def track_time(folder, capacitance):
+    """Track time from the adc bench's windows at the sign-off corners,
+    run with the given capacitance under folder/adc."""
     folder = Path(folder)
-    windows = {path.parent.name: _figure(figures_of(path), "window_ns", path)
+    windows = {run_corner(path.parent.name, capacitance): _figure(figures_of(path), "window_ns", path)
                for path in sorted(folder.glob("adc/spec/adc/*/post.log"))}
-    runs = {path.parent.name: figures_of(path) for path in sorted(folder.glob("*/spec/firmware_trim/*/command.log"))}
     missing = [corner for corner in SIGNOFF_CORNERS if corner not in windows]
-    missing += [corner for corner in corners if corner not in runs]
     if missing:
-        raise FirmwareTrimError(f"{folder} lacks the runs at {', '.join(missing)}")
-    runs = {corner: runs[corner] for corner in corners}
+        raise FirmwareTrimError(f"{folder} lacks the adc runs at {', '.join(missing)}")
     steps = max(1, math.ceil(max(windows.values()) * 1e-9 / TRACK_STEP_S - 1e-9))
-    found = {"track_us": steps * TRACK_STEP_S * 1e6}
+    return steps * TRACK_STEP_S
+
+
+def constants(folder, corners, capacitance):
+    """Track time and target for one adc capacitance from the adc bench's
+    runs at the sign-off corners and this bench's runs at every corner
+    named, all under folder and all with that capacitance. Returns the
+    figures to print."""
+    folder = Path(folder)
+    track = track_time(folder, capacitance)
+    runs = {run_corner(path.parent.name, capacitance): (path, figures_of(path))
+            for path in sorted(folder.glob("*/spec/firmware_trim/*/command.log"))}
+    missing = [corner for corner in corners if corner not in runs]
+    if missing:
+        raise FirmwareTrimError(f"{folder} lacks the firmware_trim runs at {', '.join(missing)}")
+    found = {"cadc_pf": capacitance * 1e12, "track_us": track * 1e6}
     tracking = {}
-    for corner, figures in runs.items():
-        ratio = _figure(figures, "ratio_1mhz", corner)
-        slope = _figure(figures, "ratio_slope", corner)
+    for corner in corners:
+        path, figures = runs[corner]
+        used = _figure(figures, "track_us", path)
+        if not math.isclose(used, track * 1e6, rel_tol=1e-6):
+            raise FirmwareTrimError(f"{path} tracked for {used:g} us, not the {track * 1e6:g} us that the windows give")
+        ratio = _figure(figures, "ratio_1mhz", path)
+        slope = _figure(figures, "ratio_slope", path)
         found[f"ratio_1mhz_{corner}"] = ratio
         found[f"ratio_slope_{corner}"] = slope
         if slope >= SLOPE_FLOOR:
@@ -401,18 +486,49 @@ def constants(folder, corners):
     target = math.sqrt(min(ratios) * max(ratios))
     found["target_ratio"] = target
     found["target_spread_pct"] = max(100 * abs((target / ratio) ** (1 / slope) - 1) for ratio, slope in tracking.values())
-    found["runs_left_out"] = len(runs) - len(tracking)
+    found["runs_left_out"] = len(corners) - len(tracking)
     return found
+
+
+def update_constants(capacitance, values, path=CONSTANTS):
+    """Sets the columns given for one capacitance in the table of
+    constants. A capacitance new to the table starts from the row of the
+    smallest one stated, so that its first search has a target."""
+    table = read_table(path) if Path(path).exists() else {}
+    known = [key for key in table if math.isclose(key, capacitance, rel_tol=1e-3)]
+    if known:
+        table[known[0]].update(values)
+    elif table:
+        table[capacitance] = {**table[min(table)], **values}
+    elif set(values) == set(CONSTANT_COLUMNS[1:]):
+        table[capacitance] = dict(values)
+    else:
+        raise FirmwareTrimError(f"{path} holds no row to start {capacitance * 1e12:g} pF from")
+    write_constants(table, path)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
-        if len(argv) != 3 or argv[0] != "constants":
-            sys.stderr.write("usage: python3 -m musbiquad.firmware_trim [constants FOLDER CORNER,...]\n")
+        usage = ("usage: python3 -m musbiquad.firmware_trim [track FOLDER CADC_PF | "
+                 "constants FOLDER CADC_PF CORNER,...]\n")
+        if not ((len(argv) == 3 and argv[0] == "track") or (len(argv) == 4 and argv[0] == "constants")):
+            sys.stderr.write(usage)
             return 2
         try:
-            found = constants(argv[1], argv[2].split(","))
+            capacitance = float(argv[2]) * 1e-12
+        except ValueError:
+            sys.stderr.write(usage)
+            return 2
+        try:
+            if argv[0] == "track":
+                found = {"cadc_pf": capacitance * 1e12, "track_us": track_time(argv[1], capacitance) * 1e6}
+            else:
+                found = constants(argv[1], argv[3].split(","), capacitance)
+                update_constants(capacitance, {"target_ratio": found["target_ratio"],
+                                               "target_spread_pct": found["target_spread_pct"],
+                                               "runs_left_out": found["runs_left_out"]})
+            update_constants(capacitance, {"track_us": found["track_us"]})
         except (FirmwareTrimError, OSError) as error:
             sys.stderr.write(f"firmware_trim: {error}\n")
             return 1
@@ -427,7 +543,7 @@ def main(argv=None):
     gains = {}
 
     def read(code):
-        schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, with_input=not tones)
+        schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, not tones, capacitance)
         tones["lsb"] = lsb
         if "in" in samples:
             tones["in"] = tone_fit(schedule.input, samples["in"], TONE_HZ)
@@ -438,8 +554,8 @@ def main(argv=None):
         return tones[code][0] / tones["in"][0] / gains[code]
 
     try:
-        track, wait = parameters()
-        code, readings = search(read, TARGET_RATIO)
+        capacitance, track, wait, target = parameters()
+        code, readings = search(read, target)
         rows = ac_near(folder, header, netlist, code)
         ratio_1mhz, lag_1mhz, slope = at_target(rows)
     except (FirmwareTrimError,) + trim.ERRORS as error:
@@ -462,19 +578,20 @@ def main(argv=None):
         "gain_ac": picked["gain"],
         "code_step_pct": code_step_pct(rows, code),
         "ratio": readings[code],
-        "ratio_target": TARGET_RATIO,
+        "ratio_target": target,
         "ratio_ac": picked["ratio"],
         "ratio_error_pct": 100 * (readings[code] / picked["ratio"] - 1),
         "ratio_1mhz_ac": ratio_1mhz,
         "ratio_1mhz": read_1mhz,
         "ratio_slope": slope,
-        "target_f0_error_pct": 100 * ((TARGET_RATIO / read_1mhz) ** (1 / slope) - 1),
+        "target_f0_error_pct": 100 * ((target / read_1mhz) ** (1 / slope) - 1),
         "lag_1mhz_deg": lag_1mhz,
         "lp_lag_deg": (phase_in - phase_lp) % 360,
         "in_amplitude_lsb": amplitude_in,
         "lp_amplitude_lsb": amplitude_lp,
         "lp_amplitude_mv": 1e3 * amplitude_lp * tones["lsb"],
         "transients": len(readings),
+        "cadc_pf": capacitance * 1e12,
         "track_us": track * 1e6,
         "wait_us": wait * 1e6,
     }

@@ -10,9 +10,11 @@ from musbiquad import firmware_trim, measure
 CASES = Path(__file__).parent / "cases"
 LSB = 3.3 / 4096
 TONE = firmware_trim.TONE_HZ
+TRACK = 0.25e-6
+TARGET = 0.2151
 
 
-def capacitor(schedule_lp, levels, step=1e-9, hold=200e-9, track=firmware_trim.TRACK_S):
+def capacitor(schedule_lp, levels, step=1e-9, hold=200e-9, track=TRACK):
     """Switch control and capacitor voltage of an adc that settles at once
     to each level over its track phase and holds it after."""
     time = np.arange(0, schedule_lp[-1] + hold, step)
@@ -28,7 +30,7 @@ def capacitor(schedule_lp, levels, step=1e-9, hold=200e-9, track=firmware_trim.T
 
 
 def instants(count=4, spacing=None):
-    spacing = spacing or firmware_trim.conversion_spacing(firmware_trim.TRACK_S)
+    spacing = spacing or firmware_trim.conversion_spacing(TRACK)
     return 10e-6 + spacing * np.arange(count)
 
 
@@ -170,9 +172,10 @@ def test_too_few_or_unfinished_samples_fail():
         firmware_trim.tone_fit(times, [1.0, np.nan, 2.0, 1.0], TONE)
 
 
-def test_ngspice_samples_of_known_tones_give_their_ratio_and_lag(tmp_path):
+@pytest.mark.parametrize("capacitance", [2e-12, 8e-12])
+def test_ngspice_samples_of_known_tones_give_their_ratio_and_lag(tmp_path, capacitance):
     schedule = firmware_trim.Schedule(0.25e-6, 1e-6, with_input=True)
-    (tmp_path / "schedule.inc").write_text(firmware_trim.schedule_include(schedule, 16))
+    (tmp_path / "schedule.inc").write_text(firmware_trim.schedule_include(schedule, 16, capacitance))
     deck = (CASES / "sampler.sp").read_text().replace("$STOP", f"{schedule.stop:.9g}")
     (tmp_path / "sampler.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "sampler.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
@@ -180,15 +183,18 @@ def test_ngspice_samples_of_known_tones_give_their_ratio_and_lag(tmp_path):
     assert lsb == pytest.approx(3.3 / 4096)
     lp, lp_phase, lp_mean = firmware_trim.tone_fit(schedule.lp, samples["lp"], TONE)
     source, in_phase, in_mean = firmware_trim.tone_fit(schedule.input, samples["in"], TONE)
-    assert source * lsb == pytest.approx(0.5, rel=2e-3)
-    assert lp / source == pytest.approx(0.2, rel=5e-3)
+    # in's amplitude drops across the fixture's 1 kohm and the switch into the capacitor
+    omega = 2 * np.pi * TONE
+    assert source * lsb == pytest.approx(0.5 / math.hypot(1, omega * 1.5e3 * capacitance), rel=2e-3)
+    assert lp / source == pytest.approx(0.2 * math.hypot(1, omega * 1.5e3 * capacitance)
+                                        / math.hypot(1, omega * 500 * capacitance), rel=5e-3)
     assert lp_mean * lsb == pytest.approx(1.8, abs=lsb)
     assert samples["lp_held"] * lsb == pytest.approx(1.675, abs=lsb)
     assert samples["in_held"] * lsb == pytest.approx(1.3, abs=lsb)
     gain = firmware_trim.held_gain({"lp": samples["lp_held"], "in": samples["in_held"]}, {"lp": lp_mean, "in": in_mean})
     assert gain == pytest.approx(0.25, rel=5e-3)
-    # in lags its source by the 1.5 kohm and 2 pf of the track phase, lp by 500 ohm and 2 pf
-    expected = 60 - math.degrees(math.atan(2 * np.pi * TONE * 3e-9) - math.atan(2 * np.pi * TONE * 1e-9))
+    # in lags its source by the 1.5 kohm and the capacitor of the track phase, lp by 500 ohm and the capacitor
+    expected = 60 - math.degrees(math.atan(omega * 1.5e3 * capacitance) - math.atan(omega * 500 * capacitance))
     assert (in_phase - lp_phase) % 360 == pytest.approx(expected, abs=0.5)
 
 
@@ -231,8 +237,8 @@ def test_the_search_picks_the_code_nearest_the_target(offset):
         calls.append(code)
         return read(code)
 
-    code, readings = firmware_trim.search(counted, firmware_trim.TARGET_RATIO)
-    assert code == nearest(read, firmware_trim.TARGET_RATIO)
+    code, readings = firmware_trim.search(counted, TARGET)
+    assert code == nearest(read, TARGET)
     assert len(calls) == len(set(calls)) == len(readings)
     assert len(calls) <= firmware_trim.MAX_TRANSIENTS
 
@@ -247,13 +253,13 @@ def test_every_code_of_a_plant_gives_itself_back():
 
 
 def test_a_plant_that_never_reaches_the_target_gets_the_top_code():
-    code, readings = firmware_trim.search(plant(-0.5), firmware_trim.TARGET_RATIO)
+    code, readings = firmware_trim.search(plant(-0.5), TARGET)
     assert code == 31
     assert 30 in readings and 31 in readings
 
 
 def test_a_plant_above_the_target_everywhere_gets_code_0():
-    code, _ = firmware_trim.search(plant(2.0), firmware_trim.TARGET_RATIO)
+    code, _ = firmware_trim.search(plant(2.0), TARGET)
     assert code == 0
 
 
@@ -267,12 +273,12 @@ def test_a_reading_that_falls_with_code_fails():
 
 def test_a_reading_that_is_not_a_number_fails():
     with pytest.raises(firmware_trim.FirmwareTrimError, match="reads nan"):
-        firmware_trim.search(lambda code: float("nan"), firmware_trim.TARGET_RATIO)
+        firmware_trim.search(lambda code: float("nan"), TARGET)
 
 
 def test_a_search_beyond_its_transients_fails():
     with pytest.raises(firmware_trim.FirmwareTrimError, match="more than 3"):
-        firmware_trim.search(plant(), firmware_trim.TARGET_RATIO, limit=3)
+        firmware_trim.search(plant(), TARGET, limit=3)
 
 
 # ac figures at f0 = 1 MHz
@@ -307,22 +313,24 @@ def test_one_code_cannot_reach_1_mhz():
 
 # constants from earlier runs
 
-def write_runs(folder, ratios, windows=(1703.4, 1540.0, 1760.2)):
+def write_runs(folder, ratios, windows=(1703.4, 1540.0, 1760.2), capacitance="2e-12", track=None):
     for corner, window in zip(firmware_trim.SIGNOFF_CORNERS, windows):
-        path = folder / "adc" / "spec" / "adc" / corner / "post.log"
+        path = folder / "adc" / "spec" / "adc" / f"{corner}_cadc_{capacitance}" / "post.log"
         path.parent.mkdir(parents=True)
         path.write_text(f"window_high_ns = {window}\nwindow_ns = {window}\n")
+    track = track or 0.25 * math.ceil(max(windows) / 250 - 1e-9)
     for corner, (ratio, slope) in ratios.items():
-        path = folder / "corners" / "spec" / "firmware_trim" / corner / "command.log"
+        path = folder / "corners" / "spec" / "firmware_trim" / f"{corner}_cadc_{capacitance}" / "command.log"
         path.parent.mkdir(parents=True)
-        path.write_text(f"code = 18\nratio_1mhz = {ratio}\nratio_slope = {slope}\n")
+        path.write_text(f"code = 18\nratio_1mhz = {ratio}\nratio_slope = {slope}\ntrack_us = {track}\n")
 
 
 def test_constants_take_the_middle_of_the_runs_that_follow_f0(tmp_path):
     ratios = {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93), "saturated": (0.2004, 0.34)}
     write_runs(tmp_path, ratios)
-    found = firmware_trim.constants(tmp_path, list(ratios))
+    found = firmware_trim.constants(tmp_path, list(ratios), 2e-12)
     assert found["track_us"] == pytest.approx(2.0)
+    assert found["cadc_pf"] == pytest.approx(2)
     assert found["target_ratio"] == pytest.approx(math.sqrt(0.2208 * 0.2276))
     assert found["runs_left_out"] == 1
     spread = 100 * ((found["target_ratio"] / 0.2208) ** (1 / 2.14) - 1)
@@ -330,16 +338,39 @@ def test_constants_take_the_middle_of_the_runs_that_follow_f0(tmp_path):
 
 
 @pytest.mark.parametrize("windows, track", [((190.6, 210.9, 204.1), 0.25), ((12.0, 8.0, 10.0), 0.25),
-                                             ((250.0, 200.0, 200.0), 0.25), ((180.0, 251.0, 200.0), 0.5)])
+                                             ((250.0, 200.0, 200.0), 0.25), ((180.0, 251.0, 200.0), 0.5),
+                                             ((485.5, 468.0, 523.0), 0.75), ((523.0, 485.5, 468.0), 0.75)])
 def test_the_track_time_is_the_longest_window_in_whole_steps_of_the_adc(tmp_path, windows, track):
-    write_runs(tmp_path, {"tt": (0.2233, 1.95)}, windows)
-    assert firmware_trim.constants(tmp_path, ["tt"])["track_us"] == pytest.approx(track)
+    write_runs(tmp_path, {"tt": (0.2233, 1.95)}, windows, capacitance="8e-12")
+    assert firmware_trim.track_time(tmp_path, 8e-12) == pytest.approx(track * 1e-6)
+    assert firmware_trim.constants(tmp_path, ["tt"], 8e-12)["track_us"] == pytest.approx(track)
+
+
+def test_constants_from_runs_of_another_capacitance_fail(tmp_path):
+    write_runs(tmp_path, {"tt": (0.2233, 1.95)}, capacitance="2e-12")
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="had 2 pF, not 8 pF"):
+        firmware_trim.constants(tmp_path, ["tt"], 8e-12)
+
+
+def test_constants_from_runs_at_another_track_time_fail(tmp_path):
+    write_runs(tmp_path, {"tt": (0.2233, 1.95)}, windows=(485.5, 468.0, 523.0), capacitance="8e-12", track=0.25)
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="tracked for 0.25 us, not the 0.75 us"):
+        firmware_trim.constants(tmp_path, ["tt"], 8e-12)
 
 
 def test_constants_without_a_named_run_fail(tmp_path):
     write_runs(tmp_path, {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93)})
     with pytest.raises(firmware_trim.FirmwareTrimError, match="ff_hot_low_supply"):
-        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot", "ff_hot_low_supply"])
+        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot", "ff_hot_low_supply"], 2e-12)
+
+
+def test_a_run_folder_is_read_as_its_corner():
+    assert firmware_trim.run_corner("ss_cold_passives_low_cadc_8e-12", 8e-12) == "ss_cold_passives_low"
+    assert firmware_trim.run_corner("tt", 2e-12) == "tt"
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="had 2 pF"):
+        firmware_trim.run_corner("tt", 8e-12)
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="unparsed"):
+        firmware_trim.run_corner("tt_cadc_big", 8e-12)
 
 
 def test_a_log_with_an_unparsed_line_fails(tmp_path):
@@ -351,22 +382,83 @@ def test_a_log_with_an_unparsed_line_fails(tmp_path):
 
 def test_a_log_without_the_figure_fails(tmp_path):
     write_runs(tmp_path, {"tt": (0.2233, 1.95), "ss_cold": (0.2208, 2.14), "ff_hot": (0.2276, 1.93)})
-    log = tmp_path / "corners" / "spec" / "firmware_trim" / "tt" / "command.log"
-    log.write_text("code = 18\nratio_slope = 1.9\n")
+    log = tmp_path / "corners" / "spec" / "firmware_trim" / "tt_cadc_2e-12" / "command.log"
+    log.write_text("code = 18\nratio_slope = 1.9\ntrack_us = 2\n")
     with pytest.raises(firmware_trim.FirmwareTrimError, match="no ratio_1mhz"):
-        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot"])
+        firmware_trim.constants(tmp_path, ["tt", "ss_cold", "ff_hot"], 2e-12)
+
+
+# table of constants per capacitance
+
+def write_table(path, lines):
+    path.write_text("# written by make firmware-constants\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_the_table_of_the_project_states_2_and_8_pf():
+    table = firmware_trim.read_constants()
+    assert sorted(round(capacitance * 1e12, 6) for capacitance in table) == [2, 8]
+    for track, target in table.values():
+        assert track >= firmware_trim.TRACK_STEP_S
+        assert (track / firmware_trim.TRACK_STEP_S) == pytest.approx(round(track / firmware_trim.TRACK_STEP_S))
+        assert 0.1 < target < 0.5
+
+
+def test_each_capacitance_gets_its_own_constants(tmp_path):
+    path = write_table(tmp_path / "constants.csv", ["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out",
+                                                    "8,0.75,0.2089,3.1,1", "2,0.25,0.2151,3.4,1"])
+    table = firmware_trim.read_constants(path)
+    assert firmware_trim.constants_for(2e-12, table) == pytest.approx((0.25e-6, 0.2151))
+    assert firmware_trim.constants_for(8e-12, table) == pytest.approx((0.75e-6, 0.2089))
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="no constants for an adc of 5 pF"):
+        firmware_trim.constants_for(5e-12, table)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["cadc_pf,track_us,target_ratio"], "columns"),
+    (["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out"], "no capacitance"),
+    (["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out", "2,0.25,x,3.4,1"], "unparsed"),
+    (["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out", "2,0.25,0.2151,3.4"], "unparsed"),
+    (["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out", "2,0,0.2151,3.4,1"], "positive"),
+    (["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out", "2,0.25,0.2151,3.4,1", "2.0,0.5,0.22,1,0"], "twice"),
+])
+def test_a_garbled_table_fails(tmp_path, lines, message):
+    with pytest.raises(firmware_trim.FirmwareTrimError, match=message):
+        firmware_trim.read_constants(write_table(tmp_path / "constants.csv", lines))
+
+
+def test_a_new_capacitance_starts_from_the_smallest_one(tmp_path):
+    path = write_table(tmp_path / "constants.csv", ["cadc_pf,track_us,target_ratio,target_spread_pct,runs_left_out",
+                                                    "5,0.5,0.2101,2.0,0", "2,0.25,0.2151,3.4,1"])
+    firmware_trim.update_constants(8e-12, {"track_us": 0.75}, path)
+    assert firmware_trim.read_constants(path)[8e-12] == pytest.approx((0.75e-6, 0.2151))
+    firmware_trim.update_constants(8e-12, {"target_ratio": 0.2089}, path)
+    firmware_trim.update_constants(2e-12, {"track_us": 0.5}, path)
+    table = firmware_trim.read_constants(path)
+    assert table[8e-12] == pytest.approx((0.75e-6, 0.2089))
+    assert table[2e-12] == pytest.approx((0.5e-6, 0.2151))
+    assert table[5e-12] == pytest.approx((0.5e-6, 0.2101))
+
+
+def test_a_capacitance_without_a_row_to_start_from_fails(tmp_path):
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="no row to start"):
+        firmware_trim.update_constants(8e-12, {"track_us": 0.75}, tmp_path / "constants.csv")
 
 
 # parameters
 
-def test_parameters_default_and_read_the_bench_parameters():
-    assert firmware_trim.parameters({}) == (firmware_trim.TRACK_S, firmware_trim.WAIT_S)
-    track, wait = firmware_trim.parameters({"SIGNOFF_TRACK_US": "0.25", "SIGNOFF_WAIT_US": "8"})
-    assert track == pytest.approx(0.25e-6)
-    assert wait == pytest.approx(8e-6)
+def test_parameters_default_to_2_pf_and_read_the_bench_parameters():
+    table = {2e-12: (0.25e-6, 0.2151), 8e-12: (0.75e-6, 0.2089)}
+    assert firmware_trim.parameters({}, table) == pytest.approx((2e-12, 0.25e-6, firmware_trim.WAIT_S, 0.2151))
+    assert firmware_trim.parameters({"SIGNOFF_CADC": "8e-12"}, table) == pytest.approx((8e-12, 0.75e-6, 5e-6, 0.2089))
+    found = firmware_trim.parameters({"SIGNOFF_CADC": "8e-12", "SIGNOFF_TRACK_US": "1", "SIGNOFF_WAIT_US": "8"}, table)
+    assert found == pytest.approx((8e-12, 1e-6, 8e-6, 0.2089))
+    with pytest.raises(firmware_trim.FirmwareTrimError, match="no constants for an adc of 5 pF"):
+        firmware_trim.parameters({"SIGNOFF_CADC": "5e-12"}, table)
 
 
-@pytest.mark.parametrize("text", ["fast", "0", "-1"])
-def test_a_bad_parameter_fails(text):
-    with pytest.raises(firmware_trim.FirmwareTrimError, match="track_us"):
-        firmware_trim.parameters({"SIGNOFF_TRACK_US": text})
+@pytest.mark.parametrize("name", ["track_us", "wait_us", "cadc"])
+@pytest.mark.parametrize("text", ["fast", "0", "-1", "nan"])
+def test_a_bad_parameter_fails(name, text):
+    with pytest.raises(firmware_trim.FirmwareTrimError, match=name):
+        firmware_trim.parameters({f"SIGNOFF_{name.upper()}": text}, {2e-12: (0.25e-6, 0.2151)})

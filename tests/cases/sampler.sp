@@ -16,7 +16,7 @@ blp lp 0 v = {vcm} + {amplitude}*(time < {hold} ? 0.2*sin(2*pi*{tone}*time - pi/
 slp lp sampled tracklp 0 sampleswitch
 sin in sampled trackin 0 sampleswitch
 sreset sampled 0 reset 0 resetswitch
-csample sampled 0 2p
+csample sampled 0 {cadc}
 .model sampleswitch sw vt=0.5 ron=500 roff=1e12
 .model resetswitch sw vt=0.5 ron=5 roff=1e12
 
