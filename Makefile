@@ -64,8 +64,8 @@ matplotlib:
 	  { apt-get update -q && apt-get install -y -q python3-matplotlib; }
 
 # outside ci: the adc window against the sampling capacitance, in
-# doc/adc_capacitance.md and .png. the 5 and 8 pF windows miss their row on
-# purpose of the record, so misses do not stop the target
+# doc/adc_capacitance.md and .png. the larger capacitances miss the window
+# rows, so misses do not stop the target
 ADC_CAPACITANCES := 1e-12,2e-12,5e-12,8e-12
 
 adc-capacitance: deps layout model matplotlib

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from musbiquad import rawfile  # noqa: E402
+from musbiquad import rawfile, record  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -124,16 +124,51 @@ def adc(runs, out):
     finish(figure, out)
 
 
-PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise, "adc.png": adc}
+def adc_capacitance(runs, out):
+    values = record.read_values(runs / "adc_capacitance" / "spec" / "values.csv")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for row, style, label in (("adc_window_high", "o-", "vcm + 0.5 V"), ("adc_window_low", "s--", "vcm - 0.5 V")):
+        points = record.complete_sweep(record.sweep_points(values, row, "cadc"), record.ADC_CAPACITANCES_F,
+                                       CORNERS, row)
+        for corner in CORNERS:
+            levels = record.ADC_CAPACITANCES_F
+            axis.plot([level * 1e12 for level in levels], [points[(level, corner)] for level in levels], style,
+                      markersize=4, color=COLOURS[corner], label=f"{corner}, lp at {label}")
+    axis.axhline(250, color="0.5", linestyle=":", label="250 ns")
+    axis.set_xlabel("sampling capacitance (pF)")
+    axis.set_ylabel("window to 1 LSB of 12 bits (ns)")
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    finish(figure, out)
+
+
+def thd_frequency(runs, out):
+    values = record.read_values(runs / "thd_frequency" / "spec" / "values.csv")
+    points = record.complete_sweep(record.sweep_points(values, "thd_100k", "ftone"), record.THD_TONES_HZ,
+                                   CORNERS, "thd_100k")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        axis.semilogx([tone / 1e3 for tone in record.THD_TONES_HZ], [points[(tone, corner)] for tone in record.THD_TONES_HZ],
+                      "o-", markersize=4, color=COLOURS[corner], label=corner)
+    axis.axhline(-40, color="0.5", linestyle=":", label="-40 dBc")
+    axis.set_xlabel("tone (kHz)")
+    axis.set_ylabel("THD of lp, 1 Vpp input (dBc)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    finish(figure, out)
+
+
+PLOTS = {"tuning.png": tuning, "bode.png": bode, "wake.png": wake, "noise.png": noise, "adc.png": adc,
+         "adc_capacitance.png": adc_capacitance, "thd_frequency.png": thd_frequency}
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: python3 doc/figures.py RUNS_FOLDER DOC_FOLDER\n")
+    if len(argv) < 3 or any(name not in PLOTS for name in argv[3:]):
+        sys.stderr.write(f"usage: python3 doc/figures.py RUNS_FOLDER DOC_FOLDER [{' '.join(PLOTS)}]\n")
         return 2
     runs, doc = Path(argv[1]), Path(argv[2])
-    for name, draw in PLOTS.items():
-        draw(runs, doc / name)
+    for name in argv[3:] or PLOTS:
+        PLOTS[name](runs, doc / name)
     return 0
 
 

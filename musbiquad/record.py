@@ -100,8 +100,8 @@ def corner_table(values, corners, limits=None):
     return text
 
 
-def sweep_table(values, row, parameter, corners):
-    """One row's figure over a swept parameter, one column a corner."""
+def sweep_points(values, row, parameter):
+    """{(level, corner): value} of one row's figure over a swept parameter."""
     points = {}
     for (name, where), (value, _, _) in values.items():
         if name != row:
@@ -112,6 +112,22 @@ def sweep_table(values, row, parameter, corners):
         points[(settings[parameter], corner)] = value
     if not points:
         raise RecordError(f"no figure of {row}")
+    return points
+
+
+def complete_sweep(points, levels, corners, row):
+    """Checks that a sweep holds every level asked at every corner."""
+    missing = [f"{level:g} at {corner}" for level in levels for corner in corners
+               if not any(np.isclose(level, found, rtol=1e-6, atol=0) and corner == at for found, at in points)]
+    if missing:
+        raise RecordError(f"{row} has no figure at {', '.join(missing)}")
+    return {(level, corner): next(value for (found, at), value in points.items() if np.isclose(level, found, rtol=1e-6, atol=0) and at == corner)
+            for level in levels for corner in corners}
+
+
+def sweep_table(values, row, parameter, corners):
+    """One row's figure over a swept parameter, one column a corner."""
+    points = sweep_points(values, row, parameter)
     levels = sorted({level for level, _ in points})
     lines = [f"| {parameter} | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for level in levels:
@@ -175,6 +191,71 @@ def write_vcm_range(folder, target, limit=-40.0):
             "and the other blocks from their schematics.\n\n" + table + "\n" + summary)
     Path(target).write_text(text)
     return found
+
+
+ADC_CAPACITANCES_F = (1e-12, 2e-12, 5e-12, 8e-12)
+THD_TONES_HZ = (100e3, 200e3, 500e3, 1e6)
+
+
+def write_adc_capacitance(folder, target, capacitances=ADC_CAPACITANCES_F):
+    """The adc window at both input extremes and the overshoot against the
+    sampling capacitance at the three corners. Returns {(row, capacitance,
+    corner): value}."""
+    values = read_values(Path(folder) / "values.csv")
+    found = {}
+    for row in ("adc_window_high", "adc_window_low", "adc_overshoot"):
+        points = complete_sweep(sweep_points(values, row, "cadc"), capacitances, CORNERS, row)
+        found.update({(row, level, corner): value for (level, corner), value in points.items()})
+    lines = [
+        "<!-- written by make adc-capacitance (python3 -m musbiquad.record adc-capacitance) from signoff sim "
+        "of the adc bench; do not edit -->",
+        "",
+        "# ADC window against sampling capacitance",
+        "",
+        "The adc bench (`benches/adc.sp`) with the sampling capacitor set by its `cadc` parameter, run by "
+        "`signoff sim signoff/musbiquad.toml adc --corner tt,ss_cold,ff_hot --at cadc="
+        + ",".join(f"{level:g}" for level in capacitances) + " --samples 0`, with the core simulated from its "
+        "extraction and the other blocks from their schematics. The window runs from the switch closing until "
+        "the capacitor, reset to 0 V, stays within 1 LSB of 12 bits of lp's undisturbed level, with lp at "
+        "vcm + 0.5 V / vcm - 0.5 V. The switch is 500 Ohm.",
+        "",
+        "| Capacitance, pF | Window at tt, ns | Window at ss_cold, ns | Window at ff_hot, ns | Overshoot, mV (tt / ss_cold / ff_hot) |",
+        "|---|---|---|---|---|",
+    ]
+    for level in capacitances:
+        cells = [f"{found[('adc_window_high', level, corner)]:.0f} / {found[('adc_window_low', level, corner)]:.0f}"
+                 for corner in CORNERS]
+        overshoot = " / ".join(f"{found[('adc_overshoot', level, corner)]:.0f}" for corner in CORNERS)
+        lines.append(f"| {level * 1e12:g} | " + " | ".join(cells) + f" | {overshoot} |")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return found
+
+
+def write_thd_frequency(folder, target, tones=THD_TONES_HZ):
+    """THD of lp against the tone's frequency at the three corners. Returns
+    {(tone, corner): value}."""
+    values = read_values(Path(folder) / "values.csv")
+    points = complete_sweep(sweep_points(values, "thd_100k", "ftone"), tones, CORNERS, "thd_100k")
+    lines = [
+        "<!-- written by make thd-frequency (python3 -m musbiquad.record thd-frequency) from signoff sim "
+        "of the thd bench; do not edit -->",
+        "",
+        "# THD against frequency",
+        "",
+        "THD of lp in dBc at code 16 with a 1 Vpp tone on in, with the fixture's 2 pF on lp and bp, from the thd "
+        "bench (`benches/thd.sp`) with its tone set by the `ftone` parameter, run by "
+        "`signoff sim signoff/musbiquad.toml thd --corner tt,ss_cold,ff_hot --at ftone="
+        + ",".join(f"{tone:g}" for tone in tones) + " --samples 0`. The core is simulated from its extraction "
+        "and the other blocks from their schematics. Each run settles for five periods and takes the FFT over "
+        "the next five, at 2000 steps a period.",
+        "",
+        "| Tone, kHz | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    for tone in tones:
+        lines.append(f"| {tone / 1e3:g} | " + " | ".join(f"{points[(tone, corner)]:.1f}" for corner in CORNERS) + " |")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return points
 
 
 MISMATCH_FIGURES = {
@@ -243,17 +324,16 @@ def write_mismatch(folder, target, corner="tt"):
     return statistics
 
 
+RECORDS = {"crossings": write_crossings, "vcm": write_vcm_range, "mismatch": write_mismatch,
+           "adc-capacitance": write_adc_capacitance, "thd-frequency": write_thd_frequency}
+
+
 def main(argv):
-    if len(argv) != 4 or argv[1] not in ("crossings", "vcm", "mismatch"):
-        sys.stderr.write("usage: python3 -m musbiquad.record crossings|vcm|mismatch SPEC_FOLDER TARGET\n")
+    if len(argv) != 4 or argv[1] not in RECORDS:
+        sys.stderr.write(f"usage: python3 -m musbiquad.record {'|'.join(RECORDS)} SPEC_FOLDER TARGET\n")
         return 2
     try:
-        if argv[1] == "crossings":
-            write_crossings(argv[2], argv[3])
-        elif argv[1] == "vcm":
-            write_vcm_range(argv[2], argv[3])
-        else:
-            write_mismatch(argv[2], argv[3])
+        RECORDS[argv[1]](argv[2], argv[3])
     except (RecordError, OSError) as error:
         sys.stderr.write(f"record: {error}\n")
         return 1

@@ -111,3 +111,74 @@ def test_mismatch_refuses_too_few_samples_or_a_garbled_log(tmp_path):
     (tmp_path / "ac" / "tt_sample_30" / "post.log").write_text("lp_gain_db = nan?\n")
     with pytest.raises(record.RecordError):
         record.write_mismatch(tmp_path, tmp_path / "out.md")
+
+
+# records of the adc window over capacitance and of thd over frequency
+
+def adc_sweep(skip=None):
+    lines = []
+    for number, capacitance in enumerate(record.ADC_CAPACITANCES_F):
+        for offset, corner in enumerate(record.CORNERS):
+            if (capacitance, corner) == skip:
+                continue
+            high = 150 + 50 * number + offset
+            lines.append(f"adc_window_high,{corner} cadc={capacitance:g},{high},ns,schematic")
+            lines.append(f"adc_window_low,{corner} cadc={capacitance:g},{high - 20},ns,schematic")
+            lines.append(f"adc_overshoot,{corner} cadc={capacitance:g},{300 - 30 * number - offset},mV,schematic")
+    lines.append("adc_window_8p,tt cadc=8e-12,300,ns,schematic")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_adc_record_gives_both_windows_and_the_overshoot_at_each_capacitance(tmp_path):
+    write(tmp_path, adc_sweep())
+    target = tmp_path / "adc_capacitance.md"
+    found = record.write_adc_capacitance(tmp_path, target)
+    text = target.read_text()
+    assert "| 8 | 300 / 280 | 301 / 281 | 302 / 282 | 210 / 209 / 208 |" in text
+    assert "| 1 | 150 / 130 | 151 / 131 | 152 / 132 | 300 / 299 / 298 |" in text
+    assert "--at cadc=1e-12,2e-12,5e-12,8e-12" in text
+    assert found[("adc_window_low", 5e-12, "ss_cold")] == 231
+
+
+def test_the_adc_record_without_a_corner_at_a_capacitance_fails(tmp_path):
+    write(tmp_path, adc_sweep(skip=(5e-12, "ff_hot")))
+    with pytest.raises(record.RecordError, match="5e-12 at ff_hot"):
+        record.write_adc_capacitance(tmp_path, tmp_path / "adc_capacitance.md")
+    assert not (tmp_path / "adc_capacitance.md").exists()
+
+
+def test_the_adc_record_of_a_run_not_swept_over_capacitance_fails(tmp_path):
+    write(tmp_path, "adc_window_high,tt,200,ns,schematic\n")
+    with pytest.raises(record.RecordError, match="not swept over cadc"):
+        record.write_adc_capacitance(tmp_path, tmp_path / "adc_capacitance.md")
+
+
+def thd_sweep(tones=record.THD_TONES_HZ):
+    lines = []
+    for tone in tones:
+        for offset, corner in enumerate(record.CORNERS):
+            lines.append(f"thd_100k,{corner} ftone={tone:.1f},{-50 + 8 * np.log10(tone / 1e5) + offset:.2f},dBc,schematic")
+            lines.append(f"thd_100k_stretch,{corner} ftone={tone:.1f},-1,dBc,schematic")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_thd_record_gives_each_tone_at_each_corner(tmp_path):
+    write(tmp_path, thd_sweep())
+    target = tmp_path / "thd_frequency.md"
+    points = record.write_thd_frequency(tmp_path, target)
+    text = target.read_text()
+    assert "| 100 | -50.0 | -49.0 | -48.0 |" in text
+    assert "| 1000 | -42.0 | -41.0 | -40.0 |" in text
+    assert points[(500e3, "tt")] == pytest.approx(-50 + 8 * np.log10(5), abs=0.01)
+
+
+def test_the_thd_record_without_a_tone_fails(tmp_path):
+    write(tmp_path, thd_sweep(record.THD_TONES_HZ[:3]))
+    with pytest.raises(record.RecordError, match="1e\\+06 at tt"):
+        record.write_thd_frequency(tmp_path, tmp_path / "thd_frequency.md")
+
+
+def test_the_record_command_names_its_records(tmp_path, capsys):
+    assert record.main(["record", "thd-frequency", str(tmp_path), str(tmp_path / "out.md")]) == 1
+    assert record.main(["record", "thd", str(tmp_path), str(tmp_path / "out.md")]) == 2
+    assert "adc-capacitance" in capsys.readouterr().err

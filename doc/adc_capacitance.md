@@ -1,0 +1,12 @@
+<!-- written by make adc-capacitance (python3 -m musbiquad.record adc-capacitance) from signoff sim of the adc bench; do not edit -->
+
+# ADC window against sampling capacitance
+
+The adc bench (`benches/adc.sp`) with the sampling capacitor set by its `cadc` parameter, run by `signoff sim signoff/musbiquad.toml adc --corner tt,ss_cold,ff_hot --at cadc=1e-12,2e-12,5e-12,8e-12 --samples 0`, with the core simulated from its extraction and the other blocks from their schematics. The window runs from the switch closing until the capacitor, reset to 0 V, stays within 1 LSB of 12 bits of lp's undisturbed level, with lp at vcm + 0.5 V / vcm - 0.5 V. The switch is 500 Ohm.
+
+| Capacitance, pF | Window at tt, ns | Window at ss_cold, ns | Window at ff_hot, ns | Overshoot, mV (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| 1 | 173 / 152 | 160 / 146 | 178 / 152 | 306 / 263 / 336 |
+| 2 | 196 / 175 | 184 / 167 | 202 / 177 | 286 / 244 / 310 |
+| 5 | 324 / 290 | 298 / 264 | 343 / 311 | 216 / 186 / 248 |
+| 8 | 486 / 433 | 439 / 386 | 523 / 472 | 168 / 145 / 192 |
