@@ -245,7 +245,8 @@ def write_thd_frequency(folder, target, tones=THD_TONES_HZ):
         "THD of lp in dBc at code 16 with a 1 Vpp tone on in, with the fixture's 2 pF on lp and bp, from the thd "
         "bench (`benches/thd.sp`) with its tone set by the `ftone` parameter, run by "
         "`signoff sim signoff/musbiquad.toml thd --corner tt,ss_cold,ff_hot --at ftone="
-        + ",".join(f"{tone:g}" for tone in tones) + " --samples 0`. The core is simulated from its extraction "
+        + ",".join(f"{tone / 1e6:g}e6" if tone >= 1e6 else f"{tone / 1e3:g}e3" for tone in tones)
+        + " --at vcm=1.8 --samples 0`. The core is simulated from its extraction "
         "and the other blocks from their schematics. Each run settles for five periods and takes the FFT over "
         "the next five, at 2000 steps a period.",
         "",

@@ -169,6 +169,7 @@ def test_the_thd_record_gives_each_tone_at_each_corner(tmp_path):
     text = target.read_text()
     assert "| 100 | -50.0 | -49.0 | -48.0 |" in text
     assert "| 1000 | -42.0 | -41.0 | -40.0 |" in text
+    assert "--at ftone=100e3,200e3,500e3,1e6 --at vcm=1.8" in text
     assert points[(500e3, "tt")] == pytest.approx(-50 + 8 * np.log10(5), abs=0.01)
 
 
