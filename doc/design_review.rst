@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, and R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet). Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R31 and R32 from a review of the third landing's ADC benches. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,13 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - high
      - Firmware reads lp's amplitude against in's at a 2 MHz tone, from four ADC conversions of each, divided by the passband gain taken with the tone held at a trough, and searches the codes by halving for the reading 0.2151. The amplitude carries no delay, and the phase corrected for the delay would have spread by ±2.4 deg (±2.9 % of f0) over the corners and crossings. The ``firmware_trim`` command bench plays the procedure through the ADC's switch and 2 pF, one fresh transient from power-down a code, reading only the sampled values. ``make firmware-constants`` derives the track time and the target.
      - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 0.992 / 0.988 / 0.987 MHz, and at the crossings 0.971 / 0.975 / 1.030 / 1.036 MHz. ``supply_firmware_trim`` (at most 300 uA at tt) 255.4 uA. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit and the search.
+   * - R31
+     - The adc bench ran at a 5 ns maximum step and stepped over the pull-up's few-nanosecond edge. At 0.5 ns the overshoot reads 310.4 mV at ff_hot (311.2 mV at 0.2 ns) against 258 mV reported and the 300 mV row.
+     - medium
+     - The bench runs at 0.5 ns, the largest step at which halving it moves neither side's overshoot by 2 % (1 ns to 0.5 ns moved the low side by 2.4 %), with two samples a side after 1.1 us enabled, to stay near 50 s at one corner. It repeats each side's first sample at 0.25 ns.
+     - Own rows on ``adc`` (at most 2 %): ``adc_window_step_change`` 0.06 / 0.19 / 0.21 % and ``adc_overshoot_step_change`` 0.58 / 0.42 / 0.68 %. ``adc_overshoot`` 286 / 244 / 310 mV, which misses at ff_hot and is pending. pytest cases in ``tests/test_post_adc.py``.
+   * - R32
+     - The window and the firmware trim were checked with 2 pF only. With 8 pF the window is 486 ns at tt, and the trim's 2 pF track time and target do not hold.
+     - medium
+     - The adc bench and the firmware_trim bench take the ADC's capacitance as the parameter ``cadc``. The firmware trim's track time and target are stated per capacitance in ``musbiquad/firmware_constants.csv``, which ``make firmware-constants`` derives for 2 and 8 pF (0.25 us and 0.2151, 0.75 us and 0.2054). ``make adc-capacitance`` records the window from 1 to 8 pF. The window itself waits for the pin's new driver.
+     - Own rows ``adc_window_8p`` (at most 250 ns) 486 / 439 / 523 ns, pending, ``adc_window_8p_step_change`` 0.03 / 0.02 / 0.08 %, and ``lp_f0_firmware_trim_8p`` (0.95 to 1.05 MHz, tt) 0.968 MHz. ``doc/adc_capacitance.md``. pytest cases in ``tests/test_firmware_trim.py``.

@@ -27,13 +27,14 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone. The core (the four integrators with their MIM capacitors and the summer) is simulated from its Magic extraction (capacitance), the other blocks (vi_stage, bias_dac, iv_output) from their schematics with estimated wire loads between blocks. Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
+Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone. The core (the four integrators with their MIM capacitors and the summer) is simulated from its Magic extraction (capacitance), the other blocks (vi_stage, bias_dac, iv_output) from their schematics with estimated wire loads between blocks. Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. The adc bench switches its sampling capacitor (`cadc`, 2 pF unless a row sets it) onto lp through 500 Ohm at a 0.5 ns maximum step, and checks that the window and the overshoot of its first sample move by under 2 % at half that step. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.968 | 1.042 | 0.942 | ac | extracted core |
 | Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.992 | 0.988 | 1.008 | trim | extracted core |
 | Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 0.992 | 0.988 | 0.987 | firmware_trim | extracted core |
+| The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.968 | | | firmware_trim | extracted core |
 | Supply current at the firmware procedure's code | ≤ 300 uA | 255.4 | | | firmware_trim | extracted core |
 | Low-pass Q at code 16 | 0.601 to 0.813 | 0.707 | 0.687 | 0.725 | ac | extracted core |
 | Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.709 | 0.664 / 0.684 | 0.702 / 0.731 | halves | extracted core |
@@ -54,8 +55,10 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Output stage supply, one instance | ≤ 25 uA | 19.3 | 19.0 | 19.6 | output_stage | schematic |
 | Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.009 | 1.191 | 0.858 | output_stage | schematic |
 | Output stage THD alone | ≤ -55 dBc | -66.0 | -57.0 | -64.4 | output_stage | schematic |
-| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 200 / 178 | 187 / 171 | 205 / 181 | adc | extracted core |
-| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 255 | 236 | 258 | adc | extracted core |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 196 / 175 | 184 / 167 | 202 / 177 | adc | extracted core |
+| The same with 8 pF, worse of the two | ≤ 250 ns | 486 | 439 | 523 | adc | extracted core |
+| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 286 | 244 | 310 | adc | extracted core |
+| Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.06 / 0.58 | 0.19 / 0.42 | 0.21 / 0.68 | adc | extracted core |
 | Core cascodes, largest copy drain less its diode | ≤ 100 mV | 73 | 293 | 51 | cascode | extracted core |
 | Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
 | Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
@@ -64,7 +67,7 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.666 to 0.715, f0 spans 0.924 to 0.990 MHz, lp sits -69.3 to 70.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 253.2 to 262.7 uA. THD over 10 samples at ss_cold spans -52.8 to -46.3 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`.
+The adc rows at the bench's 0.5 ns step, the 8 pF rows and the firmware trim at 8 pF are from `signoff sim` of the same benches and netlists at the three corners (`make firmware-constants`), not yet from a whole sign-off run. Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.666 to 0.715, f0 spans 0.924 to 0.990 MHz, lp sits -69.3 to 70.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 253.2 to 262.7 uA. THD over 10 samples at ss_cold spans -52.8 to -46.3 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`. So do the ADC's overshoot at ff_hot (310 mV against 300 mV, seen once the adc bench ran at a step short enough for the pull-up's edge) and its window with 8 pF (439 to 523 ns against 250 ns), which wait for the pin's new driver.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
@@ -96,7 +99,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` reruns the adc bench at the three corners and the firmware_trim bench at the corners and crossings, and prints the track time and the target ratio that `musbiquad/firmware_trim.py` must hold, since both follow the output stage. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make datasheet` runs both, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 
@@ -110,4 +113,4 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 | `signoff/` | sign-off configurations (the whole filter, and the drawn core alone), the locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` only |
 | `tests/` | pytest cases of the measurement package; `tests/cases/` holds inputs the project writes; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
-| `doc/` | datasheet, design review table, design notes, the plots and `figures.py` that draws them, the layout picture, and the records written by `make crossings`, `make vcm-range`, `make mismatch` and `make model-records` |
+| `doc/` | datasheet, design review table, design notes, the plots and `figures.py` that draws them, the layout picture, and the records written by `make crossings`, `make vcm-range`, `make mismatch`, `make model-records`, `make adc-capacitance` and `make thd-frequency` |

@@ -48,6 +48,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | lp f0, untrimmed | code 16 | 0.942 | 0.968 | 1.042 | MHz | CI, ac | extracted |
 | lp f0, trimmed | code that trim picks | 0.988 | 0.992 | 1.008 | MHz | CI, trim | extracted |
 | lp f0, firmware trim | code that the firmware procedure picks | 0.987 | 0.992 | 0.992 | MHz | CI, firmware_trim | extracted |
+| lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.968 | | MHz | CI, firmware_trim | extracted |
 | lp Q | code 16 | 0.687 | 0.707 | 0.725 | | CI, ac | extracted |
 | lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.663 | | 0.740 | | CI, trim | extracted |
 | lp excess delay | fitted with f0 and Q, code 16 | 63 | 74 | 81 | ns | make datasheet, ac | extracted |
@@ -67,9 +68,10 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Supply current, active | tt, trimmed code (17), less iref | | 255.4 | | uA | CI, supply | extracted |
 | Supply current, active | code 0 to 31, less iref | 103 | | 385 | uA | make datasheet, trim | extracted |
 | Supply current, powered down | tt, 85 C | | 2.70 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm + 0.5 V | 187 | 200 | 205 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | lp at vcm - 0.5 V | 171 | 178 | 181 | ns | CI, adc | extracted |
-| lp overshoot during the ADC recovery | either input extreme | 236 | 255 | 258 | mV | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 184 | 196 | 202 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 167 | 175 | 177 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 439 | 486 | 523 | ns | CI, adc | extracted |
+| lp overshoot during the ADC recovery | 2 pF, either input extreme | 244 | 286 | 310 | mV | CI, adc | extracted |
 | Output stage phase margin | 2 pF through 500 Ohm, lowest of three output levels | 50.7 | 53.0 | 53.8 | deg | CI, ivloop | schematic |
 | Output stage phase margin | 100 fF on out, lowest of three output levels | 52.4 | 54.9 | 56.0 | deg | CI, ivloop | schematic |
 | Model lp f0 against transistors | codes 8, 16 and 31, worst | 1.61 | 2.81 | 2.81 | % | make model-records, model | model and extracted |
@@ -82,19 +84,28 @@ Supply rejection is the worst figure of the part: every corner misses the projec
 
 f0 rises monotonically with the code, from 0.33 to 1.24 MHz at tt (0.35 to 1.35 MHz at ss_cold, 0.36 to 1.22 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
 
-The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware trims f0 from the ADC's own conversions of `lp` and `in` with a test tone, because it cannot measure f0 directly. The tone is 2 MHz, an octave above f0, where the response's magnitude moves about twice as fast as f0, carries none of the input and output stages' excess delay (60 to 80 ns) and depends little on Q. The procedure below is simulated end to end by the `firmware_trim` bench (`python3 -m musbiquad.firmware_trim`, in CI at every corner), through the ADC's 500 Ohm switch and 2 pF capacitor, which is reset to 0 V before each conversion, with one fresh transient from power-down for each code it tries.
+The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware trims f0 from the ADC's own conversions of `lp` and `in` with a test tone, because it cannot measure f0 directly. The tone is 2 MHz, an octave above f0, where the response's magnitude moves about twice as fast as f0, carries none of the input and output stages' excess delay (60 to 80 ns) and depends little on Q. The procedure below is simulated end to end by the `firmware_trim` bench (`python3 -m musbiquad.firmware_trim`, in CI at every corner with 2 pF and at tt with 8 pF), through the ADC's 500 Ohm switch and its capacitor, which is reset to 0 V before each conversion, with one fresh transient from power-down for each code it tries.
 
 | Step | Setting |
 |---|---|
 | Tone on `in` | 2 MHz, 0.5 V amplitude about vcm, with its phase known to the firmware |
 | Each code | write the code with en low, set en high, wait 5 us |
-| lp conversions of the tone | 4, track time 0.25 us, sampling instants 1.625 us (3.25 tone periods) apart, so that they fall a quarter period apart on the tone |
-| Held level | stop the tone at the first trough at least 1 us after the last sampling instant, wait 2 us, then convert `lp` once (track time 0.25 us) |
-| in conversions | first code only: 4 of the tone after the lp conversions at the same spacing, then 1 at the held level after the held lp conversion |
+| lp conversions of the tone | 4, track time from the table below, sampling instants 1.625 us (3.25 tone periods) apart for a 0.25 us track time and 2.125 us (4.25 periods) for 0.75 us, so that they fall a quarter period apart on the tone |
+| Held level | stop the tone at the first trough at least 1 us after the last sampling instant, wait 2 us, then convert `lp` once (track time from the table below) |
+| in conversions | first code only, track time 0.25 us: 4 of the tone after the lp conversions, 1.625 us apart, then 1 at the held level after the held lp conversion |
 | Conversions | 5 a code, 10 on the first code |
 | Codes tried | 5, or 6 when the top code is reached |
 
-A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R of at least 0.2151. Of that code and the one below it, the one whose R lies nearer 0.2151 on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. The track time of 0.25 us covers the 205 ns that `lp` needs at most at the three corners to recover from the kick (248 ns at the crossings). The target and the track time come from `make firmware-constants` (the adc bench at the three corners and the firmware_trim bench at the corners and the four crossings), where the target spreads by 3.4 % over six of the seven runs. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
+A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R at or above the target. Of that code and the one below it, the one whose R lies nearer the target on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
+
+The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the four crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
+
+| ADC capacitance | Longest window, three corners | Track time | Target | Spread | Runs left out |
+|---|---|---|---|---|---|
+| 2 pF | 202 ns | 0.25 us | 0.2151 | 3.4 % | none |
+| 8 pF | 523 ns | 0.75 us | 0.2054 | 6.3 % | ff, 85 C, 3.0 V |
+
+With 8 pF the samples of `lp` read 7 to 17 % below the ac ratio at ff, because the output follower cannot follow the 2 MHz tone into 8 pF there, so the target spreads more than the 5 % that trim must hold. At tt the procedure picks code 16 (0.968 MHz) with 8 pF.
 
 | Corner | Code, trim bench | f0, MHz | Code, firmware | f0, MHz | Run |
 |---|---|---|---|---|---|
@@ -119,6 +130,21 @@ Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `
 
 The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is -0.01, 0.09 and 0.09 dB (CI, ac).
 
+## Distortion over frequency
+
+![THD of lp against the tone's frequency at the three corners](thd_frequency.png)
+
+THD of lp with a 1 Vpp tone on in and 2 pF on lp and bp rises with the tone's frequency (`make thd-frequency`, `doc/thd_frequency.md`, thd bench, extracted core):
+
+| Tone | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| 100 kHz | -51.9 | -50.3 | -53.2 | dBc |
+| 200 kHz | -48.5 | -47.8 | -48.9 | dBc |
+| 500 kHz | -39.9 | -40.1 | -40.3 | dBc |
+| 1 MHz | -26.5 | -26.5 | -29.5 | dBc |
+
+The specification states THD at 100 kHz only. THD reaches -40 dBc at 500 kHz and -26.5 dBc at 1 MHz. The design review found that the pin's open-loop follower with its on/off pull-up distorts in-band signals into 2 pF (R29), and this record shows that distortion growing with frequency.
+
 ## Frequency response
 
 ![lp and bp magnitude and phase at code 16](bode.png)
@@ -141,17 +167,30 @@ The output noise density at lp at code 16 is shown for the transistors (.noise o
 
 lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, and the output follower that drives the pin sits outside the loop at the replica's current density, so lp follows the replica's level without carrying R_O's current. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond. A comparator on the output follower's current then switches on a PMOS pull-up, which recharges the capacitor in about 40 ns, and the follower takes over once it conducts again. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
 
-The ADC bench connects a 2 pF capacitor, reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes four samples 4 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level.
+The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step, because the pull-up's edge lasts a few nanoseconds, and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.21 and 0.68 % between the two.
 
 | Figure | Input | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Window to 1 LSB of 12 bits | vcm + 0.5 V | 200 | 187 | 205 | ns |
-| Window to 1 LSB of 12 bits | vcm - 0.5 V | 178 | 171 | 181 | ns |
-| Peak of lp above its level during the recovery | either | 255 | 236 | 258 | mV |
+| Window to 1 LSB of 12 bits | vcm + 0.5 V | 196 | 184 | 202 | ns |
+| Window to 1 LSB of 12 bits | vcm - 0.5 V | 175 | 167 | 177 | ns |
+| Peak of lp above its level during the recovery | either | 286 | 244 | 310 | mV |
 
-An ADC that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 260 mV during the recovery. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 50 deg of phase margin with the capacitor on its output and without it (`ivloop`). At the four crossings of `make crossings` the window reaches 248 ns (ss, -40 C, 3.0 V, low passives) and the overshoot 272 mV.
+An ADC with 2 pF that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 310 mV during the recovery, which misses the project's 300 mV row at ff_hot. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 50 deg of phase margin with the capacitor on its output and without it (`ivloop`). At the four crossings of `make crossings` the window reached 248 ns (ss, -40 C, 3.0 V, low passives) and the overshoot 272 mV, both at the bench's earlier 5 ns step.
 
 ![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
+
+The window grows with the ADC's sampling capacitance, because after the pull-up lets go the output follower removes the last part of the kick with a time constant of about 6 ns per pF. The table is from `make adc-capacitance` (`doc/adc_capacitance.md`, adc bench, extracted core), with lp at vcm + 0.5 V / vcm - 0.5 V.
+
+| Capacitance | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| 1 pF | 173 / 152 | 160 / 146 | 178 / 152 | ns |
+| 2 pF | 196 / 175 | 184 / 167 | 202 / 177 | ns |
+| 5 pF | 324 / 290 | 298 / 264 | 343 / 311 | ns |
+| 8 pF | 486 / 433 | 439 / 386 | 523 / 472 | ns |
+
+Up to about 3 pF the window stays within 250 ns at every corner. With 8 pF, as a common microcontroller ADC samples, it needs up to 523 ns, which misses the project's own 250 ns row at 8 pF. The overshoot falls as the capacitance grows, from 336 mV at 1 pF to 192 mV at 8 pF (ff_hot).
+
+![ADC window against the sampling capacitance at the three corners, both input extremes](adc_capacitance.png)
 
 ## Verilog-A model
 
@@ -203,7 +242,10 @@ Area is reported without a limit.
 - Supply rejection misses the project's own 40 dB row at every corner (27.9 to 34.2 dB) and is pending.
 - The core's cascodes miss the project's own 100 mV row at ss_cold (293 mV) and at three crossings, and are pending.
 - At the crossing of ss, -40 C, 3.0 V and low passives the model's f0 at code 31 misses the 3 % limit (3.45 %), and is pending.
-- The ADC window misses its 110 ns stretch row (171 to 205 ns), and wake-up its 2 us stretch row.
+- The ADC window misses its 110 ns stretch row (167 to 202 ns), and wake-up its 2 us stretch row.
+- lp's overshoot after the ADC's kick misses the project's 300 mV row at ff_hot (310 mV), and the window with 8 pF misses its 250 ns row at every corner (439 to 523 ns). Both are pending.
+- With 8 pF the firmware trim's target spreads by 6.3 % over the corners and crossings, and CI checks it at tt only.
+- THD above 100 kHz has no row. It reaches -40 dBc at 500 kHz and -26.5 dBc at 1 MHz.
 - The output stage's block benches load inn with a 150 fF estimate, where the core's measured output is the real load.
 - Q over the supply range at a fixed temperature was not run.
 - The model's THD covers the input stage only, and its wake-up is about twice the transistors'.

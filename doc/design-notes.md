@@ -123,3 +123,25 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 **Plot names in the model decks.** The model deck read its noise spectrum with `setplot noise1` and failed, because every `reset` shifts the plot numbers. It now uses `setplot previous` right after the noise analysis. The deck that sweeps the whole filter over codes first wrote `filter_ac_$code.raw`, which ngspice read as a variable named `code.raw`, the same trap as the trim files. The raw files are named `filter_ac_N` and `model_ac_N`.
 
 **Fault patch context.** After the MIM unit was resized, the int2 capacitor fault's patch no longer applied, and `signoff run` failed the faults check with a rejected hunk. The patch was rewritten against the resized netlist. A change to the capacitor lines must carry the patch with it.
+
+**Maximum step of the adc bench.** The adc bench ran its transients at a 5 ns maximum step and read the overshoot after the kick as 258 mV at ff_hot. The pull-up's edge lasts a few nanoseconds, and the step walked over it. With two samples a side at ff_hot (`signoff sim ... adc --corner ff_hot`, decks at fixed steps) the overshoot at vcm + 0.5 V / vcm - 0.5 V read 304.8 / 224.3 mV at 2 ns, 307.1 / 250.2 at 1 ns, 310.5 / 256.4 at 0.5 ns and 310.9 / 258.7 at 0.25 ns, while the windows stayed within 1.5 ns of 202 / 177 ns. From 1 ns to 0.5 ns the low side still moved by 2.4 %, and from 0.5 to 0.25 ns neither side moved by more than 0.9 %. The bench now runs at 0.5 ns and repeats the first sample of each side at 0.25 ns, and two rows hold the change of the window and of the overshoot within 2 %. The bench was shortened to stay near 50 s at one corner: lp is enabled for 1.1 us before the first sample, because it starts from its operating point and is flat from the first point, there are two samples a side 2 us apart, and the last track phase is cut at 1 us. At the converged step the overshoot is 310.5 mV at ff_hot against its 300 mV row.
+
+| Corner | Step | Window, vcm + 0.5 V / vcm - 0.5 V, ns | Overshoot, vcm + 0.5 V / vcm - 0.5 V, mV |
+|---|---|---|---|
+| tt | 5 ns, old bench | 200.2 / 178.0 | 254.8 / 219.6 |
+| tt | 0.5 ns | 195.5 / 174.7 | 285.7 / 248.8 |
+| tt | 0.25 ns | 195.6 / 174.6 | 285.7 / 250.3 |
+| ss_cold | 5 ns, old bench | 186.8 / 171.3 | 235.8 |
+| ss_cold | 0.5 ns | 184.0 / 167.3 | 243.7 / 232.6 |
+| ss_cold | 0.25 ns | 183.6 / 167.1 | 243.7 / 233.6 |
+| ff_hot | 5 ns, old bench | 204.8 / 180.6 | 258.1 |
+| ff_hot | 0.5 ns | 202.0 / 177.3 | 309.7 / 256.4 |
+| ff_hot | 0.25 ns | 202.1 / 177.6 | 310.9 / 258.2 |
+
+The figures at 0.5 and 0.25 ns are each side's first sample. The old bench printed one overshoot over both sides at ss_cold and ff_hot.
+
+**Swept records and rows with their own settings.** `signoff sim ... thd --corner tt --at ftone=1e6` ran the thd bench three times, because the two vcm rows keep their own `at` and add a run each at every corner and tone. The THD record therefore sets `--at vcm=1.8` as well, which folds them into one run. Without `-j`, signoff sim ran those three runs at once. Every make target of the records passes `-j 2`.
+
+**Capacitances in the records.** The first record code matched swept capacitances with numpy's `isclose` at its default absolute tolerance of 1e-8, so 1 pF and 8 pF counted as one level and the table repeated a row. Levels are now compared by relative tolerance alone, and a pytest case with a missing corner at one capacitance shows it.
+
+**Firmware trim with an 8 pF ADC.** The procedure's track time and target were derived for 2 pF. With 8 pF behind the 500 Ohm switch the adc bench's window is 440 to 523 ns at the three corners (575 ns at ff, 85 C, 3.0 V), so the 0.25 us track time sampled lp before it had recovered from the kick. The constants are now stated per capacitance in `musbiquad/firmware_constants.csv`, which `make firmware-constants` writes, and the bench takes the capacitance as its `cadc` parameter. For 8 pF the track time is 0.75 us and the target 0.2054. The target spreads by 6.3 % over the six runs that follow f0, against 3.4 % for 2 pF, because at ff the samples of lp read 7 to 17 % below the ac ratio (ratio_error_pct of the firmware_trim bench at 8 pF), against 1 to 4 % at tt and ss. A longer track time does not help there. At ff, 85 C, 3.6 V with high passives, 1.5 us read -17.0 % where 0.75 us read -16.9 %, with the held gain within 0.1 % of the ac gain. Halving the tone's amplitude doubled the error to -33 %, so the error is a fixed 20 mV or so of lp's swing while the capacitor is on it, not a share of it. The open-loop follower cannot follow the 2 MHz tone into 8 pF there. At tt the procedure picks code 16 at 0.968 MHz (`signoff sim ... firmware_trim --corner tt --at cadc=8e-12`), within the 5 % of its own row. The target for 8 pF must be derived again with the pin's new driver.
