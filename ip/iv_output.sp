@@ -1,4 +1,4 @@
-.subckt iv_output vdd vss vcm inn replica fb out ibias pd pdb
+.subckt iv_output vdd vss vcm inn replica fb out ibias pd pdb sense drive
 
 * bias from ibias, 1 uA units
 * ratios are set by unit count, because ratios by width mirrored about 25 % low here
@@ -16,8 +16,8 @@ xpdio pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 p
 
 * one-stage ota, weak-inversion pair
 * the inn side pulls the gate down through the nmos mirror, so the loop
-* needs no second stage. l = 4 mirrors keep its gain near 50 dB, which holds
-* the stage's own thd near -60 dBc
+* needs no second stage. a strong-inversion pair slewed faster but lost
+* 10 dB of thd at ss, -40 C, where the gate swings down to 0.2 V
 xin1 mirror_a inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin2 mirror_b vcm tail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlda mirror_a mirror_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,22 +27,27 @@ xcpb gate mirror_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 
 xska sink sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xskb gate sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dominant pole at the gate
-* 0.5 pf straight to vss keeps the output follower's kick to about a seventh on the
-* gate. 0.24 pf through 30 kohm adds a zero near the pole of r_o with the
-* core's capacitance at inn, for 50 deg or more at every corner
-xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* dominant pole at the gate, with a zero through 90 kohm near the pole of r_o
+* and the core's output capacitance at inn. the pin follower's gate-bulk
+* capacitance (about 140 fF while the adc's kick cuts it off) then moves the
+* gate by a seventh of the kick
+xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrg1 gate rg1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.69 l=20
-xrg3 rg2 cgz vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcgz cgz vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrg9 rg8 cgz vss sky130_fd_pr__res_high_po w=0.69 l=20
+xcgz cgz vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * replica follower, which alone closes the loop through r_o
 * a flipped follower holds its current at 0.5 uA whatever r_o draws, so its
-* vsg matches the output follower's, whose load is only capacitive.
+* vsg matches the pin's follower, whose current the driver below holds too.
 * the 7.5 uA pull-up covers the 5.6 uA that r_o takes at vcm + 0.5 V with
-* low resistors, plus the replica. with 7 uA the sink under it cut off after
-* a kick at ss, -40 C with low passives, and lp took 340 ns to settle
+* low resistors, plus the replica
 xrep x gate replica replica sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrb x ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrm replica x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,34 +60,47 @@ xrp6 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 xrp7 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp8 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output follower, eleven times the replica at eleven times its current
-* the adc's kick lands here, outside the loop, so the ota does not wind up.
-* 5.5 uA puts its pole with 2 pF near 12 mhz. narrower gives less kick on
-* the gate, but lifts the output floor past 1.2 V at ss, -40 C
-xfol sense gate out out sky130_fd_pr__pfet_g5v0d10v5 w=110 l=0.5 ad=15.95 as=15.95 pd=111 ps=111
-xsrc1 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc2 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc3 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc4 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc5 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc6 out pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pin driver: follower held at 3 uA by a class-ab shunt loop
+* six times the replica at six times its current, so lp sits at the replica's level
+xfol cas gate out out sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* cascode with its gate at vss, so the follower's drain stays near 0.8 V while
+* drive moves with the load. without it the follower's vsg followed its drain
+* (dibl at l = 0.5) and 100 kohm to vdd shifted lp by 5.1 mV at ff_hot
+xcas sense vss cas out sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* the follower's drain current is compared with 4 uA less the 1 uA that the
+* class-ab control takes from pull, so any difference moves drive
+xsk1 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk2 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk3 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk4 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrc pull pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floating class-ab control between the shunt gates
+xfn pull stackn drive vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp drive stackp pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shunts, 3 uA and 6 uA at rest. the pull-up carries the follower's 3 uA as well,
+* and its width gives the milliamperes that recharge the adc's capacitor.
+* the wide sink keeps drive low, for the follower's cascode at ss, -40 C
+xmn out drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmp out pull vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* the adc's kick pulls pull down through this capacitor before drive has moved.
+* larger recovers an 8 pF adc sooner but injects more of the pin's swing into pull
+xcpull pull out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* dominant pole of the shunt loop at drive, resistive above 0.8 MHz
+* 9.8 pF keeps 50 deg or more with 10 pF held on the pin. a miller capacitor to
+* the pin instead takes its current from the follower on every swing
+xrz1 drive rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
+xrz2 rz1 cz vss sky130_fd_pr__res_high_po w=0.69 l=20
+xcz cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* pull-up switched on while the output follower starves
-* short compares a third of the follower's current with 0.33 uA. the diode
-* pair caps its swing at two nmos vgs, so that it turns the pull-up off
-* within nanoseconds once the follower conducts again
-xsense sense sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcopy short sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xthr short pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzc1 short short zmid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzc2 zmid zmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xzi pullg short vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* an inverter rather than a pbias source, because pullg's 3.3 V swing coupled
-* into pbias and left a 60 ns tail on every pmos source
-xzp pullg short vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpu out pullg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the kick itself pulls pullg down before the comparator has moved
-xcff pullg out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* class-ab bias, two diode stacks of 0.5 uA
+* each stack is a copy of its shunt and of its floating device, which sets
+* the shunts' rest currents by the width ratios 36/6 and 60/5
+xnfeed stackn pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn2 stackn stackn stackn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn1 stackn1 stackn1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpfeed stackp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp2 stackp stackp stackp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp1 stackp1 stackp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * feedback resistor, 10 units
 xro1 fb ro1 vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -102,7 +120,7 @@ xoffb ibias pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xoffp pbias pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffg gate pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffx x pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffs short pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffu pullg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn drive pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffu pull pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends iv_output

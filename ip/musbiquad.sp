@@ -6,8 +6,8 @@ xinput vdd vss in vcm x1a x1b taila tailb pdb vi_stage
 
 xcore vdd vss pd pdb vcn vcp x1a x2a x1b x2b lpi bpi core
 
-xoutlp vdd vss vcm lpi lpfb lpfb lp iblp pd pdb iv_output
-xoutbp vdd vss vcm bpi bpfb bpfb bp ibbp pd pdb iv_output
+xoutlp vdd vss vcm lpi lpfb lpfb lp iblp pd pdb lpdrive lpdrive iv_output
+xoutbp vdd vss vcm bpi bpfb bpfb bp ibbp pd pdb bpdrive bpdrive iv_output
 
 * wiring between blocks, estimated
 cwpd pd vss 100f

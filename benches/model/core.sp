@@ -13,8 +13,8 @@ xinput vdd 0 in vcm x1a x1b taila tailb pdb vi_stage
 xcore vdd 0 pd pdb vcn vcp x1a x2a x1b x2b lpi bpi core
 
 * output stages closed on their own, as loads of the bias lines only
-xoutlp vdd 0 vcm lpload lpfb lpfb lpout iblp pd pdb iv_output
-xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb iv_output
+xoutlp vdd 0 vcm lpload lpfb lpfb lpout iblp pd pdb lpdrive lpdrive iv_output
+xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb bpdrive bpdrive iv_output
 clpout lpout 0 2p
 cbpout bpout 0 2p
 

@@ -9,8 +9,8 @@ rin src in 1k
 xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
 + x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
 xinput vdd 0 in vcm x1a x1b taila tailb pdb vi_stage
-xoutlp vdd 0 vcm lpload lpfb lpfb lpout iblp pd pdb iv_output
-xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb iv_output
+xoutlp vdd 0 vcm lpload lpfb lpfb lpout iblp pd pdb lpdrive lpdrive iv_output
+xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb bpdrive bpdrive iv_output
 clpout lpout 0 2p
 cbpout bpout 0 2p
 

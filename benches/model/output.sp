@@ -9,8 +9,8 @@ istep 0 lpi dc 0 pulse(0 0 0 1n 1n 1 2)
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
 + x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
-xoutlp vdd 0 vcm lpi lpfb lpfb lp iblp pd pdb iv_output
-xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb iv_output
+xoutlp vdd 0 vcm lpi lpfb lpfb lp iblp pd pdb lpdrive lpdrive iv_output
+xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb bpdrive bpdrive iv_output
 clp lp 0 2p
 iprobe 0 lp dc 0 ac 0
 cbpout bpout 0 2p

@@ -7,8 +7,8 @@ itest 0 lpi dc {current}
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 pd pdb
 + x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
-xoutlp vdd 0 vcm lpi lpfb lpfb lp iblp pd pdb iv_output
-xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb iv_output
+xoutlp vdd 0 vcm lpi lpfb lpfb lp iblp pd pdb lpdrive lpdrive iv_output
+xoutbp vdd 0 vcm bpload bpfb bpfb bpout ibbp pd pdb bpdrive bpdrive iv_output
 clp lp 0 2p
 cbpout bpout 0 2p
 
