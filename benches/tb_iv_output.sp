@@ -1,31 +1,59 @@
-tb_iv_output: supply, output floor, transimpedance, thd and power-down of one output stage
+tb_iv_output: supply, output floor, distortion, resistive loads and power-down of one output stage
 
+* the stage on its own supply, so that its current is read alone
 vsup vdd 0 {vdd}
-vref vcm 0 {vcm}
-vpd pd 0 dc 0
-vpdb pdb 0 dc {vdd}
-iref vdd ibias dc 5u
-xdut vdd 0 vcm inn fb fb out ibias pd pdb iv_output
+vcore vddc 0 {vdd}
+vvcm vcm 0 {vcm}
+iref iref 0 5u
+ven en 0 {vdd}
 
-* adc sampling capacitor
+* code 16, input at vcm through the 1 kohm source
+vcode4 code4 0 {vdd}
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+rin vcm in 1k
+
+* the filter at rest around the stage: the core's lp output loads inn and
+* bias_dac feeds ibias, as in the top level
+xbias vddc 0 iref en code4 code3 code2 code1 code0 pd pdb
++ x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
+xinput vddc 0 in vcm x1a x1b taila tailb pdb vi_stage
+xcore vddc 0 pd pdb vcn vcp x1a x2a x1b x2b inn bpi core
+xoutbp vddc 0 vcm bpi bpfb bpfb bp ibbp pd pdb bpdrive bpdrive iv_output
+cbp bp 0 2p
+xdut vdd 0 vcm inn fb fb out iblp pd pdb drive drive iv_output
+
+* wiring between blocks, as in the top level
+cwpd pd 0 100f
+cwpdb pdb 0 100f
+cwtaila taila 0 20f
+cwtailb tailb 0 20f
+cwvcn vcn 0 50f
+cwvcp vcp 0 50f
+
+* held load on the pin, and 100 kohm to either rail, open until switched in
 cload out 0 2p
-* estimate of the summer output mirrors and wiring at inn
-cinn inn 0 150f
-iin 0 inn dc 0 ac 1 sin(0 5u 100k)
+rlow out 0 1e12
+rhigh out vdd 1e12
+iin 0 inn dc 0 ac 1 sin(0 0 100k)
+iload out 0 dc 0
 
 .control
-save out inn vcm vdd xdut.gate vsup#branch
+save out inn fb vcm xdut.gate vsup#branch
 
 * supply at rest, from the end of a transient
-* the 5 uA bias current is subtracted, because bias_dac draws it
-alter @iin[sin] = [ 0 0 100k ]
 tran 10n 10u
 meas tran supply_a avg i(vsup) from=8u to=10u
-let supply_ua = -supply_a*1e6 - 5
+let supply_ua = -supply_a*1e6
 let out_rest = v(out)[length(v(out))-1]
+let inn_rest = v(inn)[length(v(inn))-1]
 let offset_mv = 1000*(out_rest - v(vcm)[0])
+let inn_mv = 1000*(inn_rest - v(vcm)[0])
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
+echo "inn_mv = $&inn_mv"
 if abs(offset_mv) > 50
   echo "tb_iv_output: output not at vcm at rest"
   quit 1
@@ -33,8 +61,11 @@ end
 
 * output floor: input current that pulls out down until the follower's gate reaches 0.1 V
 op
-let vdd_now = v(vdd)
-set vdd_value = $&vdd_now
+let inn_op_mv = 1000*(v(inn) - v(vcm))
+if abs(inn_op_mv) > 50
+  echo "tb_iv_output: operating point of the core off vcm"
+  quit 1
+end
 dc iin 0 20u 0.1u
 let out_low = v(vcm)[0] - 0.5
 let out_floor = -1
@@ -64,11 +95,14 @@ op
 let rt = ($out_dc - v(out))/5u
 let i_hi = ($out_dc - v(vcm) - 0.5)/rt
 let i_lo = ($out_dc - v(vcm) + 0.5)/rt
+let i_pk = 0.5/rt
 set ilist = ( 0 $&i_hi $&i_lo )
+set ipeak = $&i_pk
+let zt_kohm = rt/1e3
+set zt_value = $&zt_kohm
 set bwlist = ( )
-set peaklist = ( )
 set laglist = ( )
-set zlist = ( )
+set peaklist = ( )
 
 * transimpedance: bandwidth, peaking and phase lag at 1 MHz against 10 kHz
 foreach iset $ilist
@@ -78,7 +112,6 @@ foreach iset $ilist
   let zt_db = db(v(out))
   let zt_ph = 180/pi*cph(-v(out))
   let zt_ref = zt_db[0]
-  let zt_k = mag(v(out)[0])/1e3
   let bw = -1
   let ph_10k = 1e9
   let ph_1m = 1e9
@@ -99,41 +132,127 @@ foreach iset $ilist
   set bwlist = ( $bwlist $&bw_m )
   set peaklist = ( $peaklist $&peak )
   set laglist = ( $laglist $&lag )
-  set zlist = ( $zlist $&zt_k )
 end
-
-if $#laglist <> 3
-  echo "tb_iv_output: transimpedance sweep incomplete"
-  quit 1
-end
-let bws = vector(3)
-let bws[0] = $bwlist[1]
-let bws[1] = $bwlist[2]
-let bws[2] = $bwlist[3]
-let peaks = vector(3)
-let peaks[0] = $peaklist[1]
-let peaks[1] = $peaklist[2]
-let peaks[2] = $peaklist[3]
-let lags = vector(3)
-let lags[0] = $laglist[1]
-let lags[1] = $laglist[2]
-let lags[2] = $laglist[3]
-let bw_mhz = vecmin(bws)
-let zt_peak_db = vecmax(peaks)
-let lag_1m_deg = vecmax(lags)
-echo "bw_mhz = $&bw_mhz"
-echo "zt_kohm = $zlist[1]"
-echo "zt_peak_db = $&zt_peak_db"
-echo "lag_1m_deg = $&lag_1m_deg"
+echo "zt_kohm = $zt_value"
+echo "bw_mid_mhz = $bwlist[1]"
+echo "zt_peak_mid_db = $peaklist[1]"
 echo "lag_mid_deg = $laglist[1]"
 echo "lag_hi_deg = $laglist[2]"
 echo "lag_lo_deg = $laglist[3]"
 
+* largest dc load within 5 mV of the unloaded level, at each level, both ways.
+* the sweeps step by 1 uA from 0, so a point's index is its load in uA, and a
+* load beyond the 100 uA sweep reads as 100 uA
+set srclist = ( )
+set snklist = ( )
+foreach iset $ilist
+  alter @iin[dc] = $iset
+  alter @iload[dc] = 0
+  foreach way 1 -1
+    if $way = 1
+      dc iload 0 100u 1u
+    else
+      dc iload 0 -100u -1u
+    end
+    let shift = abs(v(out) - v(out)[0])
+    let limit_ua = 100
+    let found = 0
+    let k = 0
+    while k < length(shift)
+      if found = 0
+        if shift[k] > 5m
+          let limit_ua = k - 1
+          let found = 1
+        end
+      end
+      let k = k + 1
+    end
+    if $way = 1
+      set srclist = ( $srclist $&limit_ua )
+    else
+      set snklist = ( $snklist $&limit_ua )
+    end
+  end
+end
+let srcs = vector(3)
+let snks = vector(3)
+let k = 0
+foreach value $srclist
+  let srcs[k] = $value
+  let k = k + 1
+end
+let k = 0
+foreach value $snklist
+  let snks[k] = $value
+  let k = k + 1
+end
+let load_source_ua = vecmin(srcs)
+let load_sink_ua = vecmin(snks)
+echo "load_source_ua = $&load_source_ua"
+echo "load_sink_ua = $&load_sink_ua"
+alter @iload[dc] = 0
+
+* 100 kohm to vss, then to vdd: the pin's ripple over its last microsecond and
+* its shift from the unloaded level, at each level
+set ripplelist = ( )
+set shiftlist = ( )
+foreach iset $ilist
+  alter @iin[dc] = $iset
+  alter @iin[sin] = [ $iset 0 100k ]
+  alter rlow 1e12
+  alter rhigh 1e12
+  tran 2n 3u 0 2n
+  meas tran free_avg avg v(out) from=2u to=3u
+  set free_v = $&free_avg
+  foreach side low high
+    alter rlow 1e12
+    alter rhigh 1e12
+    alter r$side 100k
+    tran 2n 3u 0 2n
+    meas tran out_max max v(out) from=2u to=3u
+    meas tran out_min min v(out) from=2u to=3u
+    meas tran out_avg avg v(out) from=2u to=3u
+    let ripple = 1000*(out_max - out_min)
+    let shift = 1000*abs(out_avg - $free_v)
+    set ripplelist = ( $ripplelist $&ripple )
+    set shiftlist = ( $shiftlist $&shift )
+  end
+end
+alter rlow 1e12
+alter rhigh 1e12
+if $#shiftlist <> 6
+  echo "tb_iv_output: resistive load runs incomplete"
+  quit 1
+end
+let ripples = vector(6)
+let shifts = vector(6)
+let k = 0
+foreach value $ripplelist
+  let ripples[k] = $value
+  let k = k + 1
+end
+let k = 0
+foreach value $shiftlist
+  let shifts[k] = $value
+  let k = k + 1
+end
+let load_ripple_mv = vecmax(ripples)
+let load_shift_mv = vecmax(shifts)
+echo "load_ripple_mv = $&load_ripple_mv"
+echo "load_shift_mv = $&load_shift_mv"
+echo "shift_low_mid_mv = $shiftlist[1]"
+echo "shift_high_mid_mv = $shiftlist[2]"
+echo "shift_low_hi_mv = $shiftlist[3]"
+echo "shift_high_hi_mv = $shiftlist[4]"
+echo "shift_low_lo_mv = $shiftlist[5]"
+echo "shift_high_lo_mv = $shiftlist[6]"
+
 * 5 uA peak at 100 kHz (1 Vpp at out), five periods to settle, five analysed
 alter @iin[dc] = 0
+alter @iload[dc] = 0
 alter @iin[sin] = [ 0 5u 100k ]
 tran 5n 100u 0 5n
-linearize out xdut.gate
+linearize out
 let first = 10000
 let last = 19999
 let tw = time[first,last]
@@ -152,15 +271,44 @@ while k < 10
 end
 let thd_dbc = 10*log10(hsum)-20*log10(h1)
 let out_pk_v = h1
-let vgate_min_v = vecmin(v(xdut.gate)[first,last])
 echo "thd_dbc = $&thd_dbc"
 echo "out_pk_v = $&out_pk_v"
-echo "vgate_min_v = $&vgate_min_v"
 
-* power-down, bias current off with it
-alter @vpd[dc] = $vdd_value
-alter @vpdb[dc] = 0
-alter @iref[dc] = 0
+* 1 Vpp at the pin at 1 MHz, 2 pF and then 8 pF held, four periods to settle, four analysed.
+* 0.5 ns maximum step
+alter @iin[sin] = [ 0 $ipeak 1meg ]
+foreach held 2p 8p
+  alter cload $held
+  tran 0.5n 8u 0 0.5n
+  linearize out
+  let first = 8000
+  let last = 15999
+  let tw = time[first,last]
+  let vo = v(out)[first,last]
+  let w0 = 2*pi*1e6
+  let a1 = 2*mean(vo*cos(w0*tw))
+  let b1 = 2*mean(vo*sin(w0*tw))
+  let h1 = sqrt(a1^2 + b1^2)
+  let hsum = 0
+  let k = 2
+  while k < 10
+    let ak = 2*mean(vo*cos(k*w0*tw))
+    let bk = 2*mean(vo*sin(k*w0*tw))
+    let hsum = hsum + ak^2 + bk^2
+    let k = k + 1
+  end
+  let thd_1mhz = 10*log10(hsum)-20*log10(h1)
+  set thd_$held = $&thd_1mhz
+  set pk_$held = $&h1
+end
+echo "thd_1mhz_dbc = $thd_2p"
+echo "thd_1mhz_8p_dbc = $thd_8p"
+echo "out_pk_1mhz_v = $pk_2p"
+echo "out_pk_1mhz_8p_v = $pk_8p"
+alter cload 2p
+
+* power-down through bias_dac, as en does it in the filter
+alter @ven[dc] = 0
 alter @iin[sin] = [ 0 0 100k ]
 tran 10n 10u
 meas tran off_a avg i(vsup) from=8u to=10u
