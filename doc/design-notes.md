@@ -76,6 +76,20 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Wake-up stretch with the new stage.** The 2 us stretch was read from the wake bench at tt: lp follows the core's start-up, which takes it to vdd between 2 and 3 us before it settles at 3.2 us, and the output stage tracks within its own 200 ns. The stretch needs the core's capacitor nodes precharged, which is a change to the drawn core, so it stays unmet at 3.18 / 3.45 / 3.84 us (ff_hot / tt / ss_cold).
 
+**Pin driver with a class-AB shunt loop (kept).** The pin follower (60/0.5 at 3 uA, six times the replica at six times its current) now has its drain current held constant by a local loop, so its vsg no longer follows the load. Its drain current, through a cascode whose gate is at vss, meets a 4 uA sink at drive. Any difference moves drive, which is the gate of a 36/0.5 NMOS shunt on the pin and, through a floating class-AB control (an NMOS and a PMOS between drive and pull, biased from two 0.5 uA diode stacks), the gate of a 60/0.5 PMOS pull-up. At rest the shunt carries 3 uA and the pull-up 6 uA, and both follow the load smoothly in either direction, with no device switched on or off. A 9.8 pF capacitor behind 20 kOhm at drive sets the loop's dominant pole, and 0.1 pF from the pin to pull lets the adc's kick turn the pull-up on before drive has moved. The transimpedance loop still closes through the replica, so the kick stays out of it. The stage draws 21.5 / 20.3 / 22.7 uA at tt / ss_cold / ff_hot (output_stage bench, now with the filter at rest around it), against 19.3 / 19.0 / 19.6 uA before, and the whole filter 260.0 uA at tt at the code that trim picks (17). The shunt loop keeps 46.4 deg or more with 10 pF held, 61.0 deg with the adc behind its switch and 90 deg with 0.1 pF, and the transimpedance loop 69.2 deg or more (ivloop, lowest over vcm and vcm +/- 0.5 V at the three corners).
+
+**Transimpedance loop at 1 MHz.** With no load on the pin, the third-landing stage put -23.6 dBc on the replica for 1 Vpp at 1 MHz, because its 2.25 uA tail slewed the 0.75 pF gate at 3 V/us where the tone needs 3.14 V/us. Six uA of tail gave -54.5 dBc but cost 8 uA of supply. A strong-inversion pair (2/4) with a third of the gate capacitance gave -56.7 dBc at the same crossover and no extra current. That gate, however, let the pin follower's gate-bulk capacitance (about 140 fF while the kick cuts it off) move it by a third of the kick, and the adc window at tt went to 322 ns. With 0.85 pF on the gate, a 3/4 pair and a 3.25 uA tail, the stage's own THD at 100 kHz fell to -48.0 dBc at ss_cold against -55 dBc: the gate swings down to 0.2 V there, where the nmos mirror under it leaves saturation, and the lower loop gain of the strong-inversion pair no longer hides it. The kept stage has the original weak-inversion pair and 2.25 uA tail, with 0.65 pF plus 0.2 pF behind 90 kOhm on the gate (-57.5 dBc at ss_cold in a scratch run). Its gate slews at 2.6 V/us, so the transimpedance loop itself still limits the 1 MHz rows.
+
+**Attempt 1, Miller capacitors from the shunt gates to the pin.** 0.29 pF from drive and from pull to the pin gave lp -25.8 dBc at 1 MHz with 2 pF held (scratch run at tt). A Miller capacitor on a node whose far side swings 1 Vpp draws 0.9 uA at 1 MHz, and in a follower that current comes out of the follower's own 2 uA. A grounded capacitor at drive draws little, because drive moves only about 100 mV over the load range.
+
+**Attempt 2, the doublet at drive against the adc window.** The shunt loop has two poles that move with the load: drive, and the pin with its capacitance over the follower's gm (1.4 MHz with 10 pF). A grounded RC at drive keeps 45 deg with 10 pF only while its zero lies well below the loop's crossover (5 MHz), and the closed loop then keeps a slow pole at that zero. After a kick the charge left on the RC decays with its time constant: with 5 pF behind 20 kOhm the 2 pF window was 322 ns, with a tail of 3 mV at 200 ns while gate and drive had already settled. Shorter time constants (2.45 pF, or 10 kOhm) cut the tail but fell to 17 to 34 deg with 10 pF and rang longer, so the 8 pF window stayed at 390 to 800 ns over six variants at tt. A 60/0.5 pull-up with 0.1 pF to pull brings the 2 pF window to 84 ns at tt, because the pin is back within 40 mV before drive has moved. The 8 pF window is still set by the tail (about 600 ns at tt, scratch copy of the adc deck), and it misses its 250 ns row.
+
+**Attempt 3, held-load distortion at 1 MHz.** With 8 pF held, the tone takes 25 uA peak, and the class-AB shunts need drive to swing about 100 mV. Through the RC at drive that costs the follower C·dV/dt, about 3 uA with 5 pF, so its current ran from 0.1 to 5.8 uA and lp was at -21.6 dBc (-40.4 dBc with 2 pF). A 1.6 pF RC gave -39.5 dBc with 8 pF but 32 deg with 10 pF held. The larger gate capacitance that the kick needs also slows the gate at 1 MHz. The kept stage gives -23.7 / -20.9 / -25.9 dBc with 2 pF and -13.3 / -18.2 / -11.3 dBc with 8 pF at tt / ss_cold / ff_hot, against -50 and -46 dBc, and both rows stay open. The replica alone is at -23.3 dBc at tt, so the slewing gate limits the 2 pF figure as much as the driver does. Halving the 0.5 ns step moved neither figure by 0.01 dB.
+
+**Resistive loads and the follower's drain.** Without the cascode, 100 kOhm from the pin to vdd at out = vcm - 0.5 V shifted lp by 5.1 mV at ff_hot (4.0 mV at tt). drive rose by 137 mV to let the shunt sink 23 uA, and the follower's vsg rose with its drain voltage (drain-induced barrier lowering at L = 0.5) although the loop held its current within 1 %. With the cascode the worst shift is 0.61 mV and the pin is still (output_stage bench), and the pin holds within 5 mV of its unloaded level up to 100 uA either way at every level and corner. The cascode's 0.8 V at the follower's drain puts lp about 10 mV above the replica, and lp sits 13.0 mV above vcm at tt (ac bench) against 9.9 mV before.
+
+**The adc window with lp at vcm - 0.5 V.** The kept stage gives 132 ns with lp at vcm + 0.5 V but 309 ns at vcm - 0.5 V (adc bench, tt), against 250 ns. The pin is back within 15 mV after 40 ns, and then the RC at drive leaves a tail of 1.5 mV at 130 ns that decays with its own 200 ns. 7.2 pF instead of 9.8 pF gave 272 ns but 44.6 deg with 10 pF held at ss_cold, and 30 kOhm instead of 20 kOhm gave 88 ns but 37 to 38 deg (scratch runs). Both would break the locked margin row, so the window row stays open. With an 8 pF sampling capacitor (a copy of the adc deck) the windows are 616 ns and 230 ns. A 0.5 ns maximum step moves the windows and the 36 mV overshoot by under 3 % against the bench's 5 ns. The filter's f0 at code 16 moves from 0.968 to 0.975 MHz, Q from 0.707 to 0.715, and wake-up at tt from 3.45 to 4.83 us, because the RC at drive charges with the core.
+
 ## Verilog-A model
 
 The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
