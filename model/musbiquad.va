@@ -15,6 +15,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // states, and supply_lag, ripple and ripple_rate the supply term's three states.
     electrical bias, sensed, input_current, core_input, band, low, lp_current, bp_current;
     electrical lp_drive, bp_drive, lp_rate, bp_rate, supply_lag, ripple, ripple_rate;
+    electrical lp_shunt, bp_shunt, lp_class, bp_class;
 
     // loop at code_ref, f0 = 1 mhz and q = 0.707
     parameter real tau1 = 112.54e-9 from (0:inf);
@@ -46,19 +47,36 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     // outputs
     parameter real vos = 0;
     parameter real vos_bp = 0;
-    // the output follower's own output resistance, near 1/gm at its bias
-    parameter real r_o = 6e3 from (0:inf);
     parameter real r_off = 1e9 from (0:inf);
     parameter real v_off = 0;
 
-    // output current limits and recovery
-    parameter real slew_rate = 3e6 from (0:inf);
-    parameter real kick_share = 0.1 from [0:1);
-    parameter real i_source = 10e-6 from (0:inf);
-    parameter real source_headroom = 0.1;
-    parameter real source_knee = 0.1 from (0:inf);
-    parameter real k_sink = 10e-3 from [0:inf);
+    // pin driver: a follower whose current a shunt loop holds. the pin's
+    // impedance is (r_dc + r_follow s tau_shunt)/(1 + s tau_shunt) beside c_pin
+    parameter real r_dc = 20 from (0:inf);
+    parameter real r_follow = 3e3 from (0:inf);
+    parameter real tau_shunt = 200e-9 from (0:inf);
+    parameter real c_pin = 0.3e-12 from [0:inf);
+    // the driver's class-ab current i_class: the follower's current can fall
+    // by at most i_class, and the drive's current grows as i_class sinh(drive/i_class).
+    // it is set apart at the pin's two levels v_class_low and v_class_high,
+    // and taken between them on a log scale by the replica level
+    parameter real i_class_low = 3e-6 from (0:inf);
+    parameter real i_class_high = 3e-6 from (0:inf);
+    parameter real v_class_low = 1.3;
+    parameter real v_class_high = 2.3;
+
+    // class-ab limits: the pull-up delivers i_pull (1 - exp(-(vdd - pull_headroom - v)/pull_knee)),
+    // the shunt sinks k_sink d^2/(1 + d/v_sink_sat) with d = v - v_sink
+    parameter real i_pull = 10e-3 from (0:inf);
+    parameter real pull_headroom = 0;
+    parameter real pull_knee = 1 from (0:inf);
+    parameter real k_sink = 10e-3 from (0:inf);
     parameter real v_sink = 0.85;
+    parameter real v_sink_sat = 0.5 from (0:inf);
+
+    // replica loop's slew and the adc's kick on it
+    parameter real slew_rate = 3e6 from (0:inf);
+    parameter real kick_share = 0.05 from [0:1);
 
     // supply term, lp per volt of vdd away from vdd_ref:
     // (1 + tau_zero s)/(1 + tau_pole s) (b0 + b1 s + b2 s^2)/(1 + a1 s + a2 s^2)
@@ -70,6 +88,9 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real supply_b2 = 0;
     parameter real supply_a1 = 1e-9 from (0:inf);
     parameter real supply_a2 = 1e-18 from (0:inf);
+    // the output stage's own, a current g_supply + s c_supply per volt into each pin
+    parameter real g_supply = 0;
+    parameter real c_supply = 0;
 
     // noise, near the transistors' 0.8 mv rms on lp from 1 khz to 2 mhz
     parameter real vn_white = 4.4e-13 from [0:inf);
@@ -87,7 +108,9 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real r_ref = 200e3 from (0:inf);
 
     real half, enable, awake, core_threshold, core_width, code, speed, vd, drive, lp_target, bp_target, ripple_input, supply_scale, supply_drive;
-    real source_top, drive_top, wall, loop_scale, lp_input, bp_input;
+    real pull_top, drive_top, wall, loop_scale, lp_input, bp_input;
+    real lp_class_current, bp_class_current, lp_scale, bp_scale, lp_error, bp_error, lp_given, bp_given;
+    real lp_pull, bp_pull, lp_sink, bp_sink, lp_top, bp_top, lp_bottom, bp_bottom, lp_delivered, bp_delivered;
 
     // soft max(x, 0) of width w, written so that exp cannot overflow
     analog function real ramp;
@@ -119,18 +142,22 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         limited = clip(x, low, high, w) + 1e-6 * x;
     endfunction
 
-    // current that a pull-up with its top at top delivers at v
-    analog function real source_limit;
+    // current that the pull-up with its top at top delivers at v
+    analog function real pull_limit;
         input v, top, current, knee, w;
         real v, top, current, knee, w;
-        source_limit = current * (1 - exp(-ramp(top - v, w) / knee));
+        pull_limit = current * (1 - exp(-ramp(top - v, w) / knee));
     endfunction
 
-    // current that the follower sinks at v
+    // current that the shunt sinks at v, square law with velocity saturation
     analog function real sink_limit;
-        input v, threshold, k, w;
-        real v, threshold, k, w;
-        sink_limit = k * pow(ramp(v - threshold, w), 2);
+        input v, threshold, k, saturation, w;
+        real v, threshold, k, saturation, w;
+        real overdrive;
+        begin
+            overdrive = ramp(v - threshold, w);
+            sink_limit = k * overdrive * overdrive / (1 + overdrive / saturation);
+        end
     endfunction
 
     analog function real level;
@@ -206,15 +233,13 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         bp_target = V(vcm, vss) + vos_bp + r_out * V(bp_current) / 100e3;
 
         // output stages: a loop that brings the replica level to the target,
-        // slewing at slew_rate, and a follower outside it that drives the pin,
-        // limited by the pull-up and by what the follower sinks. the pin's fall
+        // slewing at slew_rate, and a pin driver outside it. the pin's fall
         // under the adc's kick reaches the loop only through the follower's
         // gate, as kick_share of the pin's step against the replica.
         // powered down, the replica level follows the pin and the pin is left
         // open, and the loop wakes with the bias.
         // the loop's rails are ten times as stiff as the loop
         wall = 10;
-        source_top = V(vdd, vss) - source_headroom;
         drive_top = V(vdd, vss);
         loop_scale = sqrt(loop_a2);
         lp_input = V(bias) * lp_target + (1 - V(bias)) * V(lp, vss);
@@ -231,16 +256,53 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         I(bp_rate) <+ loop_a2 / loop_scale * ddt(V(bp_rate)) + loop_a1 / loop_scale * V(bp_rate)
             + V(bp_drive) - bp_input;
 
-        I(lp, vss) <+ -V(bias) * limited((V(lp_drive) - V(lp, vss)) / r_o,
-                                      -sink_limit(V(lp, vss), v_sink, k_sink, 0.02),
-                                      source_limit(V(lp, vss), source_top, i_source, source_knee, 0.02),
-                                      0.01 * i_source)
-                      + (V(lp, vss) - v_off) / r_off;
-        I(bp, vss) <+ -V(bias) * limited((V(bp_drive) - V(bp, vss)) / r_o,
-                                      -sink_limit(V(bp, vss), v_sink, k_sink, 0.02),
-                                      source_limit(V(bp, vss), source_top, i_source, source_knee, 0.02),
-                                      0.01 * i_source)
-                      + (V(bp, vss) - v_off) / r_off;
+        // pin drivers. the drive is the pin's drop below the replica level
+        // less r_dc times the shunt's current, and the pin gets
+        // i_class sinh(drive/i_class), whose rails are where this reaches the
+        // class-ab limits. the shunt integrates the follower's share over
+        // tau_shunt, a share that can fall by at most i_class and rises
+        // exponentially, as a follower in weak inversion does. drive and shunt
+        // are held as current times r_follow, so that they read in volts.
+        // the drive over i_class is a node of its own, because newton judges
+        // convergence by node voltages: the pin alone, within its 2 mV
+        // tolerance, can be far from the current that the drive asks for
+        pull_top = V(vdd, vss) - pull_headroom;
+
+        lp_class_current = exp(ln(i_class_low) + (ln(i_class_high) - ln(i_class_low))
+            * clip((V(lp_drive) - v_class_low) / (v_class_high - v_class_low), 0, 1, 0.02));
+        lp_scale = r_follow * lp_class_current;
+        lp_pull = pull_limit(V(lp, vss), pull_top, i_pull, pull_knee, 0.02);
+        lp_sink = sink_limit(V(lp, vss), v_sink, k_sink, v_sink_sat, 0.02);
+        lp_top = lp_scale * asinh(lp_pull / lp_class_current);
+        lp_bottom = -lp_scale * asinh(lp_sink / lp_class_current);
+        lp_error = V(lp_drive) - r_dc / r_follow * V(lp_shunt) - V(lp, vss);
+        lp_given = lp_scale * (1 - exp(-clip(lp_error / lp_scale, -20, 20, 0.05)));
+        I(lp_shunt) <+ tau_shunt * ddt(V(lp_shunt)) - V(bias) * lp_given + (1 - V(bias)) * V(lp_shunt)
+            + (ramp(V(lp_shunt) - lp_top, 0.05 * lp_scale) - ramp(lp_bottom - V(lp_shunt), 0.05 * lp_scale)) * wall;
+        I(lp_class) <+ V(lp_class) - clip(lp_error + V(lp_shunt), lp_bottom, lp_top, 0.05 * lp_scale)
+            / lp_scale;
+        lp_delivered = lp_class_current * sinh(clip(V(lp_class), lp_bottom / lp_scale - 1, lp_top / lp_scale + 1, 0.05));
+        I(lp, vss) <+ -V(bias) * limited(lp_delivered, -lp_sink, lp_pull, 0.01 * lp_class_current)
+                      + (V(lp, vss) - v_off) / r_off + c_pin * ddt(V(lp, vss))
+                      - V(bias) * (g_supply * (V(vdd, vss) - vdd_ref) + c_supply * ddt(V(vdd, vss)));
+
+        bp_class_current = exp(ln(i_class_low) + (ln(i_class_high) - ln(i_class_low))
+            * clip((V(bp_drive) - v_class_low) / (v_class_high - v_class_low), 0, 1, 0.02));
+        bp_scale = r_follow * bp_class_current;
+        bp_pull = pull_limit(V(bp, vss), pull_top, i_pull, pull_knee, 0.02);
+        bp_sink = sink_limit(V(bp, vss), v_sink, k_sink, v_sink_sat, 0.02);
+        bp_top = bp_scale * asinh(bp_pull / bp_class_current);
+        bp_bottom = -bp_scale * asinh(bp_sink / bp_class_current);
+        bp_error = V(bp_drive) - r_dc / r_follow * V(bp_shunt) - V(bp, vss);
+        bp_given = bp_scale * (1 - exp(-clip(bp_error / bp_scale, -20, 20, 0.05)));
+        I(bp_shunt) <+ tau_shunt * ddt(V(bp_shunt)) - V(bias) * bp_given + (1 - V(bias)) * V(bp_shunt)
+            + (ramp(V(bp_shunt) - bp_top, 0.05 * bp_scale) - ramp(bp_bottom - V(bp_shunt), 0.05 * bp_scale)) * wall;
+        I(bp_class) <+ V(bp_class) - clip(bp_error + V(bp_shunt), bp_bottom, bp_top, 0.05 * bp_scale)
+            / bp_scale;
+        bp_delivered = bp_class_current * sinh(clip(V(bp_class), bp_bottom / bp_scale - 1, bp_top / bp_scale + 1, 0.05));
+        I(bp, vss) <+ -V(bias) * limited(bp_delivered, -bp_sink, bp_pull, 0.01 * bp_class_current)
+                      + (V(bp, vss) - v_off) / r_off + c_pin * ddt(V(bp, vss))
+                      - V(bias) * (g_supply * (V(vdd, vss) - vdd_ref) + c_supply * ddt(V(vdd, vss)));
 
         // the output floor enters with the target, ahead of the loop
         I(lp_rate) <+ white_noise(vn_out, "output_white");

@@ -425,21 +425,66 @@ def fit_pole_pair(frequency, response, low, high, load_time=0.0, tolerance=0.05)
     return float(a1 * scale), float(a2 * scale**2), float(zero * scale), misfit
 
 
-def output_resistance(frequency, impedance, at):
-    """Real part of a pin's impedance at the frequency at, read from a
-    sweep that covers it."""
-    frequency = np.asarray(frequency, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != impedance.shape:
-        raise MeasureError("impedance needs one frequency each")
-    if not np.all(np.isfinite(impedance)):
-        raise MeasureError("the impedance is not finite")
-    if frequency[0] > at or frequency[-1] < at:
-        raise MeasureError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {at:g} Hz")
-    resistance = float(np.interp(np.log10(at), np.log10(frequency), impedance.real))
-    if resistance <= 0:
-        raise MeasureError(f"the pin's resistance at {at:g} Hz is {resistance:g} ohm")
-    return resistance
+def pin_impedance(frequency, parameters):
+    """The pin driver's impedance (r_dc + r_follow s tau_shunt)/(1 + s tau_shunt),
+    with parameters r_dc, r_follow and tau_shunt."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    r_dc, r_follow, tau_shunt = parameters
+    return (r_dc + r_follow * s * tau_shunt) / (1 + s * tau_shunt)
+
+
+def fit_pin_impedance(frequency, impedance, load, low, high, tolerance=0.05):
+    """r_dc, r_follow and tau_shunt of the pin driver, fitted over low to
+    high to a pin's impedance measured with a capacitance load on it (the
+    pin's own included), after the load is taken out. Returns the three and
+    the largest relative misfit."""
+    frequency, impedance, band = _response_band(frequency, impedance, low, high, 8)
+    if not load >= 0:
+        raise MeasureError("the pin's load must not be negative")
+    s = 2j * np.pi * frequency[band]
+    driver = 1 / (1 / impedance[band] - s * load)
+    if np.any(driver.real <= 0):
+        raise MeasureError("the pin's impedance has a negative real part once its load is taken out")
+
+    # start from the lowest point's resistance, the highest point's and the
+    # frequency at which the driver's impedance has risen to 0.7 of the highest
+    r_dc = float(driver[0].real)
+    r_follow = float(np.abs(driver[-1]))
+    if r_follow <= 2 * r_dc:
+        raise MeasureError("the pin's impedance does not rise over the band, so it holds no shunt loop")
+    middle = np.nonzero(np.abs(driver) >= 0.7 * r_follow)[0][0]
+    start = np.log([r_dc, r_follow, 1 / (2 * np.pi * frequency[band][middle])])
+
+    def residual(logs):
+        error = pin_impedance(frequency[band], np.exp(logs)) / driver - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, start, xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise MeasureError(f"the pin impedance fit did not converge ({result.message})")
+    fitted = np.exp(result.x)
+    misfit = float(np.max(np.abs(pin_impedance(frequency[band], fitted) / driver - 1)))
+    if misfit > tolerance:
+        raise MeasureError(f"pin impedance fit misses by {100 * misfit:.1f}%")
+    return (*(float(value) for value in fitted), misfit)
+
+
+def fit_admittance(frequency, admittance, low, high, tolerance=0.25):
+    """Conductance g and capacitance c of g + s c fitted by least squares
+    over low to high, each point weighted by its own magnitude. Returns the
+    two and the largest relative misfit."""
+    frequency, admittance, band = _response_band(frequency, admittance, low, high, 5)
+    omega = 2 * np.pi * frequency[band]
+    measured = admittance[band]
+    weight = 1 / np.abs(measured)
+    system = np.concatenate([np.stack([weight, np.zeros_like(omega)], axis=1),
+                             np.stack([np.zeros_like(omega), omega * weight], axis=1)])
+    target = np.concatenate([measured.real * weight, measured.imag * weight])
+    (conductance, capacitance), *_ = np.linalg.lstsq(system, target, rcond=None)
+    misfit = float(np.max(np.abs((conductance + 1j * omega * capacitance) / measured - 1)))
+    if misfit > tolerance:
+        raise MeasureError(f"admittance fit misses by {100 * misfit:.1f}%")
+    return float(conductance), float(capacitance), misfit
 
 
 def load_admittance(frequency, admittance, at):
@@ -484,14 +529,16 @@ def ramp(x, width):
     return np.maximum(x, 0) + width * np.log1p(np.exp(-np.abs(x) / width))
 
 
-def source_limit(voltage, current, top, knee, width=0.02):
+def pull_limit(voltage, current, top, knee, width=0.02):
     """Current of a pull-up whose top is at top: current (1 - exp(-(top - v)/knee))."""
     return current * (1 - np.exp(-ramp(top - np.asarray(voltage, dtype=float), width) / knee))
 
 
-def sink_limit(voltage, k, threshold, width=0.02):
-    """Current of a follower that sinks k (v - threshold)^2."""
-    return k * ramp(np.asarray(voltage, dtype=float) - threshold, width) ** 2
+def sink_limit(voltage, k, threshold, saturation, width=0.02):
+    """Current of a shunt that sinks k d^2/(1 + d/saturation), d = v - threshold,
+    as the Verilog-A model writes it."""
+    overdrive = ramp(np.asarray(voltage, dtype=float) - threshold, width)
+    return k * overdrive**2 / (1 + overdrive / saturation)
 
 
 def _limit_points(voltage, current, floor, what):
@@ -509,36 +556,74 @@ def _limit_points(voltage, current, floor, what):
     return voltage[used], current[used]
 
 
-def fit_source_limit(voltage, current, rail, floor=0.05, tolerance=0.1):
+def fit_pull_limit(voltage, current, rail, floor=0.05, tolerance=0.1):
     """Current, headroom below rail and knee of the pull-up's limit,
     current (1 - exp(-(rail - headroom - v)/knee)), fitted to a forced
     sweep of the pin where it delivers more than floor of its largest
     current. Returns the three and the largest misfit as a fraction of
     the largest current."""
-    voltage, current = _limit_points(voltage, current, floor, "source limit")
+    voltage, current = _limit_points(voltage, current, floor, "pull-up limit")
     largest = current.max()
 
     def residual(parameters):
-        return (source_limit(voltage, parameters[0] * largest, rail - parameters[1], parameters[2]) - current) / largest
+        return (pull_limit(voltage, parameters[0] * largest, rail - parameters[1], parameters[2]) - current) / largest
 
     result = optimize.least_squares(residual, [1.0, 0.05, 0.1], bounds=([0.0, -1.0, 1e-3], [np.inf, rail, 10.0]))
     if not result.success:
-        raise MeasureError(f"the source limit fit did not converge ({result.message})")
+        raise MeasureError(f"the pull-up limit fit did not converge ({result.message})")
     misfit = float(np.max(np.abs(residual(result.x))))
     if misfit > tolerance:
-        raise MeasureError(f"source limit fit misses by {100 * misfit:.1f}% of its largest current")
+        raise MeasureError(f"pull-up limit fit misses by {100 * misfit:.1f}% of its largest current")
     return float(result.x[0] * largest), float(result.x[1]), float(result.x[2]), misfit
 
 
-def fit_sink_limit(voltage, current, floor=0.05):
-    """k and threshold of the follower's limit k (v - threshold)^2, from a
-    straight line through the square root of the current where it is more
-    than floor of its largest."""
+def fit_sink_limit(voltage, current, floor=0.05, tolerance=0.05):
+    """k, threshold and saturation voltage of the shunt's limit
+    k d^2/(1 + d/saturation), d = v - threshold, fitted where the current is
+    more than floor of its largest. Returns the three and the largest
+    misfit as a fraction of the largest current."""
     voltage, current = _limit_points(voltage, current, floor, "sink limit")
-    slope, intercept = np.polyfit(voltage, np.sqrt(current), 1)
+    largest = current.max()
+    # the square law through the two lowest points starts the fit
+    slope, intercept = np.polyfit(voltage[:2], np.sqrt(current[:2]), 1)
     if slope <= 0:
         raise MeasureError("the sink current does not rise with the pin's voltage")
-    return float(slope**2), float(-intercept / slope)
+    start = [slope**2 / largest, -intercept / slope, 1.0]
+
+    def residual(parameters):
+        return (sink_limit(voltage, parameters[0] * largest, parameters[1], parameters[2]) - current) / largest
+
+    result = optimize.least_squares(residual, start, bounds=([0.0, voltage.min() - 2.0, 1e-3],
+                                                             [np.inf, voltage.min(), 100.0]))
+    if not result.success:
+        raise MeasureError(f"the sink limit fit did not converge ({result.message})")
+    misfit = float(np.max(np.abs(residual(result.x))))
+    if misfit > tolerance:
+        raise MeasureError(f"sink limit fit misses by {100 * misfit:.1f}% of its largest current")
+    return float(result.x[0] * largest), float(result.x[1]), float(result.x[2]), misfit
+
+
+def kick_share(time, pin, gate, start, span):
+    """The gate's largest fall over the pin's within span after start, each
+    from its level just before start."""
+    time = np.asarray(time, dtype=float)
+    pin = np.asarray(pin, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if time.ndim != 1 or time.shape != pin.shape or time.shape != gate.shape:
+        raise MeasureError("the kick needs time, pin and gate vectors of one length")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(gate))):
+        raise MeasureError("a waveform of the kick is not finite")
+    before = time < start
+    during = (time >= start) & (time <= start + span)
+    if not np.any(before) or np.count_nonzero(during) < 3:
+        raise MeasureError("the kick's record does not cover its start and span")
+    pin_fall = pin[before][-1] - pin[during].min()
+    gate_fall = gate[before][-1] - gate[during].min()
+    if pin_fall <= 0:
+        raise MeasureError("the pin does not fall under the kick")
+    if gate_fall < 0 or gate_fall >= pin_fall:
+        raise MeasureError(f"the gate falls {gate_fall * 1e3:.1f} mV where the pin falls {pin_fall * 1e3:.1f} mV")
+    return float(gate_fall / pin_fall)
 
 
 def _real_root(coefficients):

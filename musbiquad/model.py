@@ -19,12 +19,13 @@ CODE_OFFSET = 2
 INPUT_SPAN_V = 0.5
 SETTLE_TOLERANCE_V = 0.01
 # the input stage's phase is read at f0, and the output stage is fitted
-# over the band where the whole filter's f0 is fitted. its follower's
-# resistance is read well below the follower's pole with the 2 pF load
+# over the band where the whole filter's f0 is fitted. the pin driver's
+# impedance is fitted from its dc level to its shunt loop's pole, above which
+# the replica loop's gate moves with the pin
 POLE_FREQUENCY_HZ = 1e6
 OUTPUT_FIT_BAND = (1e5, 2e6)
+PIN_FIT_BAND = (1e3, 0.5e6)
 OUTPUT_LOAD_F = 2e-12
-RESISTANCE_HZ = 100e3
 NOISE_FIT_BAND = (1e3, 10e6)
 TONE_HZ = 100e3
 TONE_PERIODS = 5
@@ -43,10 +44,18 @@ CORE_CURRENT_SCALE = 100e3
 # asking for a level this far beyond a rail
 BEYOND_RAIL_V = 1.0
 SUPPLY_FIT_BAND = (1e3, 2e6)
+# the stage's own supply response matters only where the pin's impedance is
+# high, near the band's top, and it is fitted to within 30 %, which moves
+# the rejection at 1 MHz by well under the 3 dB that the model must hold
+STAGE_SUPPLY_BAND = (3e5, 2e6)
+STAGE_SUPPLY_TOLERANCE = 0.3
 PSRR_HZ = 1e6
 KICK_STEPS = 8
 KICK_TOLERANCE = 0.05
-KICK_SHARE_BRACKET = (0.01, 0.5)
+# the gate's share of the kick is read over the pin's first fall
+KICK_SPAN = 20e-9
+CLASS_BRACKET = (1.5e-6, 100e-6)
+ADC_CHECK_ENDS = "* the first sample again at half the step"
 CARD = "model_card.inc"
 
 
@@ -55,13 +64,17 @@ PRINTED = (
     ("tau1_ns", "tau1", 1e9), ("tau2_ns", "tau2", 1e9), ("alpha", "alpha", 1), ("k_core", "k_core", 1),
     ("gm_in_us", "gm_in", 1e6), ("a3_per_v2", "a3", 1), ("r_out_kohm", "r_out", 1e-3),
     ("t_core_ns", "t_core", 1e9), ("loop_a1_ns", "loop_a1", 1e9), ("loop_a2_ns2", "loop_a2", 1e18),
-    ("tau_out_zero_ns", "tau_out_zero", 1e9), ("r_o_kohm", "r_o", 1e-3), ("kick_share", "kick_share", 1),
-    ("tau_wake_us", "tau_wake", 1e6), ("core_delay_us", "core_delay", 1e6), ("v_off_v", "v_off", 1),
-    ("i_source_ua", "i_source", 1e6), ("source_headroom_v", "source_headroom", 1),
-    ("source_knee_v", "source_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
+    ("tau_out_zero_ns", "tau_out_zero", 1e9), ("r_dc_ohm", "r_dc", 1), ("r_follow_kohm", "r_follow", 1e-3),
+    ("tau_shunt_ns", "tau_shunt", 1e9), ("c_pin_pf", "c_pin", 1e12), ("i_class_low_ua", "i_class_low", 1e6),
+    ("i_class_high_ua", "i_class_high", 1e6),
+    ("kick_share", "kick_share", 1), ("tau_wake_us", "tau_wake", 1e6), ("core_delay_us", "core_delay", 1e6),
+    ("v_off_v", "v_off", 1), ("i_pull_ma", "i_pull", 1e3), ("pull_headroom_v", "pull_headroom", 1),
+    ("pull_knee_v", "pull_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
+    ("v_sink_sat_v", "v_sink_sat", 1),
     ("slew_v_per_us", "slew_rate", 1e-6), ("supply_tau_zero_ns", "supply_tau_zero", 1e9),
     ("supply_tau_pole_ns", "supply_tau_pole", 1e9), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
     ("supply_b2_ns2", "supply_b2", 1e18), ("supply_a1_ns", "supply_a1", 1e9), ("supply_a2_ns2", "supply_a2", 1e18),
+    ("g_supply_us", "g_supply", 1e6), ("c_supply_pf", "c_supply", 1e12),
 )
 
 
@@ -194,7 +207,7 @@ def input_parameters(folder, code, op, vcm, header, netlist, init):
 
 
 def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init):
-    """r_out, the loop's poles and zero, the follower's resistance, the
+    """r_out, the loop's poles and zero, the pin driver's impedance, the
     slew rate, lp's offset and its level while powered down, from the lp
     output stage and bias_dac alone, and the stage's wake-up times with its
     input current at rest and at either end of its span, keyed by lp's
@@ -214,20 +227,30 @@ def output_parameters(folder, code, op, vcm, peak_current, header, netlist, init
     _, r_out, _, _ = measure.cubic_fit(current - op["lp_current"], lp, peak_current)
     vos = float(np.interp(op["lp_current"], current, lp)) - vcm
 
-    # the follower sits outside the loop, so its pole with the load is taken
-    # out of the transimpedance and the loop's own poles are left
+    # the pin driver sits outside the loop, so its response with the load is
+    # taken out of the transimpedance and the loop's own poles are left
+    # the pin's own capacitance is read while it is powered down and open
+    plot = rawfile.read_one(Path(folder) / "output_z_off.raw")
+    _, c_pin = measure.load_admittance(plot["frequency"].real, 1 / plot["v(lp)"], POLE_FREQUENCY_HZ)
+    c_pin -= OUTPUT_LOAD_F
+    if c_pin <= 0:
+        raise ModelError(f"the powered-down pin reads {(c_pin + OUTPUT_LOAD_F) * 1e12:.3f} pF, "
+                         f"no more than its {OUTPUT_LOAD_F * 1e12:g} pF load")
     plot = rawfile.read_one(Path(folder) / "output_z.raw")
-    r_o = measure.output_resistance(plot["frequency"].real, plot["v(lp)"], RESISTANCE_HZ)
+    *pin, pin_misfit = measure.fit_pin_impedance(plot["frequency"].real, plot["v(lp)"], OUTPUT_LOAD_F + c_pin,
+                                                 *PIN_FIT_BAND)
+    driver = {**dict(zip(("r_dc", "r_follow", "tau_shunt"), pin)), "c_pin": c_pin}
     plot = rawfile.read_one(Path(folder) / "output_ac.raw")
-    loop_a1, loop_a2, tau_out_zero, misfit = measure.fit_pole_pair(plot["frequency"].real, plot["v(lp)"],
-                                                                   *OUTPUT_FIT_BAND, r_o * OUTPUT_LOAD_F)
+    frequency = plot["frequency"].real
+    loop_a1, loop_a2, tau_out_zero, misfit = measure.fit_pole_pair(frequency, plot["v(lp)"] / pin_shape(frequency, driver),
+                                                                   *OUTPUT_FIT_BAND)
 
     plot = rawfile.read_one(Path(folder) / "output_step.raw")
     slew = measure.max_slope(plot["time"].real, plot["v(lp)"].real)
 
     settle, v_off = output_wake(folder)
-    return {"r_out": r_out, "loop_a1": loop_a1, "loop_a2": loop_a2, "tau_out_zero": tau_out_zero, "r_o": r_o,
-            "slew_rate": slew, "vos": vos, "v_off": v_off}, settle, misfit
+    return {"r_out": r_out, "loop_a1": loop_a1, "loop_a2": loop_a2, "tau_out_zero": tau_out_zero, **driver,
+            "slew_rate": slew, "vos": vos, "v_off": v_off}, settle, {"output": misfit, "pin": pin_misfit}
 
 
 def output_wake(folder):
@@ -266,8 +289,9 @@ def _sweep(folder, names):
 
 
 def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
-    """The lp output stage's current limits, its own supply response and its
-    adc windows, from the stage and bias_dac alone, driven by a current."""
+    """The lp output stage's class-ab limits, the share of the adc's kick on
+    its loop, its own supply response and its adc windows, from the stage and
+    bias_dac alone, driven by a current."""
     rest = op["lp_current"]
     currents = {
         "$CURRENT_HIGH": rest + INPUT_SPAN_V / r_out,
@@ -281,66 +305,105 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
     run_deck(folder, "stage", {"code": code, "current": rest, "vtail": op["taila"], **_held(op), **_inn_load(op)}, tokens,
              header, netlist, init)
 
-    # the input current leaves through the replica, so the pin delivers only the follower's and the pull-up's
+    # the input current leaves through the replica, so the pin delivers only the driver's
     forced, delivered = _sweep(folder, ("stage_source.raw", "stage_source_top.raw"))
-    i_source, headroom, knee, _ = measure.fit_source_limit(forced, delivered, vdd)
+    i_pull, headroom, knee, _ = measure.fit_pull_limit(forced, delivered, vdd)
     forced, current = _sweep(folder, ("stage_sink.raw",))
-    k_sink, v_sink = measure.fit_sink_limit(forced, -current)
+    k_sink, v_sink, saturation, _ = measure.fit_sink_limit(forced, -current)
 
-    windows = {side: post.sample_windows(f"stage_kick_{side}.raw", folder, samples=1)[0][0] for side in ("high", "low")}
-    return {"i_source": i_source, "source_headroom": headroom, "source_knee": knee, "k_sink": k_sink,
-            "v_sink": v_sink}, windows
+    windows, levels, shares = {}, {}, []
+    for side in ("high", "low"):
+        name = f"stage_kick_{side}.raw"
+        (windows[side],), _, levels[side] = post.sample_windows(name, folder, samples=1)
+        plot = rawfile.read_one(Path(folder) / name)
+        time = plot["time"].real
+        close = measure.switch_edges(time, plot["v(track)"].real)[0]
+        shares.append(measure.kick_share(time, plot["v(lp)"].real, plot["v(xoutlp.gate)"].real, close, KICK_SPAN))
+    if levels["high"] - levels["low"] < INPUT_SPAN_V:
+        raise ModelError(f"the stage's kick runs sit {levels['high'] - levels['low']:.3f} V apart, "
+                         f"short of {INPUT_SPAN_V:g} V")
+    return {"i_pull": i_pull, "pull_headroom": headroom, "pull_knee": knee, "k_sink": k_sink, "v_sink": v_sink,
+            "v_sink_sat": saturation, "kick_share": float(np.mean(shares)), "v_class_low": levels["low"],
+            "v_class_high": levels["high"]}, windows
 
 
 def supply_parameters(folder, vdd):
     """lp per volt of vdd: the core's supply current (with bias_dac and
-    vi_stage) through the output stage's transimpedance, plus the output
-    stage's own supply response, fitted as a lead-lag and a biquadratic."""
+    vi_stage) through the output stage's transimpedance, fitted as a
+    lead-lag and a biquadratic, and the output stage's own supply response,
+    fitted as a current into the pin that the pin's impedance turns into lp."""
     core = rawfile.read_one(Path(folder) / "core_supply.raw")
     stage = rawfile.read_one(Path(folder) / "stage_supply.raw")
     output = rawfile.read_one(Path(folder) / "output_ac.raw")
+    pin = rawfile.read_one(Path(folder) / "output_z.raw")
     frequency = core["frequency"].real
     _same_grid(frequency, stage["frequency"].real, "the core's and the output stage's supply responses")
     _same_grid(frequency, output["frequency"].real, "the core's supply response and the output stage's transimpedance")
-    response = output["v(lp)"] * core["i(vlp)"] + stage["v(lp)"]
-    # the model's supply term enters ahead of its output stage, so the stage's own shape is taken out
+    _same_grid(frequency, pin["frequency"].real, "the output stage's supply response and the pin's impedance")
+    core_part = output["v(lp)"] * core["i(vlp)"]
+    # the model's core term enters ahead of its output stage, so the stage's own shape is taken out
     shape = output["v(lp)"] / output["v(lp)"][0]
-    zero, pole, b0, b1, b2, a1, a2, misfit = measure.fit_third_order(frequency, response / shape, *SUPPLY_FIT_BAND)
-    at = np.interp(np.log10(PSRR_HZ), np.log10(frequency), np.abs(response))
+    zero, pole, b0, b1, b2, a1, a2, misfit = measure.fit_third_order(frequency, core_part / shape, *SUPPLY_FIT_BAND)
+    g_supply, c_supply, pin_misfit = measure.fit_admittance(frequency, stage["v(lp)"] / pin["v(lp)"], *STAGE_SUPPLY_BAND,
+                                                            STAGE_SUPPLY_TOLERANCE)
+    at = np.interp(np.log10(PSRR_HZ), np.log10(frequency), np.abs(core_part + stage["v(lp)"]))
     return {"vdd_ref": vdd, "supply_tau_zero": zero, "supply_tau_pole": pole, "supply_b0": b0, "supply_b1": b1,
-            "supply_b2": b2, "supply_a1": a1, "supply_a2": a2}, {"supply_fit_misfit_pct": 100 * misfit, "psrr_1mhz_blocks_db": -20 * np.log10(at)}
+            "supply_b2": b2, "supply_a1": a1, "supply_a2": a2, "g_supply": g_supply, "c_supply": c_supply}, \
+        {"supply_fit_misfit_pct": 100 * misfit, "stage_supply_fit_misfit_pct": 100 * pin_misfit,
+         "psrr_1mhz_blocks_db": -20 * np.log10(at)}
 
 
 def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
-    """kick_share such that the model's two adc windows add up to the output
-    stage's own, with the testbench timing of the stage's run."""
+    """i_class at each of the pin's two levels such that the model's adc
+    window there comes within KICK_TOLERANCE of the output stage's own, with
+    the testbench timing of the stage's run, high side first."""
     found = {}
 
-    def windows(share):
-        parameters["kick_share"] = share
+    def run():
         (Path(folder) / CARD).write_text(card(parameters))
         run_deck(folder, "kick", {"code": code, "vdd": vdd, "vcm": vcm}, {}, None, None, init)
         for side in ("high", "low"):
             found[side] = post.sample_windows(f"model_kick_{side}.raw", folder, samples=1)[0][0]
-        sys.stderr.write(f"model: kick_share {share:.4g}, adc windows {found['high'] * 1e9:.1f} and "
+        sys.stderr.write(f"model: i_class {parameters['i_class_high'] * 1e6:.4g} and "
+                         f"{parameters['i_class_low'] * 1e6:.4g} uA, adc windows {found['high'] * 1e9:.1f} and "
                          f"{found['low'] * 1e9:.1f} ns\n")
-        return found["high"] + found["low"]
 
-    try:
-        share, _ = measure.solve_bracketed(windows, *KICK_SHARE_BRACKET, targets["high"] + targets["low"],
-                                           KICK_TOLERANCE, KICK_STEPS)
-    except measure.MeasureError as error:
-        raise ModelError(f"the model's adc windows against the output stage's: {error}") from None
-    windows(share)
+    for side in ("high", "low"):
+        parameters.setdefault(f"i_class_{side}", CLASS_BRACKET[0])
+    for side in ("high", "low"):
+        def window(current):
+            parameters[f"i_class_{side}"] = current
+            run()
+            return found[side]
+
+        try:
+            current, _ = measure.solve_bracketed(window, *CLASS_BRACKET, targets[side], KICK_TOLERANCE, KICK_STEPS)
+        except measure.MeasureError as error:
+            raise ModelError(f"the model's adc window ({side}) against the output stage's: {error}") from None
+        parameters[f"i_class_{side}"] = current
+    run()
     return dict(found)
 
 
-def run_bench_deck(folder, deck, params, header, netlist, init, model=False):
+def without_analyses(text, until):
+    """A deck's text with its control lines from the comment line until up
+    to its .endc left out."""
+    start = text.find(f"\n{until}")
+    end = text.find("\n.endc", max(start, 0))
+    if start < 0 or end < 0:
+        raise ModelError(f"the deck holds no line '{until}' ahead of its .endc")
+    return text[:start] + text[end:]
+
+
+def run_bench_deck(folder, deck, params, header, netlist, init, model=False, until=None):
     """Runs a bench of the whole filter (benches/NAME.sp) in its own
-    folder, on the transistors, or on the model in the filter's place."""
+    folder, on the transistors, or on the model in the filter's place,
+    with its analyses from the comment line until onwards left out."""
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
     text = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT))
+    if until is not None:
+        text = without_analyses(text, until)
     title, _, body = text.partition("\n")
     lines = [title]
     if model:
@@ -377,8 +440,11 @@ def filter_checks(folder, parameters, vdd, vcm, header, netlist, init):
         place.mkdir(exist_ok=True)
         if model:
             (place / CARD).write_text(card(parameters))
-        run_bench_deck(place, "adc.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
-        windows = post.adc(place)
+        # the adc bench's runs at half its step show that its step has
+        # converged, which its own row judges, so they are left out here
+        run_bench_deck(place, "adc.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model, ADC_CHECK_ENDS)
+        windows = {f"window_{side}_ns": 1e9 * measure.worst(post.adc_samples(name, place)[0], "max")
+                   for side, name in (("high", "adc.raw"), ("low", "adc_low.raw"))}
         log = run_bench_deck(place, "psrr.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
         run_bench_deck(place, "wake.sp", {"vdd": vdd, "vcm": vcm}, header, netlist, init, model)
         wake = post.wake(place)
@@ -450,11 +516,17 @@ def lowpass_shape(frequency, parameters):
     return np.abs(response) ** 2
 
 
-def output_shape(frequency, parameters):
-    """The model's output loop and follower with the 2 pF load."""
+def pin_shape(frequency, parameters):
+    """The pin's level over the replica's with the 2 pF load."""
     s = 2j * np.pi * np.asarray(frequency)
-    return 1 / (1 + s * parameters["loop_a1"] + s**2 * parameters["loop_a2"]) \
-        / (1 + s * parameters["r_o"] * OUTPUT_LOAD_F)
+    impedance = measure.pin_impedance(frequency, [parameters[name] for name in ("r_dc", "r_follow", "tau_shunt")])
+    return 1 / (1 + s * (OUTPUT_LOAD_F + parameters["c_pin"]) * impedance)
+
+
+def output_shape(frequency, parameters):
+    """The model's output loop and pin driver with the 2 pF load."""
+    s = 2j * np.pi * np.asarray(frequency)
+    return pin_shape(frequency, parameters) / (1 + s * parameters["loop_a1"] + s**2 * parameters["loop_a2"])
 
 
 def noise_parameters(folder, code, parameters, header, netlist, init):
@@ -544,18 +616,21 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     parameters.update(supply)
     noise, misfit = noise_parameters(folder, code, parameters, header, netlist, init)
     parameters.update(noise)
-    # likewise a recovery that cannot be matched leaves the adc rows unprinted,
-    # with the kick's share at the lower end of its bracket
+    core = core_wake(folder, parameters["r_out"])
+    wake = calibrate_wake(folder, parameters, core, output_wake, init, vdd, vcm, code)
+
+    # the recovery is matched after the wake-up, because with tau_wake and
+    # core_delay at their defaults the model's operating point at ff_hot sat
+    # 50 mV off its rest. a recovery that cannot be matched leaves the adc
+    # rows unprinted, with the class-ab current at the lower end of its bracket
     try:
         kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
     except ModelError as error:
         sys.stderr.write(f"model: {error}\n")
-        parameters["kick_share"] = KICK_SHARE_BRACKET[0]
+        parameters["i_class_low"] = parameters["i_class_high"] = CLASS_BRACKET[0]
         kick = {}
-
-    core = core_wake(folder, parameters["r_out"])
-    wake = calibrate_wake(folder, parameters, core, output_wake, init, vdd, vcm, code)
-    return parameters, {"output_fit_misfit_pct": 100 * output_misfit, "noise_fit_misfit_pct": 100 * misfit,
+    return parameters, {"output_fit_misfit_pct": 100 * output_misfit["output"],
+                        "pin_fit_misfit_pct": 100 * output_misfit["pin"], "noise_fit_misfit_pct": 100 * misfit,
                         **{f"wake_core_{side}_us": value * 1e6 for side, value in core.items()},
                         **{f"wake_output_{side}_us": value * 1e6 for side, value in output_wake.items()},
                         **{f"wake_model_{side}_us": value * 1e6 for side, value in wake.items()},

@@ -88,44 +88,57 @@ def test_card_holds_every_parameter():
 VOLTS = np.linspace(0, 3.3, 67)
 
 
-@pytest.mark.parametrize("current, headroom, knee", [(10.2e-6, 0.02, 0.08), (2e-3, 0.4, 0.3), (25e-6, -0.05, 0.05)])
-def test_source_limit_fit_recovers_its_terms(current, headroom, knee):
-    delivered = measure.source_limit(VOLTS, current, 3.3 - headroom, knee)
-    fitted = measure.fit_source_limit(VOLTS, delivered, 3.3)
+@pytest.mark.parametrize("current, headroom, knee", [(9.7e-3, 0.02, 0.96), (2e-3, 0.4, 0.3), (25e-6, -0.05, 0.05)])
+def test_pull_limit_fit_recovers_its_terms(current, headroom, knee):
+    delivered = measure.pull_limit(VOLTS, current, 3.3 - headroom, knee)
+    fitted = measure.fit_pull_limit(VOLTS, delivered, 3.3)
     assert fitted[0] == pytest.approx(current, rel=1e-4)
     assert fitted[1] == pytest.approx(headroom, abs=1e-4)
     assert fitted[2] == pytest.approx(knee, rel=1e-3)
     assert fitted[3] < 1e-4
 
 
-def test_source_limit_fit_refuses_garbage():
-    delivered = measure.source_limit(VOLTS, 10e-6, 3.2, 0.1)
+def test_pull_limit_fit_refuses_garbage():
+    delivered = measure.pull_limit(VOLTS, 9.7e-3, 3.28, 0.96)
     broken = delivered.copy()
     broken[10] = np.nan
     with pytest.raises(measure.MeasureError):
-        measure.fit_source_limit(VOLTS, broken, 3.3)
+        measure.fit_pull_limit(VOLTS, broken, 3.3)
     with pytest.raises(measure.MeasureError):
-        measure.fit_source_limit(VOLTS[:4], delivered[:4], 3.3)
+        measure.fit_pull_limit(VOLTS[:4], delivered[:4], 3.3)
     with pytest.raises(measure.MeasureError):
-        measure.fit_source_limit(VOLTS, -delivered, 3.3)
+        measure.fit_pull_limit(VOLTS, -delivered, 3.3)
     # a current that falls and rises again is no pull-up
     with pytest.raises(measure.MeasureError):
-        measure.fit_source_limit(VOLTS, 10e-6 * (1 + np.sin(4 * VOLTS)), 3.3)
+        measure.fit_pull_limit(VOLTS, 10e-6 * (1 + np.sin(4 * VOLTS)), 3.3)
 
 
-@pytest.mark.parametrize("k, threshold", [(6.9e-3, 0.62), (1e-4, 1.1), (0.05, 0.3)])
-def test_sink_limit_fit_recovers_its_terms(k, threshold):
-    sunk = measure.sink_limit(VOLTS, k, threshold, width=1e-6)
-    fitted_k, fitted_threshold = measure.fit_sink_limit(VOLTS, sunk)
+@pytest.mark.parametrize("k, threshold, saturation", [(12.2e-3, 0.84, 0.48), (1e-3, 1.1, 2.0), (0.05, 0.3, 0.2)])
+def test_sink_limit_fit_recovers_its_terms(k, threshold, saturation):
+    sunk = measure.sink_limit(VOLTS, k, threshold, saturation, width=1e-6)
+    fitted_k, fitted_threshold, fitted_saturation, misfit = measure.fit_sink_limit(VOLTS, sunk)
     assert fitted_k == pytest.approx(k, rel=1e-3)
     assert fitted_threshold == pytest.approx(threshold, abs=1e-3)
+    assert fitted_saturation == pytest.approx(saturation, rel=1e-3)
+    assert misfit < 1e-4
 
 
-def test_sink_limit_fit_refuses_a_falling_or_missing_current():
+def test_sink_limit_is_square_law_then_linear():
+    # well past saturation the current rises by k saturation a volt
+    low, high = measure.sink_limit(np.array([2.0, 3.0]), 12e-3, 0.8, 0.1)
+    assert high - low == pytest.approx(12e-3 * 0.1, rel=0.02)
+    assert measure.sink_limit(np.array([0.81]), 12e-3, 0.8, 10.0, width=1e-6)[0] == pytest.approx(12e-3 * 1e-4, rel=0.01)
+
+
+def test_sink_limit_fit_refuses_a_falling_missing_or_garbled_current():
     with pytest.raises(measure.MeasureError):
-        measure.fit_sink_limit(VOLTS, measure.sink_limit(3.3 - VOLTS, 1e-3, 0.5))
+        measure.fit_sink_limit(VOLTS, measure.sink_limit(3.3 - VOLTS, 1e-3, 0.5, 0.5))
     with pytest.raises(measure.MeasureError):
         measure.fit_sink_limit(VOLTS, np.zeros_like(VOLTS))
+    broken = measure.sink_limit(VOLTS, 12e-3, 0.84, 0.48)
+    broken[40] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.fit_sink_limit(VOLTS, broken)
 
 
 @pytest.mark.parametrize("zero, pole, b0, b1, b2, a1, a2", [
@@ -175,7 +188,7 @@ def test_third_order_fit_refuses_a_short_sweep_and_a_garbled_response():
 def test_supply_parameters_refuse_missing_and_unparsed_runs(tmp_path):
     with pytest.raises(FileNotFoundError):
         model.supply_parameters(tmp_path, 3.3)
-    for name in ("core_supply.raw", "stage_supply.raw", "output_ac.raw"):
+    for name in ("core_supply.raw", "stage_supply.raw", "output_ac.raw", "output_z.raw"):
         (tmp_path / name).write_text("Title: supply\nNo. Variables: two\n")
     with pytest.raises(rawfile.RawFileError):
         model.supply_parameters(tmp_path, 3.3)
@@ -246,22 +259,46 @@ def test_pole_pair_fit_refuses_a_short_sweep_a_garbled_response_and_a_third_orde
         measure.fit_pole_pair(SWEEP, third, 1e5, 2e6)
 
 
-@pytest.mark.parametrize("resistance, capacitance", [(9.6e3, 2.1e-12), (4e3, 0.2e-12)])
-def test_output_resistance_of_a_follower_with_its_load(resistance, capacitance):
-    impedance = resistance / (1 + 2j * np.pi * SWEEP * resistance * capacitance)
-    assert measure.output_resistance(SWEEP, impedance, 1e5) == pytest.approx(resistance, rel=0.005)
+@pytest.mark.parametrize("r_dc, r_follow, tau_shunt, load", [
+    (16.6, 3.39e3, 215e-9, 2.31e-12),
+    (24.2, 4.3e3, 240e-9, 2.3e-12),
+    (35.0, 2.0e3, 120e-9, 0.5e-12),
+])
+def test_pin_impedance_fit_recovers_the_driver_behind_its_load(r_dc, r_follow, tau_shunt, load):
+    driver = measure.pin_impedance(SWEEP, (r_dc, r_follow, tau_shunt))
+    impedance = 1 / (1 / driver + 2j * np.pi * SWEEP * load)
+    *fitted, misfit = measure.fit_pin_impedance(SWEEP, impedance, load, 1e3, 0.5e6)
+    assert fitted[0] == pytest.approx(r_dc, rel=1e-3)
+    assert fitted[1] == pytest.approx(r_follow, rel=1e-3)
+    assert fitted[2] == pytest.approx(tau_shunt, rel=1e-3)
+    assert misfit < 1e-4
 
 
-def test_output_resistance_refuses_an_uncovered_or_negative_or_garbled_impedance():
-    impedance = np.full(SWEEP.shape, 9.6e3 + 0j)
+def test_pin_impedance_rises_from_r_dc_to_r_follow():
+    impedance = measure.pin_impedance(np.array([1.0, 1e9]), (16.6, 3.39e3, 215e-9))
+    assert impedance[0].real == pytest.approx(16.6, rel=1e-6)
+    assert impedance[1].real == pytest.approx(3.39e3, rel=1e-3)
+
+
+def test_pin_impedance_fit_refuses_a_flat_uncovered_garbled_or_misshapen_impedance():
+    load = 2.31e-12
+    driver = measure.pin_impedance(SWEEP, (16.6, 3.39e3, 215e-9))
+    impedance = 1 / (1 / driver + 2j * np.pi * SWEEP * load)
+    # a plain resistor holds no shunt loop
     with pytest.raises(measure.MeasureError):
-        measure.output_resistance(SWEEP[SWEEP > 1e6], impedance[SWEEP > 1e6], 1e5)
+        measure.fit_pin_impedance(SWEEP, np.full(SWEEP.shape, 3e3 + 0j), 0.0, 1e3, 0.5e6)
     with pytest.raises(measure.MeasureError):
-        measure.output_resistance(SWEEP, -impedance, 1e5)
+        measure.fit_pin_impedance(SWEEP[SWEEP > 1e4], impedance[SWEEP > 1e4], load, 1e3, 0.5e6)
     broken = impedance.copy()
-    broken[3] = np.inf
+    broken[20] = np.nan
     with pytest.raises(measure.MeasureError):
-        measure.output_resistance(SWEEP, broken, 1e5)
+        measure.fit_pin_impedance(SWEEP, broken, load, 1e3, 0.5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_pin_impedance(SWEEP, impedance, -load, 1e3, 0.5e6)
+    # a second pole in the loop does not fit within 5 %
+    second = 1 / (1 / (driver / (1 + 2j * np.pi * SWEEP * 300e-9)) + 2j * np.pi * SWEEP * load)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_pin_impedance(SWEEP, second, load, 1e3, 0.5e6)
 
 
 @pytest.mark.parametrize("conductance, capacitance", [(2e-8, 0.9e-12), (-1e-9, 0.3e-12), (0.0, 0.15e-12)])
@@ -305,10 +342,85 @@ def test_max_slope_refuses_a_flat_short_or_garbled_transient():
         measure.max_slope(time[::-1], time)
 
 
-def test_output_shape_is_the_loop_and_the_follower_with_its_load():
-    parameters = {"loop_a1": 33e-9, "loop_a2": 4.8e-16, "r_o": 9.6e3}
+def test_output_shape_is_the_loop_and_the_pin_driver_with_its_load():
+    parameters = {"loop_a1": 67.6e-9, "loop_a2": 1.04e-15, "r_dc": 16.6, "r_follow": 3.39e3, "tau_shunt": 215e-9,
+                  "c_pin": 0.31e-12}
     shape = model.output_shape(np.array([1.0, 1e6]), parameters)
     s = 2j * np.pi * 1e6
-    expected = 1 / (1 + 33e-9 * s + 4.8e-16 * s**2) / (1 + s * 9.6e3 * 2e-12)
+    driver = (16.6 + 3.39e3 * s * 215e-9) / (1 + s * 215e-9)
+    expected = 1 / (1 + 67.6e-9 * s + 1.04e-15 * s**2) / (1 + s * 2.31e-12 * driver)
     assert shape[0] == pytest.approx(1, abs=1e-6)
     assert shape[1] == pytest.approx(expected, rel=1e-9)
+
+
+def kick(gate_share, pin_fall=0.84, level=2.31, gate_level=1.44):
+    time = np.linspace(0, 200e-9, 401)
+    step = np.where(time >= 100e-9, np.exp(-(time - 100e-9) / 6e-9), 0.0)
+    return time, level - pin_fall * step, gate_level - gate_share * pin_fall * step
+
+
+@pytest.mark.parametrize("share", [0.065, 0.15, 0.0])
+def test_kick_share_is_the_gate_fall_over_the_pin_fall(share):
+    time, pin, gate = kick(share)
+    assert measure.kick_share(time, pin, gate, 100e-9, 20e-9) == pytest.approx(share, rel=1e-9, abs=1e-12)
+
+
+def test_kick_share_refuses_a_rising_pin_a_gate_that_falls_further_or_garbage():
+    time, pin, gate = kick(0.065)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_share(time, 4.62 - pin, gate, 100e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_share(*kick(1.5), 100e-9, 20e-9)
+    broken = gate.copy()
+    broken[250] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.kick_share(time, pin, broken, 100e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.kick_share(time, pin, gate, 300e-9, 20e-9)
+
+
+DECK = """musbiquad lp driving the adc
+.control
+tran 0.5n 4.205u 0 0.5n
+write adc.raw v(lp)
+
+* the first sample again at half the step
+tran 0.25n 2.205u 0 0.25n
+write adc_half.raw v(lp)
+.endc
+.end
+"""
+
+
+def test_analyses_are_left_out_from_their_comment_on():
+    text = model.without_analyses(DECK, "* the first sample again at half the step")
+    assert "adc_half.raw" not in text
+    assert "write adc.raw v(lp)\n" in text and text.endswith(".endc\n.end\n")
+
+
+def test_analyses_left_out_from_a_missing_comment_fail():
+    with pytest.raises(model.ModelError):
+        model.without_analyses(DECK, "* the second sample")
+    with pytest.raises(model.ModelError):
+        model.without_analyses(DECK.replace(".endc\n", ""), "* the first sample again at half the step")
+
+
+@pytest.mark.parametrize("conductance, capacitance", [(7.5e-6, 2.2e-12), (-1e-6, 0.5e-12), (1e-5, 0.0)])
+def test_admittance_fit_recovers_conductance_and_capacitance(conductance, capacitance):
+    admittance = conductance + 2j * np.pi * SWEEP * capacitance
+    fitted_conductance, fitted_capacitance, misfit = measure.fit_admittance(SWEEP, admittance, 3e5, 2e6)
+    assert fitted_conductance == pytest.approx(conductance, rel=1e-6, abs=1e-15)
+    assert fitted_capacitance == pytest.approx(capacitance, rel=1e-6, abs=1e-20)
+    assert misfit < 1e-6
+
+
+def test_admittance_fit_refuses_a_resonance_an_uncovered_band_and_garbage():
+    s = 2j * np.pi * SWEEP
+    with pytest.raises(measure.MeasureError):
+        measure.fit_admittance(SWEEP, 1e-5 / (1 + s * 1e-7 + (s * 1e-7) ** 2 / 0.05), 3e5, 2e6)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_admittance(SWEEP[SWEEP < 1e6], 1e-5 + s[SWEEP < 1e6] * 1e-12, 3e5, 2e6)
+    broken = 1e-5 + s * 1e-12
+    broken[130] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.fit_admittance(SWEEP, broken, 3e5, 2e6)

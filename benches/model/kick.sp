@@ -12,7 +12,7 @@ ndut vdd 0 in vcm iref en code4 code3 code2 code1 code0 lp bp musbiquad_model
 cbp bp 0 2p
 
 * adc input stage, one sample: reset, then track
-.param tstart=1.1u treset=100n tgap=5n tedge=2n ttrack=3u
+.param tstart=1.1u treset=100n tgap=5n tedge=2n ttrack=2u
 vreset reset 0 pwl(0 0 {tstart} 0 {tstart+tedge} 1 {tstart+treset} 1 {tstart+treset+tedge} 0)
 vtrack track 0 pwl(0 0 {tstart+treset+tgap} 0 {tstart+treset+tgap+tedge} 1
 + {tstart+treset+tgap+ttrack} 1 {tstart+treset+tgap+ttrack+tedge} 0)
@@ -23,11 +23,11 @@ csample sampled 0 2p
 .model resetswitch sw vt=0.5 ron=5 roff=1e12
 
 .control
-tran 2n 4.4u 0 5n
+tran 0.5n 3.3u 0 0.5n
 write model_kick_high.raw v(lp) v(sampled) v(track) v(vdd)
 alterparam side=-1
 reset
-tran 2n 4.4u 0 5n
+tran 0.5n 3.3u 0 0.5n
 write model_kick_low.raw v(lp) v(sampled) v(track) v(vdd)
 .endc
 .end

@@ -49,6 +49,14 @@ alter @istep[pulse] = [ 0 $CURRENT_RISE 0.5u 1n 1n 1 2 ]
 tran 1n 1.5u 0 1n
 write output_step.raw v(lp)
 
+* the pin's impedance powered down, for its own capacitance
+alterparam enabled=0
+reset
+alter @itest[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1k 10meg
+write output_z_off.raw v(lp)
+
 * wake-up from power-down, at the core's rest current and at the two ends
 * of its signal span
 alterparam enabled=0

@@ -34,7 +34,7 @@ vforce force 0 dc 0
 rforce force lp 1e15
 
 * adc input stage, one sample: reset, then track
-.param tstart=1.1u treset=100n tgap=5n tedge=2n ttrack=3u
+.param tstart=1.1u treset=100n tgap=5n tedge=2n ttrack=1u
 vreset reset 0 pwl(0 0 {tstart} 0 {tstart+tedge} 1 {tstart+treset} 1 {tstart+treset+tedge} 0)
 vtrack track 0 pwl(0 0 {tstart+treset+tgap} 0 {tstart+treset+tgap+tedge} 1
 + {tstart+treset+tgap+ttrack} 1 {tstart+treset+tgap+ttrack+tedge} 0)
@@ -50,17 +50,18 @@ alter @vdd[acmag] = 1
 ac dec 20 1k 10meg
 write stage_supply.raw v(lp)
 
-* the kick with lp at vcm + 0.5 v and vcm - 0.5 v; clp stands for the adc, so it is taken out
+* the kick with lp at vcm + 0.5 v and vcm - 0.5 v; clp stands for the adc, so it is taken out.
+* the pull-up's edge lasts a few ns: the windows move by under 1 % from 0.5 to 0.25 ns
 alterparam current=$CURRENT_HIGH
 reset
 alter clp 1e-18
-tran 2n 4.4u 0 5n
-write stage_kick_high.raw v(lp) v(sampled) v(track) v(vdd)
+tran 0.5n 2.3u 0 0.5n
+write stage_kick_high.raw v(lp) v(sampled) v(track) v(vdd) v(xoutlp.gate)
 alterparam current=$CURRENT_LOW
 reset
 alter clp 1e-18
-tran 2n 4.4u 0 5n
-write stage_kick_low.raw v(lp) v(sampled) v(track) v(vdd)
+tran 0.5n 2.3u 0 0.5n
+write stage_kick_low.raw v(lp) v(sampled) v(track) v(vdd) v(xoutlp.gate)
 
 * limits: lp forced over the supply while the input current asks for a level beyond a rail.
 * each point is slow to converge with the loop railed, so the sweeps are coarse except near the top

@@ -102,6 +102,37 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 
 **Model f0 at the top code.** At ss, -40 C, 3.0 V with low passives the model's f0 was 3.45 % off at code 31 (1.90 and 2.02 % at codes 8 and 16), and the model sat above the transistors at every code and corner. The code law was not the cause: the closed core alone gave 1.6244 MHz at code 31 against the law's 1.6298 MHz. Nor was the output stage: the core with the real stage on its lp output gave 1.2372 MHz at the pin at code 16. The core driven by a test current on x1a and x1b gave 1.2424 MHz, the same core driven through vi_stage from in gave 1.2196 MHz, and the whole filter 1.2167 MHz. vi_stage's two outputs carry a common-mode share (about 0.1 pF from in, 11 % of the differential current at 1 MHz), which the core's unequal halves turn into lp, and the model took the differential current only. tau1, tau2, t_core and the core's gain now come from the core driven at in, with k_core taken as that drive's dc gain over gm_in, and tau_in is dropped because the fit holds the input stage's phase. The fitted excess delay fell with code (22.9, 16.5 and 11.3 ns at codes 8, 16 and 31), so t_core now scales with the core's time constants. The model's f0 is then within 1.01 % at that crossing and 1.58 / 0.36 / 0.59 % at tt / ss_cold / ff_hot over codes 8, 16 and 31.
 
+**The class-AB pin driver in the model.** On the class-AB output stage the model bench stopped at its noise fit (52 % misfit at tt), because the model still carried the old open-loop follower (r_o read at 100 kHz) and the switched pull-up with its fixed limit. The model now drives each pin as the stage does. The pin's impedance is (r_dc + r_follow s tau_shunt)/(1 + s tau_shunt), fitted from 1 kHz to 0.5 MHz with the 2 pF load and the pin's own capacitance taken out, and c_pin comes from the powered-down pin (0.31 pF at every corner). The pull-up's limit keeps the form i_pull (1 - exp(-(vdd - headroom - v)/knee)), now at 7.9 to 11.8 mA. A square law did not fit the shunt's sink sweep, which turns linear at high overdrive, so the sink limit is k d²/(1 + d/v_sink_sat), which fits within 0.1 % at tt.
+
+| Corner | r_dc | r_follow | tau_shunt | pin fit misfit | i_pull | kick_share |
+|---|---|---|---|---|---|---|
+| tt | 16.6 Ohm | 3.39 kOhm | 215 ns | 1.8 % | 9.69 mA | 0.065 |
+| ss_cold | 9.0 Ohm | 2.01 kOhm | 242 ns | 3.1 % | 7.91 mA | 0.056 |
+| ff_hot | 30.9 Ohm | 4.96 kOhm | 184 ns | 0.9 % | 11.76 mA | 0.076 |
+
+**Lag in the pin's drive.** Above 0.5 MHz the pin's impedance keeps rising, and a fit with a zero (r_follow (1 + s tau) in the drive) held within 2 % up to 2 MHz. In the model that zero is a 13 to 17 ns lag on the drive, and the ADC's kick then rang with 255 mV of overshoot against 35 mV on the stage, and with the class-AB drive below it did not settle at all. The rise comes from the replica loop's gate, which moves with the pin, so the fit stops at 0.5 MHz and the gate's share of the kick is kick_share, now read in the stage's own kick runs as the gate's fall over the pin's in the first 20 ns.
+
+**Recovery from the ADC's kick.** With a linear drive the model recovered through r_follow alone, and its windows ran from 200 to 630 ns whatever the follower's current, against 85 and 312 ns on the stage at tt. The drive now delivers i_class sinh(drive/i_class) within the pull-up's and the shunt's limits, as a class-AB pair does, and the shunt integrates the follower's share, which can fall by at most i_class and rises exponentially. One i_class gave the same window at both levels (109 and 103 ns at 3 uA, 277 and 270 ns at 10 uA), so i_class is set apart at the two levels of the kick runs, taken between them on a log scale by the replica level, and each is bisected to within 5 % of the stage's own window at its level. The model does not reproduce the stage's overshoot after the kick (0.9 against 34.7 mV at tt), only its window.
+
+**Numerical hazards of the class-AB drive.** The first operating point failed with a singular matrix, because sinh overflowed on Newton's way to it, so its argument is clipped. Below about 1.5 uA of i_class lp jumped by 0.2 to 2.2 mV in the microsecond before the sample. ngspice accepts lp within 1e-3 of its voltage (2.3 mV), where the drive changes e-fold in r_follow times i_class (3.4 mV at 1 uA), and reltol = 1e-5 removed the jump. The drive over i_class is therefore a node of its own, and the bisection starts at 1.5 uA. With tau_wake and core_delay still at their defaults, the model's operating point at ff_hot sat 50 mV below its rest and drifted for a microsecond, so the recovery is now matched after the wake-up.
+
+**The stage's own supply response.** The class-AB stage's own supply response rises with the pin's impedance and exceeds the core's above 0.5 MHz at ss_cold and ff_hot, and the sum of the two no longer fitted a third-order response (42.8 and 31.7 % misfit). The core's part alone fits within 0.4 to 2.7 %. The stage's part is a current (g_supply + s c_supply) per volt of vdd into the pin, fitted from 0.3 to 2 MHz to the stage's response over the pin's impedance (7.5 uS and 2.2 pF at tt, misfit 19 to 28 %). The model's rejection at 1 MHz is then within 0.19 dB of the whole filter's at the three corners.
+
+**Time step of the kick runs.** The stage's kick runs in `benches/model/stage.sp` and the model's in `kick.sp` run at a 0.5 ns maximum step, as the adc bench does. At 0.25 ns the windows at tt move by 0.39 and 0.12 % on the stage and by 0.43 and 0.12 % on the model (vcm + 0.5 V and vcm - 0.5 V). The model's track phase is 2 us long, so that a window up to 1.5 us can be bisected, and the stage's is 1 us. The model bench ran the whole filter's adc bench with its half-step runs, 77 s of a 3 min run at tt. Those runs judge the adc row's step, so the model bench leaves them out, and a corner takes about 2 min on one thread: 70 s of block runs and calibration, then 38 s of adc bench and 19 s of wake bench on the transistors.
+
+**Model wake-up on the class-AB stage.** The whole filter at vcm + 0.5 V now swings from rail to rail while it wakes at tt (lp 0.05, 2.85, 0.06, 3.30 and 0.05 V between 1.25 and 4.75 us) and settles after 4.88 us, where the closed core and the stage alone settle within 2.94 and 2.83 us. The model, calibrated on those block runs, wakes in 3.10 us, 36.6 % early, so model_wake_high fails at tt (-21.1 % at ss_cold and -17.4 % at ff_hot). The swing lies in the class-AB stage's wake-up inside the filter, which no block run shows.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_f0 | 1.26 % | 0.67 % | 0.66 % |
+| model_gain | -0.13 dB | -0.19 dB | -0.23 dB |
+| model_q | 0.727 | 0.711 | 0.751 |
+| model_adc_window_high | +9.5 % (92.3 / 84.2 ns) | +1.5 % (105.3 / 103.7 ns) | +1.2 % (188.3 / 186.0 ns) |
+| model_adc_window_low | -3.8 % (303.3 / 315.3 ns) | -0.6 % (77.3 / 77.8 ns) | -3.9 % (466.4 / 485.3 ns) |
+| model_psrr_1mhz | -0.07 dB | +0.18 dB | -0.18 dB |
+| model_wake_high | -36.6 % | -21.1 % | -17.4 % |
+| model_wake_low | +2.9 % | +1.8 % | -18.1 % |
+
 ## Benches and measurement
 
 **Firmware trim from lp's phase.** The first procedure took lp to lag a 1 MHz tone by 90 deg at f0 = 1 MHz. lp carries 38 to 51 ns of excess delay from vi_stage and iv_output (60 to 80 ns with the rebuilt output stage), so at tt it picked code 31 (1.20 MHz). A target corrected for the delay would still spread by ±2.4 deg over the corners and crossings, which is ±2.9 % of f0. The procedure now reads lp's amplitude against in's at 2 MHz from the ADC's samples. The samples read 0.6 to 5.4 % below the ac ratio, depending on corner, because lp lags while the ADC's capacitor is on it, and the target absorbs the middle of that spread.
