@@ -54,6 +54,9 @@ ADC_CAPACITANCE_F = 2e-12
 WAIT_S = 5e-6
 
 MAX_TRANSIENTS = 6
+# largest time step of the tone's transient. the picked code is run again at
+# half of it, and its reading must move by less than STEP_CHANGE_PCT
+MAX_STEP_S = 10e-9
 # where the ratio hardly moves with code, neighbouring readings can cross by
 # their quantisation, so only a larger fall counts against monotonic
 MONOTONIC_TOLERANCE = 0.01
@@ -328,21 +331,34 @@ def read_samples(path, schedule):
     return found, lsb
 
 
-def run_code(folder, header, netlist, code, track, wait, with_input, capacitance=ADC_CAPACITANCE_F):
+def tone_deck(stop, step):
+    return (DECKS / "tone.sp").read_text().replace("$ROOT", str(ROOT)).replace(
+        "$STOP", f"{stop:.9g}").replace("$STEP", f"{step:.9g}")
+
+
+def run_code(folder, header, netlist, code, track, wait, with_input, capacitance=ADC_CAPACITANCE_F,
+             step=MAX_STEP_S, name=None):
     """One transient from power-up at a code, and the adc codes that its
     conversions read."""
     folder = Path(folder)
     schedule = Schedule(track, wait, with_input)
     (folder / "schedule.inc").write_text(schedule_include(schedule, code, capacitance))
-    text = (DECKS / "tone.sp").read_text().replace("$ROOT", str(ROOT)).replace("$STOP", f"{schedule.stop:.9g}")
-    title, _, body = text.partition("\n")
-    deck = f"tone_{code}.sp"
+    title, _, body = tone_deck(schedule.stop, step).partition("\n")
+    name = name or f"tone_{code}"
+    deck = f"{name}.sp"
     (folder / deck).write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     spice.run(folder, deck, trim.SPICEINIT)
-    raw = folder / f"tone_{code}.raw"
+    raw = folder / f"{name}.raw"
     os.replace(folder / "tone.raw", raw)
     samples, lsb = read_samples(raw, schedule)
     return schedule, samples, lsb
+
+
+def step_change_pct(reading, reading_half_step):
+    """Change of a reading from the full to the half time step, in %."""
+    if not (reading > 0 and reading_half_step > 0):
+        raise FirmwareTrimError(f"readings {reading} and {reading_half_step} must be positive")
+    return 100 * abs(reading_half_step / reading - 1)
 
 
 def ac_near(folder, header, netlist, code):
@@ -542,20 +558,23 @@ def main(argv=None):
     tones = {}
     gains = {}
 
-    def read(code):
-        schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, not tones, capacitance)
+    def read(code, step=MAX_STEP_S, name=None):
+        schedule, samples, lsb = run_code(folder, header, netlist, code, track, wait, not tones, capacitance,
+                                          step, name)
         tones["lsb"] = lsb
         if "in" in samples:
             tones["in"] = tone_fit(schedule.input, samples["in"], TONE_HZ)
             tones["in_held"] = samples["in_held"]
-        tones[code] = tone_fit(schedule.lp, samples["lp"], TONE_HZ)
-        gains[code] = held_gain({"lp": samples["lp_held"], "in": tones["in_held"]},
-                                {"lp": tones[code][2], "in": tones["in"][2]})
-        return tones[code][0] / tones["in"][0] / gains[code]
+        lp = tone_fit(schedule.lp, samples["lp"], TONE_HZ)
+        gain = held_gain({"lp": samples["lp_held"], "in": tones["in_held"]}, {"lp": lp[2], "in": tones["in"][2]})
+        if name is None:
+            tones[code], gains[code] = lp, gain
+        return lp[0] / tones["in"][0] / gain
 
     try:
         capacitance, track, wait, target = parameters()
         code, readings = search(read, target)
+        reading_half_step = read(code, MAX_STEP_S / 2, f"tone_{code}_half_step")
         rows = ac_near(folder, header, netlist, code)
         ratio_1mhz, lag_1mhz, slope = at_target(rows)
     except (FirmwareTrimError,) + trim.ERRORS as error:
@@ -581,6 +600,8 @@ def main(argv=None):
         "ratio_target": target,
         "ratio_ac": picked["ratio"],
         "ratio_error_pct": 100 * (readings[code] / picked["ratio"] - 1),
+        "ratio_half_step": reading_half_step,
+        "step_change_pct": step_change_pct(readings[code], reading_half_step),
         "ratio_1mhz_ac": ratio_1mhz,
         "ratio_1mhz": read_1mhz,
         "ratio_slope": slope,

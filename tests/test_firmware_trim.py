@@ -306,6 +306,22 @@ def test_the_code_step_is_the_larger_one_to_a_neighbour():
         firmware_trim.code_step_pct({18: {"f0": 0.99e6}}, 18)
 
 
+def test_the_step_change_is_the_relative_move_of_the_reading():
+    assert firmware_trim.step_change_pct(0.2, 0.203) == pytest.approx(1.5)
+    assert firmware_trim.step_change_pct(0.2, 0.197) == pytest.approx(1.5)
+
+
+def test_a_reading_that_is_not_positive_has_no_step_change():
+    with pytest.raises(firmware_trim.FirmwareTrimError):
+        firmware_trim.step_change_pct(0.2, 0.0)
+
+
+def test_the_tone_deck_takes_its_stop_and_step():
+    deck = firmware_trim.tone_deck(7.5e-6, 5e-9)
+    assert "tran 2n 7.5e-06 0 5e-09" in deck
+    assert "$" not in deck
+
+
 def test_one_code_cannot_reach_1_mhz():
     with pytest.raises(firmware_trim.FirmwareTrimError, match="two codes"):
         firmware_trim.at_target(butterworth_rows([19]))

@@ -22,7 +22,7 @@ csample sampled 0 {cadc}
 .control
 * the fixture's clp stands for this same adc, so it is taken out to avoid loading lp twice
 alter clp 1e-18
-tran 2n $STOP 0 10n
+tran 2n $STOP 0 $STEP
 write tone.raw v(lp) v(in) v(sampled) v(tracklp) v(trackin) v(vdd)
 .endc
 .end
