@@ -275,33 +275,45 @@ echo "thd_dbc = $&thd_dbc"
 echo "out_pk_v = $&out_pk_v"
 
 * 1 Vpp at the pin at 1 MHz, 2 pF and then 8 pF held, four periods to settle, four analysed.
-* 0.5 ns maximum step
+* 0.5 ns maximum step. the replica's distortion is printed too, because it
+* belongs to the transimpedance loop alone
 alter @iin[sin] = [ 0 $ipeak 1meg ]
 foreach held 2p 8p
   alter cload $held
   tran 0.5n 8u 0 0.5n
-  linearize out
+  linearize out fb
   let first = 8000
   let last = 15999
   let tw = time[first,last]
   let vo = v(out)[first,last]
+  let vr = v(fb)[first,last]
   let w0 = 2*pi*1e6
   let a1 = 2*mean(vo*cos(w0*tw))
   let b1 = 2*mean(vo*sin(w0*tw))
   let h1 = sqrt(a1^2 + b1^2)
+  let a1r = 2*mean(vr*cos(w0*tw))
+  let b1r = 2*mean(vr*sin(w0*tw))
+  let h1r = sqrt(a1r^2 + b1r^2)
   let hsum = 0
+  let hsumr = 0
   let k = 2
   while k < 10
     let ak = 2*mean(vo*cos(k*w0*tw))
     let bk = 2*mean(vo*sin(k*w0*tw))
     let hsum = hsum + ak^2 + bk^2
+    let ak = 2*mean(vr*cos(k*w0*tw))
+    let bk = 2*mean(vr*sin(k*w0*tw))
+    let hsumr = hsumr + ak^2 + bk^2
     let k = k + 1
   end
   let thd_1mhz = 10*log10(hsum)-20*log10(h1)
+  let thd_replica = 10*log10(hsumr)-20*log10(h1r)
   set thd_$held = $&thd_1mhz
+  set thdr_$held = $&thd_replica
   set pk_$held = $&h1
 end
 echo "thd_1mhz_dbc = $thd_2p"
+echo "thd_1mhz_replica_dbc = $thdr_2p"
 echo "thd_1mhz_8p_dbc = $thd_8p"
 echo "out_pk_1mhz_v = $pk_2p"
 echo "out_pk_1mhz_8p_v = $pk_8p"

@@ -90,6 +90,14 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **The adc window with lp at vcm - 0.5 V.** The kept stage gives 132 ns with lp at vcm + 0.5 V but 309 ns at vcm - 0.5 V (adc bench, tt), against 250 ns. The pin is back within 15 mV after 40 ns, and then the RC at drive leaves a tail of 1.5 mV at 130 ns that decays with its own 200 ns. 7.2 pF instead of 9.8 pF gave 272 ns but 44.6 deg with 10 pF held at ss_cold, and 30 kOhm instead of 20 kOhm gave 88 ns but 37 to 38 deg (scratch runs). Both would break the locked margin row, so the window row stays open. With an 8 pF sampling capacitor (a copy of the adc deck) the windows are 616 ns and 230 ns. A 0.5 ns maximum step moves the windows and the 36 mV overshoot by under 3 % against the bench's 5 ns. The filter's f0 at code 16 moves from 0.968 to 0.975 MHz, Q from 0.707 to 0.715, and wake-up at tt from 3.45 to 4.83 us, because the RC at drive charges with the core.
 
+**Loop attempt 1, a strong-inversion pair on a lighter gate.** Every figure in the loop attempts comes from the stage on its schematic with the core extracted, in copies of the named deck. The pair went to 2/4, the nmos mirror under the gate to 8/2 so that it stays saturated at 0.2 V, and the gate to 0.22 pF plus 0.067 pF behind 256 kOhm, a third of its capacitance at the same crossover. The replica came to -48.8 dBc at 1 MHz and the pin to -31.7 dBc (output_stage, tt), the 100 kHz THD at ss_cold to -58.7 dBc against -57.5 dBc (output_stage, ss_cold), and the adc windows to 140 / 289 ns against 129 / 309 ns (adc, tt). The shunt loop with 10 pF held, however, fell from 46.4 to 43.5 deg (ivloop, ss_cold). The pin moves the gate through xfol's gate capacitance, and the lighter gate follows it further. An ideal 0.7 pF from the gate to ground brought the margin back to 48.1 deg (ivloop, ss_cold), so the gate's capacitance is part of the pin driver's margin. A higher crossover (0.13 pF plus 0.04 pF) gave -52.1 dBc on the replica (output_stage, tt) but 41.3 deg (ivloop, ss_cold). What is left on the replica is mostly the second harmonic (1.2 mV), with inn swinging 87 mV at 1 MHz. Not kept.
+
+**Loop attempt 2, xfol's gate behind a resistor, bootstrapped to the replica.** xfol's gate was fed through a resistor from the loop's gate and held by a capacitor to the replica, which follows the signal, so that the capacitor draws no signal current yet grounds xfol's gate for the shunt loop. With 0.8 pF and 114 kOhm the margin with 10 pF held rose to 49.0 deg (ivloop, ss_cold) and the replica was at -48.4 dBc (output_stage, tt), but the adc windows went to 306 / 387 ns (adc, tt). With 15 kOhm the loop's gate bootstrapped the capacitor again, giving 44.0 deg. With 2 pF and 200 kOhm the margin was 49.0 deg and the replica -51.3 dBc, and both windows exceeded 390 ns. The kick pulls the replica down by 0.45 V within 1 ns through the capacitor, because the flipped follower sources only its 7.5 uA pull-up. inn then falls by 110 mV and disturbs the core, and the charge that leaked through the resistor meanwhile decays with its RC of 91 to 400 ns. Not kept.
+
+**Loop attempt 3, a class-AB pull-up on the replica.** To hold the replica through the kick, the pull-up's gates were split from pbias through 590 kOhm and coupled from x through 0.3 pF, on top of attempt 2 with 2 pF and 200 kOhm. The replica still fell by 0.45 V in the first nanosecond, and the windows stayed above 390 ns (adc, tt). The coupling through the bootstrap capacitor is faster than any device in the follower. A grounded capacitor on the replica that holds it would need about 2 pF, whose 6 uA at 1 MHz the follower cannot supply. Not kept.
+
+**Loop attempt 4, a two-stage ota with a class-AB second stage.** The first stage (2/4 pair, 2.25 uA) charges only a Miller capacitor, and the second stage drives the gate with pmos sources from the first stage's output and nmos sinks whose gate follows that output through 0.5 pF above about 0.3 MHz and sits at ibias through 1 MOhm. The output mirror branches (2.25 uA) go, which pays for most of the second stage. With no grounded capacitance and 1 uA in the second stage the margin with 10 pF held was 42.6 deg (ivloop, ss_cold). With 0.65 pF and 2 uA it rose to 44.6 deg, but the loop itself fell to 47.0 deg (ivloop, tt) and the replica to -40.8 dBc (output_stage, tt). The best case (0.8 pF on the gate, 3 uA in the second stage, 0.3 pF Miller capacitor with 68 kOhm) met every ivloop row at the three corners, lowest 45.6 deg with 10 pF held at ss_cold. It gave -42.6 / -41.0 / -43.9 dBc on the replica and -29.5 / -33.3 / -25.9 dBc on the pin at tt / ss_cold / ff_hot (output_stage), and -61.1 dBc at 100 kHz (output_stage, ss_cold). The adc window with lp at vcm + 0.5 V rose from 112.5 to 239 ns at ff_hot (adc), and wake-up took 5.02 us and 5.71 us at vcm - 0.5 V against 4.83 and 2.95 us (wake, tt). The first stage's swing during start-up pulls the sinks' gate down, and it recovers through 1 MOhm in about 1.5 us. With 200 kOhm wake-up took 3.74 / 3.37 us (wake, tt), but the sinks no longer followed at 1 MHz and the replica fell back to -33.7 dBc, the pin to -24.1 dBc (output_stage, tt). Not kept, so the stage keeps its one-stage ota. A faster loop needs the pin driver to keep 45 deg with 10 pF held at ss, -40 C with less capacitance on the gate.
+
 ## Verilog-A model
 
 The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
