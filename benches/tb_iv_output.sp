@@ -275,12 +275,13 @@ echo "thd_dbc = $&thd_dbc"
 echo "out_pk_v = $&out_pk_v"
 
 * 1 Vpp at the pin at 1 MHz, 2 pF and then 8 pF held, four periods to settle, four analysed.
-* 0.5 ns maximum step
+* 0.5 ns maximum step. the replica's distortion is printed beside the pin's, because
+* the shared gate limits both
 alter @iin[sin] = [ 0 $ipeak 1meg ]
 foreach held 2p 8p
   alter cload $held
   tran 0.5n 8u 0 0.5n
-  linearize out
+  linearize out fb
   let first = 8000
   let last = 15999
   let tw = time[first,last]
@@ -300,9 +301,22 @@ foreach held 2p 8p
   let thd_1mhz = 10*log10(hsum)-20*log10(h1)
   set thd_$held = $&thd_1mhz
   set pk_$held = $&h1
+
+  let vr = v(fb)[first,last]
+  let r1 = sqrt((2*mean(vr*cos(w0*tw)))^2 + (2*mean(vr*sin(w0*tw)))^2)
+  let rsum = 0
+  let k = 2
+  while k < 10
+    let rsum = rsum + (2*mean(vr*cos(k*w0*tw)))^2 + (2*mean(vr*sin(k*w0*tw)))^2
+    let k = k + 1
+  end
+  let thd_replica = 10*log10(rsum)-20*log10(r1)
+  set replica_$held = $&thd_replica
 end
 echo "thd_1mhz_dbc = $thd_2p"
 echo "thd_1mhz_8p_dbc = $thd_8p"
+echo "thd_1mhz_replica_dbc = $replica_2p"
+echo "thd_1mhz_8p_replica_dbc = $replica_8p"
 echo "out_pk_1mhz_v = $pk_2p"
 echo "out_pk_1mhz_8p_v = $pk_8p"
 alter cload 2p

@@ -60,47 +60,62 @@ xrp6 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 
 xrp7 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp8 replica pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pin driver: follower held at 3 uA by a class-ab shunt loop
-* six times the replica at six times its current, so lp sits at the replica's level
-xfol cas gate out out sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* pin driver: follower held at 5 uA by a class-ab shunt loop
+* ten times the replica at ten times its current, so lp sits at the replica's level.
+* 5 uA puts the pin's pole with 10 pF near 1.5 MHz, against 0.9 MHz at 3 uA
+xfol cas gate out out sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 * cascode with its gate at vss, so the follower's drain stays near 0.8 V while
 * drive moves with the load. without it the follower's vsg followed its drain
 * (dibl at l = 0.5) and 100 kohm to vdd shifted lp by 5.1 mV at ff_hot
-xcas sense vss cas out sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* the follower's drain current is compared with 4 uA less the 1 uA that the
+xcas sense vss cas out sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* the follower's drain current is compared with 7 uA less the 2 uA that the
 * class-ab control takes from pull, so any difference moves drive
 xsk1 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsk2 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsk3 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsk4 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc pull pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* floating class-ab control between the shunt gates
-xfn pull stackn drive vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk5 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk6 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk7 drive ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 uA, for a pole at pull above the loop's crossover
+xsrc1 pull pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrc2 pull pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floating class-ab control between the shunt gates. pull follows drive by the
+* ratio of their transconductances, so xfn is narrower than its stack copy to keep
+* that ratio, and the loop's gain, down at ss, -40 C, where xfn takes most of the 2 uA
+xfn pull stackn drive vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xfp drive stackp pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* shunts, 3 uA and 6 uA at rest. the pull-up carries the follower's 3 uA as well,
-* and its width gives the milliamperes that recharge the adc's capacitor.
+* shunts, 0.5 uA and 5.3 uA at rest. the pull-up carries the follower's current as
+* well, and its width gives the milliamperes that recharge the adc's capacitor.
 * the wide sink keeps drive low, for the follower's cascode at ss, -40 C
 xmn out drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xmp out pull vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* while the pull-up carries more than about 20 uA, its copy's current above
+* 1 uA feeds drive, so that the sink stops discharging the rc at drive while
+* the adc's kick cuts the follower off. without it, and with xfn at 2/1, the
+* 2 pF adc window at vcm + 0.5 V was 180 ns at tt against 106 ns
+xbl bleed pull vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbth bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbd bleed bleed drive vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the adc's kick pulls pull down through this capacitor before drive has moved.
 * larger recovers an 8 pF adc sooner but injects more of the pin's swing into pull
 xcpull pull out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* dominant pole of the shunt loop at drive, resistive above 0.8 MHz
-* 9.8 pF keeps 50 deg or more with 10 pF held on the pin. a miller capacitor to
-* the pin instead takes its current from the follower on every swing
+* dominant pole of the shunt loop at drive, resistive above 1.3 MHz.
+* 6 pF keeps 46 deg or more with 10 pF held. a miller capacitor to the pin
+* instead takes its current from the follower on every swing
 xrz1 drive rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz2 rz1 cz vss sky130_fd_pr__res_high_po w=0.69 l=20
-xcz cz vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcz cz vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * class-ab bias, two diode stacks of 0.5 uA
 * each stack is a copy of its shunt and of its floating device, which sets
-* the shunts' rest currents by the width ratios 36/6 and 60/5
+* the shunts' rest currents by the width ratios 36/27 and 60/1.05
 xnfeed stackn pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn2 stackn stackn stackn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn1 stackn1 stackn1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn1 stackn1 stackn1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xpfeed stackp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp2 stackp stackp stackp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp1 stackp1 stackp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp1 stackp1 stackp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * feedback resistor, 10 units
 xro1 fb ro1 vss sky130_fd_pr__res_high_po w=0.69 l=20

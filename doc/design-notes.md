@@ -90,6 +90,46 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **The adc window with lp at vcm - 0.5 V.** The kept stage gives 132 ns with lp at vcm + 0.5 V but 309 ns at vcm - 0.5 V (adc bench, tt), against 250 ns. The pin is back within 15 mV after 40 ns, and then the RC at drive leaves a tail of 1.5 mV at 130 ns that decays with its own 200 ns. 7.2 pF instead of 9.8 pF gave 272 ns but 44.6 deg with 10 pF held at ss_cold, and 30 kOhm instead of 20 kOhm gave 88 ns but 37 to 38 deg (scratch runs). Both would break the locked margin row, so the window row stays open. With an 8 pF sampling capacitor (a copy of the adc deck) the windows are 616 ns and 230 ns. A 0.5 ns maximum step moves the windows and the 36 mV overshoot by under 3 % against the bench's 5 ns. The filter's f0 at code 16 moves from 0.968 to 0.975 MHz, Q from 0.707 to 0.715, and wake-up at tt from 3.45 to 4.83 us, because the RC at drive charges with the core.
 
+The paragraphs below on the pin driver's second round name each run: scratch runs are copies of the adc, wake, output_stage or ivloop deck on the schematic stage with the extracted core, with one adc sample a side, and the kept figures come from `signoff sim` of the benches themselves.
+
+**Attempt 4, the follower at 5 uA.** The follower went to 100/0.5 at 4.9 uA, still ten times the replica's density, and the nmos shunt's rest current to 1.3 uA (xdn1 22/0.5), so the pull-up kept its 6.2 uA and the stage its supply. With 20 kOhm and 6 pF at drive the shunt loop kept 49.0 deg with 10 pF held at tt, and with 30 kOhm 36.8 to 40.3 deg (ivloop copy, tt). The 2 pF window at vcm - 0.5 V fell to 129 ns and wake-up to 4.24 us, while the 8 pF window at vcm + 0.5 V stayed at 551 ns (scratch, tt). The margin was lost to a pole at pull, whose only conductance is xfp's 7.6 uS against about 0.25 pF. Not kept alone.
+
+**Attempt 5, 2 uA into pull.** A second xsrc moved that pole up, but pull follows drive by the ratio gm_fn/gm_fp, 2.7 here, so the loop's crossover rose with it and the held margin was 47.1 deg at tt. The windows were 99.8 ns (2 pF, vcm - 0.5 V) and 510 ns (8 pF, vcm + 0.5 V), and wake-up 3.71 us (scratch, tt). Not kept.
+
+**Attempt 6, a sink that follows the follower off.** An nmos cascode between drive and the sink, its gate at the follower's drain, was to stop the sink while the kick cuts the follower off. At vcm - 0.5 V its source left the sink 0.15 V against a 0.17 V saturation voltage at rest, and the follower's current fell from 4.9 to 3.8 uA (operating point, tt). It was dropped before any transient.
+
+**Attempt 7, the class-ab split toward xfp.** With xdn1 27/0.5 and xdp1 1.05/0.5 the shunts rest at 0.6 and 5.5 uA, and the held margin was 59.2 deg at tt (ivloop copy). The 2 pF windows were 180 / 84 ns at vcm + 0.5 V / vcm - 0.5 V, the 8 pF windows 568 / 549 ns, wake-up 3.78 us and the stage's supply 21.47 uA (scratch, tt). The 8 pF tail has a different cause from the 2 pF one: pull lags drive after the kick, the pull-up stays on and lp overshoots by 84 to 89 mV, the follower then drives drive up by 130 mV, and the rc at drive takes 39 mV, which leaves lp 16 mV low 180 ns after the switch closes.
+
+**Attempt 8, a copy of the pull-up's current into drive.** A 0.42/0.5 copy of the pull-up, its drain on drive, feeds the sink while the pull-up recharges the adc, so drive and the rc no longer run down while the follower is cut off. The 8 pF windows fell to 433 / 228 ns, but the copy is a conductance at drive that lowers the loop's dc gain, and 100 kOhm to vss shifted lp by 8.0 mV against 5 mV (output_stage copy, tt). Not kept.
+
+**Attempt 9, the copy above a threshold.** The copy now feeds a 1 uA sink first and reaches drive through an nmos diode only beyond it, so it carries nothing into drive at rest. The windows were 106 / 91 ns with 2 pF and 506 / 497 ns with 8 pF, and wake-up 3.63 us (scratch, tt). The held margin was 40.3 deg at ss_cold, because there xfn carries 1.56 uA against xfp's 0.42 uA and pull moves 3.1 times as far as drive, against 1.9 at tt and 1.2 at ff_hot. Not kept as sized.
+
+**Attempt 10, a weaker xfn.** xfn at 1/1 and xfp at 10/1 gave 61.9 deg at ss_cold. At vcm - 0.5 V and tt, however, xfn fell to 0.19 uA, pull followed drive by 0.12, the loop crossed at 1.4 MHz and the 2 pF window was 615 ns (scratch, tt). xfn 1.4/1 with xfp 5/1 gave 50.2 deg at ss_cold and 277 ns at tt.
+
+**Attempt 11, a pull-up at l = 1.** At l = 0.5 the pull-up's current follows its drain, so the split between xfn and xfp, and the loop's gain with it, moved with the pin's level. A 120/1 pull-up held the split and gave 69.0 / 53.5 / 68.4 deg with 10 pF held at tt / ss_cold / ff_hot (ivloop). Its gate capacitance, however, made the 0.1 pF to pull less effective, the kick took lp lower, and the 2 pF windows were 154 / 294 / 268 ns at vcm + 0.5 V and 105 / 236 / 438 ns at vcm - 0.5 V (adc bench, three corners). Without the threshold copy wake-up was 4.26 against 3.73 us, and 3 pF at drive gave 458 to 527 ns with 8 pF but 38.8 to 43.5 deg at ss_cold (scratch). Not kept.
+
+**Attempt 12, the stacks at their devices' densities.** The pmos stack at the pull-up's current density (xdp1 10/1, xdp2 1.7/1, xfp 6/1, with the l = 1 pull-up) kept xfp within 0.60 to 0.95 uA over the corners, but with 20 kOhm and 6 pF the held margin was 44.6 deg at ss_cold (ivloop copy). Not kept. A stronger copy (0.42/0.5 with a 0.5 uA threshold) conducted at rest and shifted lp by 12.4 mV with 100 kOhm.
+
+**Pin driver at 5 uA (kept).** The kept driver is attempt 9 with xfn at 1.4/1: the follower and its cascode at 100/0.5 and 4.9 uA, seven sink units, 2 uA into pull, the shunts at 0.5 and 5.3 uA, and 20 kOhm with 6 pF at drive. The copy of the pull-up feeds drive once the pull-up carries more than about 20 uA at tt. The 1 MHz rows are limited by the shared gate as much as by the driver. With 2 pF the pin is within 0.4 dB of the replica at every corner, and with 8 pF it is 8.5 / 3.8 / 12.0 dB worse than the replica, against 9.5 / 2.9 / 13.4 dB before. The 8 pF windows are still set by the tail of attempt 7, now with a 120 ns rc, and the 2 pF window at vcm - 0.5 V at ff_hot, as in attempt 11, by the charge that the rc loses while the kick cuts the follower off. The current that the pin sources within 5 mV of its unloaded level falls from 100 uA to 56 / 85 / 36 uA, because the copy starts to feed drive there. The figures come from the output_stage, ivloop, adc (2 pF and `--at cadc=8e-12`) and wake benches at each corner.
+
+| Figure, tt / ss_cold / ff_hot | Before | Kept |
+|---|---|---|
+| adc window, 2 pF, vcm + 0.5 V (ns) | 128.7 / 116.2 / 112.5 | 106.6 / 147.3 / 195.5 |
+| adc window, 2 pF, vcm - 0.5 V (ns) | 308.8 / 76.3 / 486.8 | 183.8 / 83.8 / 426.3 |
+| adc window, 8 pF, worse side (ns) | 611.6 / 634.5 / 602.3 | 522.8 / 518.0 / 536.3 |
+| adc window, 8 pF, vcm - 0.5 V (ns) | 226.8 / 518.3 / 602.3 | 492.8 / 495.8 / 510.8 |
+| adc overshoot (mV) | 36.3 / 35.6 / 33.7 | 45.0 / 44.1 / 43.0 |
+| wake-up, vcm + 0.5 V (us) | 4.83 / 4.43 / 3.43 | 3.66 / 3.94 / 3.40 |
+| wake-up, vcm - 0.5 V (us) | 2.95 / 3.34 / 2.97 | 2.95 / 3.34 / 2.63 |
+| THD at 1 MHz, 8 pF held, pin / replica (dBc) | -13.3 / -18.2 / -11.3, replica -22.8 / -21.1 / -24.7 | -15.2 / -17.4 / -13.6, replica -23.7 / -21.2 / -25.6 |
+| THD at 1 MHz, 2 pF held, pin (dBc) | -23.7 / -20.9 / -25.9 | -23.1 / -20.5 / -26.4 |
+| THD at 100 kHz (dBc) | -64.2 / -57.5 / -63.2 | -67.9 / -58.1 / -65.9 |
+| lowest phase margin, 10 pF held (deg) | 58.5 / 46.4 / 63.6 | 64.2 / 45.3 / 67.5 |
+| lowest phase margin, adc behind its switch (deg) | 69.4 / 61.0 / 71.3 | 66.8 / 48.7 / 70.6 |
+| shift with 100 kOhm (mV) | 0.39 / 0.25 / 0.61 | 0.85 / 0.54 / 1.42 |
+| output floor (V) | 1.008 / 1.196 / 0.838 | 1.007 / 1.195 / 0.837 |
+| stage supply (uA) | 21.46 / 20.29 / 22.65 | 21.57 / 21.06 / 22.11 |
+
 ## Verilog-A model
 
 The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
