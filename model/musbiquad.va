@@ -65,11 +65,13 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
     parameter real v_class_low = 1.3;
     parameter real v_class_high = 2.3;
 
-    // class-ab limits: the pull-up delivers i_pull (1 - exp(-(vdd - pull_headroom - v)/pull_knee)),
+    // class-ab limits: the pull-up delivers i_pull (1 + pull_slope u) (1 - exp(-u/pull_knee))
+    // with u = vdd - pull_headroom - v,
     // the shunt sinks k_sink d^2/(1 + d/v_sink_sat) with d = v - v_sink
     parameter real i_pull = 10e-3 from (0:inf);
     parameter real pull_headroom = 0;
     parameter real pull_knee = 1 from (0:inf);
+    parameter real pull_slope = 0 from [0:inf);
     parameter real k_sink = 10e-3 from (0:inf);
     parameter real v_sink = 0.85;
     parameter real v_sink_sat = 0.5 from (0:inf);
@@ -144,9 +146,9 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
 
     // current that the pull-up with its top at top delivers at v
     analog function real pull_limit;
-        input v, top, current, knee, w;
-        real v, top, current, knee, w;
-        pull_limit = current * (1 - exp(-ramp(top - v, w) / knee));
+        input v, top, current, knee, slope, w;
+        real v, top, current, knee, slope, w;
+        pull_limit = current * (1 + slope * ramp(top - v, w)) * (1 - exp(-ramp(top - v, w) / knee));
     endfunction
 
     // current that the shunt sinks at v, square law with velocity saturation
@@ -271,7 +273,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         lp_class_current = exp(ln(i_class_low) + (ln(i_class_high) - ln(i_class_low))
             * clip((V(lp_drive) - v_class_low) / (v_class_high - v_class_low), 0, 1, 0.02));
         lp_scale = r_follow * lp_class_current;
-        lp_pull = pull_limit(V(lp, vss), pull_top, i_pull, pull_knee, 0.02);
+        lp_pull = pull_limit(V(lp, vss), pull_top, i_pull, pull_knee, pull_slope, 0.02);
         lp_sink = sink_limit(V(lp, vss), v_sink, k_sink, v_sink_sat, 0.02);
         lp_top = lp_scale * asinh(lp_pull / lp_class_current);
         lp_bottom = -lp_scale * asinh(lp_sink / lp_class_current);
@@ -289,7 +291,7 @@ module musbiquad(vdd, vss, in, vcm, iref, en, code4, code3, code2, code1, code0,
         bp_class_current = exp(ln(i_class_low) + (ln(i_class_high) - ln(i_class_low))
             * clip((V(bp_drive) - v_class_low) / (v_class_high - v_class_low), 0, 1, 0.02));
         bp_scale = r_follow * bp_class_current;
-        bp_pull = pull_limit(V(bp, vss), pull_top, i_pull, pull_knee, 0.02);
+        bp_pull = pull_limit(V(bp, vss), pull_top, i_pull, pull_knee, pull_slope, 0.02);
         bp_sink = sink_limit(V(bp, vss), v_sink, k_sink, v_sink_sat, 0.02);
         bp_top = bp_scale * asinh(bp_pull / bp_class_current);
         bp_bottom = -bp_scale * asinh(bp_sink / bp_class_current);

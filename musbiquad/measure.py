@@ -529,9 +529,11 @@ def ramp(x, width):
     return np.maximum(x, 0) + width * np.log1p(np.exp(-np.abs(x) / width))
 
 
-def pull_limit(voltage, current, top, knee, width=0.02):
-    """Current of a pull-up whose top is at top: current (1 - exp(-(top - v)/knee))."""
-    return current * (1 - np.exp(-ramp(top - np.asarray(voltage, dtype=float), width) / knee))
+def pull_limit(voltage, current, top, knee, slope=0.0, width=0.02):
+    """Current of a pull-up whose top is at top: current (1 + slope u)
+    (1 - exp(-u/knee)) with u = top - v, as the Verilog-A model writes it."""
+    below = ramp(top - np.asarray(voltage, dtype=float), width)
+    return current * (1 + slope * below) * (1 - np.exp(-below / knee))
 
 
 def sink_limit(voltage, k, threshold, saturation, width=0.02):
@@ -557,24 +559,27 @@ def _limit_points(voltage, current, floor, what):
 
 
 def fit_pull_limit(voltage, current, rail, floor=0.05, tolerance=0.1):
-    """Current, headroom below rail and knee of the pull-up's limit,
-    current (1 - exp(-(rail - headroom - v)/knee)), fitted to a forced
-    sweep of the pin where it delivers more than floor of its largest
-    current. Returns the three and the largest misfit as a fraction of
-    the largest current."""
+    """Current, headroom below rail, knee and slope of the pull-up's limit,
+    current (1 + slope u) (1 - exp(-u/knee)) with u = rail - headroom - v,
+    fitted to a forced sweep of the pin where it delivers more than floor
+    of its largest current. The slope is the pull-up's output conductance
+    far below the rail. Returns the four and the largest misfit as a
+    fraction of the largest current."""
     voltage, current = _limit_points(voltage, current, floor, "pull-up limit")
     largest = current.max()
 
     def residual(parameters):
-        return (pull_limit(voltage, parameters[0] * largest, rail - parameters[1], parameters[2]) - current) / largest
+        return (pull_limit(voltage, parameters[0] * largest, rail - parameters[1], parameters[2], parameters[3])
+                - current) / largest
 
-    result = optimize.least_squares(residual, [1.0, 0.05, 0.1], bounds=([0.0, -1.0, 1e-3], [np.inf, rail, 10.0]))
+    result = optimize.least_squares(residual, [1.0, 0.05, 0.1, 0.0],
+                                    bounds=([0.0, -1.0, 1e-3, 0.0], [np.inf, rail, 10.0, 10.0]))
     if not result.success:
         raise MeasureError(f"the pull-up limit fit did not converge ({result.message})")
     misfit = float(np.max(np.abs(residual(result.x))))
     if misfit > tolerance:
         raise MeasureError(f"pull-up limit fit misses by {100 * misfit:.1f}% of its largest current")
-    return float(result.x[0] * largest), float(result.x[1]), float(result.x[2]), misfit
+    return float(result.x[0] * largest), float(result.x[1]), float(result.x[2]), float(result.x[3]), misfit
 
 
 def fit_sink_limit(voltage, current, floor=0.05, tolerance=0.05):
@@ -686,11 +691,12 @@ def fit_third_order(frequency, response, low, high, tolerance=0.1):
             float(a1 * scale), float(a2 * scale**2), misfit)
 
 
-def solve_bracketed(function, low, high, target, tolerance, steps):
+def solve_bracketed(function, low, high, target, tolerance, steps, nearest_end=False):
     """x between low and high at which function(x) comes within tolerance
     (relative) of target, by bisection on log x. function(low) and
-    function(high) must lie on either side of target. Returns x and its
-    value."""
+    function(high) must lie on either side of target, unless nearest_end
+    is set, in which case a target beyond both gives the end whose value
+    lies nearer it. Returns x and its value."""
     if not 0 < low < high:
         raise MeasureError("the bracket must be positive and rising")
     ends = [function(low), function(high)]
@@ -700,6 +706,9 @@ def solve_bracketed(function, low, high, target, tolerance, steps):
         if abs(value / target - 1) <= tolerance:
             return x, value
     if (ends[0] - target) * (ends[1] - target) > 0:
+        if nearest_end:
+            index = int(np.argmin([abs(np.log(value / target)) for value in ends]))
+            return (low, high)[index], ends[index]
         raise MeasureError(f"the figure runs from {ends[0]:g} to {ends[1]:g} over {low:g} to {high:g}, "
                            f"which does not take in {target:g}")
     below, above = np.log(low), np.log(high)

@@ -69,8 +69,8 @@ PRINTED = (
     ("i_class_high_ua", "i_class_high", 1e6),
     ("kick_share", "kick_share", 1), ("tau_wake_us", "tau_wake", 1e6), ("core_delay_us", "core_delay", 1e6),
     ("v_off_v", "v_off", 1), ("i_pull_ma", "i_pull", 1e3), ("pull_headroom_v", "pull_headroom", 1),
-    ("pull_knee_v", "pull_knee", 1), ("k_sink_ma_per_v2", "k_sink", 1e3), ("v_sink_v", "v_sink", 1),
-    ("v_sink_sat_v", "v_sink_sat", 1),
+    ("pull_knee_v", "pull_knee", 1), ("pull_slope_per_v", "pull_slope", 1), ("k_sink_ma_per_v2", "k_sink", 1e3),
+    ("v_sink_v", "v_sink", 1), ("v_sink_sat_v", "v_sink_sat", 1),
     ("slew_v_per_us", "slew_rate", 1e-6), ("supply_tau_zero_ns", "supply_tau_zero", 1e9),
     ("supply_tau_pole_ns", "supply_tau_pole", 1e9), ("supply_b0", "supply_b0", 1), ("supply_b1_ns", "supply_b1", 1e9),
     ("supply_b2_ns2", "supply_b2", 1e18), ("supply_a1_ns", "supply_a1", 1e9), ("supply_a2_ns2", "supply_a2", 1e18),
@@ -307,7 +307,7 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
 
     # the input current leaves through the replica, so the pin delivers only the driver's
     forced, delivered = _sweep(folder, ("stage_source.raw", "stage_source_top.raw"))
-    i_pull, headroom, knee, _ = measure.fit_pull_limit(forced, delivered, vdd)
+    i_pull, headroom, knee, slope, _ = measure.fit_pull_limit(forced, delivered, vdd)
     forced, current = _sweep(folder, ("stage_sink.raw",))
     k_sink, v_sink, saturation, _ = measure.fit_sink_limit(forced, -current)
 
@@ -322,7 +322,7 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
     if levels["high"] - levels["low"] < INPUT_SPAN_V:
         raise ModelError(f"the stage's kick runs sit {levels['high'] - levels['low']:.3f} V apart, "
                          f"short of {INPUT_SPAN_V:g} V")
-    return {"i_pull": i_pull, "pull_headroom": headroom, "pull_knee": knee, "k_sink": k_sink, "v_sink": v_sink,
+    return {"i_pull": i_pull, "pull_headroom": headroom, "pull_knee": knee, "pull_slope": slope, "k_sink": k_sink, "v_sink": v_sink,
             "v_sink_sat": saturation, "kick_share": float(np.mean(shares)), "v_class_low": levels["low"],
             "v_class_high": levels["high"]}, windows
 
@@ -356,8 +356,9 @@ def supply_parameters(folder, vdd):
 def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
     """i_class at each of the pin's two levels such that the model's adc
     window there comes within KICK_TOLERANCE of the output stage's own, with
-    the testbench timing of the stage's run, high side first."""
-    found = {}
+    the testbench timing of the stage's run, high side first. Returns the
+    windows and, for each side, 1 where the bracket's end was taken."""
+    found, at_end = {}, {}
 
     def run():
         (Path(folder) / CARD).write_text(card(parameters))
@@ -376,13 +377,17 @@ def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
             run()
             return found[side]
 
+        # a stage that recovers faster than the model can at the bracket's
+        # floor gets the floor, and the model's adc row then judges the gap
         try:
-            current, _ = measure.solve_bracketed(window, *CLASS_BRACKET, targets[side], KICK_TOLERANCE, KICK_STEPS)
+            current, value = measure.solve_bracketed(window, *CLASS_BRACKET, targets[side], KICK_TOLERANCE,
+                                                     KICK_STEPS, nearest_end=True)
         except measure.MeasureError as error:
             raise ModelError(f"the model's adc window ({side}) against the output stage's: {error}") from None
         parameters[f"i_class_{side}"] = current
+        at_end[side] = float(abs(value / targets[side] - 1) > KICK_TOLERANCE)
     run()
-    return dict(found)
+    return dict(found), at_end
 
 
 def without_analyses(text, until):
@@ -624,11 +629,11 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
     # 50 mV off its rest. a recovery that cannot be matched leaves the adc
     # rows unprinted, with the class-ab current at the lower end of its bracket
     try:
-        kick = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
+        kick, at_end = calibrate_recovery(folder, parameters, stage_windows, init, vdd, vcm, code)
     except ModelError as error:
         sys.stderr.write(f"model: {error}\n")
         parameters["i_class_low"] = parameters["i_class_high"] = CLASS_BRACKET[0]
-        kick = {}
+        kick, at_end = {}, {}
     return parameters, {"output_fit_misfit_pct": 100 * output_misfit["output"],
                         "pin_fit_misfit_pct": 100 * output_misfit["pin"], "noise_fit_misfit_pct": 100 * misfit,
                         **{f"wake_core_{side}_us": value * 1e6 for side, value in core.items()},
@@ -637,6 +642,7 @@ def derive(folder, code, vdd, vcm, header, netlist, init):
                         "stage_window_high_ns": stage_windows["high"] * 1e9,
                         "stage_window_low_ns": stage_windows["low"] * 1e9,
                         **{f"kick_window_{side}_ns": window * 1e9 for side, window in kick.items()},
+                        **{f"i_class_{side}_at_end": flag for side, flag in at_end.items()},
                         **supply_fit}
 
 

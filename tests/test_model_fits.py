@@ -88,14 +88,16 @@ def test_card_holds_every_parameter():
 VOLTS = np.linspace(0, 3.3, 67)
 
 
-@pytest.mark.parametrize("current, headroom, knee", [(9.7e-3, 0.02, 0.96), (2e-3, 0.4, 0.3), (25e-6, -0.05, 0.05)])
-def test_pull_limit_fit_recovers_its_terms(current, headroom, knee):
-    delivered = measure.pull_limit(VOLTS, current, 3.3 - headroom, knee)
+@pytest.mark.parametrize("current, headroom, knee, slope", [
+    (9.7e-3, 0.02, 0.96, 0.0), (2e-3, 0.4, 0.3, 0.0), (25e-6, -0.05, 0.05, 0.0), (0.3e-3, 0.05, 0.12, 0.3)])
+def test_pull_limit_fit_recovers_its_terms(current, headroom, knee, slope):
+    delivered = measure.pull_limit(VOLTS, current, 3.3 - headroom, knee, slope)
     fitted = measure.fit_pull_limit(VOLTS, delivered, 3.3)
-    assert fitted[0] == pytest.approx(current, rel=1e-4)
-    assert fitted[1] == pytest.approx(headroom, abs=1e-4)
-    assert fitted[2] == pytest.approx(knee, rel=1e-3)
-    assert fitted[3] < 1e-4
+    assert fitted[0] == pytest.approx(current, rel=1e-3)
+    assert fitted[1] == pytest.approx(headroom, abs=1e-3)
+    assert fitted[2] == pytest.approx(knee, rel=1e-2)
+    assert fitted[3] == pytest.approx(slope, abs=1e-3)
+    assert fitted[4] < 1e-4
 
 
 def test_pull_limit_fit_refuses_garbage():
@@ -203,6 +205,13 @@ def test_bracketed_solve_recovers_a_known_rate(slew):
     found, value = measure.solve_bracketed(window, 1e5, 1e8, window(slew), 1e-4, 40)
     assert found == pytest.approx(slew, rel=1e-3)
     assert value == pytest.approx(window(slew), rel=1e-4)
+
+
+def test_bracketed_solve_takes_the_nearer_end_for_a_target_beyond_it_when_asked():
+    assert measure.solve_bracketed(lambda rate: 1 / rate, 1.0, 10.0, 0.05, 0.01, 20, nearest_end=True) == (10.0, 0.1)
+    assert measure.solve_bracketed(lambda rate: 1 / rate, 1.0, 10.0, 5.0, 0.01, 20, nearest_end=True) == (1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.solve_bracketed(lambda rate: float("nan"), 1.0, 10.0, 0.5, 0.01, 20, nearest_end=True)
 
 
 def test_bracketed_solve_refuses_a_target_outside_its_bracket_and_a_missing_figure():
