@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R31, R32 and R35 from a review of the third landing. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R29 to R33 and R35 from a review of the third landing (its R34, the core's headroom, is not repaired yet). Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, or from ``signoff sim`` of the same benches where a row names it, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,21 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - medium
      - The model's output stage is the rebuilt stage's loop (a pole pair behind the follower's pole, slewing), the output follower between the switched pull-up's and the follower's own current limits, the kick's share on the loop, an open pin while powered down, and a third-order vdd term on lp, each fitted from block runs by the model bench (the output stage with bias_dac and the core's measured lp output on its input, the closed core's supply current), never from the adc or psrr runs they are compared with. Three recorded attempts at the supply term are in ``doc/design-notes.md``.
      - Own rows on ``model``: ``model_adc_window_high`` -6.2 / +11.2 / -8.3 % and ``model_adc_window_low`` +2.7 / -7.9 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.07 / -0.04 / -0.02 dB against ±3 dB. Locked ``model_f0`` 1.58 / 0.36 / 0.59 % against 3 %, and 1.01 % at the crossing of ss, -40 C, 3.0 V and low passives (``signoff sim crossings/musbiquad.toml model``), where it was 3.45 % before the core was fitted with vi_stage driven at in.
+   * - R29
+     - The pin's pull-up is on or off and fires on in-band signals. With 2 pF held, a 1 Vpp tone at 1 MHz fires bp's pull-up once a period (bp steps by 195 mV in 10 ns) and lp is at -26.3 dBc against -32.6 dBc at the replica. At 500 kHz the open-loop follower alone puts lp at -39.9 dBc, because its vsg follows its load current.
+     - high
+     - The pin follower's current is held by a local class-AB shunt loop. Its drain current, through a cascode with its gate at vss, meets a fixed sink at drive, which moves an NMOS shunt on the pin and, through a floating class-AB control, a PMOS pull-up, so both follow the load in either direction and no device is switched. The follower runs at 5 uA (100/0.5), ten times the replica, and 6 pF behind 20 kOhm at drive sets the shunt loop's dominant pole. A copy of the pull-up feeds drive while the pull-up carries more than about 20 uA, so that drive is not discharged while the kick cuts the follower off. Seven attempts at the 1 MHz rows (three on the driver, four on the transimpedance loop) are in ``doc/design-notes.md``. The replica's gate slews at 2.6 V/us where the tone needs 3.14 V/us, and the gate's capacitance is also what holds the shunt loop's margin with 10 pF held, so both 1 MHz rows stay open.
+     - Own rows on ``output_stage`` (``signoff sim``, schematic stage, extracted core in its load): ``output_stage_thd_1mhz`` (at most -50 dBc) -23.1 / -20.5 / -26.4 dBc and ``output_stage_thd_1mhz_8p`` (at most -46 dBc) -15.2 / -17.4 / -13.6 dBc, both pending. The replica alone is at -23.2 dBc at tt (``thd_1mhz_replica_dbc``). ``output_stage_thd`` at 100 kHz -67.9 / -58.1 / -65.9 dBc. The stage draws 21.6 / 21.1 / 22.1 uA (``output_stage_supply``, at most 25 uA).
+   * - R30
+     - 100 kOhm from lp to vss makes lp oscillate between 1.34 and 2.48 V near 10 MHz, the switched pull-up and the follower forming a relaxation loop, and 1 MOhm shifts lp by -20.6 mV.
+     - high
+     - R29's driver. The cascode on the follower's drain keeps its vsg from following drive as the load moves it (drain-induced barrier lowering at L = 0.5).
+     - Own rows on ``output_stage`` with 100 kOhm to vss and then to vdd, at out = vcm and vcm ± 0.5 V: ``output_load_ripple_mv`` (at most 1 mV) 0 / 0 / 0 mV and ``output_load_shift_mv`` (at most 5 mV) 0.85 / 0.54 / 1.42 mV. The pin stays within 5 mV of its unloaded level up to the bench's 100 uA sweep either way (``load_source_ua``, ``load_sink_ua``).
+   * - R33
+     - No bench exercised the path that drives the pin. ivloop's rows with the ADC and alone both measured the replica loop, the pull-up met only a kick at a dc level, and ivloop and tb_iv_output loaded inn with a 150 fF estimate.
+     - medium
+     - ivloop breaks the transimpedance loop between the replica follower and R_O's end (the ports ``replica`` and ``fb``) and the shunt loop between the pin follower's drain and drive (the ports ``sense`` and ``drive``), each tied in the filter, and measures both by Tian's injection with the pin's held load at 0.1 pF and 10 pF and with the ADC's 2 pF behind its switch, at out = vcm and vcm ± 0.5 V. ivloop and tb_iv_output load inn with the filter at rest around the stage in place of the estimate. tb_iv_output drives the pin with a 1 MHz tone into 2 pF and 8 pF and with 100 kOhm to either rail.
+     - Own rows on ``ivloop`` (at least 45 deg, ``signoff sim``, schematic stage): ``output_loop_switched`` 66.8 / 48.7 / 70.6 deg, ``output_loop_alone`` 72.6 / 68.2 / 72.2 deg and ``output_loop_held`` (10 pF) 64.2 / 45.3 / 67.5 deg. Locked ``output_stability``, the lowest of them, 64.2 / 45.3 / 67.5 deg.
    * - R35
      - The model wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V against 3.2 to 3.8 us on the transistors, because its pin starts from 0 V, its loop's gain rises with a first-order bias state, and tau_wake is set with the input at vcm. No row compares it.
      - medium
