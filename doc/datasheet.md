@@ -138,12 +138,12 @@ THD of lp with a 1 Vpp tone on in and 2 pF on lp and bp rises with the tone's fr
 
 | Tone | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 100 kHz | -51.9 | -50.3 | -53.2 | dBc |
-| 200 kHz | -48.5 | -47.8 | -48.9 | dBc |
-| 500 kHz | -39.9 | -40.1 | -40.3 | dBc |
-| 1 MHz | -26.5 | -26.5 | -29.5 | dBc |
+| 100 kHz | -50.3 | -49.7 | -51.3 | dBc |
+| 200 kHz | -45.3 | -45.6 | -45.4 | dBc |
+| 500 kHz | -35.3 | -36.0 | -34.9 | dBc |
+| 1 MHz | -29.6 | -26.9 | -30.0 | dBc |
 
-The specification states THD at 100 kHz only. THD reaches -40 dBc at 500 kHz and -26.5 dBc at 1 MHz. The design review found that the pin's open-loop follower with its on/off pull-up distorts in-band signals into 2 pF (R29), and this record shows that distortion growing with frequency.
+The specification states THD at 100 kHz only. Above it THD is set by the output stage's transimpedance loop, whose gate slews at 2.6 V/us where 1 Vpp at 1 MHz needs 3.14 V/us. The output stage alone with 1 Vpp at its pin at 1 MHz is at -23.1 / -20.5 / -26.4 dBc with 2 pF held and -15.2 / -17.4 / -13.6 dBc with 8 pF held (output_stage bench), against the project's own -50 and -46 dBc rows, which stand in `signoff/pending`.
 
 ## Frequency response
 
@@ -165,30 +165,30 @@ The output noise density at lp at code 16 is shown for the transistors (.noise o
 
 ## Driving an ADC
 
-lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, and the output follower that drives the pin sits outside the loop at the replica's current density, so lp follows the replica's level without carrying R_O's current. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond. A comparator on the output follower's current then switches on a PMOS pull-up, which recharges the capacitor in about 40 ns, and the follower takes over once it conducts again. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
+lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, so lp's level is set without the pin's load. The pin is driven by a PMOS follower on the replica's gate at six times its size and current, and a local shunt loop holds that follower's current at 3 uA whatever the pin's load draws: the follower's drain current, through a cascode, is compared with a fixed sink, and the difference moves an NMOS shunt on the pin and, through a floating class-AB control, a PMOS pull-up. Both follow the load smoothly in either direction, with no device switched on or off, so lp stays at the loop's level for any load within the driver's limits. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond, and the pull-up, turned on early by a small capacitor from the pin, recharges it with milliamperes. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
 
-The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step, because the pull-up's edge lasts a few nanoseconds, and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.21 and 0.68 % between the two.
+The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.21 and 0.18 % between the two.
 
 | Figure | Input | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Window to 1 LSB of 12 bits | vcm + 0.5 V | 196 | 184 | 202 | ns |
-| Window to 1 LSB of 12 bits | vcm - 0.5 V | 175 | 167 | 177 | ns |
-| Peak of lp above its level during the recovery | either | 286 | 244 | 310 | mV |
+| Window to 1 LSB of 12 bits | vcm + 0.5 V | 107 | 147 | 195 | ns |
+| Window to 1 LSB of 12 bits | vcm - 0.5 V | 184 | 84 | 426 | ns |
+| Peak of lp above its level during the recovery | either | 45 | 44 | 43 | mV |
 
-An ADC with 2 pF that samples lp must hold its sampling window open for at least 250 ns. lp overshoots by up to 310 mV during the recovery, which misses the project's 300 mV row at ff_hot. The capacitor follows the overshoot and has settled again by the end of the window. The figures are from `make datasheet` (adc bench, extracted core). The stage alone keeps at least 50 deg of phase margin with the capacitor on its output and without it (`ivloop`). At the four crossings of `make crossings` the window reached 248 ns (ss, -40 C, 3.0 V, low passives) and the overshoot 272 mV, both at the bench's earlier 5 ns step.
+With lp at vcm - 0.5 V at ff_hot the window is 426 ns, which misses the project's own 250 ns row and stands in `signoff/pending`. The pin is back within a few millivolts in about 50 ns, and the rest is a tail from the capacitor that sets the shunt loop's dominant pole at drive, which takes charge while the kick cuts the follower off and gives it back with its own time constant. An ADC with 2 pF that samples lp must therefore hold its sampling window open for 0.5 us, as the firmware trim does. The figures are from `make adc-capacitance` (adc bench, extracted core). The stage alone keeps at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin and with the ADC behind its switch (`ivloop`).
 
 ![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
 
-The window grows with the ADC's sampling capacitance, because after the pull-up lets go the output follower removes the last part of the kick with a time constant of about 6 ns per pF. The table is from `make adc-capacitance` (`doc/adc_capacitance.md`, adc bench, extracted core), with lp at vcm + 0.5 V / vcm - 0.5 V.
+The window grows with the ADC's sampling capacitance. The table is from `make adc-capacitance` (`doc/adc_capacitance.md`, adc bench, extracted core), with lp at vcm + 0.5 V / vcm - 0.5 V.
 
 | Capacitance | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 1 pF | 173 / 152 | 160 / 146 | 178 / 152 | ns |
-| 2 pF | 196 / 175 | 184 / 167 | 202 / 177 | ns |
-| 5 pF | 324 / 290 | 298 / 264 | 343 / 311 | ns |
-| 8 pF | 486 / 433 | 439 / 386 | 523 / 472 | ns |
+| 1 pF | 104 / 163 | 80 / 79 | 194 / 350 | ns |
+| 2 pF | 107 / 184 | 147 / 84 | 195 / 426 | ns |
+| 5 pF | 405 / 251 | 407 / 365 | 371 / 397 | ns |
+| 8 pF | 523 / 493 | 518 / 496 | 536 / 511 | ns |
 
-Up to about 3 pF the window stays within 250 ns at every corner. With 8 pF, as a common microcontroller ADC samples, it needs up to 523 ns, which misses the project's own 250 ns row at 8 pF. The overshoot falls as the capacitance grows, from 336 mV at 1 pF to 192 mV at 8 pF (ff_hot).
+With 8 pF, as a common microcontroller ADC samples, lp needs up to 536 ns, which misses the project's own 250 ns row at 8 pF at every corner. The firmware trim states its track time per capacitance (0.5 us for 2 pF, 0.75 us for 8 pF) in `musbiquad/firmware_constants.csv`. The overshoot stays between 30 and 58 mV from 1 to 8 pF.
 
 ![ADC window against the sampling capacitance at the three corners, both input extremes](adc_capacitance.png)
 
@@ -201,31 +201,31 @@ Up to about 3 pF the window stays within 250 ns at every corner. With 8 pF, as a
 - the input stage as gm_in (vd + a2 vd² + a3 vd³);
 - the excess delay of the input stage with the core, t_core at code 16, as a first-order all-pass ahead of the loop that scales with the loop's time constants;
 - the output stage's loop as r_out with a zero tau_out_zero and a pole pair (loop_a1, loop_a2) from the target to the replica level, slewing at slew_rate, with an offset vos;
-- the output follower outside that loop, which drives the pin through r_o between two limits: the switched pull-up, i_source below vdd less source_headroom with a knee source_knee, and the square-law current k_sink (v - v_sink)² that the follower sinks;
-- the ADC's kick on the loop, a share kick_share of the pin's step coupled onto the loop through the follower's gate;
+- the pin driver outside that loop, which drives the pin towards the replica level through an impedance (r_dc + r_follow s tau_shunt)/(1 + s tau_shunt) with the pin's own capacitance c_pin, as a class-AB pair delivers i_class sinh(drive/i_class) (i_class set at each output level), between the pull-up's limit i_pull (1 - exp(-(vdd - pull_headroom - v)/pull_knee)) and the shunt's k_sink d²/(1 + d/v_sink_sat) with d = v - v_sink;
+- the ADC's kick on the loop, a share kick_share of the pin's step coupled onto the loop's gate through the pin follower;
 - a vdd term on lp per volt of vdd away from vdd_ref, a lead-lag (1 + tau_zero s)/(1 + tau_pole s) ahead of a biquadratic (b0 + b1 s + b2 s²)/(1 + a1 s + a2 s²);
 - input-referred white and 1/f noise (vn_white, vn_flicker) and a white floor at lp (vn_out);
 - wake-up as a smooth bias state b with time constant tau_wake, driven by en, which wakes the output stage, and a smooth turn-on of the loop core_delay after the en edge, with the pin open (1 GOhm to v_off, the stage's own powered-down level) while powered down;
 - the supply current, active and powered down, and a resistor on iref.
 
-The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2 and t_core come from a fit to the closed core (integrators with the summer, with bias_dac) driven through vi_stage at in, and alpha from the same run at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and k_core is the closed core's dc gain over gm_in. The core is driven at in rather than by a test current because vi_stage's outputs carry a common-mode share that the core's unequal halves turn into lp, which lowers f0 by 1.5 to 3 %. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, r_o is lp's resistance at 100 kHz, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is set so that the model's two ADC windows on the stage alone add up to the stage's own. The vdd term is fitted from 1 kHz to 2 MHz, with its poles kept below 20 MHz, to the closed core's supply current through the stage's transimpedance plus the stage's own supply response. The noise terms are fitted to the whole filter's .noise. tau_wake is set so that the model wakes, with the input at vcm, as late as the output stage alone at rest, and core_delay so that the model's core current settles, summed over the two input extremes, as late as the closed core's in its own wake-up runs. The bench then runs the whole filter's adc, psrr and wake benches on the transistors and on the model and compares their ADC windows, their supply rejection at 1 MHz and their wake-up times.
+The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives every parameter afresh from block runs at code 16. tau1, tau2 and t_core come from a fit to the closed core (integrators with the summer, with bias_dac) driven through vi_stage at in, and alpha from the same run at code 24. gm_in and its polynomial come from a dc sweep of vi_stage with its outputs held where the core holds them, and k_core is the closed core's dc gain over gm_in. The core is driven at in rather than by a test current because vi_stage's outputs carry a common-mode share that the core's unequal halves turn into lp, which lowers f0 by 1.5 to 3 %. The output stage is run with bias_dac and with its input loaded by the closed core's measured lp output admittance: r_out, vos, tau_out_zero and the pole pair are fitted from 0.1 to 2 MHz after the follower's pole with 2 pF is taken out, the pin's impedance is fitted from 1 kHz to 0.5 MHz with the 2 pF load and c_pin (from the powered-down pin) taken out, slew_rate is lp's steepest slope for a step of input current, and the limits come from sweeps with lp forced. kick_share is the gate's fall over the pin's in the first 20 ns of the stage's own kick runs, and i_class at each level is bisected until the model's window on the stage alone is within 5 % of the stage's own. The vdd term is fitted from 1 kHz to 2 MHz, with its poles kept below 20 MHz, to the closed core's supply current through the stage's transimpedance, and the stage's own supply response is a current g_supply + s c_supply per volt of vdd into the pin, fitted from 0.3 to 2 MHz. The noise terms are fitted to the whole filter's .noise. tau_wake is set so that the model wakes, with the input at vcm, as late as the output stage alone at rest, and core_delay so that the model's core current settles, summed over the two input extremes, as late as the closed core's in its own wake-up runs. The bench then runs the whole filter's adc, psrr and wake benches on the transistors and on the model and compares their ADC windows, their supply rejection at 1 MHz and their wake-up times.
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lp f0, model, MHz | 0.966 | 1.037 | 0.939 | model |
-| lp f0, transistors, MHz | 0.968 | 1.041 | 0.943 | extracted |
-| f0 error, codes 8 / 16 / 31, % | 1.58 / 0.27 / 0.28 | 0.16 / 0.36 / 0.09 | 0.59 / 0.41 / 0.13 | model and extracted |
-| Q, model / transistors | 0.712 / 0.706 | 0.695 / 0.688 | 0.732 / 0.724 | model and extracted |
-| Passband gain, model / transistors, dB | -0.09 / -0.04 | -0.11 / -0.05 | -0.21 / -0.14 | model and extracted |
-| ADC window at vcm + 0.5 V, model / transistors, ns | 188 / 200 | 208 / 187 | 188 / 205 | model and extracted |
-| ADC window at vcm - 0.5 V, model / transistors, ns | 183 / 178 | 158 / 171 | 178 / 181 | model and extracted |
-| Supply rejection at 1 MHz, model / transistors, dB | 34.16 / 34.23 | 31.06 / 31.10 | 27.91 / 27.93 | model and extracted |
-| THD, 100 kHz, 1 Vpp, model, dBc | -54.7 | -50.0 | -57.0 | model |
-| Dynamic range, model, dB | 52.7 | 51.9 | 53.5 | model |
-| Wake-up, in = vcm + 0.5 V, model / transistors, us | 2.99 / 3.45 | 3.37 / 3.84 | 2.66 / 3.18 | model and extracted |
-| Wake-up, in = vcm - 0.5 V, model / transistors, us | 2.99 / 2.98 | 3.38 / 3.35 | 2.66 / 2.65 | model and extracted |
+| lp f0, model, MHz | 0.976 | 1.041 | 0.958 | model |
+| lp f0, transistors, MHz | 0.980 | 1.047 | 0.961 | extracted |
+| f0 error, codes 8 / 16 / 31, % | 1.54 / 0.38 / 0.32 | 0.16 / 0.64 / 0.41 | 0.43 / 0.33 / 0.45 | model and extracted |
+| Q, model / transistors | 0.719 / 0.713 | 0.700 / 0.691 | 0.744 / 0.734 | model and extracted |
+| Passband gain, model / transistors, dB | -0.03 / 0.02 | -0.07 / 0.00 | -0.12 / -0.05 | model and extracted |
+| ADC window at vcm + 0.5 V, model / transistors, ns | 127 / 107 | 148 / 147 | 204 / 195 | model and extracted |
+| ADC window at vcm - 0.5 V, model / transistors, ns | 186 / 184 | 82 / 84 | 420 / 426 | model and extracted |
+| Supply rejection at 1 MHz, model / transistors, dB | 36.64 / 36.66 | 32.32 / 32.19 | 34.11 / 33.83 | model and extracted |
+| THD, 100 kHz, 1 Vpp, model, dBc | -54.6 | -50.0 | -56.9 | model |
+| Dynamic range, model, dB | 52.5 | 51.8 | 53.2 | model |
+| Wake-up, in = vcm + 0.5 V, model / transistors, us | 3.00 / 3.66 | 3.40 / 3.94 | 2.67 / 3.40 | model and extracted |
+| Wake-up, in = vcm - 0.5 V, model / transistors, us | 3.01 / 2.95 | 3.40 / 3.34 | 2.67 / 2.63 | model and extracted |
 
-These are from `make model-records` (the model bench at the three corners). The specification's 3 % on f0 is met at every corner and code checked, with 1.58 % at code 8 at tt the worst, and 1.01 % at the crossing of ss, -40 C, 3.0 V and low passives. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors' (-51.9, -50.3 and -53.2 dBc), which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 12 to 17 % short of the whole filter's, whose lp runs into vdd for about 0.4 us while the core's current overshoots; the model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model. No recorded point exceeds -40 dBc.
+These are from the model bench at the three corners (`signoff sim signoff/musbiquad.toml model --corner tt,ss_cold,ff_hot --samples 0`, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 1.54 % at code 8 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 19 % long. The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from an earlier run on the previous output stage, and is not rerun on this one.
 
 ## Area
 

@@ -138,6 +138,8 @@ The paragraphs below on the pin driver's second round name each run: scratch run
 | output floor (V) | 1.008 / 1.196 / 0.838 | 1.007 / 1.195 / 0.837 |
 | stage supply (uA) | 21.46 / 20.29 / 22.65 | 21.57 / 21.06 / 22.11 |
 
+**What the pin driver costs the whole filter.** On the pin driver at 5 uA, THD of lp at 100 kHz and 1 Vpp is -50.3 / -49.7 / -51.3 dBc at tt / ss_cold / ff_hot against -51.9 / -50.3 / -53.2 dBc on the third landing's stage, so the 50 dBc stretch row now misses at ss_cold. At 500 kHz it is -35.3 / -36.0 / -34.9 dBc against about -40 dBc, and at 1 MHz -29.6 / -26.9 / -30.0 dBc against -26.5 / -26.5 / -29.5 dBc (`make thd-frequency`, thd bench, extracted core). The locked -40 dBc row at 100 kHz keeps about 10 dB of margin. Over the three corners the adc window with lp at vcm + 0.5 V moved from 184 to 202 ns to 107 / 147 / 195 ns, and with lp at vcm - 0.5 V from 167 to 177 ns to 184 / 84 / 426 ns, which misses the 250 ns row at ff_hot. The overshoot fell from 244 to 310 mV to 43 to 45 mV (adc bench). Because the 2 pF window needs 0.5 us at ff_hot, the firmware trim now tracks for 0.5 us instead of 0.25 us, and its target for 2 pF moved from 0.2151 to 0.2214 (`make firmware-constants`).
+
 ## Verilog-A model
 
 The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
@@ -195,6 +197,8 @@ The figures in this section come from `signoff sim signoff/musbiquad.toml model`
 | model_wake_high | -36.6 % | -21.1 % | -17.4 % |
 | model_wake_low | +2.9 % | +1.8 % | -18.1 % |
 
+**The pull-up's limit and the recovery on the 5 uA driver.** On the pin driver at 5 uA the model bench stopped at its pull-up fit, which missed by 11.4 % at tt and 13.4 % at ff_hot. The pull-up now delivers 0.72 mA with lp forced to 0 V and 0.37 mA at 3.0 V at tt, falling nearly linearly with the pin's voltage, so the form i_pull (1 - exp(-u/pull_knee)) had no slope to follow. A factor (1 + pull_slope u), with u the pin's distance below the pull-up's top, fits within 1.6 to 1.7 % at the three corners (pull_slope 0.21 to 0.27 per volt). The bench then stopped at tt on the recovery: the stage alone recovers at vcm + 0.5 V in 108 ns, and the model at its lowest class-AB current (1.5 uA, the floor below which lp jumps by millivolts, as noted above) in 127 ns. The calibration now takes the bracket's end in that case and prints which side did (`i_class_high_at_end`), and the whole filter's comparison judges the gap: model_adc_window_high is +19.2 % at tt, within its 25 %. Every model row is then met (model bench, tt / ss_cold / ff_hot): model_f0 1.54 / 0.64 / 0.45 %, model_adc_window_high +19.2 / +0.2 / +4.6 %, model_adc_window_low +1.2 / -2.7 / -1.5 %, model_psrr_1mhz -0.02 / +0.14 / +0.29 dB, model_wake_high -17.9 / -13.7 / -21.7 % and model_wake_low +2.0 / +2.0 / +1.5 %.
+
 ## Benches and measurement
 
 **Firmware trim from lp's phase.** The first procedure took lp to lag a 1 MHz tone by 90 deg at f0 = 1 MHz. lp carries 38 to 51 ns of excess delay from vi_stage and iv_output (60 to 80 ns with the rebuilt output stage), so at tt it picked code 31 (1.20 MHz). A target corrected for the delay would still spread by ±2.4 deg over the corners and crossings, which is ±2.9 % of f0. The procedure now reads lp's amplitude against in's at 2 MHz from the ADC's samples. The samples read 0.6 to 5.4 % below the ac ratio, depending on corner, because lp lags while the ADC's capacitor is on it, and the target absorbs the middle of that spread.
@@ -242,3 +246,5 @@ The figures at 0.5 and 0.25 ns are each side's first sample. The old bench print
 **Capacitances in the records.** The first record code matched swept capacitances with numpy's `isclose` at its default absolute tolerance of 1e-8, so 1 pF and 8 pF counted as one level and the table repeated a row. Levels are now compared by relative tolerance alone, and a pytest case with a missing corner at one capacitance shows it.
 
 **Firmware trim with an 8 pF ADC.** The procedure's track time and target were derived for 2 pF. With 8 pF behind the 500 Ohm switch the adc bench's window is 440 to 523 ns at the three corners (575 ns at ff, 85 C, 3.0 V), so the 0.25 us track time sampled lp before it had recovered from the kick. The constants are now stated per capacitance in `musbiquad/firmware_constants.csv`, which `make firmware-constants` writes, and the bench takes the capacitance as its `cadc` parameter. For 8 pF the track time is 0.75 us and the target 0.2054. The target spreads by 6.3 % over the six runs that follow f0, against 3.4 % for 2 pF, because at ff the samples of lp read 7 to 17 % below the ac ratio (ratio_error_pct of the firmware_trim bench at 8 pF), against 1 to 4 % at tt and ss. A longer track time does not help there. At ff, 85 C, 3.6 V with high passives, 1.5 us read -17.0 % where 0.75 us read -16.9 %, with the held gain within 0.1 % of the ac gain. Halving the tone's amplitude doubled the error to -33 %, so the error is a fixed 20 mV or so of lp's swing while the capacitor is on it, not a share of it. The open-loop follower cannot follow the 2 MHz tone into 8 pF there. At tt the procedure picks code 16 at 0.968 MHz (`signoff sim ... firmware_trim --corner tt --at cadc=8e-12`), within the 5 % of its own row. The target for 8 pF must be derived again with the pin's new driver.
+
+**Time step of the firmware trim.** The firmware trim's tone transient runs at a 10 ns maximum step, which had never been checked against a shorter one although the adc's kick lasts a few nanoseconds. The bench now runs the picked code again at 5 ns and prints the reading's change, with an own row at 2 %. On the pin driver at 5 uA the reading moves by at most 0.59 % with 2 pF and 0.82 % with 8 pF over the three corners and the four crossings (`make firmware-constants`), so the 10 ns step stays. The reading is taken at the end of each track phase, after the kick has settled, which is why it needs a coarser step than the adc bench's overshoot.
