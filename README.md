@@ -31,34 +31,37 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.968 | 1.042 | 0.942 | ac | extracted core |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 0.992 | 0.988 | 1.008 | trim | extracted core |
-| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 0.992 | 0.988 | 0.987 | firmware_trim | extracted core |
-| The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.968 | | | firmware_trim | extracted core |
-| Supply current at the firmware procedure's code | ≤ 300 uA | 255.4 | | | firmware_trim | extracted core |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.707 | 0.687 | 0.725 | ac | extracted core |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.709 | 0.664 / 0.684 | 0.702 / 0.731 | halves | extracted core |
-| Q over the codes that trim can use | 0.601 to 0.813 | 0.690 to 0.709 | 0.663 to 0.693 | 0.707 to 0.740 | trim | extracted core |
-| Passband gain at 10 kHz | ±1 dB | 0.09 | 0.09 | -0.01 | ac | extracted core |
-| lp dc level less vcm | ±50 mV | 9.9 | 13.8 | 8.0 | ac | extracted core |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -51.9 | -50.3 | -53.2 | thd | extracted core |
-| THD at the trimmed code | ≤ -40 dBc | -52.5 | -49.4 | -55.3 | trim | extracted core |
-| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -44.4 / -43.6 |  | thd | extracted core |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.7 | 52.0 | 53.5 | noise | extracted core |
-| Dynamic range at the trimmed code | ≥ 50 dB | 52.5 | 52.3 | 53.0 | trim | extracted core |
-| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.45 / 2.98 | 3.84 / 3.35 | 3.18 / 2.65 | wake | extracted core |
-| Overshoot, 50 mV step | ≤ 10 % | 3.5 | 2.8 | 4.3 | step | extracted core |
-| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 34.2 | 31.1 | 27.9 | psrr | extracted core |
-| Supply current, active, at the trimmed code | ≤ 300 uA | 255.4 |  |  | supply | extracted core |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.70 |  |  | supply | extracted core |
-| Output stage phase margin, lowest of three levels, adc capacitor through its switch / wiring alone | ≥ 45 deg | 53.0 / 54.9 | 50.7 / 52.4 | 53.8 / 56.0 | ivloop | schematic |
-| Output stage supply, one instance | ≤ 25 uA | 19.3 | 19.0 | 19.6 | output_stage | schematic |
-| Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.009 | 1.191 | 0.858 | output_stage | schematic |
-| Output stage THD alone | ≤ -55 dBc | -66.0 | -57.0 | -64.4 | output_stage | schematic |
-| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 196 / 175 | 184 / 167 | 202 / 177 | adc | extracted core |
-| The same with 8 pF, worse of the two | ≤ 250 ns | 486 | 439 | 523 | adc | extracted core |
-| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 286 | 244 | 310 | adc | extracted core |
-| Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.06 / 0.58 | 0.19 / 0.42 | 0.21 / 0.68 | adc | extracted core |
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.980 | 1.047 | 0.962 | ac | extracted core |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.004 | 0.994 | 1.006 | trim | extracted core |
+| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 1.004 | 0.994 | 0.984 | firmware_trim | extracted core |
+| The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.980 | | | firmware_trim | extracted core |
+| Change of the firmware's reading at half the tone transient's 10 ns step | ≤ 2 % | 0.27 | 0.34 | 0.36 | firmware_trim | extracted core |
+| Supply current at the firmware procedure's code | ≤ 300 uA | 260.2 | | | firmware_trim | extracted core |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.711 | 0.691 | 0.733 | ac | extracted core |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.710 | 0.664 / 0.685 | 0.702 / 0.732 | halves | extracted core |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.698 to 0.713 | 0.670 to 0.697 | 0.723 to 0.744 | trim | extracted core |
+| Passband gain at 10 kHz | ±1 dB | 0.13 | 0.12 | 0.03 | ac | extracted core |
+| lp dc level less vcm | ±50 mV | 12.7 | 19.2 | 7.8 | ac | extracted core |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -50.3 | -49.7 | -51.3 | thd | extracted core |
+| THD at the trimmed code | ≤ -40 dBc | -50.7 | -48.9 | -52.3 | trim | extracted core |
+| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -43.0 / -43.4 |  | thd | extracted core |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.6 | 51.9 | 53.2 | noise | extracted core |
+| Dynamic range at the trimmed code | ≥ 50 dB | 52.4 | 52.3 | 52.9 | trim | extracted core |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.66 / 2.95 | 3.94 / 3.34 | 3.40 / 2.63 | wake | extracted core |
+| Overshoot, 50 mV step | ≤ 10 % | 3.9 | 3.1 | 4.9 | step | extracted core |
+| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 36.7 | 32.2 | 33.8 | psrr | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 260.2 |  |  | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.63 |  |  | supply | extracted core |
+| Output stage phase margin, lowest of both loops and three levels: 10 pF held / adc capacitor through its switch / 0.1 pF alone | ≥ 45 deg | 64.2 / 66.8 / 72.6 | 45.3 / 48.7 / 68.2 | 67.5 / 70.6 / 72.2 | ivloop | schematic |
+| Output stage supply, one instance | ≤ 25 uA | 21.6 | 21.1 | 22.1 | output_stage | schematic |
+| Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.007 | 1.195 | 0.837 | output_stage | schematic |
+| Output stage THD alone, 100 kHz | ≤ -55 dBc | -67.9 | -58.1 | -65.9 | output_stage | schematic |
+| Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.4 / -13.6 | output_stage | schematic |
+| Pin with 100 kOhm to vss or vdd: peak to peak / shift from unloaded | ≤ 1 / 5 mV | 0 / 0.85 | 0 / 0.54 | 0 / 1.42 | output_stage | schematic |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 107 / 184 | 147 / 84 | 195 / 426 | adc | extracted core |
+| The same with 8 pF, worse of the two | ≤ 250 ns | 523 | 518 | 536 | adc | extracted core |
+| lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 45 | 44 | 43 | adc | extracted core |
+| Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.20 / 0.17 | 0.15 / 0.08 | 0.19 / 0.14 | adc | extracted core |
 | Core cascodes, largest copy drain less its diode | ≤ 100 mV | 73 | 293 | 51 | cascode | extracted core |
 | Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
 | Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
@@ -67,24 +70,24 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-The adc rows at the bench's 0.5 ns step, the 8 pF rows and the firmware trim at 8 pF are from `signoff sim` of the same benches and netlists at the three corners (`make firmware-constants`), not yet from a whole sign-off run. Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.666 to 0.715, f0 spans 0.924 to 0.990 MHz, lp sits -69.3 to 70.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 253.2 to 262.7 uA. THD over 10 samples at ss_cold spans -52.8 to -46.3 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Supply rejection misses its own 40 dB row at every corner and stands in `signoff/pending`. So do the ADC's overshoot at ff_hot (310 mV against 300 mV, seen once the adc bench ran at a step short enough for the pull-up's edge) and its window with 8 pF (439 to 523 ns against 250 ns), which wait for the pin's new driver.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.723, f0 spans 0.937 to 1.000 MHz, lp sits -71.1 to 79.5 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.0 to 267.0 uA. THD over 10 samples at ss_cold spans -52.0 to -45.9 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`, on the third landing's output stage, not rerun) lp sat -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at every corner against 53 dB. Six rows stand in `signoff/pending`: supply rejection (40 dB) and the core's cascodes, which wait for the core's redraw, the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
 `make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design with the model and firmware trim benches, is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection and the core cascodes at the two ss crossings and at ff, 85 C, 3.0 V, each in `signoff/pending`. That run also missed the model's f0 at ss, -40 C, 3.0 V with low passives (3.45 % at code 31 against 3 %). Since the model's core is fitted with vi_stage driven at in, the model bench gives 1.01 % there (`signoff sim crossings/musbiquad.toml model --corner ss_cold_passives_low --samples 0`). The ADC window reaches 248 ns there and the firmware trim's f0 lies within 0.971 to 1.036 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
-The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, its current limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
+The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, the pin driver's impedance, its class-AB limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 1.58 | 0.36 | 0.59 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | -0.09 | -0.11 | -0.21 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.712 | 0.695 | 0.732 | model | model |
-| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -6.2 / +2.7 | +11.2 / -7.9 | -8.3 / -1.5 | model | model and extracted core |
-| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.07 | -0.04 | -0.02 | model | model and extracted core |
-| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -13.3 / +0.5 | -12.1 / +0.8 | -16.5 / +0.1 | model | model and extracted core |
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 1.54 | 0.64 | 0.45 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | -0.03 | -0.07 | -0.12 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.719 | 0.700 | 0.744 | model | model |
+| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | +19.2 / +1.2 | +0.2 / -2.7 | +4.6 / -1.5 | model | model and extracted core |
+| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.02 | +0.14 | +0.29 | model | model and extracted core |
+| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -17.9 / +2.0 | -13.7 / +2.0 | -21.7 / +1.5 | model | model and extracted core |
 
-The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to about -1.4 dB because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
+The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to -1.22 to -1.25 dB at the three corners because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 
 ## Tools
 

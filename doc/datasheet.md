@@ -34,10 +34,12 @@ en and code4..code0 drive NMOS switches whose sources sit near 1 V and an invert
 | Common mode, vcm | 1.65 | 1.8 | 2.0 | V |
 | Input swing about vcm | | | ±0.5 | V |
 | Source resistance at in and en | | 1 | | kOhm |
-| Load on lp and bp | | 2 | | pF |
+| Capacitance held on lp and bp | 0.1 | 2 | 10 | pF |
+| Dc load current that lp or bp sources, within 5 mV | | | 36 | uA |
+| Dc load current that lp or bp sinks, within 5 mV | | | 100 | uA |
 | Reference current into iref | | 5 | | uA |
 
-The vcm range is where THD at 100 kHz and 1 Vpp stays within -40 dBc at all three corners (`make vcm-range`, `doc/vcm_range.md`). Below 1.65 V the input tails and the output follower run out of headroom at ss_cold first.
+The output stage's loops keep at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin (ivloop). The dc load limits are the lowest over out at vcm and vcm ± 0.5 V and the three corners (output_stage bench, whose sweep ends at 100 uA), so 100 kOhm to either rail is within them. The vcm range is where THD at 100 kHz and 1 Vpp stays within -40 dBc at all three corners (`make vcm-range`, `doc/vcm_range.md`). Below 1.65 V the input tails and the output follower run out of headroom at ss_cold first.
 
 ## Electrical characteristics
 
@@ -45,38 +47,40 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lp f0, untrimmed | code 16 | 0.942 | 0.968 | 1.042 | MHz | CI, ac | extracted |
-| lp f0, trimmed | code that trim picks | 0.988 | 0.992 | 1.008 | MHz | CI, trim | extracted |
-| lp f0, firmware trim | code that the firmware procedure picks | 0.987 | 0.992 | 0.992 | MHz | CI, firmware_trim | extracted |
-| lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.968 | | MHz | CI, firmware_trim | extracted |
-| lp Q | code 16 | 0.687 | 0.707 | 0.725 | | CI, ac | extracted |
-| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.663 | | 0.740 | | CI, trim | extracted |
-| lp excess delay | fitted with f0 and Q, code 16 | 63 | 74 | 81 | ns | make datasheet, ac | extracted |
-| Passband gain | 10 kHz, code 16 | -0.01 | 0.09 | 0.09 | dB | CI, ac | extracted |
-| bp centre | magnitude peak, code 16 | 0.955 | 0.982 | 1.059 | MHz | make datasheet, ac | extracted |
-| lp dc level less vcm | code 16 | 8.0 | 9.9 | 13.8 | mV | CI, ac | extracted |
-| THD | 100 kHz, 1 Vpp, code 16 | -53.2 | -51.9 | -50.3 | dBc | CI, thd | extracted |
-| THD | 100 kHz, 1 Vpp, trimmed code | -55.3 | -52.5 | -49.4 | dBc | CI, trim | extracted |
-| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 749 | 820 | 893 | uV rms | CI, noise | extracted |
+| lp f0, untrimmed | code 16 | 0.962 | 0.980 | 1.047 | MHz | CI, ac | extracted |
+| lp f0, trimmed | code that trim picks | 0.994 | 1.004 | 1.006 | MHz | CI, trim | extracted |
+| lp f0, firmware trim | code that the firmware procedure picks | 0.984 | 1.004 | 1.004 | MHz | CI, firmware_trim | extracted |
+| lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.980 | | MHz | CI, firmware_trim | extracted |
+| lp Q | code 16 | 0.691 | 0.711 | 0.733 | | CI, ac | extracted |
+| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.670 | | 0.744 | | CI, trim | extracted |
+| lp excess delay | fitted with f0 and Q, code 16 | 56 | 68 | 77 | ns | CI, ac | extracted |
+| Passband gain | 10 kHz, code 16 | 0.03 | 0.13 | 0.13 | dB | CI, ac | extracted |
+| bp centre | magnitude peak, code 16 | 0.974 | 0.994 | 1.065 | MHz | CI, ac | extracted |
+| lp dc level less vcm | code 16 | 7.8 | 12.7 | 19.2 | mV | CI, ac | extracted |
+| THD | 100 kHz, 1 Vpp, code 16 | -51.3 | -50.3 | -49.7 | dBc | CI, thd | extracted |
+| THD | 100 kHz, 1 Vpp, trimmed code | -52.3 | -50.7 | -48.9 | dBc | CI, trim | extracted |
+| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 769 | 833 | 901 | uV rms | CI, noise | extracted |
 | Output noise density | 100 kHz, code 16 | 754 | 841 | 925 | nV/rtHz | make model-records | extracted |
-| Dynamic range, 1 Vpp over noise | code 16 | 52.0 | 52.7 | 53.5 | dB | CI, noise | extracted |
-| Dynamic range | trimmed code | 52.3 | 52.5 | 53.0 | dB | CI, trim | extracted |
-| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.18 | 3.45 | 3.84 | us | CI, wake | extracted |
-| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.65 | 2.98 | 3.35 | us | CI, wake | extracted |
-| Overshoot | 50 mV input step | 2.8 | 3.5 | 4.3 | % | CI, step | extracted |
-| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 27.9 | 34.2 | 34.2 | dB | CI, psrr | extracted |
-| Supply current, active | tt, trimmed code (17), less iref | | 255.4 | | uA | CI, supply | extracted |
+| Dynamic range, 1 Vpp over noise | code 16 | 51.9 | 52.6 | 53.2 | dB | CI, noise | extracted |
+| Dynamic range | trimmed code | 52.3 | 52.4 | 52.9 | dB | CI, trim | extracted |
+| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.40 | 3.66 | 3.94 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.63 | 2.95 | 3.34 | us | CI, wake | extracted |
+| Overshoot | 50 mV input step | 3.1 | 3.9 | 4.9 | % | CI, step | extracted |
+| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 32.2 | 36.7 | 36.7 | dB | CI, psrr | extracted |
+| Supply current, active | tt, trimmed code (17), less iref | | 260.2 | | uA | CI, supply | extracted |
 | Supply current, active | code 0 to 31, less iref | 103 | | 385 | uA | make datasheet, trim | extracted |
-| Supply current, powered down | tt, 85 C | | 2.70 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 184 | 196 | 202 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 167 | 175 | 177 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 439 | 486 | 523 | ns | CI, adc | extracted |
-| lp overshoot during the ADC recovery | 2 pF, either input extreme | 244 | 286 | 310 | mV | CI, adc | extracted |
-| Output stage phase margin | 2 pF through 500 Ohm, lowest of three output levels | 50.7 | 53.0 | 53.8 | deg | CI, ivloop | schematic |
-| Output stage phase margin | 100 fF on out, lowest of three output levels | 52.4 | 54.9 | 56.0 | deg | CI, ivloop | schematic |
-| Model lp f0 against transistors | codes 8, 16 and 31, worst | 1.61 | 2.81 | 2.81 | % | make model-records, model | model and extracted |
+| Supply current, powered down | tt, 85 C | | 2.63 | | nA | CI, supply | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 107 | 107 | 195 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 84 | 184 | 426 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 518 | 523 | 536 | ns | CI, adc | extracted |
+| lp overshoot during the ADC recovery | 2 pF, either input extreme | 43 | 45 | 45 | mV | CI, adc | extracted |
+| Output stage phase margin | 10 pF held, lowest of both loops and three output levels | 45.3 | 64.2 | 67.5 | deg | CI, ivloop | schematic |
+| Output stage phase margin | ADC's 2 pF through 500 Ohm, 0.1 pF held | 48.7 | 66.8 | 70.6 | deg | CI, ivloop | schematic |
+| Output stage phase margin | 0.1 pF held alone | 68.2 | 72.6 | 72.6 | deg | CI, ivloop | schematic |
+| Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.4 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage | schematic |
+| Model lp f0 against transistors | codes 8, 16 and 31, worst | 0.45 | 1.54 | 1.54 | % | CI, model | model and extracted |
 
-Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ff_hot gives the 27.9 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) draw more than 300 uA.
+Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 32.2 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. On the third landing's output stage (make datasheet, not rerun) the supply current rose by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) drew more than 300 uA. The pin driver at 5 uA adds about 4 uA at the trimmed code.
 
 ## Tuning and trim
 
@@ -90,9 +94,9 @@ The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 cod
 |---|---|
 | Tone on `in` | 2 MHz, 0.5 V amplitude about vcm, with its phase known to the firmware |
 | Each code | write the code with en low, set en high, wait 5 us |
-| lp conversions of the tone | 4, track time from the table below, sampling instants 1.625 us (3.25 tone periods) apart for a 0.25 us track time and 2.125 us (4.25 periods) for 0.75 us, so that they fall a quarter period apart on the tone |
+| lp conversions of the tone | 4, track time from the table below, sampling instants 1.625 us (3.25 tone periods) apart for a 0.5 us track time and 2.125 us (4.25 periods) for 0.75 us, so that they fall a quarter period apart on the tone |
 | Held level | stop the tone at the first trough at least 1 us after the last sampling instant, wait 2 us, then convert `lp` once (track time from the table below) |
-| in conversions | first code only, track time 0.25 us: 4 of the tone after the lp conversions, 1.625 us apart, then 1 at the held level after the held lp conversion |
+| in conversions | first code only, track time 0.25 us (in is driven through 1 kOhm with no kick of an output stage): 4 of the tone after the lp conversions, 1.625 us apart, then 1 at the held level after the held lp conversion |
 | Conversions | 5 a code, 10 on the first code |
 | Codes tried | 5, or 6 when the top code is reached |
 
@@ -102,16 +106,16 @@ The track time and the target depend on the ADC's sampling capacitance and are s
 
 | ADC capacitance | Longest window, three corners | Track time | Target | Spread | Runs left out |
 |---|---|---|---|---|---|
-| 2 pF | 202 ns | 0.25 us | 0.2151 | 3.4 % | none |
-| 8 pF | 523 ns | 0.75 us | 0.2054 | 6.3 % | ff, 85 C, 3.0 V |
+| 2 pF | 426 ns | 0.5 us | 0.2214 | 2.2 % | none |
+| 8 pF | 536 ns | 0.75 us | 0.2449 | 5.0 % | none |
 
-With 8 pF the samples of `lp` read 7 to 17 % below the ac ratio at ff, because the output follower cannot follow the 2 MHz tone into 8 pF there, so the target spreads more than the 5 % that trim must hold. At tt the procedure picks code 16 (0.968 MHz) with 8 pF.
+With 8 pF the samples of `lp` read up to 14 % above the ac ratio at the ss crossings, because the pin lags the 2 MHz tone while the 8 pF capacitor is on it, so the target spreads to the edge of the 5 % that trim must hold. At tt the procedure picks code 16 (0.980 MHz) with 8 pF. The constants come from `make firmware-constants` on the pin driver at 5 uA.
 
 | Corner | Code, trim bench | f0, MHz | Code, firmware | f0, MHz | Run |
 |---|---|---|---|---|---|
-| tt | 17 | 0.992 | 17 | 0.992 | CI, trim and firmware_trim |
-| ss_cold | 14 | 0.988 | 14 | 0.988 | CI, trim and firmware_trim |
-| ff_hot | 19 | 1.008 | 18 | 0.987 | CI, trim and firmware_trim |
+| tt | 17 | 1.004 | 17 | 1.004 | CI, trim and firmware_trim |
+| ss_cold | 14 | 0.994 | 14 | 0.994 | CI, trim and firmware_trim |
+| ff_hot | 18 | 1.006 | 17 | 0.984 | CI, trim and firmware_trim |
 | ss, -40 C, 3.0 V, typical passives | 12 | 1.005 | 11 | 0.971 | make crossings |
 | ss, -40 C, 3.0 V, passives low | 10 | 1.014 | 9 | 0.975 | make crossings |
 | ff, 85 C, 3.0 V, typical passives | 27 | 1.006 | 29 | 1.030 | make crossings |
@@ -119,7 +123,7 @@ With 8 pF the samples of `lp` read 7 to 17 % below the ac ratio at ff, because t
 
 ## Untrimmed offset and gain over mismatch
 
-Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `doc/mismatch.md`, extracted):
+Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `doc/mismatch.md`, extracted, run on the third landing's output stage and not rerun on the pin driver at 5 uA; CI's 10 samples on this design give lp -71.1 to 79.5 mV from vcm):
 
 | Figure | Mean | Sigma | Lowest | Highest | Unit |
 |---|---|---|---|---|---|
@@ -128,7 +132,7 @@ Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `
 | lp f0 | 0.967 | 0.0158 | 0.924 | 0.991 | MHz |
 | lp Q | 0.706 | 0.015 | 0.666 | 0.735 | |
 
-The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is -0.01, 0.09 and 0.09 dB (CI, ac).
+The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is 0.13, 0.12 and 0.03 dB (CI, ac).
 
 ## Distortion over frequency
 
@@ -240,13 +244,13 @@ Area is reported without a limit.
 ## What is not covered
 
 - vi_stage, bias_dac and the two iv_output stages are not drawn. They are simulated from their schematics with estimated wire loads, and their area is an estimate.
-- Supply rejection misses the project's own 40 dB row at every corner (27.9 to 34.2 dB) and is pending.
+- Supply rejection misses the project's own 40 dB row at every corner and is pending.
 - The core's cascodes miss the project's own 100 mV row at ss_cold (293 mV) and at three crossings, and are pending.
-- The ADC window misses its 110 ns stretch row (167 to 202 ns), and wake-up its 2 us stretch row.
-- lp's overshoot after the ADC's kick misses the project's 300 mV row at ff_hot (310 mV), and the window with 8 pF misses its 250 ns row at every corner (439 to 523 ns). Both are pending.
-- With 8 pF the firmware trim's target spreads by 6.3 % over the corners and crossings, and CI checks it at tt only.
-- THD above 100 kHz has no row. It reaches -40 dBc at 500 kHz and -26.5 dBc at 1 MHz.
-- The output stage's block benches load inn with a 150 fF estimate, where the core's measured output is the real load.
+- The output stage alone misses its own 1 MHz distortion rows (-20.5 dBc against -50 dBc with 2 pF held, -13.6 dBc against -46 dBc with 8 pF), and both are pending.
+- The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (426 ns), and the window with 8 pF misses it at every corner (518 to 536 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
+- The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
+- With 8 pF the firmware trim's target spreads by 5.0 % over the corners and crossings, and CI checks it at tt only.
+- `make crossings`, `make mismatch` and `make model-records` were not rerun on the pin driver at 5 uA. `doc/crossings.md`, `doc/mismatch.md` and `doc/model_records.md`, and the figures in this datasheet marked "make datasheet" or "make model-records", come from the third landing's output stage, and so do the plots `tuning.png`, `bode.png`, `wake.png`, `adc.png` and `noise.png`.
 - Q over the supply range at a fixed temperature was not run.
-- The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 12 to 17 % short of the transistors'.
+- The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the transistors'.
 - Noise is an estimate from .noise.
