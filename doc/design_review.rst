@@ -16,7 +16,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A single-ended core at tt, code 16, 100 kHz and 1 Vpp: the mirror's square law gives HD2 = m/8, and the loop suppresses a distortion injected at Io1 only by about 0.28 at 200 kHz, so THD is about -36 dBc.
      - high
      - Balanced core: two KHN halves driven by +i and -i, lp and bp taken as their differences.
-     - ``thd`` at every corner: -51.9 / -50.3 / -53.2 dBc. ``trim`` THD at the trimmed code: -52.5 / -49.4 / -55.3 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``): 0.682 / 0.664 / 0.702 and 0.709 / 0.684 / 0.731. The planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
+     - ``thd`` at every corner: -50.3 / -49.7 / -51.3 dBc. ``trim`` THD at the trimmed code: -50.7 / -48.9 / -52.3 dBc. Own rows ``half_a_q`` and ``half_b_q`` (``halves``): 0.682 / 0.664 / 0.702 and 0.710 / 0.685 / 0.732. The planted fault ``int2_cap_as_c1`` is caught by ``half_a_q``.
    * - R2
      - A single-ended degenerated NMOS with its body at vss: HD2 about -34 dBc at ss_cold and a gain error of -1.3 to -2 dB from the body factor.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.45 / 3.84 / 3.18 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.66 / 3.94 / 3.40 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
      - Trim sweeps all 32 codes, checks every code's lp dc level, fits f0 and Q with the tested package, checks that f0 rises with code and picks the nearest. The dc check sits at 250 mV, between mismatch offset and a wrong loop state. Codes that cannot be fitted are left out only where they are the lowest codes and lie below the untrimmed range.
-     - ``trim`` at every corner, f0 0.992 / 0.988 / 1.008 MHz; pytest cases ``test_missing_crossing_fails``, ``test_trim_with_f0_falling_fails`` and the cases of ``usable_curve`` in ``tests/test_trimmed_runs.py`` pass.
+     - ``trim`` at every corner, f0 1.004 / 0.994 / 1.006 MHz; pytest cases ``test_missing_crossing_fails``, ``test_trim_with_f0_falling_fails`` and the cases of ``usable_curve`` in ``tests/test_trimmed_runs.py`` pass.
    * - R7
      - A model f0 taken from gm/(2 pi sqrt(C1 C2)) of a lone integrator misses the gate loads and the loss, and a lone lossless integrator has no defined operating point.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - A 12 uA class-A copy through R_O = 100 kOhm puts lp at 2.6 V or more at ss_cold.
      - high
      - Zero-dc difference current into a transimpedance stage: OTA referenced to vcm, PMOS follower, R_O feedback.
-     - ``ac`` lp dc level less vcm: 9.9 / 13.8 / 8.0 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 53.0 / 50.7 / 53.8 deg.
+     - ``ac`` lp dc level less vcm: 12.7 / 19.2 / 7.8 mV (own row, ±50 mV). ``ivloop`` lowest phase margin: 64.2 / 45.3 / 67.5 deg.
    * - R9
      - ss MOS at -40 C with low MIM capacitance: f0 at code 16 of 1.32 to 1.37 MHz, above 1.3 MHz, at a crossing that the sign-off corners do not pair.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
      - ``ivloop`` carries 150 fF at inn as the estimate of the summer's drains and wiring, and reports the lowest margin of out = vcm and vcm ± 0.5 V.
-     - ``ivloop``: 53.0 / 50.7 / 53.8 deg, lowest at out = vcm + 0.5 V (the rebuilt stage, R26).
+     - ``ivloop``: 64.2 / 45.3 / 67.5 deg, the lowest of both loops with 10 pF held (the pin driver, R29 and R33).
    * - R13
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
      - medium
      - f0 at code 16 centred near 0.94 MHz at tt, because the opposite crossing (R14) needs the top code to reach 0.95 MHz.
-     - ``make crossings``: 1.216 MHz at this crossing; ``ac`` at the sign-off corners: 0.968 / 1.042 / 0.942 MHz.
+     - ``make crossings``: 1.216 MHz at this crossing; ``ac`` at the sign-off corners: 0.980 / 1.047 / 0.962 MHz.
    * - R14
      - The plan takes f0 as I_B^0.6. The core's diodes (5.5/6 um) sit in strong inversion and give I_B^0.45, so code 31 lifts f0 by 1.31, not 1.44. With ff, 85 C, 3.6 V and high passives, f0 at code 16 was 0.696 MHz and trim reached only 0.911 MHz at code 31.
      - medium
@@ -101,12 +101,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Supply current measured at code 16, while trim picks code 19 at tt and mismatch moves the code up to about 21 (316 uA at code 21).
      - high
      - The supply bench trims first and measures at the code that trim picks. Margin was won back in the output stage, whose follower went from 18 to 10 uA (the stage from 27 to 20 uA).
-     - Locked ``supply_active`` at the trimmed code: 255.4 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 253.2 to 262.7 uA against 300 uA.
+     - Locked ``supply_active`` at the trimmed code: 260.2 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 254.0 to 267.0 uA against 300 uA.
    * - R19
      - The output clips near 1.1 V at ss_cold: THD -14.3 dBc at vcm = 1.5 V, -39.6 at 1.7 V, while the benches hold vcm at 1.8 V.
      - high
      - The cause was mostly the input tails, not the output stage: 2/2 units left saturation at taila = 0.24 V. They are now w/l 4 units. The output follower went to 300 um at 10 uA, which lowers the stage's own floor to 1.17 V at ss_cold. ``make vcm-range`` records THD over vcm (``doc/vcm_range.md``), from which the stated range is 1.65 to 2.0 V.
-     - Own rows at ss_cold: ``thd_vcm_low`` (vcm = 1.65 V) -44.4 dBc and ``thd_vcm_high`` (vcm = 2.0 V) -43.6 dBc, against -40 dBc. Block rows ``output_stage_floor``: 1.01 / 1.19 / 0.86 V (the rebuilt stage, R26).
+     - Own rows at ss_cold: ``thd_vcm_low`` (vcm = 1.65 V) -43.0 dBc and ``thd_vcm_high`` (vcm = 2.0 V) -43.4 dBc, against -40 dBc. Block rows ``output_stage_floor``: 1.01 / 1.20 / 0.84 V (the pin driver, R29).
    * - R20
      - The input pair's bodies are tied to its sources, which needs isolated p-wells in a deep n-well, and their junctions were missing from the schematic. Added with the kit's subcircuits, they moved the whole filter's operating point at tt to lp = 1.076 V and the halves' Q to 0.900 and 0.868.
      - medium
@@ -116,12 +116,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Supply rejection about 27 dB from vdd to lp, with no row.
      - medium
      - A bench from vdd (with en tied to it) to lp at 1 kHz, 100 kHz and 1 MHz, and an own row at 40 dB. Three attempts (longer PMOS output copies, bias decoupling, wider lp and bp copies) are in ``doc/design-notes.md``.
-     - Own row ``psrr``: 34.2 / 31.1 / 27.9 dB against 40 dB, unmet and in ``signoff/pending``.
+     - Own row ``psrr``: 36.7 / 32.2 / 33.8 dB against 40 dB, unmet and in ``signoff/pending``.
    * - R22
      - Wake measured from a forced 0 V start: from the real powered-down state (lp floating near 2.7 V) with the input at vcm - 0.5 V it took 3.57 us at ss_cold.
      - low
      - The wake bench starts from the powered-down operating point and runs both input extremes.
-     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.45 / 3.84 / 3.18 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.98 / 3.35 / 2.65 us.
+     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.66 / 3.94 / 3.40 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.95 / 3.34 / 2.63 us.
    * - R23
      - Band-pass centre from the phase-zero crossing reads 0.816 MHz at tt against a magnitude peak at 0.944 MHz, pulled down by 40 ns of excess delay.
      - low
@@ -131,12 +131,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The output stage winds up after the ADC's kick. A 2 pF capacitor at 0 V, switched onto lp at vcm + 0.5 V through 500 Ohm, drags lp to 0.23 V and inn through R_O. The second stage pins the follower's gate at vdd, lp recharges through the 10 uA source alone and overshoots to 3.06 V. lp is within 1 LSB of 12 bits only 1.54 to 1.76 us after the switch closes.
      - high
      - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
-     - Own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 200 / 187 / 205 ns, ``adc_window_low`` 178 / 171 / 181 ns, and at most 248 ns at the crossings. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 255 / 236 / 258 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 53.0 / 50.7 / 53.8 and 54.9 / 52.4 / 56.0 deg. Over 10 mismatch samples the supply at the trimmed code stays within 253.2 to 262.7 uA. Wake-up stretch (2 us): 3.45 / 3.84 / 3.18 us, set by the core's start-up. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
+     - On the pin driver at 5 uA (R29), own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 107 / 147 / 195 ns, ``adc_window_low`` 184 / 84 / 426 ns, which misses at ff_hot and is pending. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 45 / 44 / 43 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 66.8 / 48.7 / 70.6 and 72.6 / 68.2 / 72.2 deg. Over 10 mismatch samples the supply at the trimmed code stays within 254.0 to 267.0 uA. Wake-up stretch (2 us): 3.66 / 3.94 / 3.40 us, set by the core's start-up. On the rebuilt stage itself the windows were 200 / 187 / 205 ns and 178 / 171 / 181 ns and the overshoot 255 / 236 / 258 mV at the bench's earlier 5 ns step. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
    * - R27
      - The model drives lp as a 50 Ohm source with no slew or current limit and no supply term: an ADC kick settles within a nanosecond on the model against 1.7 us on the transistors, its supply rejection is infinite, and powered down it holds lp at voff through 50 Ohm where the part is open.
      - medium
      - The model's output stage is the rebuilt stage's loop (a pole pair behind the follower's pole, slewing), the output follower between the switched pull-up's and the follower's own current limits, the kick's share on the loop, an open pin while powered down, and a third-order vdd term on lp, each fitted from block runs by the model bench (the output stage with bias_dac and the core's measured lp output on its input, the closed core's supply current), never from the adc or psrr runs they are compared with. Three recorded attempts at the supply term are in ``doc/design-notes.md``.
-     - Own rows on ``model``: ``model_adc_window_high`` -6.2 / +11.2 / -8.3 % and ``model_adc_window_low`` +2.7 / -7.9 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.07 / -0.04 / -0.02 dB against ±3 dB. Locked ``model_f0`` 1.58 / 0.36 / 0.59 % against 3 %, and 1.01 % at the crossing of ss, -40 C, 3.0 V and low passives (``signoff sim crossings/musbiquad.toml model``), where it was 3.45 % before the core was fitted with vi_stage driven at in.
+     - Own rows on ``model``: ``model_adc_window_high`` +19.2 / +0.2 / +4.6 % and ``model_adc_window_low`` +1.2 / -2.7 / -1.5 % against ±25 %, ``model_psrr_1mhz`` -0.02 / +0.14 / +0.29 dB against ±3 dB. Locked ``model_f0`` 1.54 / 0.64 / 0.45 % against 3 %. On the pin driver at 5 uA the model's output stage is the driver's own form (R29), fitted from block runs, and its pull-up limit has an output slope (``doc/design-notes.md``).
    * - R29
      - The pin's pull-up is on or off and fires on in-band signals. With 2 pF held, a 1 Vpp tone at 1 MHz fires bp's pull-up once a period (bp steps by 195 mV in 10 ns) and lp is at -26.3 dBc against -32.6 dBc at the replica. At 500 kHz the open-loop follower alone puts lp at -39.9 dBc, because its vsg follows its load current.
      - high
@@ -156,19 +156,19 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The model wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V against 3.2 to 3.8 us on the transistors, because its pin starts from 0 V, its loop's gain rises with a first-order bias state, and tau_wake is set with the input at vcm. No row compares it.
      - medium
      - The pin starts at the output stage's own powered-down level. The bias and the output stage wake with tau_wake, set from the output stage's own wake-up at rest, and the loop turns on core_delay after the en edge, set so that the model's core current settles as late as the closed core's in its own runs at both input extremes. The model bench runs the wake bench on the transistors and on the model.
-     - Own rows on ``model`` (±25 %): ``model_wake_high`` -13.3 / -12.1 / -16.5 % and ``model_wake_low`` +0.5 / +0.8 / +0.1 %. The high side is short because the whole filter's lp runs into vdd while its core's current overshoots (``doc/design-notes.md``).
+     - Own rows on ``model`` (±25 %): ``model_wake_high`` -17.9 / -13.7 / -21.7 % and ``model_wake_low`` +2.0 / +2.0 / +1.5 %. The high side is short because the whole filter's lp runs into vdd while its core's current overshoots (``doc/design-notes.md``).
    * - R24
      - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
      - high
      - Firmware reads lp's amplitude against in's at a 2 MHz tone, from four ADC conversions of each, divided by the passband gain taken with the tone held at a trough, and searches the codes by halving for the reading 0.2151. The amplitude carries no delay, and the phase corrected for the delay would have spread by ±2.4 deg (±2.9 % of f0) over the corners and crossings. The ``firmware_trim`` command bench plays the procedure through the ADC's switch and 2 pF, one fresh transient from power-down a code, reading only the sampled values. ``make firmware-constants`` derives the track time and the target.
-     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 0.992 / 0.988 / 0.987 MHz, and at the crossings 0.971 / 0.975 / 1.030 / 1.036 MHz. ``supply_firmware_trim`` (at most 300 uA at tt) 255.4 uA. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit and the search.
+     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 1.004 / 0.994 / 0.984 MHz, and at the crossings as ``doc/crossings.md`` records. ``supply_firmware_trim`` (at most 300 uA at tt) 260.2 uA. ``firmware_trim_step_change`` (at most 2 %, the reading's change at half the tone transient's 10 ns step) 0.27 / 0.34 / 0.36 %. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit, the search and the step change.
    * - R31
      - The adc bench ran at a 5 ns maximum step and stepped over the pull-up's few-nanosecond edge. At 0.5 ns the overshoot reads 310.4 mV at ff_hot (311.2 mV at 0.2 ns) against 258 mV reported and the 300 mV row.
      - medium
      - The bench runs at 0.5 ns, the largest step at which halving it moves neither side's overshoot by 2 % (1 ns to 0.5 ns moved the low side by 2.4 %), with two samples a side after 1.1 us enabled, to stay near 50 s at one corner. It repeats each side's first sample at 0.25 ns.
-     - Own rows on ``adc`` (at most 2 %): ``adc_window_step_change`` 0.06 / 0.19 / 0.21 % and ``adc_overshoot_step_change`` 0.58 / 0.42 / 0.68 %. ``adc_overshoot`` 286 / 244 / 310 mV, which misses at ff_hot and is pending. pytest cases in ``tests/test_post_adc.py``.
+     - Own rows on ``adc`` (at most 2 %): ``adc_window_step_change`` 0.20 / 0.15 / 0.19 % and ``adc_overshoot_step_change`` 0.17 / 0.08 / 0.14 %. ``adc_overshoot`` 45 / 44 / 43 mV on the pin driver at 5 uA (286 / 244 / 310 mV on the third landing's stage). pytest cases in ``tests/test_post_adc.py``.
    * - R32
      - The window and the firmware trim were checked with 2 pF only. With 8 pF the window is 486 ns at tt, and the trim's 2 pF track time and target do not hold.
      - medium
-     - The adc bench and the firmware_trim bench take the ADC's capacitance as the parameter ``cadc``. The firmware trim's track time and target are stated per capacitance in ``musbiquad/firmware_constants.csv``, which ``make firmware-constants`` derives for 2 and 8 pF (0.25 us and 0.2151, 0.75 us and 0.2054). ``make adc-capacitance`` records the window from 1 to 8 pF. The window itself waits for the pin's new driver.
-     - Own rows ``adc_window_8p`` (at most 250 ns) 486 / 439 / 523 ns, pending, ``adc_window_8p_step_change`` 0.03 / 0.02 / 0.08 %, and ``lp_f0_firmware_trim_8p`` (0.95 to 1.05 MHz, tt) 0.968 MHz. ``doc/adc_capacitance.md``. pytest cases in ``tests/test_firmware_trim.py``.
+     - The adc bench and the firmware_trim bench take the ADC's capacitance as the parameter ``cadc``. The firmware trim's track time and target are stated per capacitance in ``musbiquad/firmware_constants.csv``, which ``make firmware-constants`` derives for 2 and 8 pF. ``make adc-capacitance`` records the window from 1 to 8 pF. The pin driver of R29 brought the 8 pF window from 486 to 523 ns at tt, and the row stays open with the attempts in ``doc/design-notes.md``.
+     - Own rows ``adc_window_8p`` (at most 250 ns) 523 / 518 / 536 ns on the pin driver at 5 uA, pending, ``adc_window_8p_step_change`` 0.05 / 0.08 / 0.07 %, and ``lp_f0_firmware_trim_8p`` (0.95 to 1.05 MHz, tt) 0.980 MHz. The constants are 0.5 us and 0.2214 for 2 pF and 0.75 us and 0.2449 for 8 pF. ``doc/adc_capacitance.md``. pytest cases in ``tests/test_firmware_trim.py``.
