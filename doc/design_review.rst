@@ -70,7 +70,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
    * - R12
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
-     - ``ivloop`` carries 150 fF at inn as the estimate of the summer's drains and wiring, and reports the lowest margin of out = vcm and vcm ± 0.5 V.
+     - ``ivloop`` carried 150 fF at inn as the estimate of the summer's drains and wiring, and now loads inn with the filter at rest around the stage (R33). It reports the lowest margin of out = vcm and vcm ± 0.5 V.
      - ``ivloop``: 64.2 / 45.3 / 67.5 deg, the lowest of both loops with 10 pF held (the pin driver, R29 and R33).
    * - R13
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
