@@ -60,7 +60,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | THD | 100 kHz, 1 Vpp, code 16 | -51.3 | -50.3 | -49.7 | dBc | CI, thd | extracted |
 | THD | 100 kHz, 1 Vpp, trimmed code | -52.3 | -50.7 | -48.9 | dBc | CI, trim | extracted |
 | Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 769 | 833 | 901 | uV rms | CI, noise | extracted |
-| Output noise density | 100 kHz, code 16 | 754 | 841 | 925 | nV/rtHz | make model-records | extracted |
+| Output noise density | 100 kHz, code 16 | 758 | 844 | 928 | nV/rtHz | make model-records | extracted |
 | Dynamic range, 1 Vpp over noise | code 16 | 51.9 | 52.6 | 53.2 | dB | CI, noise | extracted |
 | Dynamic range | trimmed code | 52.3 | 52.4 | 52.9 | dB | CI, trim | extracted |
 | Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.40 | 3.66 | 3.94 | us | CI, wake | extracted |
@@ -68,7 +68,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Overshoot | 50 mV input step | 3.1 | 3.9 | 4.9 | % | CI, step | extracted |
 | Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 32.2 | 36.7 | 36.7 | dB | CI, psrr | extracted |
 | Supply current, active | tt, trimmed code (17), less iref | | 260.2 | | uA | CI, supply | extracted |
-| Supply current, active | code 0 to 31, less iref | 103 | | 385 | uA | make datasheet, trim | extracted |
+| Supply current, active | code 0 to 31, less iref | 107 | | 390 | uA | make datasheet, trim | extracted |
 | Supply current, powered down | tt, 85 C | | 2.63 | | nA | CI, supply | extracted |
 | ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 107 | 107 | 195 | ns | CI, adc | extracted |
 | ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 84 | 184 | 426 | ns | CI, adc | extracted |
@@ -80,7 +80,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.4 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage | schematic |
 | Model lp f0 against transistors | codes 8, 16 and 31, worst | 0.45 | 1.54 | 1.54 | % | CI, model | model and extracted |
 
-Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 32.2 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. On the third landing's output stage (make datasheet, not rerun) the supply current rose by about 9 uA a code, and codes 23 and up (22 and up at ff_hot) drew more than 300 uA. The pin driver at 5 uA adds about 4 uA at the trimmed code.
+Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 32.2 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 22 and up (23 and up at ss_cold, 21 and up at ff_hot) draw more than 300 uA (make datasheet, trim).
 
 ## Tuning and trim
 
@@ -123,14 +123,14 @@ With 8 pF the samples of `lp` read up to 14 % above the ac ratio at the ss cross
 
 ## Untrimmed offset and gain over mismatch
 
-Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `doc/mismatch.md`, extracted, run on the third landing's output stage and not rerun on the pin driver at 5 uA; CI's 10 samples on this design give lp -71.1 to 79.5 mV from vcm):
+Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `doc/mismatch.md`, extracted):
 
 | Figure | Mean | Sigma | Lowest | Highest | Unit |
 |---|---|---|---|---|---|
-| lp dc level less vcm | -0.1 | 47.6 | -94.3 | 90.6 | mV |
-| Passband gain at 10 kHz | 0.12 | 0.088 | -0.09 | 0.28 | dB |
-| lp f0 | 0.967 | 0.0158 | 0.924 | 0.991 | MHz |
-| lp Q | 0.706 | 0.015 | 0.666 | 0.735 | |
+| lp dc level less vcm | 2.8 | 49.2 | -73.0 | 89.9 | mV |
+| Passband gain at 10 kHz | 0.16 | 0.088 | -0.04 | 0.30 | dB |
+| lp f0 | 0.978 | 0.0157 | 0.937 | 1.002 | MHz |
+| lp Q | 0.711 | 0.015 | 0.667 | 0.738 | |
 
 The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is 0.13, 0.12 and 0.03 dB (CI, ac).
 
@@ -153,19 +153,19 @@ The specification states THD at 100 kHz only. Above it THD is set by the output 
 
 ![lp and bp magnitude and phase at code 16](bode.png)
 
-The Bode plots are the ac bench at code 16 at the three corners (`make datasheet`, extracted). Above about 10 MHz the output stage's closed loop peaks (near 25 MHz), which shows on bp at ss_cold as a bump to -11 dB. The low-pass stopband stays below -40 dB there.
+The Bode plots are the ac bench at code 16 at the three corners (`make datasheet`, extracted). Above f0 the output stages add their own roll-off, so lp is at -30 to -34 dB at 5 MHz and at or below -43.6 dB from 10 MHz at every corner. bp shows a shoulder near 10 MHz from the output stage's closed loop, at -18.7 dB at ss_cold.
 
 ## Wake-up
 
 ![lp after the en edge, both input extremes](wake.png)
 
-en rises at 1 us from the powered-down state. Powered down, lp floats at 2.7 to 3.2 V. The output then swings through its final level as the bias and the core start, up to vdd for a while, and settles within 10 mV in 2.7 to 3.8 us (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
+en rises at 1 us from the powered-down state. Powered down, lp is high-impedance and sits at 0.0 to 0.9 V, where its leakage leaves it. With the input at vcm + 0.5 V the output then swings to vdd twice as the bias and the core start, and it settles within 10 mV in 2.6 to 3.9 us over both input extremes (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
 
 ## Noise
 
 ![output noise density at lp](noise.png)
 
-The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 840 nV/rtHz (tt), and above f0 it falls to about 43 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
+The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 844 nV/rtHz (tt), and above f0 it falls to about 95 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
 
 ## Driving an ADC
 
@@ -229,7 +229,7 @@ The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives ev
 | Wake-up, in = vcm + 0.5 V, model / transistors, us | 3.00 / 3.66 | 3.40 / 3.94 | 2.67 / 3.40 | model and extracted |
 | Wake-up, in = vcm - 0.5 V, model / transistors, us | 3.01 / 2.95 | 3.40 / 3.34 | 2.67 / 2.63 | model and extracted |
 
-These are from the model bench at the three corners (`signoff sim signoff/musbiquad.toml model --corner tt,ss_cold,ff_hot --samples 0`, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 1.54 % at code 8 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 19 % long. The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from an earlier run on the previous output stage, and is not rerun on this one.
+These are from `make model-records` (the model bench at the three corners, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 1.54 % at code 8 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 19 % long. The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from the same run.
 
 ## Area
 
@@ -250,7 +250,7 @@ Area is reported without a limit.
 - The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (426 ns), and the window with 8 pF misses it at every corner (518 to 536 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
 - The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
 - With 8 pF the firmware trim's target spreads by 5.0 % over the corners and crossings, and CI checks it at tt only.
-- `make crossings`, `make mismatch` and `make model-records` were not rerun on the pin driver at 5 uA. `doc/crossings.md`, `doc/mismatch.md` and `doc/model_records.md`, and the figures in this datasheet marked "make datasheet" or "make model-records", come from the third landing's output stage, and so do the plots `tuning.png`, `bode.png`, `wake.png`, `adc.png` and `noise.png`.
+- The plots and the records named in this datasheet come from the pin driver at 5 uA: `make datasheet` was run in its parts (`make model-records`, `make mismatch`, `make adc-capacitance`, `make thd-frequency`, then its trim, ac, wake and adc runs and `doc/figures.py`).
 - Q over the supply range at a fixed temperature was not run.
 - The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the transistors'.
 - Noise is an estimate from .noise.

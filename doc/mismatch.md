@@ -6,7 +6,7 @@ The ac bench at code 16 (untrimmed) at tt, over 30 mismatch samples with fixed s
 
 | Figure | Unit | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| lp dc level less vcm | mV | -0.05115 | 47.6 | -94.25 | 90.57 |
-| passband gain at 10 kHz | dB | 0.1169 | 0.0877 | -0.09251 | 0.2799 |
-| low-pass f0 | MHz | 0.9665 | 0.0158 | 0.9243 | 0.9908 |
-| low-pass Q |  | 0.7058 | 0.0154 | 0.6656 | 0.7345 |
+| lp dc level less vcm | mV | 2.812 | 49.2 | -73 | 89.93 |
+| passband gain at 10 kHz | dB | 0.1554 | 0.0881 | -0.04224 | 0.304 |
+| low-pass f0 | MHz | 0.9779 | 0.0157 | 0.9374 | 1.002 |
+| low-pass Q |  | 0.7114 | 0.0151 | 0.6673 | 0.7378 |
