@@ -70,7 +70,7 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.723, f0 spans 0.937 to 1.000 MHz, lp sits -71.1 to 79.5 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.0 to 267.0 uA. THD over 10 samples at ss_cold spans -52.0 to -45.9 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`, on the third landing's output stage, not rerun) lp sat -94.3 to 90.6 mV from vcm with a sigma of 47.6 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at every corner against 53 dB. Six rows stand in `signoff/pending`: supply rejection (40 dB) and the core's cascodes, which wait for the core's redraw, the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.723, f0 spans 0.937 to 1.000 MHz, lp sits -71.1 to 79.5 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.0 to 267.0 uA. THD over 10 samples at ss_cold spans -52.0 to -45.9 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -73.0 to 89.9 mV from vcm with a sigma of 49.2 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at every corner against 53 dB. Six rows stand in `signoff/pending`: supply rejection (40 dB) and the core's cascodes, which wait for the core's redraw, the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
