@@ -161,7 +161,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
      - high
      - Firmware reads lp's amplitude against in's at a 2 MHz tone, from four ADC conversions of each, divided by the passband gain taken with the tone held at a trough, and searches the codes by halving for the reading 0.2151. The amplitude carries no delay, and the phase corrected for the delay would have spread by ±2.4 deg (±2.9 % of f0) over the corners and crossings. The ``firmware_trim`` command bench plays the procedure through the ADC's switch and 2 pF, one fresh transient from power-down a code, reading only the sampled values. ``make firmware-constants`` derives the track time and the target.
-     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 1.004 / 0.994 / 0.984 MHz, and at the crossings as ``doc/crossings.md`` records. ``supply_firmware_trim`` (at most 300 uA at tt) 260.2 uA. ``firmware_trim_step_change`` (at most 2 %, the reading's change at half the tone transient's 10 ns step) 0.27 / 0.34 / 0.36 %. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit, the search and the step change.
+     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 1.004 / 0.994 / 0.984 MHz, and 0.981 / 0.988 / 1.009 / 1.026 MHz at the four crossings (``make crossings``). ``supply_firmware_trim`` (at most 300 uA at tt) 260.2 uA. ``firmware_trim_step_change`` (at most 2 %, the reading's change at half the tone transient's 10 ns step) 0.27 / 0.34 / 0.36 %. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit, the search and the step change.
    * - R31
      - The adc bench ran at a 5 ns maximum step and stepped over the pull-up's few-nanosecond edge. At 0.5 ns the overshoot reads 310.4 mV at ff_hot (311.2 mV at 0.2 ns) against 258 mV reported and the 300 mV row.
      - medium

@@ -74,7 +74,7 @@ Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 1
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design with the model and firmware trim benches, is recorded in `doc/crossings.md`, with the same netlists as above. Every row is met at the four crossings except supply rejection and the core cascodes at the two ss crossings and at ff, 85 C, 3.0 V, each in `signoff/pending`. That run also missed the model's f0 at ss, -40 C, 3.0 V with low passives (3.45 % at code 31 against 3 %). Since the model's core is fitted with vi_stage driven at in, the model bench gives 1.01 % there (`signoff sim crossings/musbiquad.toml model --corner ss_cold_passives_low --samples 0`). The ADC window reaches 248 ns there and the firmware trim's f0 lies within 0.971 to 1.036 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design, is recorded in `doc/crossings.md`, with the same netlists as above (26.5 min on 8 cores). Every row is met at the four crossings except the six pending rows (supply rejection, the core's cascodes at the two ss crossings and at ff, 85 C, 3.0 V, the output stage's 1 MHz distortion, the ADC window with lp at vcm - 0.5 V, which also misses at both ff crossings (304 and 437 ns), and the window with 8 pF) and the locked dynamic range at the trimmed code at ff, 85 C, 3.6 V with high passives, 49.95 dB against 50 dB, which stands in `signoff/pending` too. The model's f0 lies within 0.45 to 1.54 % over all seven corners, and the firmware trim's f0 within 0.981 to 1.026 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
 The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, the pin driver's impedance, its class-AB limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
 

@@ -116,10 +116,10 @@ With 8 pF the samples of `lp` read up to 14 % above the ac ratio at the ss cross
 | tt | 17 | 1.004 | 17 | 1.004 | CI, trim and firmware_trim |
 | ss_cold | 14 | 0.994 | 14 | 0.994 | CI, trim and firmware_trim |
 | ff_hot | 18 | 1.006 | 17 | 0.984 | CI, trim and firmware_trim |
-| ss, -40 C, 3.0 V, typical passives | 12 | 1.005 | 11 | 0.971 | make crossings |
-| ss, -40 C, 3.0 V, passives low | 10 | 1.014 | 9 | 0.975 | make crossings |
-| ff, 85 C, 3.0 V, typical passives | 27 | 1.006 | 29 | 1.030 | make crossings |
-| ff, 85 C, 3.6 V, passives high | 28 | 0.995 | 31 | 1.036 | make crossings |
+| ss, -40 C, 3.0 V, typical passives | 12 | 1.014 | 11 | 0.981 | make crossings |
+| ss, -40 C, 3.0 V, passives low | 9 | 0.988 | 9 | 0.988 | make crossings |
+| ff, 85 C, 3.0 V, typical passives | 25 | 0.995 | 26 | 1.009 | make crossings |
+| ff, 85 C, 3.6 V, passives high | 28 | 1.000 | 30 | 1.026 | make crossings |
 
 ## Untrimmed offset and gain over mismatch
 
@@ -250,6 +250,7 @@ Area is reported without a limit.
 - The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (426 ns), and the window with 8 pF misses it at every corner (518 to 536 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
 - The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
 - With 8 pF the firmware trim's target spreads by 5.0 % over the corners and crossings, and CI checks it at tt only.
+- At ff, 85 C, 3.6 V with high passives the dynamic range at the trimmed code is 49.95 dB against the specification's 50 dB (`make crossings`), and it stands in `signoff/pending`.
 - The plots and the records named in this datasheet come from the pin driver at 5 uA: `make datasheet` was run in its parts (`make model-records`, `make mismatch`, `make adc-capacitance`, `make thd-frequency`, then its trim, ac, wake and adc runs and `doc/figures.py`).
 - Q over the supply range at a fixed temperature was not run.
 - The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the transistors'.

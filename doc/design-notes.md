@@ -140,6 +140,8 @@ The paragraphs below on the pin driver's second round name each run: scratch run
 
 **What the pin driver costs the whole filter.** On the pin driver at 5 uA, THD of lp at 100 kHz and 1 Vpp is -50.3 / -49.7 / -51.3 dBc at tt / ss_cold / ff_hot against -51.9 / -50.3 / -53.2 dBc on the third landing's stage, so the 50 dBc stretch row now misses at ss_cold. At 500 kHz it is -35.3 / -36.0 / -34.9 dBc against about -40 dBc, and at 1 MHz -29.6 / -26.9 / -30.0 dBc against -26.5 / -26.5 / -29.5 dBc (`make thd-frequency`, thd bench, extracted core). The locked -40 dBc row at 100 kHz keeps about 10 dB of margin. Over the three corners the adc window with lp at vcm + 0.5 V moved from 184 to 202 ns to 107 / 147 / 195 ns, and with lp at vcm - 0.5 V from 167 to 177 ns to 184 / 84 / 426 ns, which misses the 250 ns row at ff_hot. The overshoot fell from 244 to 310 mV to 43 to 45 mV (adc bench). Because the 2 pF window needs 0.5 us at ff_hot, the firmware trim now tracks for 0.5 us instead of 0.25 us, and its target for 2 pF moved from 0.2151 to 0.2214 (`make firmware-constants`).
 
+**Dynamic range at the hot crossing.** On the pin driver at 5 uA the dynamic range at the trimmed code (28) at ff, 85 C, 3.6 V with high passives fell from 50.09 to 49.95 dB against the specification's 50 dB (`make crossings`). A .noise of the whole filter there, with every device's integrated share printed (a scratch copy of the trim bench's noise deck), gives 1124 uV rms from 1 kHz to 2 MHz: 957 uV from the core, 513 uV from bias_dac, 228 uV from vi_stage and 147 uV from the lp output stage, of which the pin follower gives 14 uV and each of the seven sink units 7.5 uV. The rise of 1.5 % in noise needs about 195 uV more in quadrature, which is more than the output stage's whole share, so it lies in how the core's and bias_dac's noise reaches lp and not in the driver's own devices. No attempt has been made yet, and the row stands in `signoff/pending`.
+
 ## Verilog-A model
 
 The figures in this section come from `signoff sim signoff/musbiquad.toml model` runs: the model against the whole filter, with the core extracted and the other blocks on their schematics.
