@@ -55,7 +55,7 @@ WAIT_S = 5e-6
 
 MAX_TRANSIENTS = 6
 # largest time step of the tone's transient. the picked code is run again at
-# half of it, and its reading must move by less than STEP_CHANGE_PCT
+# half of it, and an own row holds the reading's change
 MAX_STEP_S = 10e-9
 # where the ratio hardly moves with code, neighbouring readings can cross by
 # their quantisation, so only a larger fall counts against monotonic

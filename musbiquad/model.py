@@ -322,8 +322,8 @@ def stage_parameters(folder, code, op, vcm, vdd, r_out, header, netlist, init):
     if levels["high"] - levels["low"] < INPUT_SPAN_V:
         raise ModelError(f"the stage's kick runs sit {levels['high'] - levels['low']:.3f} V apart, "
                          f"short of {INPUT_SPAN_V:g} V")
-    return {"i_pull": i_pull, "pull_headroom": headroom, "pull_knee": knee, "pull_slope": slope, "k_sink": k_sink, "v_sink": v_sink,
-            "v_sink_sat": saturation, "kick_share": float(np.mean(shares)), "v_class_low": levels["low"],
+    return {"i_pull": i_pull, "pull_headroom": headroom, "pull_knee": knee, "pull_slope": slope, "k_sink": k_sink,
+            "v_sink": v_sink, "v_sink_sat": saturation, "kick_share": float(np.mean(shares)), "v_class_low": levels["low"],
             "v_class_high": levels["high"]}, windows
 
 
@@ -377,8 +377,8 @@ def calibrate_recovery(folder, parameters, targets, init, vdd, vcm, code):
             run()
             return found[side]
 
-        # a stage that recovers faster than the model can at the bracket's
-        # floor gets the floor, and the model's adc row then judges the gap
+        # a stage window beyond the model's over the whole bracket gets the
+        # nearer end, and the model's adc row then judges the gap
         try:
             current, value = measure.solve_bracketed(window, *CLASS_BRACKET, targets[side], KICK_TOLERANCE,
                                                      KICK_STEPS, nearest_end=True)
