@@ -285,40 +285,27 @@ foreach held 2p 8p
   let first = 8000
   let last = 15999
   let tw = time[first,last]
-  let vo = v(out)[first,last]
   let w0 = 2*pi*1e6
-  let a1 = 2*mean(vo*cos(w0*tw))
-  let b1 = 2*mean(vo*sin(w0*tw))
-  let h1 = sqrt(a1^2 + b1^2)
-  let hsum = 0
-  let k = 2
-  while k < 10
-    let ak = 2*mean(vo*cos(k*w0*tw))
-    let bk = 2*mean(vo*sin(k*w0*tw))
-    let hsum = hsum + ak^2 + bk^2
-    let k = k + 1
+  foreach node out fb
+    let vs = v($node)[first,last]
+    let h1 = sqrt((2*mean(vs*cos(w0*tw)))^2 + (2*mean(vs*sin(w0*tw)))^2)
+    let hsum = 0
+    let k = 2
+    while k < 10
+      let hsum = hsum + (2*mean(vs*cos(k*w0*tw)))^2 + (2*mean(vs*sin(k*w0*tw)))^2
+      let k = k + 1
+    end
+    let thd_node = 10*log10(hsum)-20*log10(h1)
+    set thd_{$node}_$held = $&thd_node
+    set pk_{$node}_$held = $&h1
   end
-  let thd_1mhz = 10*log10(hsum)-20*log10(h1)
-  set thd_$held = $&thd_1mhz
-  set pk_$held = $&h1
-
-  let vr = v(fb)[first,last]
-  let r1 = sqrt((2*mean(vr*cos(w0*tw)))^2 + (2*mean(vr*sin(w0*tw)))^2)
-  let rsum = 0
-  let k = 2
-  while k < 10
-    let rsum = rsum + (2*mean(vr*cos(k*w0*tw)))^2 + (2*mean(vr*sin(k*w0*tw)))^2
-    let k = k + 1
-  end
-  let thd_replica = 10*log10(rsum)-20*log10(r1)
-  set replica_$held = $&thd_replica
 end
-echo "thd_1mhz_dbc = $thd_2p"
-echo "thd_1mhz_8p_dbc = $thd_8p"
-echo "thd_1mhz_replica_dbc = $replica_2p"
-echo "thd_1mhz_8p_replica_dbc = $replica_8p"
-echo "out_pk_1mhz_v = $pk_2p"
-echo "out_pk_1mhz_8p_v = $pk_8p"
+echo "thd_1mhz_dbc = $thd_out_2p"
+echo "thd_1mhz_8p_dbc = $thd_out_8p"
+echo "thd_1mhz_replica_dbc = $thd_fb_2p"
+echo "thd_1mhz_8p_replica_dbc = $thd_fb_8p"
+echo "out_pk_1mhz_v = $pk_out_2p"
+echo "out_pk_1mhz_8p_v = $pk_out_8p"
 alter cload 2p
 
 * power-down through bias_dac, as en does it in the filter
