@@ -101,7 +101,7 @@ xbd bleed bleed drive vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 * larger recovers an 8 pF adc sooner but injects more of the pin's swing into pull
 xcpull pull out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * dominant pole of the shunt loop at drive, resistive above 1.3 MHz.
-* 6 pF keeps 46 deg or more with 10 pF held. a miller capacitor to the pin
+* 6 pF keeps 45 deg or more with 10 pF held (45.3 at ss, -40 C). a miller capacitor to the pin
 * instead takes its current from the follower on every swing
 xrz1 drive rz1 vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrz2 rz1 cz vss sky130_fd_pr__res_high_po w=0.69 l=20
@@ -109,7 +109,8 @@ xcz cz vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * class-ab bias, two diode stacks of 0.5 uA
 * each stack is a copy of its shunt and of its floating device, which sets
-* the shunts' rest currents by the width ratios 36/27 and 60/1.05
+* the shunts' rest currents through the width ratios 36/27 and 60/1.05 and the
+* floating devices' shares of the 2 uA at pull
 xnfeed stackn pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn2 stackn stackn stackn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn1 stackn1 stackn1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=27 l=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58
