@@ -31,7 +31,7 @@ signoff: deps layout model
 
 test: pytest signoff
 
-# outside ci: every row at the four pairings that the sign-off corners leave out,
+# outside ci: every row at the pairings that the sign-off corners leave out,
 # recorded with its failures in doc/crossings.md
 crossings: deps layout
 	signoff run crossings/musbiquad.toml --only spec -j $(JOBS); status=$$?; \

@@ -161,7 +161,7 @@ def passing_range(points, corners, limit):
 
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high"]
+CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high", "ss_hot_low_supply"]
 
 
 def write_crossings(folder, target, config="crossings/musbiquad.toml"):
@@ -169,7 +169,7 @@ def write_crossings(folder, target, config="crossings/musbiquad.toml"):
     limits = read_limits(config)
     text = ("<!-- written by make crossings (python3 -m musbiquad.record crossings) from signoff run "
             "crossings/musbiquad.toml; do not edit -->\n\n# Crossings\n\n"
-            "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the four pairings "
+            "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the five pairings "
             "that they leave out, with the core simulated from its extraction and the other blocks from "
             "their schematics. A range is the spread over the mismatch samples or the swept settings of a row. "
             "A figure outside its row's limit is marked; stretch rows gate nothing.\n\n")

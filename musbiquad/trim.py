@@ -105,6 +105,14 @@ def usable_curve(curve, unfitted):
     return curve
 
 
+def q_at(curve, code):
+    """Q of the fitted curve's row at code, the code that the part runs at."""
+    for row in curve:
+        if row[0] == code:
+            return row[2]
+    raise TrimError(f"code {code} is not on the fitted curve")
+
+
 def deck_at_code(folder, bench, code, header, netlist):
     """Writes the bench deck benches/BENCH.sp into folder with the corner's
     header and netlist and the tuning code set, and runs it."""
@@ -152,6 +160,7 @@ def main():
         return 1
     print(f"code = {code}")
     print(f"lp_f0_mhz = {best / 1e6:.6g}")
+    print(f"lp_q = {q_at(curve, code):.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"lp_q_min = {q[usable].min():.6g}")

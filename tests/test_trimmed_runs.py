@@ -61,3 +61,14 @@ def test_unfitted_codes_next_to_the_range_fail():
 def test_a_sweep_with_nothing_fitted_fails():
     with pytest.raises(trim.TrimError, match="no code"):
         trim.usable_curve([], {0: "delay"})
+
+
+def test_q_is_read_at_the_picked_code():
+    curve = [(15, 0.95e6, 0.66, 1.0, 0.0), (16, 1.0e6, 0.71, 1.0, 0.0), (17, 1.05e6, 0.76, 1.0, 0.0)]
+    assert trim.q_at(curve, 16) == 0.71
+    assert trim.q_at(list(reversed(curve)), 17) == 0.76
+
+
+def test_q_at_a_code_off_the_curve_fails():
+    with pytest.raises(trim.TrimError, match="code 3"):
+        trim.q_at([row(2, 0.45), row(4, 0.55)], 3)
