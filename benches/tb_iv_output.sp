@@ -40,6 +40,11 @@ rhigh out vdd 1e12
 iin 0 inn dc 0 ac 1 sin(0 0 100k)
 iload out 0 dc 0
 
+* 1 tohm from every node to ground. without it every point of the dc sweeps
+* through the core at rest falls back to gmin stepping at 3.0 v and 85 c, and
+* the bench runs past its time-out; 1 pa/v moves no printed figure
+.options rshunt=1e12
+
 .control
 save out inn fb vcm xdut.gate vsup#branch
 

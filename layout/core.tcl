@@ -1,22 +1,22 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 
 # sizes from ip/core.sp
-set mim_side 18.5
-set mirror_n_w 5.5
-set mirror_n_l 6
-set io2_w 6.5
-set mirror_p_w 8
-set mirror_p_l 8
+set mim_side 18.9
+set mirror_n_w 7.7
+set mirror_n_l 8.4
+set io2_w 9.1
+set mirror_p_w 16
+set mirror_p_l 6
 set casc_n_w 10
 set casc_p_w 20
 set casc_l 1
 set clamp_w 1
 set clamp_l 0.5
-set bias_n1_w 1.35
-set bias_n1_l 6
+set bias_n1_w 1.89
+set bias_n1_l 8.4
 set bias_n2_w 2.45
-set bias_p1_w 1.6
-set bias_p1_l 8
+set bias_p1_w 3.2
+set bias_p1_l 6
 set bias_p2_w 4.9
 
 # fingers: two a mirror device, one instance each for the a b c d d c b a order

@@ -31,38 +31,39 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.980 | 1.047 | 0.962 | ac | extracted core |
-| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.004 | 0.994 | 1.006 | trim | extracted core |
-| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 1.004 | 0.994 | 0.984 | firmware_trim | extracted core |
-| The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.980 | | | firmware_trim | extracted core |
-| Change of the firmware's reading at half the tone transient's 10 ns step | ≤ 2 % | 0.27 | 0.34 | 0.36 | firmware_trim | extracted core |
-| Supply current at the firmware procedure's code | ≤ 300 uA | 260.2 | | | firmware_trim | extracted core |
-| Low-pass Q at code 16 | 0.601 to 0.813 | 0.711 | 0.691 | 0.733 | ac | extracted core |
-| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.682 / 0.710 | 0.664 / 0.685 | 0.702 / 0.732 | halves | extracted core |
-| Q over the codes that trim can use | 0.601 to 0.813 | 0.698 to 0.713 | 0.670 to 0.697 | 0.723 to 0.744 | trim | extracted core |
-| Passband gain at 10 kHz | ±1 dB | 0.13 | 0.12 | 0.03 | ac | extracted core |
-| lp dc level less vcm | ±50 mV | 12.7 | 19.2 | 7.8 | ac | extracted core |
-| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -50.3 | -49.7 | -51.3 | thd | extracted core |
-| THD at the trimmed code | ≤ -40 dBc | -50.7 | -48.9 | -52.3 | trim | extracted core |
-| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -43.0 / -43.4 |  | thd | extracted core |
-| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.6 | 51.9 | 53.2 | noise | extracted core |
-| Dynamic range at the trimmed code | ≥ 50 dB | 52.4 | 52.3 | 52.9 | trim | extracted core |
-| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.66 / 2.95 | 3.94 / 3.34 | 3.40 / 2.63 | wake | extracted core |
-| Overshoot, 50 mV step | ≤ 10 % | 3.9 | 3.1 | 4.9 | step | extracted core |
-| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 36.7 | 32.2 | 33.8 | psrr | extracted core |
-| Supply current, active, at the trimmed code | ≤ 300 uA | 260.2 |  |  | supply | extracted core |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.63 |  |  | supply | extracted core |
-| Output stage phase margin, lowest of both loops and three levels: 10 pF held / adc capacitor through its switch / 0.1 pF alone | ≥ 45 deg | 64.2 / 66.8 / 72.6 | 45.3 / 48.7 / 68.2 | 67.5 / 70.6 / 72.2 | ivloop | schematic |
+| Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.985 | 1.079 | 0.961 | ac | extracted core |
+| Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.009 | 0.992 | 1.006 | trim | extracted core |
+| Low-pass Q at the trimmed code | 0.601 to 0.813 | 0.694 | 0.680 | 0.714 | trim | extracted core |
+| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 0.985 | 0.992 | 0.984 | firmware_trim | extracted core |
+| The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.960 | | | firmware_trim | extracted core |
+| Change of the firmware's reading at half the tone transient's 10 ns step | ≤ 2 % | 0 | 0.15 | 0.36 | firmware_trim | extracted core |
+| Supply current at the firmware procedure's code | ≤ 300 uA | 251.7 | | | firmware_trim | extracted core |
+| Low-pass Q at code 16 | 0.601 to 0.813 | 0.693 | 0.682 | 0.714 | ac | extracted core |
+| Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.666 / 0.688 | 0.656 / 0.676 | 0.686 / 0.708 | halves | extracted core |
+| Q over the codes that trim can use | 0.601 to 0.813 | 0.689 to 0.695 | 0.674 to 0.684 | 0.711 to 0.719 | trim | extracted core |
+| Passband gain at 10 kHz | ±1 dB | 0.16 | 0.22 | 0.08 | ac | extracted core |
+| lp dc level less vcm | ±50 mV | 10.4 | 17.7 | 4.1 | ac | extracted core |
+| THD, 100 kHz, 1 Vpp, code 16 | ≤ -40 dBc | -50.5 | -49.5 | -51.5 | thd | extracted core |
+| THD at the trimmed code | ≤ -40 dBc | -51.0 | -48.1 | -52.4 | trim | extracted core |
+| THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -41.5 / -43.3 |  | thd | extracted core |
+| Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.8 | 52.1 | 53.4 | noise | extracted core |
+| Dynamic range at the trimmed code | ≥ 50 dB | 52.6 | 52.7 | 53.1 | trim | extracted core |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.80 / 3.10 | 4.05 / 3.43 | 3.54 / 2.75 | wake | extracted core |
+| Overshoot, 50 mV step | ≤ 10 % | 3.4 | 2.9 | 4.3 | step | extracted core |
+| Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 33.3 | 29.6 | 37.9 | psrr | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 260.5 |  |  | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.64 |  |  | supply | extracted core |
+| Output stage phase margin, lowest of both loops and three levels: 10 pF held / adc capacitor through its switch / 0.1 pF alone | ≥ 45 deg | 64.1 / 66.9 / 71.6 | 45.3 / 48.9 / 68.3 | 67.5 / 69.8 / 71.4 | ivloop | schematic |
 | Output stage supply, one instance | ≤ 25 uA | 21.6 | 21.1 | 22.1 | output_stage | schematic |
 | Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.007 | 1.195 | 0.837 | output_stage | schematic |
-| Output stage THD alone, 100 kHz | ≤ -55 dBc | -67.9 | -58.1 | -65.9 | output_stage | schematic |
-| Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.4 / -13.6 | output_stage | schematic |
-| Pin with 100 kOhm to vss or vdd: peak to peak / shift from unloaded | ≤ 1 / 5 mV | 0 / 0.85 | 0 / 0.54 | 0 / 1.42 | output_stage | schematic |
-| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 107 / 184 | 147 / 84 | 195 / 426 | adc | extracted core |
-| The same with 8 pF, worse of the two | ≤ 250 ns | 523 | 518 | 536 | adc | extracted core |
+| Output stage THD alone, 100 kHz | ≤ -55 dBc | -67.8 | -57.8 | -65.8 | output_stage | schematic |
+| Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.3 / -13.6 | output_stage | schematic |
+| Pin with 100 kOhm to vss or vdd: peak to peak / shift from unloaded | ≤ 1 / 5 mV | 0 / 0.85 | 0 / 0.55 | 0 / 1.42 | output_stage | schematic |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 106 / 184 | 147 / 83 | 193 / 428 | adc | extracted core |
+| The same with 8 pF, worse of the two | ≤ 250 ns | 526 | 520 | 538 | adc | extracted core |
 | lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 45 | 44 | 43 | adc | extracted core |
-| Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.20 / 0.17 | 0.15 / 0.08 | 0.19 / 0.14 | adc | extracted core |
-| Core cascodes, largest copy drain less its diode | ≤ 100 mV | 73 | 293 | 51 | cascode | extracted core |
+| Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.20 / 0.14 | 0.26 / 0.08 | 0.32 / 0.15 | adc | extracted core |
+| Core cascodes, largest copy drain less its diode | ≤ 100 mV | 36 | 88 | 45 | cascode | extracted core |
 | Input stage current per volt against 1/(R_S + 2/gm) | ±5 % | -1.4 | -2.7 | -0.3 | vi | schematic |
 | Input stage gm·R_S | ≥ 10 | 24.2 | 33.3 | 18.3 | vi | schematic |
 | Input stage THD, 100 kHz, 1 Vpp | ≤ -55 dBc | -62.5 | -61.5 | -59.8 | vi | schematic |
@@ -70,24 +71,24 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.723, f0 spans 0.937 to 1.000 MHz, lp sits -71.1 to 79.5 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.0 to 267.0 uA. THD over 10 samples at ss_cold spans -52.0 to -45.9 dBc. The offset row is met with little margin: over 30 samples (`make mismatch`) lp sits -73.0 to 89.9 mV from vcm with a sigma of 49.2 mV. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at every corner against 53 dB. Six rows stand in `signoff/pending`: supply rejection (40 dB) and the core's cascodes, which wait for the core's redraw, the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.708, f0 spans 0.954 to 1.004 MHz, lp sits -41.3 to 52.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.5 to 262.3 uA. THD over 10 samples at ss_cold spans -52.1 to -47.5 dBc. Over 30 samples (`make mismatch`) lp sits -85.8 to 93.3 mV from vcm with a sigma of 41.9 mV, so the offset row's margin is thin. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Five rows stand in `signoff/pending` at the sign-off corners: supply rejection (40 dB), the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the four pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, and ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V. Its last run, of this design, is recorded in `doc/crossings.md`, with the same netlists as above (26.5 min on 8 cores). Every row is met at the four crossings except the six pending rows (supply rejection, the core's cascodes at the two ss crossings and at ff, 85 C, 3.0 V, the output stage's 1 MHz distortion, the ADC window with lp at vcm - 0.5 V, which also misses at both ff crossings (304 and 437 ns), and the window with 8 pF) and the locked dynamic range at the trimmed code at ff, 85 C, 3.6 V with high passives, 49.95 dB against 50 dB, which stands in `signoff/pending` too. The model's f0 lies within 0.45 to 1.54 % over all seven corners, and the firmware trim's f0 within 0.981 to 1.026 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the five pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V, and ss at 85 C and 3.0 V with high passives. Its last run, of this design, is recorded in `doc/crossings.md`, with the same netlists as above (58 min on 8 cores, shared with other runs). Every row is met at the five crossings except the five pending rows (supply rejection, the output stage's 1 MHz distortion, the ADC window with lp at vcm - 0.5 V, which also misses at both ff crossings (306 and 440 ns) and at ss, 85 C (538 ns), and the window with 8 pF) and the model's ADC window at vcm + 0.5 V at ff, 85 C, 3.0 V (+26.8 % against 25 %), which stands in `signoff/pending` too. At ss, 85 C, 3.0 V trim picks code 31 at 0.989 MHz with Q 0.674, and at ss, -40 C with low passives code 9 with THD at -40.8 dBc, the two ends of the tuning range. The model's f0 lies within 0.60 to 1.08 % over all eight corners, and the firmware trim's f0 within 0.971 to 1.022 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
 The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, the pin driver's impedance, its class-AB limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 1.54 | 0.64 | 0.45 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | -0.03 | -0.07 | -0.12 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.719 | 0.700 | 0.744 | model | model |
-| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | +19.2 / +1.2 | +0.2 / -2.7 | +4.6 / -1.5 | model | model and extracted core |
-| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.02 | +0.14 | +0.29 | model | model and extracted core |
-| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -17.9 / +2.0 | -13.7 / +2.0 | -21.7 / +1.5 | model | model and extracted core |
+| Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 0.89 | 0.69 | 0.77 | model | model and extracted core |
+| Model passband gain, code 16 | ±1 dB | 0.03 | 0.08 | -0.04 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.700 | 0.688 | 0.723 | model | model |
+| Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | +20.3 / +0.4 | -1.5 / -1.0 | +3.6 / -1.6 | model | model and extracted core |
+| Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.01 | +0.18 | -0.03 | model | model and extracted core |
+| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -17.1 / +1.9 | -14.2 / +1.8 | -21.8 / +0.7 | model | model and extracted core |
 
-The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls to -1.22 to -1.25 dB at the three corners because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
+The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls below the -1 dB row at the three corners because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 
 ## Tools
 
@@ -103,7 +104,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the four crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the five crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 

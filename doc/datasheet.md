@@ -47,46 +47,46 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| lp f0, untrimmed | code 16 | 0.962 | 0.980 | 1.047 | MHz | CI, ac | extracted |
-| lp f0, trimmed | code that trim picks | 0.994 | 1.004 | 1.006 | MHz | CI, trim | extracted |
-| lp f0, firmware trim | code that the firmware procedure picks | 0.984 | 1.004 | 1.004 | MHz | CI, firmware_trim | extracted |
-| lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.980 | | MHz | CI, firmware_trim | extracted |
-| lp Q | code 16 | 0.691 | 0.711 | 0.733 | | CI, ac | extracted |
-| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.670 | | 0.744 | | CI, trim | extracted |
+| lp f0, untrimmed | code 16 | 0.961 | 0.985 | 1.079 | MHz | CI, ac | extracted |
+| lp f0, trimmed | code that trim picks | 0.992 | 1.009 | 1.009 | MHz | CI, trim | extracted |
+| lp f0, firmware trim | code that the firmware procedure picks | 0.984 | 0.985 | 0.992 | MHz | CI, firmware_trim | extracted |
+| lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.960 | | MHz | CI, firmware_trim | extracted |
+| lp Q | code 16 | 0.682 | 0.693 | 0.714 | | CI, ac | extracted |
+| lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.674 | | 0.719 | | CI, trim | extracted |
 | lp excess delay | fitted with f0 and Q, code 16 | 56 | 68 | 77 | ns | CI, ac | extracted |
-| Passband gain | 10 kHz, code 16 | 0.03 | 0.13 | 0.13 | dB | CI, ac | extracted |
-| bp centre | magnitude peak, code 16 | 0.974 | 0.994 | 1.065 | MHz | CI, ac | extracted |
-| lp dc level less vcm | code 16 | 7.8 | 12.7 | 19.2 | mV | CI, ac | extracted |
-| THD | 100 kHz, 1 Vpp, code 16 | -51.3 | -50.3 | -49.7 | dBc | CI, thd | extracted |
-| THD | 100 kHz, 1 Vpp, trimmed code | -52.3 | -50.7 | -48.9 | dBc | CI, trim | extracted |
-| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 769 | 833 | 901 | uV rms | CI, noise | extracted |
-| Output noise density | 100 kHz, code 16 | 758 | 844 | 928 | nV/rtHz | make model-records | extracted |
-| Dynamic range, 1 Vpp over noise | code 16 | 51.9 | 52.6 | 53.2 | dB | CI, noise | extracted |
-| Dynamic range | trimmed code | 52.3 | 52.4 | 52.9 | dB | CI, trim | extracted |
-| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.40 | 3.66 | 3.94 | us | CI, wake | extracted |
-| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.63 | 2.95 | 3.34 | us | CI, wake | extracted |
-| Overshoot | 50 mV input step | 3.1 | 3.9 | 4.9 | % | CI, step | extracted |
-| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 32.2 | 36.7 | 36.7 | dB | CI, psrr | extracted |
-| Supply current, active | tt, trimmed code (17), less iref | | 260.2 | | uA | CI, supply | extracted |
-| Supply current, active | code 0 to 31, less iref | 107 | | 390 | uA | make datasheet, trim | extracted |
-| Supply current, powered down | tt, 85 C | | 2.63 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 107 | 107 | 195 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 84 | 184 | 426 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 518 | 523 | 536 | ns | CI, adc | extracted |
+| Passband gain | 10 kHz, code 16 | 0.08 | 0.16 | 0.22 | dB | CI, ac | extracted |
+| bp centre | magnitude peak, code 16 | 0.970 | 0.995 | 1.091 | MHz | CI, ac | extracted |
+| lp dc level less vcm | code 16 | 4.1 | 10.4 | 17.7 | mV | CI, ac | extracted |
+| THD | 100 kHz, 1 Vpp, code 16 | -51.5 | -50.5 | -49.5 | dBc | CI, thd | extracted |
+| THD | 100 kHz, 1 Vpp, trimmed code | -52.4 | -51.0 | -48.1 | dBc | CI, trim | extracted |
+| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 760 | 813 | 883 | uV rms | make model-records | extracted |
+| Output noise density | 100 kHz, code 16 | 738 | 807 | 874 | nV/rtHz | make model-records | extracted |
+| Dynamic range, 1 Vpp over noise | code 16 | 52.1 | 52.8 | 53.4 | dB | CI, noise | extracted |
+| Dynamic range | trimmed code | 52.6 | 52.6 | 53.1 | dB | CI, trim | extracted |
+| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.54 | 3.80 | 4.05 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.75 | 3.10 | 3.43 | us | CI, wake | extracted |
+| Overshoot | 50 mV input step | 2.9 | 3.4 | 4.3 | % | CI, step | extracted |
+| Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 29.6 | 33.3 | 37.9 | dB | CI, psrr | extracted |
+| Supply current, active | tt, trimmed code (17), less iref | | 260.5 | | uA | CI, supply | extracted |
+| Supply current, active | code 0 to 31, less iref | 108 | | 391 | uA | make datasheet, trim | extracted |
+| Supply current, powered down | tt, 85 C | | 2.64 | | nA | CI, supply | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 106 | 106 | 193 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 83 | 184 | 428 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 520 | 526 | 538 | ns | CI, adc | extracted |
 | lp overshoot during the ADC recovery | 2 pF, either input extreme | 43 | 45 | 45 | mV | CI, adc | extracted |
-| Output stage phase margin | 10 pF held, lowest of both loops and three output levels | 45.3 | 64.2 | 67.5 | deg | CI, ivloop | schematic |
-| Output stage phase margin | ADC's 2 pF through 500 Ohm, 0.1 pF held | 48.7 | 66.8 | 70.6 | deg | CI, ivloop | schematic |
-| Output stage phase margin | 0.1 pF held alone | 68.2 | 72.6 | 72.6 | deg | CI, ivloop | schematic |
-| Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.4 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage | schematic |
-| Model lp f0 against transistors | codes 8, 16 and 31, worst | 0.45 | 1.54 | 1.54 | % | CI, model | model and extracted |
+| Output stage phase margin | 10 pF held, lowest of both loops and three output levels | 45.3 | 64.1 | 67.5 | deg | CI, ivloop | schematic |
+| Output stage phase margin | ADC's 2 pF through 500 Ohm, 0.1 pF held | 48.9 | 66.9 | 69.8 | deg | CI, ivloop | schematic |
+| Output stage phase margin | 0.1 pF held alone | 68.3 | 71.6 | 71.6 | deg | CI, ivloop | schematic |
+| Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.3 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage | schematic |
+| Model lp f0 against transistors | codes 8, 16 and 31, worst | 0.69 | 0.89 | 0.89 | % | CI, model | model and extracted |
 
-Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 32.2 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 22 and up (23 and up at ss_cold, 21 and up at ff_hot) draw more than 300 uA (make datasheet, trim).
+Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 29.6 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 22 and up (23 and up at ss_cold, 21 and up at ff_hot) draw more than 300 uA (make datasheet, trim).
 
 ## Tuning and trim
 
 ![f0 and supply current over code](tuning.png)
 
-f0 rises monotonically with the code, from 0.33 to 1.24 MHz at tt (0.35 to 1.35 MHz at ss_cold, 0.36 to 1.22 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
+f0 rises monotonically with the code, from 0.32 to 1.29 MHz at tt (0.34 to 1.41 MHz at ss_cold, 0.34 to 1.25 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
 
 The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware trims f0 from the ADC's own conversions of `lp` and `in` with a test tone, because it cannot measure f0 directly. The tone is 2 MHz, an octave above f0, where the response's magnitude moves about twice as fast as f0, carries none of the input and output stages' excess delay (60 to 80 ns) and depends little on Q. The procedure below is simulated end to end by the `firmware_trim` bench (`python3 -m musbiquad.firmware_trim`, in CI at every corner with 2 pF and at tt with 8 pF), through the ADC's 500 Ohm switch and its capacitor, which is reset to 0 V before each conversion, with one fresh transient from power-down for each code it tries.
 
@@ -102,24 +102,25 @@ The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 cod
 
 A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R at or above the target. Of that code and the one below it, the one whose R lies nearer the target on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
 
-The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the four crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
+The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the five crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
 
 | ADC capacitance | Longest window, three corners | Track time | Target | Spread | Runs left out |
 |---|---|---|---|---|---|
-| 2 pF | 426 ns | 0.5 us | 0.2214 | 2.2 % | none |
-| 8 pF | 536 ns | 0.75 us | 0.2449 | 5.0 % | none |
+| 2 pF | 428 ns | 0.5 us | 0.2211 | 2.4 % | none |
+| 8 pF | 538 ns | 0.75 us | 0.2405 | 6.9 % | none |
 
-With 8 pF the samples of `lp` read up to 14 % above the ac ratio at the ss crossings, because the pin lags the 2 MHz tone while the 8 pF capacitor is on it, so the target spreads to the edge of the 5 % that trim must hold. At tt the procedure picks code 16 (0.980 MHz) with 8 pF. The constants come from `make firmware-constants` on the pin driver at 5 uA.
+With 8 pF the samples of `lp` read up to 16 % above the ac ratio at the ss, -40 C crossings, because the pin lags the 2 MHz tone while the 8 pF capacitor is on it, and 4.9 % below it at ss, 85 C, 3.0 V, where the procedure ends at the top code. The target therefore spreads beyond the 5 % that trim must hold. At tt the procedure picks 0.960 MHz with 8 pF. The constants come from `make firmware-constants` on the pin driver at 5 uA.
 
 | Corner | Code, trim bench | f0, MHz | Code, firmware | f0, MHz | Run |
 |---|---|---|---|---|---|
-| tt | 17 | 1.004 | 17 | 1.004 | CI, trim and firmware_trim |
-| ss_cold | 14 | 0.994 | 14 | 0.994 | CI, trim and firmware_trim |
+| tt | 17 | 1.009 | 16 | 0.985 | CI, trim and firmware_trim |
+| ss_cold | 13 | 0.992 | 13 | 0.992 | CI, trim and firmware_trim |
 | ff_hot | 18 | 1.006 | 17 | 0.984 | CI, trim and firmware_trim |
-| ss, -40 C, 3.0 V, typical passives | 12 | 1.014 | 11 | 0.981 | make crossings |
-| ss, -40 C, 3.0 V, passives low | 9 | 0.988 | 9 | 0.988 | make crossings |
-| ff, 85 C, 3.0 V, typical passives | 25 | 0.995 | 26 | 1.009 | make crossings |
-| ff, 85 C, 3.6 V, passives high | 28 | 1.000 | 30 | 1.026 | make crossings |
+| ss, -40 C, 3.0 V, typical passives | 11 | 1.010 | 10 | 0.972 | make crossings |
+| ss, -40 C, 3.0 V, passives low | 9 | 1.017 | 8 | 0.971 | make crossings |
+| ff, 85 C, 3.0 V, typical passives | 23 | 0.995 | 24 | 1.012 | make crossings |
+| ff, 85 C, 3.6 V, passives high | 28 | 0.994 | 30 | 1.022 | make crossings |
+| ss, 85 C, 3.0 V, passives high | 31 | 0.989 | 31 | 0.989 | make crossings |
 
 ## Untrimmed offset and gain over mismatch
 
@@ -127,12 +128,12 @@ Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `
 
 | Figure | Mean | Sigma | Lowest | Highest | Unit |
 |---|---|---|---|---|---|
-| lp dc level less vcm | 2.8 | 49.2 | -73.0 | 89.9 | mV |
-| Passband gain at 10 kHz | 0.16 | 0.088 | -0.04 | 0.30 | dB |
-| lp f0 | 0.978 | 0.0157 | 0.937 | 1.002 | MHz |
-| lp Q | 0.711 | 0.015 | 0.667 | 0.738 | |
+| lp dc level less vcm | 3.4 | 41.9 | -85.8 | 93.3 | mV |
+| Passband gain at 10 kHz | 0.15 | 0.102 | -0.05 | 0.35 | dB |
+| lp f0 | 0.984 | 0.0143 | 0.954 | 1.005 | MHz |
+| lp Q | 0.693 | 0.014 | 0.667 | 0.717 | |
 
-The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is 0.13, 0.12 and 0.03 dB (CI, ac).
+The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is 0.16, 0.22 and 0.08 dB (CI, ac).
 
 ## Distortion over frequency
 
@@ -142,44 +143,44 @@ THD of lp with a 1 Vpp tone on in and 2 pF on lp and bp rises with the tone's fr
 
 | Tone | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 100 kHz | -50.3 | -49.7 | -51.3 | dBc |
-| 200 kHz | -45.3 | -45.6 | -45.4 | dBc |
-| 500 kHz | -35.3 | -36.0 | -34.9 | dBc |
-| 1 MHz | -29.6 | -26.9 | -30.0 | dBc |
+| 100 kHz | -50.5 | -49.5 | -51.5 | dBc |
+| 200 kHz | -45.9 | -45.8 | -46.0 | dBc |
+| 500 kHz | -36.2 | -36.4 | -36.0 | dBc |
+| 1 MHz | -30.0 | -26.2 | -30.5 | dBc |
 
-The specification states THD at 100 kHz only. Above it THD is set by the output stage's transimpedance loop, whose gate slews at 2.6 V/us where 1 Vpp at 1 MHz needs 3.14 V/us. The output stage alone with 1 Vpp at its pin at 1 MHz is at -23.1 / -20.5 / -26.4 dBc with 2 pF held and -15.2 / -17.4 / -13.6 dBc with 8 pF held (output_stage bench), against the project's own -50 and -46 dBc rows, which stand in `signoff/pending`.
+The specification states THD at 100 kHz only. Above it THD is set by the output stage's transimpedance loop, whose gate slews at 2.6 V/us where 1 Vpp at 1 MHz needs 3.14 V/us. The output stage alone with 1 Vpp at its pin at 1 MHz is at -23.1 / -20.5 / -26.3 dBc with 2 pF held and -15.2 / -17.4 / -13.6 dBc with 8 pF held (output_stage bench), against the project's own -50 and -46 dBc rows, which stand in `signoff/pending`.
 
 ## Frequency response
 
 ![lp and bp magnitude and phase at code 16](bode.png)
 
-The Bode plots are the ac bench at code 16 at the three corners (`make datasheet`, extracted). Above f0 the output stages add their own roll-off, so lp is at -30 to -34 dB at 5 MHz and at or below -43.6 dB from 10 MHz at every corner. bp shows a shoulder near 10 MHz from the output stage's closed loop, at -18.7 dB at ss_cold.
+The Bode plots are the ac bench at code 16 at the three corners (`make datasheet`, extracted). Above f0 the output stages add their own roll-off, so lp is at -29 to -33 dB at 5 MHz and at or below -44.8 dB from 10 MHz at every corner. bp shows a shoulder near 10 MHz from the output stage's closed loop, at -19.6 dB at 10 MHz at ss_cold.
 
 ## Wake-up
 
 ![lp after the en edge, both input extremes](wake.png)
 
-en rises at 1 us from the powered-down state. Powered down, lp is high-impedance and sits at 0.0 to 0.9 V, where its leakage leaves it. With the input at vcm + 0.5 V the output then swings to vdd twice as the bias and the core start, and it settles within 10 mV in 2.6 to 3.9 us over both input extremes (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
+en rises at 1 us from the powered-down state. Powered down, lp is high-impedance and sits at 0.0 to 0.9 V, where its leakage leaves it. With the input at vcm + 0.5 V the output then swings to vdd twice as the bias and the core start, and it settles within 10 mV in 2.7 to 4.1 us over both input extremes (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
 
 ## Noise
 
 ![output noise density at lp](noise.png)
 
-The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 844 nV/rtHz (tt), and above f0 it falls to about 95 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
+The output noise density at lp at code 16 is shown for the transistors (.noise of the whole filter, from the model bench) and the model, at the three corners (`make model-records`, `doc/model_records.md`). Below about 50 kHz 1/f noise dominates. From 100 kHz to f0 the density is nearly flat at about 807 nV/rtHz (tt), and above f0 it falls to about 100 nV/rtHz at 10 MHz. ngspice has no noise in transient, so every noise figure is an estimate from .noise.
 
 ## Driving an ADC
 
 lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, so lp's level is set without the pin's load. The pin is driven by a PMOS follower on the replica's gate at six times its size and current, and a local shunt loop holds that follower's current at 3 uA whatever the pin's load draws: the follower's drain current, through a cascode, is compared with a fixed sink, and the difference moves an NMOS shunt on the pin and, through a floating class-AB control, a PMOS pull-up. Both follow the load smoothly in either direction, with no device switched on or off, so lp stays at the loop's level for any load within the driver's limits. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond, and the pull-up, turned on early by a small capacitor from the pin, recharges it with milliamperes. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
 
-The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.21 and 0.18 % between the two.
+The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.32 and 0.15 % between the two.
 
 | Figure | Input | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Window to 1 LSB of 12 bits | vcm + 0.5 V | 107 | 147 | 195 | ns |
-| Window to 1 LSB of 12 bits | vcm - 0.5 V | 184 | 84 | 426 | ns |
+| Window to 1 LSB of 12 bits | vcm + 0.5 V | 106 | 147 | 193 | ns |
+| Window to 1 LSB of 12 bits | vcm - 0.5 V | 184 | 83 | 428 | ns |
 | Peak of lp above its level during the recovery | either | 45 | 44 | 43 | mV |
 
-With lp at vcm - 0.5 V at ff_hot the window is 426 ns, which misses the project's own 250 ns row and stands in `signoff/pending`. The pin is back within a few millivolts in about 50 ns, and the rest is a tail from the capacitor that sets the shunt loop's dominant pole at drive, which takes charge while the kick cuts the follower off and gives it back with its own time constant. An ADC with 2 pF that samples lp must therefore hold its sampling window open for 0.5 us, as the firmware trim does. The figures are from `make adc-capacitance` (adc bench, extracted core). The stage alone keeps at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin and with the ADC behind its switch (`ivloop`).
+With lp at vcm - 0.5 V at ff_hot the window is 428 ns, which misses the project's own 250 ns row and stands in `signoff/pending`. The pin is back within a few millivolts in about 50 ns, and the rest is a tail from the capacitor that sets the shunt loop's dominant pole at drive, which takes charge while the kick cuts the follower off and gives it back with its own time constant. An ADC with 2 pF that samples lp must therefore hold its sampling window open for 0.5 us, as the firmware trim does. The figures are from `make adc-capacitance` (adc bench, extracted core). The stage alone keeps at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin and with the ADC behind its switch (`ivloop`).
 
 ![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
 
@@ -187,12 +188,12 @@ The window grows with the ADC's sampling capacitance. The table is from `make ad
 
 | Capacitance | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| 1 pF | 104 / 163 | 80 / 79 | 194 / 350 | ns |
-| 2 pF | 107 / 184 | 147 / 84 | 195 / 426 | ns |
-| 5 pF | 405 / 251 | 407 / 365 | 371 / 397 | ns |
-| 8 pF | 523 / 493 | 518 / 496 | 536 / 511 | ns |
+| 1 pF | 103 / 163 | 81 / 80 | 193 / 352 | ns |
+| 2 pF | 106 / 184 | 147 / 83 | 193 / 428 | ns |
+| 5 pF | 406 / 250 | 406 / 362 | 374 / 398 | ns |
+| 8 pF | 526 / 494 | 520 / 495 | 538 / 514 | ns |
 
-With 8 pF, as a common microcontroller ADC samples, lp needs up to 536 ns, which misses the project's own 250 ns row at 8 pF at every corner. The firmware trim states its track time per capacitance (0.5 us for 2 pF, 0.75 us for 8 pF) in `musbiquad/firmware_constants.csv`. The overshoot stays between 30 and 58 mV from 1 to 8 pF.
+With 8 pF, as a common microcontroller ADC samples, lp needs up to 538 ns, which misses the project's own 250 ns row at 8 pF at every corner. The firmware trim states its track time per capacitance (0.5 us for 2 pF, 0.75 us for 8 pF) in `musbiquad/firmware_constants.csv`. The overshoot stays between 29 and 59 mV from 1 to 8 pF.
 
 ![ADC window against the sampling capacitance at the three corners, both input extremes](adc_capacitance.png)
 
@@ -216,28 +217,28 @@ The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives ev
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lp f0, model, MHz | 0.976 | 1.041 | 0.958 | model |
-| lp f0, transistors, MHz | 0.980 | 1.047 | 0.961 | extracted |
-| f0 error, codes 8 / 16 / 31, % | 1.54 / 0.38 / 0.32 | 0.16 / 0.64 / 0.41 | 0.43 / 0.33 / 0.45 | model and extracted |
-| Q, model / transistors | 0.719 / 0.713 | 0.700 / 0.691 | 0.744 / 0.734 | model and extracted |
-| Passband gain, model / transistors, dB | -0.03 / 0.02 | -0.07 / 0.00 | -0.12 / -0.05 | model and extracted |
-| ADC window at vcm + 0.5 V, model / transistors, ns | 127 / 107 | 148 / 147 | 204 / 195 | model and extracted |
-| ADC window at vcm - 0.5 V, model / transistors, ns | 186 / 184 | 82 / 84 | 420 / 426 | model and extracted |
-| Supply rejection at 1 MHz, model / transistors, dB | 36.64 / 36.66 | 32.32 / 32.19 | 34.11 / 33.83 | model and extracted |
+| lp f0, model, MHz | 0.981 | 1.072 | 0.958 | model |
+| lp f0, transistors, MHz | 0.985 | 1.080 | 0.961 | extracted |
+| f0 error, codes 8 / 16 / 31, % | 0.15 / 0.49 / 0.89 | 0.65 / 0.67 / 0.69 | 0.08 / 0.33 / 0.77 | model and extracted |
+| Q, model / transistors | 0.700 / 0.693 | 0.688 / 0.681 | 0.723 / 0.715 | model and extracted |
+| Passband gain, model / transistors, dB | 0.03 / 0.08 | 0.08 / 0.14 | -0.04 / 0.01 | model and extracted |
+| ADC window at vcm + 0.5 V, model / transistors, ns | 128 / 106 | 145 / 147 | 200 / 193 | model and extracted |
+| ADC window at vcm - 0.5 V, model / transistors, ns | 185 / 184 | 82 / 83 | 421 / 428 | model and extracted |
+| Supply rejection at 1 MHz, model / transistors, dB | 33.26 / 33.28 | 29.78 / 29.60 | 37.85 / 37.87 | model and extracted |
 | THD, 100 kHz, 1 Vpp, model, dBc | -54.6 | -50.0 | -56.9 | model |
-| Dynamic range, model, dB | 52.5 | 51.8 | 53.2 | model |
-| Wake-up, in = vcm + 0.5 V, model / transistors, us | 3.00 / 3.66 | 3.40 / 3.94 | 2.67 / 3.40 | model and extracted |
-| Wake-up, in = vcm - 0.5 V, model / transistors, us | 3.01 / 2.95 | 3.40 / 3.34 | 2.67 / 2.63 | model and extracted |
+| Dynamic range, model, dB | 52.7 | 52.0 | 53.3 | model |
+| Wake-up, in = vcm + 0.5 V, model / transistors, us | 3.15 / 3.80 | 3.48 / 4.05 | 2.77 / 3.54 | model and extracted |
+| Wake-up, in = vcm - 0.5 V, model / transistors, us | 3.16 / 3.10 | 3.49 / 3.43 | 2.77 / 2.75 | model and extracted |
 
-These are from `make model-records` (the model bench at the three corners, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 1.54 % at code 8 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 19 % long. The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from the same run.
+These are from `make model-records` (the model bench at the three corners, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 0.89 % at code 31 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 20 % long. At ff, 85 C, 3.0 V the same floor makes it 27 % long, beyond its own 25 % row (`make crossings`). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from the same run.
 
 ## Area
 
 | Block | Area, um² | How obtained |
 |---|---|---|
-| core (integrators, 24 MIM units, summer) | 54,540 | drawn, from `signoff run signoff/core.toml` |
+| core (integrators, 24 MIM units, summer) | 62,096 | drawn, from `signoff run signoff/core.toml` |
 | vi_stage, bias_dac, two iv_output | about 19,000 | estimate, four times the sum of gate, resistor and capacitor areas in the schematics (4,770 um²) |
-| Whole filter | about 74,000 | sum |
+| Whole filter | about 81,000 | sum |
 
 Area is reported without a limit.
 
@@ -245,13 +246,13 @@ Area is reported without a limit.
 
 - vi_stage, bias_dac and the two iv_output stages are not drawn. They are simulated from their schematics with estimated wire loads, and their area is an estimate.
 - Supply rejection misses the project's own 40 dB row at every corner and is pending.
-- The core's cascodes miss the project's own 100 mV row at ss_cold (293 mV) and at three crossings, and are pending.
 - The output stage alone misses its own 1 MHz distortion rows (-20.5 dBc against -50 dBc with 2 pF held, -13.6 dBc against -46 dBc with 8 pF), and both are pending.
-- The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (426 ns), and the window with 8 pF misses it at every corner (518 to 536 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
+- The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (428 ns), and the window with 8 pF misses it at every corner (520 to 538 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
 - The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
-- With 8 pF the firmware trim's target spreads by 5.0 % over the corners and crossings, and CI checks it at tt only.
-- At ff, 85 C, 3.6 V with high passives the dynamic range at the trimmed code is 49.95 dB against the specification's 50 dB (`make crossings`), and it stands in `signoff/pending`.
-- The plots and the records named in this datasheet come from the pin driver at 5 uA: `make datasheet` was run in its parts (`make model-records`, `make mismatch`, `make adc-capacitance`, `make thd-frequency`, then its trim, ac, wake and adc runs and `doc/figures.py`).
+- With 8 pF the firmware trim's target spreads by 6.9 % over the corners and crossings, and CI checks it at tt only.
+- At ss, 85 C, 3.0 V with high passives trim needs the top code (31, 0.989 MHz, `make crossings`), so that crossing leaves no code to spare.
+- At ff, 85 C, 3.0 V the model's ADC window at vcm + 0.5 V is 27 % longer than the whole filter's, against the model's own 25 % row (`make crossings`), and it stands in `signoff/pending`.
+- The plots and the records named in this datasheet come from this design, with the core's 16/6 PMOS mirrors and 18.9 um MIM units: `make datasheet` was run in its parts (`make model-records`, `make mismatch`, `make adc-capacitance`, `make thd-frequency`, then its trim, ac, wake and adc runs and `doc/figures.py`).
 - Q over the supply range at a fixed temperature was not run.
 - The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the transistors'.
 - Noise is an estimate from .noise.

@@ -22,7 +22,17 @@ Each entry is a failure met while the filter was built, with its cause and the f
 
 **Fault patch on the drawn core.** With the core simulated from its extraction, the int2 capacitor fault changed only the schematic, so LVS failed and the faulty design was never simulated. The patch now also rewires the layout script, so that half a's int2 capacitor is built from four units in both views.
 
-**Cascodes at ss_cold (extracted).** The cascode bench (`benches/tb_cascode.sp`) prints vcp, its sink and the drain of every cascoded copy against its diode. At ss_cold vcp sits at 0.11 V and bias_dac's 2 uA sink for it carries 1.13 uA, and pf1a sits 293 mV above y1a (73 mV at tt, 51 mV at ff_hot). The sink is not the cause. The 8/8 pmos diode needs 1.88 V and the 5.5/6 nmos diode 1.31 V at 10 uA there, 3.18 V together against vdd = 3.0 V, so y sits below x and a copy's drain cannot reach its diode's voltage whatever the cascode bias. A sink of its own in weak inversion (nine 4/1 units on a 2 uA diode) took vcp to 0.04 V and 1.37 uA and pf1a to 253 mV, but its current read 20 % high at ff_hot and moved pf2a from -37 to -146 mV there, so it was not kept. Q (0.697) and the passband gain (0.09 dB) at ss_cold stay within their rows. The fix is wider core mirrors, which need a redraw of the core, and the row stands in `signoff/pending`.
+**Cascodes at ss_cold (extracted).** The cascode bench (`benches/tb_cascode.sp`) prints vcp, its sink and the drain of every cascoded copy against its diode. At ss_cold vcp sits at 0.11 V and bias_dac's 2 uA sink for it carries 1.13 uA, and pf1a sits 293 mV above y1a (73 mV at tt, 51 mV at ff_hot). The sink is not the cause. The 8/8 pmos diode needs 1.88 V and the 5.5/6 nmos diode 1.31 V at 10 uA there, 3.18 V together against vdd = 3.0 V, so y sits below x and a copy's drain cannot reach its diode's voltage whatever the cascode bias. A sink of its own in weak inversion (nine 4/1 units on a 2 uA diode) took vcp to 0.04 V and 1.37 uA and pf1a to 253 mV, but its current read 20 % high at ff_hot and moved pf2a from -37 to -146 mV there, so it was not kept. Q (0.697) and the passband gain (0.09 dB) at ss_cold stay within their rows. The mirrors were redrawn at lower overdrive for the headroom fault at ss, 85 C, 3.0 V (below), which brought the largest drain error to 36 / 88 / 45 mV.
+
+**Headroom at ss, 85 C, 3.0 V (extracted).** Slow transistors hot at the low supply had never been run, and at that crossing with high passives trim found no code near 1 MHz: f0 rose from 0.747 MHz at code 16 to 0.915 MHz at code 30 and stopped, and Q fell from 0.684 to 0.557 at code 31 (`signoff sim crossings/musbiquad.toml trim --corner ss_hot_low_supply`). At code 31 int1's 8/8 PMOS diode needed 2.24 V and its 5.5/6 NMOS diode 1.55 V. vcp sat at its floor of 0.24 V, so the PMOS copy's drain sat at 1.62 V, 0.86 V from its diode, and the NMOS copy's cascode was left with 30 mV. Both copies lost their diodes' currents and the integrators turned lossy. The fix is lower overdrive in the mirrors, since f0 follows the NMOS diode's gm and only the PMOS mirror's own pole follows its size. Five attempts, each with the trim bench at that crossing on the extracted core:
+
+1. PMOS mirrors and their cascode replica at w/l 4 (24/6 and 4.8/6): code 28 gave 0.994 MHz and Q 0.676, with Q flat over the codes. The dynamic range at that code was 49.99 dB against 50 dB, because the PMOS mirror's thermal noise rises with its gm. A .noise split of the unmended core there at code 28 had put 472 uV of the core's 825 uV in the NMOS mirrors' flicker noise.
+2. The NMOS mirrors at twice the gate area and the same w/l (7.7/8.4, the -Io2 copy 9.1/8.4, the replica 1.89/8.4), with the MIM unit at 17.9 um for the added gate capacitance: code 27 gave 1.000 MHz, Q 0.698 and 50.36 dB. Supply rejection at 1 kHz fell from 42.8 to 37.8 dB at tt (schematic core), where 32/8 PMOS mirrors gave the same 37.7 dB.
+3. The PMOS mirrors at w/l 2.67 (16/6, replica 3.2/6): code 26 gave 0.996 MHz, Q 0.689 and 50.72 dB, and supply rejection at 1 kHz 39.1 dB (schematic core, tt).
+4. The third with the MIM unit back at 18.5 um: code 30 gave 1.006 MHz, Q 0.679 and 50.50 dB. f0 at code 16 had risen at every corner, most at the cold ones, where the copies had been out of place too (1.111 MHz at ss_cold against 1.047). At ss, -40 C with low passives f0 at code 16 was 1.319 MHz against the 1.3 MHz row, trim picked code 8 with THD at -38.5 dBc against -40 dBc, and the firmware trim with 8 pF stopped with "the reading falls from code 3 to 5" (`make firmware-constants`), because at code 3 the held level compresses.
+5. (kept) The third with 18.9 um units, which puts f0 at code 16 back where it was before the redraw: at ss, 85 C, 3.0 V code 31 gives 0.989 MHz, Q 0.674 and 50.52 dB, and at ss, -40 C with low passives trim picks code 9 with THD at -40.8 dBc. The PMOS diode needs 1.67 V at code 30 at the hot crossing.
+
+The redraw costs other figures. Against the last CI run and `make crossings` run before it (tt / ss_cold / ff_hot, then the crossings, from `make crossings` on the kept design): f0 at code 16 is 0.985 / 1.079 / 0.961 MHz against 0.980 / 1.047 / 0.962, and 1.283 MHz against 1.236 at ss, -40 C with low passives. Trim picks code 13 at ss_cold against 14, and THD at the trimmed code there is -48.1 dBc against -48.9 (-45.9 against -47.2 dBc at ss, -40 C with typical passives). Q at code 16 is 0.693 / 0.682 / 0.714 against 0.711 / 0.691 / 0.733. Wake-up with the input at vcm + 0.5 V is 3.80 / 4.05 / 3.54 us against 3.66 / 3.94 / 3.40 us. Supply rejection is 33.3 / 29.6 / 37.9 dB against 36.7 / 32.2 / 33.8 dB, and that row stays in `signoff/pending`. The gate capacitance of the larger NMOS mirrors takes C2 over C1 from the extraction (core.toml, with the core powered down) to 1.813 at ff_hot against its own 1.8 row (1.866 before), and the drawn core grows from 54,540 to 62,096 um2. With the ADC's kick at vcm + 0.5 V at ff, 85 C, 3.0 V, the whole filter now recovers in 123.5 ns against 157.5 ns (125.5 ns for the output stage alone with the core's lp output on inn), where the model stays at 156.5 ns because its class-AB current is at its floor, so model_adc_window_high misses there (+26.8 % against 25 %) and stands in `signoff/pending`. In the output stage bench, whose dc sweeps run through the core at rest, every sweep point fell back to gmin stepping at ff and ss, 85 C, 3.0 V, and those runs passed the 30 min time-out (on the 8/8 mirrors the sweeps fell back as often but finished in time). The bench now carries 1 TOhm from every node to ground, which removes the fallback and leaves the printed figures as they were. In return the cascode row, which stood in `signoff/pending` at 293 mV, is met at 36 / 88 / 45 mV, the dynamic range at the trimmed code at ff, 85 C, 3.6 V with high passives is 50.17 dB against 49.95 dB and leaves `signoff/pending`, and the offset over the 10 mismatch samples at tt spans -41.3 to 52.6 mV against -71.1 to 79.5 mV (over 30 samples the sigma is 41.9 mV against 49.2 mV, with -85.8 and 93.3 mV at the ends). At ff, -40 C, 3.6 V with low passives, which no configuration runs, f0 at code 16 stays at 1.352 MHz (1.351 before, ac bench with `--corner ff_hot --at temp=-40`), trim picks code 7 as before, and wake-up there with the input at vcm + 0.5 V takes 6.62 us against 6.23 us (wake bench with `--at code=7`).
 
 **Supply rejection.** The supply rejection bench (vdd with en tied to it, to lp) gave 27 dB at first. Three attempts were recorded with `signoff sim signoff/musbiquad.toml psrr` on the schematic. The core's PMOS output copies went from 20/2 to 8/8, which raised it to 40.9 / 37.1 / 34.8 dB at tt / ss_cold / ff_hot. A 1 pF decoupling capacitor on the bias lines gained nothing, nor did 16/16 output copies for lp and bp. On the extracted core with the input pair's well junctions, which couple vdd into the source nodes, the last `make crossings` run gives 32.5 / 30.2 / 28.0 dB, lowest at 1 MHz. The remaining paths are at high frequency, where the two halves' supply paths no longer cancel, and the row stands in `signoff/pending`.
 

@@ -6,7 +6,7 @@ The ac bench at code 16 (untrimmed) at tt, over 30 mismatch samples with fixed s
 
 | Figure | Unit | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| lp dc level less vcm | mV | 2.812 | 49.2 | -73 | 89.93 |
-| passband gain at 10 kHz | dB | 0.1554 | 0.0881 | -0.04224 | 0.304 |
-| low-pass f0 | MHz | 0.9779 | 0.0157 | 0.9374 | 1.002 |
-| low-pass Q |  | 0.7114 | 0.0151 | 0.6673 | 0.7378 |
+| lp dc level less vcm | mV | 3.381 | 41.9 | -85.8 | 93.28 |
+| passband gain at 10 kHz | dB | 0.1515 | 0.102 | -0.05419 | 0.3479 |
+| low-pass f0 | MHz | 0.9837 | 0.0143 | 0.9542 | 1.005 |
+| low-pass Q |  | 0.6925 | 0.0136 | 0.6665 | 0.7167 |
