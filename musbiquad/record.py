@@ -161,7 +161,8 @@ def passing_range(points, corners, limit):
 
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high", "ss_hot_low_supply"]
+CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high", "ss_hot_low_supply",
+             "ff_cold_high_supply", "ff_cold_low_supply", "tt_cold_low_supply"]
 
 
 def write_crossings(folder, target, config="crossings/musbiquad.toml"):

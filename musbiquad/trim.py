@@ -147,7 +147,9 @@ def main():
         code, best, curve = trimmed_code(folder, header, netlist)
         deck_at_code(folder, "thd", code, header, netlist)
         deck_at_code(folder, "noise", code, header, netlist)
-        figures = {**post.thd(folder), **post.noise(folder)}
+        # at low codes the integrators charge slowest from power-down
+        deck_at_code(folder, "wake", code, header, netlist)
+        figures = {**post.thd(folder), **post.noise(folder), **post.wake(folder)}
     except ERRORS as error:
         sys.stderr.write(f"trim: {error}\n")
         return 1
