@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R29 to R35 from a review of the third landing, whose R34, the core's headroom, took its case from a later crossing run. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, or from ``signoff sim`` of the same benches where a row names it, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R29 to R35 from a review of the third landing, whose R34, the core's headroom, took its case from a later crossing run, as R36, the wake-up at low codes, did. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, or from ``signoff sim`` of the same benches where a row names it, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The input pair's drain taken straight to the sum node leaves saturation at in = vcm + 0.5 V and clips the positive half-wave.
      - high
      - Drains folded into PMOS diodes; PMOS copies (cascoded) deliver I_T ± i.
-     - ``wake`` at every corner with the input at vcm + 0.5 V: 3.80 / 4.05 / 3.54 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
+     - ``wake`` at every corner with the input at vcm + 0.5 V: 2.44 / 2.37 / 2.74 us. Own row ``vi_headroom``: lowest Vds of the pair, copies and cascodes over the input range 0.60 / 0.27 / 0.92 V against 0.15 V.
    * - R4
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
      - Every feedback copy and its PMOS mirror is cascoded from replica biases so that its Vds follows its diode's. The cascode bench (``benches/tb_cascode.sp``) measures each copy's drain against its diode in the whole filter at rest. The core's mirrors run at lower overdrive since R34, which brought the worst drain from 293 to 88 mV at ss_cold.
-     - ``ac`` Q at every corner: 0.693 / 0.682 / 0.714; over 10 mismatch samples at tt 0.667 to 0.708. Q over vdd at tt has not been run. Own row ``cascode_drain`` (at most 100 mV): 36 / 88 / 45 mV.
+     - ``ac`` Q at every corner: 0.693 / 0.682 / 0.714; over 10 mismatch samples at tt 0.670 to 0.699. Q over vdd at tt has not been run. Own row ``cascode_drain`` (at most 100 mV): 36 / 88 / 45 mV.
    * - R6
      - A trim search in one ngspice session keeps a stale f0 when a code's operating point fails or a measure misses.
      - medium
@@ -86,12 +86,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Output offset over mismatch: lp -138 to +181 mV from vcm over 10 samples at tt. Every class-A dc current that meets at a sum node reaches lp 1:1.
      - high
      - An offset budget by device. The core's PMOS mirrors went from 20/2 to 8/8, and bias_dac's copies into the sum nodes were made longer (I_B sources 2.5/6, I_B sinks 2/8, I_T removal 2/12), which cut bias_dac's share from about 31 to 22 mV rms (``doc/design-notes.md``). The input tails, the largest share left in bias_dac at that point, were then widened to w/l 4 for headroom (R19), which also gives them four times the gate area. No budget by device has been run since.
-     - Own row ``lp_offset_mismatch`` (10 samples at tt, ±100 mV): -41.3 to 52.6 mV, met. Stretch row (±50 mV): missed. The margin is thin: sigma is about 40 to 50 mV, and a different draw of 10 samples reached -128 mV.
+     - Own row ``lp_offset_mismatch`` (10 samples at tt, ±100 mV): -59.6 to 79.0 mV, met. Stretch row (±50 mV): missed. The margin is thin: sigma is about 40 to 50 mV, and a different draw of 10 samples reached -128 mV.
    * - R16
      - THD over mismatch: -41.1 dBc at ss_cold over 10 samples (nominal -43.3), because mismatched halves cancel less even order.
      - medium
      - The matching of R15, and input tails at w/l 4 that stay saturated at the bottom of the input range (R19).
-     - Own row ``thd_mismatch`` (10 samples at ss_cold, at most -40 dBc): -52.1 to -47.5 dBc.
+     - Own row ``thd_mismatch`` (10 samples at ss_cold, at most -40 dBc): -50.1 to -46.9 dBc.
    * - R17
      - Flicker noise sets the dynamic range: 538 of 925 uV at tt is 1/f, and the margin is 1.0 dB at ss_cold.
      - medium
@@ -101,7 +101,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Supply current measured at code 16, while trim picks code 19 at tt and mismatch moves the code up to about 21 (316 uA at code 21).
      - high
      - The supply bench trims first and measures at the code that trim picks. Margin was won back in the output stage, whose follower went from 18 to 10 uA (the stage from 27 to 20 uA).
-     - Locked ``supply_active`` at the trimmed code: 260.5 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 254.5 to 262.3 uA against 300 uA.
+     - Locked ``supply_active`` at the trimmed code: 260.7 uA. Own row ``supply_active_mismatch`` (10 samples at tt): 251.9 to 264.0 uA against 300 uA.
    * - R19
      - The output clips near 1.1 V at ss_cold: THD -14.3 dBc at vcm = 1.5 V, -39.6 at 1.7 V, while the benches hold vcm at 1.8 V.
      - high
@@ -131,7 +131,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The output stage winds up after the ADC's kick. A 2 pF capacitor at 0 V, switched onto lp at vcm + 0.5 V through 500 Ohm, drags lp to 0.23 V and inn through R_O. The second stage pins the follower's gate at vdd, lp recharges through the 10 uA source alone and overshoots to 3.06 V. lp is within 1 LSB of 12 bits only 1.54 to 1.76 us after the switch closes.
      - high
      - The loop closes through a replica follower whose current a flipped-follower loop holds at 0.5 uA, and the output follower drives lp outside the loop at the same current density. A comparator on the output follower's current switches a PMOS pull-up on while it starves. A one-stage ota with its dominant capacitance at the gate replaced the two-stage one. Two earlier attempts, a pull-up on demand with the follower in the loop and a hold on the ota during the kick, left windows near 230 to 340 ns (``doc/design-notes.md``). The stage draws 19.1 to 19.6 uA against 19.7 uA before.
-     - On the pin driver at 5 uA (R29), own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 106 / 147 / 193 ns, ``adc_window_low`` 184 / 83 / 428 ns, which misses at ff_hot and is pending. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 45 / 44 / 43 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 66.9 / 48.9 / 69.8 and 71.6 / 68.3 / 71.4 deg. Over 10 mismatch samples the supply at the trimmed code stays within 254.5 to 262.3 uA. Wake-up stretch (2 us): 3.80 / 4.05 / 3.54 us, set by the core's start-up. On the rebuilt stage itself the windows were 200 / 187 / 205 ns and 178 / 171 / 181 ns and the overshoot 255 / 236 / 258 mV at the bench's earlier 5 ns step. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
+     - On the pin driver at 5 uA (R29), own rows on ``adc`` (at most 250 ns): ``adc_window_high`` 106 / 147 / 193 ns, ``adc_window_low`` 184 / 83 / 428 ns, which misses at ff_hot and is pending. Stretch rows at 110 ns unmet. Own row ``adc_overshoot`` (at most 300 mV): 45 / 44 / 43 mV. Own rows ``output_loop_switched`` and ``output_loop_alone`` (at least 45 deg): 66.9 / 48.9 / 69.8 and 71.6 / 68.3 / 71.4 deg. Over 10 mismatch samples the supply at the trimmed code stays within 251.9 to 264.0 uA. Wake-up stretch (2 us): 2.44 / 2.37 / 2.74 us, set by the core's start-up. On the rebuilt stage itself the windows were 200 / 187 / 205 ns and 178 / 171 / 181 ns and the overshoot 255 / 236 / 258 mV at the bench's earlier 5 ns step. The costs are in the design notes: more lag at 1 MHz, a higher output floor and lower stage THD at ss_cold, and 8 to 14 mV more offset.
    * - R27
      - The model drives lp as a 50 Ohm source with no slew or current limit and no supply term: an ADC kick settles within a nanosecond on the model against 1.7 us on the transistors, its supply rejection is infinite, and powered down it holds lp at voff through 50 Ohm where the part is open.
      - medium
@@ -161,12 +161,17 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The model wakes in 5.7 to 7.5 us with the input at vcm + 0.5 V against 3.2 to 3.8 us on the transistors, because its pin starts from 0 V, its loop's gain rises with a first-order bias state, and tau_wake is set with the input at vcm. No row compares it.
      - medium
      - The pin starts at the output stage's own powered-down level. The bias and the output stage wake with tau_wake, set from the output stage's own wake-up at rest, and the loop turns on core_delay after the en edge, set so that the model's core current settles as late as the closed core's in its own runs at both input extremes. The model bench runs the wake bench on the transistors and on the model.
-     - Own rows on ``model`` (±25 %): ``model_wake_high`` -17.1 / -14.2 / -21.8 % and ``model_wake_low`` +1.9 / +1.8 / +0.7 %. The high side is short because the whole filter's lp runs into vdd while its core's current overshoots (``doc/design-notes.md``).
+     - Own rows on ``model`` (±25 %): ``model_wake_high`` +3.2 / +3.9 / -11.3 % and ``model_wake_low`` +2.6 / +2.5 / +2.4 %. At the -40 C crossings with fast transistors or low passives the high side is 23.3 to 25.3 % short, because the whole filter's lp runs into vdd while its core's current overshoots; -25.3 % at ss, -40 C with low passives is pending (``doc/design-notes.md``).
+   * - R36
+     - ff, -40 C, 3.6 V, trimmed code 7: wake-up 6.62 us, nodes charging from vss at code-scaled currents.
+     - high
+     - Followers in bias_dac precharge each node below its operating level.
+     - ``wake_up_trimmed``: 2.40 / 2.54 / 2.70 us, 3.62 us there (``make crossings``).
    * - R24
      - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
      - high
      - Firmware reads lp's amplitude against in's at a 2 MHz tone, from four ADC conversions of each, divided by the passband gain taken with the tone held at a trough, and searches the codes by halving for the reading 0.2151. The amplitude carries no delay, and the phase corrected for the delay would have spread by ±2.4 deg (±2.9 % of f0) over the corners and crossings. The ``firmware_trim`` command bench plays the procedure through the ADC's switch and 2 pF, one fresh transient from power-down a code, reading only the sampled values. ``make firmware-constants`` derives the track time and the target.
-     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 0.985 / 0.992 / 0.984 MHz, and 0.972 / 0.971 / 1.012 / 1.022 / 0.989 MHz at the five crossings (``make crossings``). ``supply_firmware_trim`` (at most 300 uA at tt) 251.7 uA. ``firmware_trim_step_change`` (at most 2 %, the reading's change at half the tone transient's 10 ns step) 0 / 0.15 / 0.36 %. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit, the search and the step change.
+     - Own rows on ``firmware_trim``: ``lp_f0_firmware_trim`` (0.95 to 1.05 MHz) 1.009 / 0.992 / 0.984 MHz, and 0.971 to 1.034 MHz at seven of the eight crossings, with 0.946 MHz at ff, -40 C, 3.6 V, pending (``make crossings``). ``supply_firmware_trim`` (at most 300 uA at tt) 260.7 uA. ``firmware_trim_step_change`` (at most 2 %, the reading's change at half the tone transient's 10 ns step) 0.06 / 0.01 / 0.36 %. pytest cases in ``tests/test_firmware_trim.py`` on the sampling, the amplitude fit, the search and the step change.
    * - R31
      - The adc bench ran at a 5 ns maximum step and stepped over the pull-up's few-nanosecond edge. At 0.5 ns the overshoot reads 310.4 mV at ff_hot (311.2 mV at 0.2 ns) against 258 mV reported and the 300 mV row.
      - medium
@@ -176,4 +181,4 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The window and the firmware trim were checked with 2 pF only. With 8 pF the window is 486 ns at tt, and the trim's 2 pF track time and target do not hold.
      - medium
      - The adc bench and the firmware_trim bench take the ADC's capacitance as the parameter ``cadc``. The firmware trim's track time and target are stated per capacitance in ``musbiquad/firmware_constants.csv``, which ``make firmware-constants`` derives for 2 and 8 pF. ``make adc-capacitance`` records the window from 1 to 8 pF. The pin driver of R29 brought the 8 pF window from 486 to 523 ns at tt, and the row stays open with the attempts in ``doc/design-notes.md``.
-     - Own rows ``adc_window_8p`` (at most 250 ns) 526 / 520 / 538 ns on the pin driver at 5 uA, pending, ``adc_window_8p_step_change`` 0.03 / 0.13 / 0.12 %, and ``lp_f0_firmware_trim_8p`` (0.95 to 1.05 MHz, tt) 0.960 MHz. The constants are 0.5 us and 0.2211 for 2 pF and 0.75 us and 0.2405 for 8 pF. ``doc/adc_capacitance.md``. pytest cases in ``tests/test_firmware_trim.py``.
+     - Own rows ``adc_window_8p`` (at most 250 ns) 526 / 520 / 538 ns on the pin driver at 5 uA, pending, ``adc_window_8p_step_change`` 0.03 / 0.13 / 0.12 %, and ``lp_f0_firmware_trim_8p`` (0.95 to 1.05 MHz, tt) 0.960 MHz. The constants are 0.5 us and 0.2244 for 2 pF and 0.75 us and 0.2445 for 8 pF. ``doc/adc_capacitance.md``. pytest cases in ``tests/test_firmware_trim.py``.

@@ -151,6 +151,19 @@ nmos('pbiassink2', 'pbiassinkmid', 'ncas', 'vss', 0.5, 8)
 pmos('pbias', 'pcasd', 'pcas', 'vdd', 0.5, 16)
 pmos('pbiassw', 'pcas', 'pd', 'pcasd', 1, 0.5)
 nmos('pbiason', 'pcas', 'pd', 'vss', 1, 0.5)
+
+group('wake-up precharge: followers pull each capacitor node up from vss to about',
+      'where an integrator diode carries 0.5 ua, a tenth of the lowest i_b that trim',
+      'picks, so that at low codes the loop starts near its operating point. sug is a',
+      'follower replica on a 3.5/8.4 diode, the 7.7/8.4 integrator diode at 0.5 ua, fed',
+      'by one reference unit. l = 8.4 as in the integrator diodes, so that the level',
+      'follows their threshold')
+pmos('suunit', 'sug', 'pgate', 'vdd', 1, 4)
+nmos('sudiode', 'sug', 'sug', 'sumid', 1, 1)
+nmos('sureplica', 'sumid', 'sumid', 'vss', 3.5, 8.4)
+nmos('sugoff', 'sug', 'pd', 'vss', 1, 0.5)
+for node in ('ibx1a', 'ibx1b', 'ibx2a', 'ibx2b'):
+    nmos(f'su{node}', 'vdd', 'sug', node, 1, 1)
 lines.append('.ends bias_dac')
 
 (Path(__file__).resolve().parent / 'bias_dac.sp').write_text('\n'.join(lines) + '\n')

@@ -170,8 +170,8 @@ def write_crossings(folder, target, config="crossings/musbiquad.toml"):
     limits = read_limits(config)
     text = ("<!-- written by make crossings (python3 -m musbiquad.record crossings) from signoff run "
             "crossings/musbiquad.toml; do not edit -->\n\n# Crossings\n\n"
-            "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the five pairings "
-            "that they leave out, with the core simulated from its extraction and the other blocks from "
+            "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the pairings of process, "
+            "supply, temperature and passives that they leave out, with the core simulated from its extraction and the other blocks from "
             "their schematics. A range is the spread over the mismatch samples or the swept settings of a row. "
             "A figure outside its row's limit is marked; stretch rows gate nothing.\n\n")
     text += corner_table(values, CORNERS + CROSSINGS, limits)

@@ -10,7 +10,7 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
  vcm -->  (R_S)   ----> sum x1b > int1 > int2 x2b ------+--> summer: a - b --> iv_output --> lp
              -i                 half b                  |                     iv_output --> bp
                                                    lp_b, bp_b
- iref, en, code[4:0] --> bias_dac --> I_B(code) to the four integrators, fixed biases, pd/pdb
+ iref, en, code[4:0] --> bias_dac --> I_B(code) to the four integrators, fixed biases, pd/pdb, wake-up precharge
 ```
 
 ## Pins
@@ -34,10 +34,10 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Low-pass f0 at code 16, untrimmed | 0.7 to 1.3 MHz | 0.985 | 1.079 | 0.961 | ac | extracted core |
 | Low-pass f0 after trim | 0.95 to 1.05 MHz | 1.009 | 0.992 | 1.006 | trim | extracted core |
 | Low-pass Q at the trimmed code | 0.601 to 0.813 | 0.694 | 0.680 | 0.714 | trim | extracted core |
-| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 0.985 | 0.992 | 0.984 | firmware_trim | extracted core |
+| Low-pass f0 at the code that the firmware procedure picks from ADC samples | 0.95 to 1.05 MHz | 1.009 | 0.992 | 0.984 | firmware_trim | extracted core |
 | The same with an 8 pF ADC | 0.95 to 1.05 MHz | 0.960 | | | firmware_trim | extracted core |
-| Change of the firmware's reading at half the tone transient's 10 ns step | ≤ 2 % | 0 | 0.15 | 0.36 | firmware_trim | extracted core |
-| Supply current at the firmware procedure's code | ≤ 300 uA | 251.7 | | | firmware_trim | extracted core |
+| Change of the firmware's reading at half the tone transient's 10 ns step | ≤ 2 % | 0.06 | 0.01 | 0.36 | firmware_trim | extracted core |
+| Supply current at the firmware procedure's code | ≤ 300 uA | 260.7 | | | firmware_trim | extracted core |
 | Low-pass Q at code 16 | 0.601 to 0.813 | 0.693 | 0.682 | 0.714 | ac | extracted core |
 | Q of each half alone, code 16 (a / b) | 0.601 to 0.813 | 0.666 / 0.688 | 0.656 / 0.676 | 0.686 / 0.708 | halves | extracted core |
 | Q over the codes that trim can use | 0.601 to 0.813 | 0.689 to 0.695 | 0.674 to 0.684 | 0.711 to 0.719 | trim | extracted core |
@@ -48,11 +48,12 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | THD at vcm = 1.65 V / 2.0 V | ≤ -40 dBc |  | -41.5 / -43.3 |  | thd | extracted core |
 | Dynamic range, 1 kHz to 2 MHz (estimate from .noise), code 16 | ≥ 50 dB | 52.8 | 52.1 | 53.4 | noise | extracted core |
 | Dynamic range at the trimmed code | ≥ 50 dB | 52.6 | 52.7 | 53.1 | trim | extracted core |
-| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V | ≤ 5 us | 3.80 / 3.10 | 4.05 / 3.43 | 3.54 / 2.75 | wake | extracted core |
+| Wake-up to 10 mV from power-down, input at vcm + 0.5 V / vcm - 0.5 V, code 16 | ≤ 5 us | 2.44 / 2.46 | 2.37 / 2.40 | 2.74 / 2.38 | wake | extracted core |
+| Wake-up as above at the trimmed code | ≤ 5 us | 2.40 / 2.43 | 2.54 / 2.54 | 2.70 / 2.32 | trim | extracted core |
 | Overshoot, 50 mV step | ≤ 10 % | 3.4 | 2.9 | 4.3 | step | extracted core |
 | Supply rejection, vdd to lp, lowest of 1 kHz, 100 kHz, 1 MHz | ≥ 40 dB | 33.3 | 29.6 | 37.9 | psrr | extracted core |
-| Supply current, active, at the trimmed code | ≤ 300 uA | 260.5 |  |  | supply | extracted core |
-| Supply current, powered down, 85 C | ≤ 100 nA | 2.64 |  |  | supply | extracted core |
+| Supply current, active, at the trimmed code | ≤ 300 uA | 260.7 |  |  | supply | extracted core |
+| Supply current, powered down, 85 C | ≤ 100 nA | 2.69 |  |  | supply | extracted core |
 | Output stage phase margin, lowest of both loops and three levels: 10 pF held / adc capacitor through its switch / 0.1 pF alone | ≥ 45 deg | 64.1 / 66.9 / 71.6 | 45.3 / 48.9 / 68.3 | 67.5 / 69.8 / 71.4 | ivloop | schematic |
 | Output stage supply, one instance | ≤ 25 uA | 21.6 | 21.1 | 22.1 | output_stage | schematic |
 | Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.007 | 1.195 | 0.837 | output_stage | schematic |
@@ -71,22 +72,22 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | bias_dac I_B at code 16 | 9.7 to 10.7 uA | 10.16 | 10.08 | 10.22 | bias_dac | schematic |
 | bias_dac smallest step over 32 codes | ≥ 100 nA | 558 | 554 | 559 | bias_dac | schematic |
 
-Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.667 to 0.708, f0 spans 0.954 to 1.004 MHz, lp sits -41.3 to 52.6 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 254.5 to 262.3 uA. THD over 10 samples at ss_cold spans -52.1 to -47.5 dBc. Over 30 samples (`make mismatch`) lp sits -85.8 to 93.3 mV from vcm with a sigma of 41.9 mV, so the offset row's margin is thin. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Five rows stand in `signoff/pending` at the sign-off corners: supply rejection (40 dB), the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
+Over 10 mismatch samples at tt (fixed seeds), on the extracted core: Q at code 16 spans 0.670 to 0.699, f0 spans 0.943 to 1.002 MHz, lp sits -59.6 to 79.0 mV from vcm (own row ±100 mV), and the supply current at each sample's trimmed code spans 251.9 to 264.0 uA. THD over 10 samples at ss_cold spans -50.1 to -46.9 dBc. Over 30 samples (`make mismatch`) lp sits -59.6 to 107.8 mV from vcm with a sigma of 42.5 mV: one sample in 30 lies beyond the ±100 mV that the 10-sample row holds, so that row's margin is thin. The stretch rows are missed: wake-up at every corner against 2 us, the ADC window at every corner against 110 ns, THD at 100 kHz at ss_cold against -50 dBc, offset against ±50 mV and dynamic range at the trimmed code at tt and ss_cold against 53 dB. Five rows stand in `signoff/pending` at the sign-off corners: supply rejection (40 dB), the output stage's own 1 MHz distortion with 2 pF and 8 pF held, the ADC window with lp at vcm - 0.5 V at ff_hot, and the window with 8 pF at every corner. The pin driver's attempts on the last four are in `doc/design-notes.md`.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match, C2 over C1 of each half from the extraction within 1.8 to 2.05 at the three corners, and the planted layout fault `c2a_unit_on_x1a` (one of half a's C2 units wired to x1a) caught by that row. The planted circuit fault `int2_cap_as_c1` (half a's int2 capacitor built from c1's four units, in the schematic and the layout) is caught by the half-a Q row. `doc/core_layout.png` shows the core.
 
-`make crossings` runs every row at the five pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V, and ss at 85 C and 3.0 V with high passives. Its last run, of this design, is recorded in `doc/crossings.md`, with the same netlists as above (58 min on 8 cores, shared with other runs). Every row is met at the five crossings except the five pending rows (supply rejection, the output stage's 1 MHz distortion, the ADC window with lp at vcm - 0.5 V, which also misses at both ff crossings (306 and 440 ns) and at ss, 85 C (538 ns), and the window with 8 pF) and the model's ADC window at vcm + 0.5 V at ff, 85 C, 3.0 V (+26.8 % against 25 %), which stands in `signoff/pending` too. At ss, 85 C, 3.0 V trim picks code 31 at 0.989 MHz with Q 0.674, and at ss, -40 C with low passives code 9 with THD at -40.8 dBc, the two ends of the tuning range. The model's f0 lies within 0.60 to 1.08 % over all eight corners, and the firmware trim's f0 within 0.971 to 1.022 MHz over the crossings. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
+`make crossings` runs every row at the eight pairings that the sign-off corners leave out: ss at -40 C and 3.0 V with typical and with low passives, ff at 85 C with typical passives at 3.0 V and with high passives at 3.6 V, ss at 85 C and 3.0 V with high passives, ff at -40 C with low passives at 3.6 V and at 3.0 V, and tt at -40 C and 3.0 V. Its last run, of this design, is recorded in `doc/crossings.md`, with the same netlists as above (38 min on 8 cores). Apart from the five pending rows (supply rejection, the output stage's 1 MHz distortion, the ADC window with lp at vcm - 0.5 V, which also misses at both ff, 85 C crossings (306 and 440 ns) and at ss, 85 C (538 ns), and the window with 8 pF), the crossings miss these rows, each of which stands in `signoff/pending`: the model's ADC window at vcm + 0.5 V at ff, 85 C, 3.0 V (+26.8 % against 25 %); the model's wake-up at vcm + 0.5 V at ss, -40 C with low passives (-25.3 % against 25 %); f0 at code 16 at ff, -40 C (1.352 MHz at 3.6 V and 1.311 MHz at 3.0 V against 1.3 MHz); the firmware trim at ff, -40 C, 3.6 V (code 6, 0.946 MHz); and the pin driver's shunt loop with 10 pF held at the three -40 C crossings with fast and typical transistors (27.6 to 42.9 deg against 45 deg). Wake-up at the code that trim picks takes 2.23 to 3.62 us over the sign-off corners and crossings. At ss, 85 C, 3.0 V trim picks code 31 at 0.989 MHz with Q 0.674, and at ff, -40 C, 3.6 V code 7 at 0.996 MHz with Q 0.751, the two ends of the tuning range; at ss, -40 C with low passives it picks code 9 with THD at -40.9 dBc, and at ff, -40 C, 3.0 V code 8 with THD at -40.1 dBc. The model's f0 lies within 0.57 to 1.04 % over all eleven corners. `make vcm-range` records THD over vcm at the three corners in `doc/vcm_range.md`, which sets the stated vcm range of 1.65 to 2.0 V. Neither is part of CI.
 
 The Verilog-A model (`model/musbiquad.va`) is compiled by OpenVAF and checked by the model bench at every corner in CI. The bench derives each parameter afresh from block runs at code 16 (tau1, tau2 and the core's gain from the closed core driven through vi_stage at in, the input polynomial from vi_stage, the transresistance, its poles, the pin driver's impedance, its class-AB limits and its recovery from the ADC's kick from iv_output, the supply term from the closed core and iv_output, the noise from the whole filter's .noise, wake-up from the core's and the output stage's own wake-up runs), runs the model, and compares its lp f0 with the whole filter's at codes 8, 16 and 31, and its ADC windows, supply rejection and wake-up with the whole filter's benches:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Model lp f0 against transistors, worst of codes 8, 16, 31 | ≤ 3 % | 0.89 | 0.69 | 0.77 | model | model and extracted core |
-| Model passband gain, code 16 | ±1 dB | 0.03 | 0.08 | -0.04 | model | model |
-| Model Q, code 16 | 0.601 to 0.813 | 0.700 | 0.688 | 0.723 | model | model |
+| Model passband gain, code 16 | ±1 dB | 0.04 | 0.08 | -0.04 | model | model |
+| Model Q, code 16 | 0.601 to 0.813 | 0.699 | 0.688 | 0.723 | model | model |
 | Model ADC window against transistors, lp at vcm + 0.5 V / vcm - 0.5 V | ±25 % | +20.3 / +0.4 | -1.5 / -1.0 | +3.6 / -1.6 | model | model and extracted core |
 | Model supply rejection at 1 MHz less the transistors' | ±3 dB | -0.01 | +0.18 | -0.03 | model | model and extracted core |
-| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | -17.1 / +1.9 | -14.2 / +1.8 | -21.8 / +0.7 | model | model and extracted core |
+| Model wake-up against transistors, in at vcm + 0.5 V / vcm - 0.5 V | ±25 % | +3.2 / +2.6 | +3.9 / +2.5 | -11.3 / +2.4 | model | model and extracted core |
 
 The planted circuit fault `summer_ratio` (half a's -io1 copy 1.3 times too wide, in the schematic and the layout) is caught by the model's gain, which falls below the -1 dB row at the three corners because half a's dc gain falls to 1/1.3. The ADC bench (`benches/adc.sp`) measures the sampling window that lp needs to settle within 1 LSB of a 12-bit ADC, and the model bench compares the model's windows and its supply rejection at 1 MHz with the transistors'. `doc/datasheet.md` is the datasheet, with its plots, the trim procedure, the untrimmed offset and gain over 30 mismatch samples and the model's records.
 
@@ -104,7 +105,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the five crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the eight crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 

@@ -23,7 +23,7 @@ en and code4..code0 drive NMOS switches whose sources sit near 1 V and an invert
 | code bit level for half its current | 2.12 | 2.34 | 1.91 | V |
 | code bit level for 99 % of its current | 2.31 | 2.50 | 2.13 | V |
 | iref pin voltage, powered down, 5 uA | 2.14 | 1.71 | 2.56 | V |
-| bias_dac's own current, powered down, less iref | 0.37 | 0.29 | 1.34 | nA |
+| bias_dac's own current, powered down, less iref | 0.39 | 0.31 | 1.36 | nA |
 
 ## Operating conditions
 
@@ -49,7 +49,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 |---|---|---|---|---|---|---|---|
 | lp f0, untrimmed | code 16 | 0.961 | 0.985 | 1.079 | MHz | CI, ac | extracted |
 | lp f0, trimmed | code that trim picks | 0.992 | 1.009 | 1.009 | MHz | CI, trim | extracted |
-| lp f0, firmware trim | code that the firmware procedure picks | 0.984 | 0.985 | 0.992 | MHz | CI, firmware_trim | extracted |
+| lp f0, firmware trim | code that the firmware procedure picks | 0.984 | 1.009 | 1.009 | MHz | CI, firmware_trim | extracted |
 | lp f0, firmware trim | the same with an 8 pF ADC, tt only | | 0.960 | | MHz | CI, firmware_trim | extracted |
 | lp Q | code 16 | 0.682 | 0.693 | 0.714 | | CI, ac | extracted |
 | lp Q over the trim range | codes with f0 from 0.7 to 1.3 MHz | 0.674 | | 0.719 | | CI, trim | extracted |
@@ -59,17 +59,19 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | lp dc level less vcm | code 16 | 4.1 | 10.4 | 17.7 | mV | CI, ac | extracted |
 | THD | 100 kHz, 1 Vpp, code 16 | -51.5 | -50.5 | -49.5 | dBc | CI, thd | extracted |
 | THD | 100 kHz, 1 Vpp, trimmed code | -52.4 | -51.0 | -48.1 | dBc | CI, trim | extracted |
-| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 760 | 813 | 883 | uV rms | make model-records | extracted |
+| Output noise, 1 kHz to 2 MHz | code 16, estimate from .noise | 760 | 813 | 882 | uV rms | make model-records | extracted |
 | Output noise density | 100 kHz, code 16 | 738 | 807 | 874 | nV/rtHz | make model-records | extracted |
 | Dynamic range, 1 Vpp over noise | code 16 | 52.1 | 52.8 | 53.4 | dB | CI, noise | extracted |
 | Dynamic range | trimmed code | 52.6 | 52.6 | 53.1 | dB | CI, trim | extracted |
-| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down | 3.54 | 3.80 | 4.05 | us | CI, wake | extracted |
-| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down | 2.75 | 3.10 | 3.43 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down, code 16 | 2.37 | 2.44 | 2.74 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down, code 16 | 2.38 | 2.46 | 2.46 | us | CI, wake | extracted |
+| Wake-up to 10 mV of final | in = vcm + 0.5 V, from power-down, trimmed code | 2.40 | 2.40 | 2.70 | us | CI, trim | extracted |
+| Wake-up to 10 mV of final | in = vcm - 0.5 V, from power-down, trimmed code | 2.32 | 2.43 | 2.54 | us | CI, trim | extracted |
 | Overshoot | 50 mV input step | 2.9 | 3.4 | 4.3 | % | CI, step | extracted |
 | Supply rejection, vdd to lp | lowest of 1 kHz, 100 kHz, 1 MHz | 29.6 | 33.3 | 37.9 | dB | CI, psrr | extracted |
-| Supply current, active | tt, trimmed code (17), less iref | | 260.5 | | uA | CI, supply | extracted |
-| Supply current, active | code 0 to 31, less iref | 108 | | 391 | uA | make datasheet, trim | extracted |
-| Supply current, powered down | tt, 85 C | | 2.64 | | nA | CI, supply | extracted |
+| Supply current, active | tt, trimmed code (17), less iref | | 260.7 | | uA | CI, supply | extracted |
+| Supply current, active | code 0 to 31, less iref | 109 | | 391 | uA | make datasheet, trim | extracted |
+| Supply current, powered down | tt, 85 C | | 2.69 | | nA | CI, supply | extracted |
 | ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 106 | 106 | 193 | ns | CI, adc | extracted |
 | ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 83 | 184 | 428 | ns | CI, adc | extracted |
 | ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 520 | 526 | 538 | ns | CI, adc | extracted |
@@ -86,7 +88,7 @@ Supply rejection is the worst figure of the part: every corner misses the projec
 
 ![f0 and supply current over code](tuning.png)
 
-f0 rises monotonically with the code, from 0.32 to 1.29 MHz at tt (0.34 to 1.41 MHz at ss_cold, 0.34 to 1.25 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
+f0 rises monotonically with the code, from 0.34 to 1.29 MHz at tt (0.38 to 1.41 MHz at ss_cold, 0.36 to 1.25 MHz at ff_hot), because bias_dac sets the integrators' current in proportion to code + 2. Over the codes that trim can pick, f0 follows a power of about 0.45 of code + 2 (the model bench's alpha at the three corners). The supply current follows the code linearly. The curves are from `make datasheet` (trim bench, `build/datasheet/trim/spec/trim/CORNER/tuning_curve.csv`).
 
 The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 codes, fitting f0 at each, and checking that f0 rises with every code. Firmware trims f0 from the ADC's own conversions of `lp` and `in` with a test tone, because it cannot measure f0 directly. The tone is 2 MHz, an octave above f0, where the response's magnitude moves about twice as fast as f0, carries none of the input and output stages' excess delay (60 to 80 ns) and depends little on Q. The procedure below is simulated end to end by the `firmware_trim` bench (`python3 -m musbiquad.firmware_trim`, in CI at every corner with 2 pF and at tt with 8 pF), through the ADC's 500 Ohm switch and its capacitor, which is reset to 0 V before each conversion, with one fresh transient from power-down for each code it tries.
 
@@ -102,25 +104,28 @@ The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 cod
 
 A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R at or above the target. Of that code and the one below it, the one whose R lies nearer the target on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
 
-The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the five crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
+The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the eight crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
 
 | ADC capacitance | Longest window, three corners | Track time | Target | Spread | Runs left out |
 |---|---|---|---|---|---|
-| 2 pF | 428 ns | 0.5 us | 0.2211 | 2.4 % | none |
-| 8 pF | 538 ns | 0.75 us | 0.2405 | 6.9 % | none |
+| 2 pF | 428 ns | 0.5 us | 0.2244 | 3.3 % | none |
+| 8 pF | 538 ns | 0.75 us | 0.2445 | 7.9 % | none |
 
-With 8 pF the samples of `lp` read up to 16 % above the ac ratio at the ss, -40 C crossings, because the pin lags the 2 MHz tone while the 8 pF capacitor is on it, and 4.9 % below it at ss, 85 C, 3.0 V, where the procedure ends at the top code. The target therefore spreads beyond the 5 % that trim must hold. At tt the procedure picks 0.960 MHz with 8 pF. The constants come from `make firmware-constants` on the pin driver at 5 uA.
+With 8 pF the samples of `lp` read up to 17.8 % above the ac ratio at the -40 C crossings, because the pin lags the 2 MHz tone while the 8 pF capacitor is on it, and 4.8 % below it at ss, 85 C, 3.0 V, where the procedure ends at the top code. The target therefore spreads beyond the 5 % that trim must hold. At tt the procedure picks 0.960 MHz with 8 pF. The constants come from `make firmware-constants` on the pin driver at 5 uA.
 
 | Corner | Code, trim bench | f0, MHz | Code, firmware | f0, MHz | Run |
 |---|---|---|---|---|---|
-| tt | 17 | 1.009 | 16 | 0.985 | CI, trim and firmware_trim |
+| tt | 17 | 1.009 | 17 | 1.009 | CI, trim and firmware_trim |
 | ss_cold | 13 | 0.992 | 13 | 0.992 | CI, trim and firmware_trim |
 | ff_hot | 18 | 1.006 | 17 | 0.984 | CI, trim and firmware_trim |
-| ss, -40 C, 3.0 V, typical passives | 11 | 1.010 | 10 | 0.972 | make crossings |
+| ss, -40 C, 3.0 V, typical passives | 11 | 1.010 | 11 | 1.010 | make crossings |
 | ss, -40 C, 3.0 V, passives low | 9 | 1.017 | 8 | 0.971 | make crossings |
 | ff, 85 C, 3.0 V, typical passives | 23 | 0.995 | 24 | 1.012 | make crossings |
-| ff, 85 C, 3.6 V, passives high | 28 | 0.994 | 30 | 1.022 | make crossings |
+| ff, 85 C, 3.6 V, passives high | 28 | 0.994 | 31 | 1.034 | make crossings |
 | ss, 85 C, 3.0 V, passives high | 31 | 0.989 | 31 | 0.989 | make crossings |
+| ff, -40 C, 3.6 V, passives low | 7 | 0.996 | 6 | 0.946 | make crossings |
+| ff, -40 C, 3.0 V, passives low | 8 | 0.992 | 8 | 0.992 | make crossings |
+| tt, -40 C, 3.0 V, typical passives | 10 | 0.983 | 10 | 0.983 | make crossings |
 
 ## Untrimmed offset and gain over mismatch
 
@@ -128,10 +133,10 @@ Over 30 mismatch samples at tt, with fixed seeds, at code 16 (`make mismatch`, `
 
 | Figure | Mean | Sigma | Lowest | Highest | Unit |
 |---|---|---|---|---|---|
-| lp dc level less vcm | 3.4 | 41.9 | -85.8 | 93.3 | mV |
-| Passband gain at 10 kHz | 0.15 | 0.102 | -0.05 | 0.35 | dB |
-| lp f0 | 0.984 | 0.0143 | 0.954 | 1.005 | MHz |
-| lp Q | 0.693 | 0.014 | 0.667 | 0.717 | |
+| lp dc level less vcm | 26.4 | 42.5 | -59.6 | 107.8 | mV |
+| Passband gain at 10 kHz | 0.16 | 0.086 | 0.00 | 0.33 | dB |
+| lp f0 | 0.985 | 0.0148 | 0.943 | 1.005 | MHz |
+| lp Q | 0.693 | 0.013 | 0.670 | 0.725 | |
 
 The offset is the class-A currents' mismatch reaching lp through R_O, so it is large against the 0.8 mV LSB of a 12-bit ADC and should be calibrated out by the firmware (convert lp with in held at vcm). The passband gain error at the three corners without mismatch is 0.16, 0.22 and 0.08 dB (CI, ac).
 
@@ -160,7 +165,7 @@ The Bode plots are the ac bench at code 16 at the three corners (`make datasheet
 
 ![lp after the en edge, both input extremes](wake.png)
 
-en rises at 1 us from the powered-down state. Powered down, lp is high-impedance and sits at 0.0 to 0.9 V, where its leakage leaves it. With the input at vcm + 0.5 V the output then swings to vdd twice as the bias and the core start, and it settles within 10 mV in 2.7 to 4.1 us over both input extremes (`make datasheet`, wake bench, extracted). The output stage follows the core within about 200 ns, so the core's start-up sets the wake-up time.
+en rises at 1 us from the powered-down state. Powered down, lp is high-impedance and sits at 0.0 to 0.9 V, where its leakage leaves it, and the integrators' capacitor nodes sit at vss. On the edge, followers in bias_dac pull each capacitor node up to about where an integrator diode carries 0.5 uA, a tenth of the lowest bias that trim picks, so that the loop starts near its operating point even at the low codes that trim picks when cold. With either input the output first runs to vdd for about 0.3 us as the output stage wakes ahead of the core, and with the input at vcm + 0.5 V it overshoots again as the core's current starts (to 3.4 V at ff_hot). At code 16 it settles within 10 mV in 2.37 to 2.74 us over both input extremes (`make datasheet`, wake bench, extracted), and at the code that trim picks in 2.32 to 2.70 us (CI, trim). Over the crossings the longest is 3.62 us, at ff, -40 C, 3.6 V with low passives, where trim picks code 7 (`make crossings`). With the input at vcm + 0.5 V the whole filter can settle well after its core alone (3.01 against 2.19 us at ss, -40 C, 3.0 V with low passives, `make crossings`), because the core's overshoot drives lp into vdd and the output stage's loop must recover from it.
 
 ## Noise
 
@@ -217,27 +222,27 @@ The model bench (`python3 -m musbiquad.model`, in CI at every corner) derives ev
 
 | Figure at code 16 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| lp f0, model, MHz | 0.981 | 1.072 | 0.958 | model |
-| lp f0, transistors, MHz | 0.985 | 1.080 | 0.961 | extracted |
-| f0 error, codes 8 / 16 / 31, % | 0.15 / 0.49 / 0.89 | 0.65 / 0.67 / 0.69 | 0.08 / 0.33 / 0.77 | model and extracted |
-| Q, model / transistors | 0.700 / 0.693 | 0.688 / 0.681 | 0.723 / 0.715 | model and extracted |
-| Passband gain, model / transistors, dB | 0.03 / 0.08 | 0.08 / 0.14 | -0.04 / 0.01 | model and extracted |
+| lp f0, model, MHz | 0.980 | 1.072 | 0.958 | model |
+| lp f0, transistors, MHz | 0.985 | 1.079 | 0.961 | extracted |
+| f0 error, codes 8 / 16 / 31, % | 0.12 / 0.49 / 0.89 | 0.61 / 0.67 / 0.69 | 0.11 / 0.33 / 0.77 | model and extracted |
+| Q, model / transistors | 0.699 / 0.693 | 0.688 / 0.681 | 0.723 / 0.715 | model and extracted |
+| Passband gain, model / transistors, dB | 0.04 / 0.08 | 0.08 / 0.14 | -0.04 / 0.01 | model and extracted |
 | ADC window at vcm + 0.5 V, model / transistors, ns | 128 / 106 | 145 / 147 | 200 / 193 | model and extracted |
 | ADC window at vcm - 0.5 V, model / transistors, ns | 185 / 184 | 82 / 83 | 421 / 428 | model and extracted |
-| Supply rejection at 1 MHz, model / transistors, dB | 33.26 / 33.28 | 29.78 / 29.60 | 37.85 / 37.87 | model and extracted |
+| Supply rejection at 1 MHz, model / transistors, dB | 33.28 / 33.29 | 29.79 / 29.62 | 37.85 / 37.88 | model and extracted |
 | THD, 100 kHz, 1 Vpp, model, dBc | -54.6 | -50.0 | -56.9 | model |
 | Dynamic range, model, dB | 52.7 | 52.0 | 53.3 | model |
-| Wake-up, in = vcm + 0.5 V, model / transistors, us | 3.15 / 3.80 | 3.48 / 4.05 | 2.77 / 3.54 | model and extracted |
-| Wake-up, in = vcm - 0.5 V, model / transistors, us | 3.16 / 3.10 | 3.49 / 3.43 | 2.77 / 2.75 | model and extracted |
+| Wake-up, in = vcm + 0.5 V, model / transistors, us | 2.52 / 2.44 | 2.47 / 2.37 | 2.43 / 2.74 | model and extracted |
+| Wake-up, in = vcm - 0.5 V, model / transistors, us | 2.53 / 2.46 | 2.46 / 2.40 | 2.44 / 2.38 | model and extracted |
 
-These are from `make model-records` (the model bench at the three corners, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 0.89 % at code 31 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 20 % long. At ff, 85 C, 3.0 V the same floor makes it 27 % long, beyond its own 25 % row (`make crossings`). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the whole filter's, whose lp runs into vdd for a while as the core's current overshoots. The model's does not. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from the same run.
+These are from `make model-records` (the model bench at the three corners, on the pin driver at 5 uA). The specification's 3 % on f0 is met at every corner and code checked, with 0.89 % at code 31 at tt the worst. The model's ADC windows, supply rejection and wake-up meet their own rows (within 25 %, 3 dB and 25 %). At tt the output stage alone recovers from the kick at vcm + 0.5 V in 108 ns, faster than the model can at the lowest class-AB current that it simulates cleanly (1.5 uA), so the model's window there is 20 % long. At ff, 85 C, 3.0 V the same floor makes it 27 % long, beyond its own 25 % row (`make crossings`). The model's only nonlinearity is the input stage's, so its THD is lower than the transistors', which include the core's own distortion. With the input at vcm + 0.5 V its wake-up is within -11.3 to +3.9 % of the whole filter's at the three corners, but 23.3 to 25.3 % short at the -40 C crossings with fast transistors or low passives, where the whole filter's lp runs into vdd for a while as the core's current overshoots (`make crossings`). The model's does not, and at ss, -40 C, 3.0 V with low passives it misses its own 25 % row, which stands in `signoff/pending`. `doc/model_records.md` holds THD over amplitude (0.2 to 1.4 Vpp) and frequency (10 to 500 kHz) and the noise density from the model, from the same run.
 
 ## Area
 
 | Block | Area, um² | How obtained |
 |---|---|---|
 | core (integrators, 24 MIM units, summer) | 62,096 | drawn, from `signoff run signoff/core.toml` |
-| vi_stage, bias_dac, two iv_output | about 19,000 | estimate, four times the sum of gate, resistor and capacitor areas in the schematics (4,770 um²) |
+| vi_stage, bias_dac, two iv_output | about 19,000 | estimate, four times the sum of gate, resistor and capacitor areas in the schematics (4,810 um²) |
 | Whole filter | about 81,000 | sum |
 
 Area is reported without a limit.
@@ -249,10 +254,11 @@ Area is reported without a limit.
 - The output stage alone misses its own 1 MHz distortion rows (-20.5 dBc against -50 dBc with 2 pF held, -13.6 dBc against -46 dBc with 8 pF), and both are pending.
 - The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (428 ns), and the window with 8 pF misses it at every corner (520 to 538 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
 - The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
-- With 8 pF the firmware trim's target spreads by 6.9 % over the corners and crossings, and CI checks it at tt only.
+- With 8 pF the firmware trim's target spreads by 7.9 % over the corners and crossings, and CI checks it at tt only.
 - At ss, 85 C, 3.0 V with high passives trim needs the top code (31, 0.989 MHz, `make crossings`), so that crossing leaves no code to spare.
+- At ff, -40 C with low passives f0 at code 16 exceeds the 1.3 MHz row (1.352 MHz at 3.6 V, 1.311 MHz at 3.0 V), the firmware trim picks 0.946 MHz at 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 27.6 to 42.9 deg against 45 deg at the three -40 C crossings with fast and typical transistors (`make crossings`). All stand in `signoff/pending`.
 - At ff, 85 C, 3.0 V the model's ADC window at vcm + 0.5 V is 27 % longer than the whole filter's, against the model's own 25 % row (`make crossings`), and it stands in `signoff/pending`.
-- The plots and the records named in this datasheet come from this design, with the core's 16/6 PMOS mirrors and 18.9 um MIM units: `make datasheet` was run in its parts (`make model-records`, `make mismatch`, `make adc-capacitance`, `make thd-frequency`, then its trim, ac, wake and adc runs and `doc/figures.py`).
+- The plots and the records named in this datasheet come from this design, with the core's 16/6 PMOS mirrors and 18.9 um MIM units and bias_dac's wake-up precharge: the signoff sim, record and `doc/figures.py` commands of `make datasheet` and `make vcm-range` were run from a script, some at other -j settings, which change no figure.
 - Q over the supply range at a fixed temperature was not run.
-- The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is 14 to 22 % short of the transistors'.
+- The model's THD covers the input stage only, and with the input at vcm + 0.5 V its wake-up is up to 25.3 % short of the transistors' at the crossings.
 - Noise is an estimate from .noise.

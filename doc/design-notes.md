@@ -62,6 +62,17 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 **Wake of the cascode bias.** On wake, the PMOS cascode line overshot to about vdd - Vth and waited for the slow I_T line, so the block took 0.66 us to settle at ss_cold. Smaller cascodes and a pcas sink copied from the ncas stack bring it to 0.40 us.
 
+**Wake-up at low codes (extracted).** At fast and typical transistors cold, f0 at each code is highest, so trim picks the low codes, and there the filter woke too slowly. With the trim bench waking the filter at the code it picks (`signoff sim crossings/musbiquad.toml trim`), wake-up with the input at vcm + 0.5 V took 6.62 us at ff, -40 C, 3.6 V (code 7), 6.91 us at ff, -40 C, 3.0 V (code 8) and 5.42 us at tt, -40 C, 3.0 V (code 10), against 5 us. Powered down, the capacitor nodes sit at vss, and after the en edge they charge with currents that scale with the code. int2 of the half whose input is low charges with no more than its final current, about I_B/2: at code 7 x2b rose at about 0.3 V/us and reached its 1.03 V only near 6.5 us, and lp sat at vdd until it had. The fix is a precharge in bias_dac: a follower on each capacitor node pulls it up from vss to the level of an integrator diode at a small current, set by a stack of one reference unit into a replica of the followers on a diode, and leaves the rest to the loop. The attempts ran the wake deck and the thd deck at ff, -40 C, 3.6 V, code 7, with the precharge added to bias_dac (6.69 / 6.13 us and -42.30 dBc unmended, with in at vcm + 0.5 V / vcm - 0.5 V):
+
+1. Stack diode 1/1.1, the level of the 7.7/8.4 integrator diode near 0.25 uA: 3.97 / 3.24 us, -42.33 dBc, lp's final levels unchanged.
+2. Stack diode 1/3, near 0.6 uA: 3.58 / 2.82 us, -42.46 dBc, lp's final levels 2 mV closer to vcm.
+3. Stack diode 1/8, near 1.7 uA: 2.67 / 2.17 us, but the followers conduct at the lower int2 node at the input's extremes, lp's final levels moved 18 and 20 mV toward vcm, and THD fell to -40.0 dBc.
+4. The first with 4/1 followers: 3.60 / 2.85 us.
+5. Stack diode 2.5/8.4, the integrator diode at 0.7 uA: 3.52 / 2.73 us, -42.49 dBc, 2 mV.
+6. (kept) Stack diode 3.5/8.4, the integrator diode at 0.5 uA: 3.66 / 2.91 us, -42.43 dBc, 1 mV. l = 8.4 makes the level follow the integrator diodes over process and temperature.
+
+At ff, -40 C, 3.0 V, code 8, the kept precharge's follower on the lower int2 node carries 21 nA with the input at vcm + 0.5 V and 25 nA at vcm - 0.5 V (operating points), and the others under 0.3 nA. A 2/1 follower replica, which halves that current, gave 3.46 against 3.26 us and THD -39.85 against -40.10 dBc there, and was not kept. With the kept precharge the trim bench gives wake-up at the picked code of 2.40 / 2.54 / 2.70 us at tt / ss_cold / ff_hot, 3.62 us at ff, -40 C, 3.6 V, 3.26 us at ff, -40 C, 3.0 V and 2.99 us at tt, -40 C, 3.0 V (2.43 / 2.54 / 2.32, 2.91, 2.92 and 2.62 us with the input at vcm - 0.5 V). The remaining pairings of process, supply and temperature, run once with `--at vdd` and `--at temp` (ss at -40 C and at 85 C with 3.6 V, tt at -40 C with 3.6 V and at 85 C with 3.0 and 3.6 V), give 2.30 to 3.09 us. Over eight mismatch samples (`--samples 8`) wake-up at the picked code spans 2.47 to 2.81 us at ss_cold (codes 12 to 15) and 3.02 to 3.96 us at ff, -40 C, 3.6 V (codes 7 and 8). The wake bench at code 16 gives 2.44 / 2.37 / 2.74 us against 3.80 / 4.05 / 3.54 us. The precharge costs the stack's 0.23 uA of supply current (260.7 against 260.5 uA at tt) and 0.05 nA powered down at tt, 85 C (2.69 against 2.64 nA), and moves lp's level at the input's extremes by 1 to 2 mV at the cold fast crossings. THD at the picked code there moves from -42.33 to -42.45 dBc at 3.6 V and from -39.95 to -40.10 dBc at 3.0 V. At codes 0 to 2, where I_B is 1.1 to 2.3 uA, the followers conduct at the operating point: f0 at code 0 is 0.345 against 0.319 MHz and Q 0.673 against 0.700 at tt (0.821 against 0.901 at ff, -40 C, 3.6 V), while from code 5 up f0 and Q move by under 0.2 % (trim bench). Those codes lie below the range that trim uses. At ss, -40 C, 3.0 V with low passives (wake bench, code 16) the precharge gives 3.01 us, the precharge of the int2 nodes alone 3.01 us, that of the int1 nodes alone 3.98 us and none 4.01 us: int1 charges from 2 I_B on its own, and int2 sets the time. The added devices draw random numbers ahead of the blocks listed after bias_dac, so the fixed-seed mismatch samples are a new draw: over 10 samples at tt lp sits -59.6 to 79.0 mV from vcm against -41.3 to 52.6 mV, and over 30 samples (`make mismatch`) the sigma is 42.5 against 41.9 mV, with one sample at 107.8 mV. The same 30 samples with the precharge held off (sug tied to vss, the devices still in the netlist) gave the same figures to the digit, so the followers add no offset at code 16. In `make crossings` (extracted core) wake-up at the picked code is 2.23 to 3.62 us over the eleven corners, and the model's wake-up at vcm + 0.5 V is 25.3 % short of the whole filter's at ss, -40 C, 3.0 V with low passives against its 25 % row (-19.8 % before). The whole filter there wakes in 3.01 against 4.01 us, while the model, which follows the closed core (2.19 us), gains as much, so the gap stays near 0.76 us and its share grows. The gap is the output stage's: at vcm + 0.5 V and 3.0 V, as the core's current overshoots (to 10.1 uA against its final 6.1 uA in the closed core's own wake run), lp sits at vdd from 1.8 to 2.6 us after the edge while the replica's level falls to 0.9 V and the transimpedance loop's input node to 0.27 V, and lp leaves vdd only once that node is back near vcm (wake deck with lpi, lpfb and lpdrive saved). The model's output loop follows its target within the rails and has no such state. No block run shows it, and the row stands in `signoff/pending`. The three cold crossings also show faults that the precharge does not touch, each the same on the filter before it (ivloop bench on the unmended commit): f0 at code 16 is 1.352 and 1.311 MHz at ff, -40 C with 3.6 and 3.0 V, the firmware trim picks code 6 at 0.946 MHz at ff, -40 C, 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 42.9 / 27.6 / 36.5 deg at ff, -40 C, 3.6 V / ff, -40 C, 3.0 V / tt, -40 C, 3.0 V. With them in the firmware constants (`make firmware-constants`), the 2 pF target moves from 0.2211 to 0.2244 (spread 2.4 to 3.3 %) and the 8 pF target from 0.2405 to 0.2445 (6.9 to 7.9 %), because the procedure reads up to 0.2387 at 1 MHz at the cold crossings, and at tt it now picks code 17 at 1.009 MHz against code 16 at 0.985 MHz.
+
 **Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
 
 **Input tails at the bottom of the input range (extracted).** THD at ss_cold fell to -39.6 dBc at vcm = 1.7 V and -36.8 dBc at 1.65 V. Giving the output stage a supply below vss changed nothing, while ideal tail sinks gave -54.4 dBc at both levels. With in = vcm - 0.5 V, taila sits at 0.24 to 0.29 V there, and the 2/2 tail units left saturation. The units are now 8/2, with the tail diode to match. At ss_cold, `signoff sim signoff/musbiquad.toml thd --at vcm=...` then gives -42.7 dBc at 1.65 V and -45.5 dBc at 1.7 V, and -48.9 dBc at 1.8 V (from -43.3). Their higher output resistance lowered the passband gain from 0.22 to 0.08 dB and f0 by 0.7 %, so the MIM unit went from 19 to 18.5 um.

@@ -6,7 +6,7 @@ The ac bench at code 16 (untrimmed) at tt, over 30 mismatch samples with fixed s
 
 | Figure | Unit | Mean | Sigma | Lowest | Highest |
 |---|---|---|---|---|---|
-| lp dc level less vcm | mV | 3.381 | 41.9 | -85.8 | 93.28 |
-| passband gain at 10 kHz | dB | 0.1515 | 0.102 | -0.05419 | 0.3479 |
-| low-pass f0 | MHz | 0.9837 | 0.0143 | 0.9542 | 1.005 |
-| low-pass Q |  | 0.6925 | 0.0136 | 0.6665 | 0.7167 |
+| lp dc level less vcm | mV | 26.41 | 42.5 | -59.63 | 107.8 |
+| passband gain at 10 kHz | dB | 0.1551 | 0.0864 | 0.001797 | 0.3255 |
+| low-pass f0 | MHz | 0.985 | 0.0148 | 0.9429 | 1.005 |
+| low-pass Q |  | 0.6933 | 0.0133 | 0.6696 | 0.7252 |

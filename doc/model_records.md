@@ -38,7 +38,7 @@ Density at lp in nV/rtHz, the model against the whole filter's .noise (transisto
 | 100 kHz | 802 | 807 | 863 | 874 | 735 | 738 |
 | 1 MHz | 522 | 525 | 576 | 574 | 495 | 498 |
 | 10 MHz | 65 | 100 | 80 | 120 | 54 | 84 |
-| 1 kHz to 2 MHz, uV | 818 | 813 | 887 | 883 | 765 | 760 |
+| 1 kHz to 2 MHz, uV | 818 | 813 | 887 | 882 | 765 | 760 |
 
 ## Misses
 

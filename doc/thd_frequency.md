@@ -6,7 +6,7 @@ THD of lp in dBc at code 16 with a 1 Vpp tone on in, with the fixture's 2 pF on 
 
 | Tone, kHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 | -50.5 | -49.5 | -51.5 |
+| 100 | -50.6 | -49.5 | -51.5 |
 | 200 | -45.9 | -45.8 | -46.0 |
 | 500 | -36.2 | -36.4 | -36.0 |
 | 1000 | -30.0 | -26.2 | -30.5 |
