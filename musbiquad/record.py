@@ -161,20 +161,29 @@ def passing_range(points, corners, limit):
 
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-CROSSINGS = ["ss_cold_typical", "ss_cold_passives_low", "ff_hot_low_supply", "ff_hot_passives_high", "ss_hot_low_supply",
-             "ff_cold_high_supply", "ff_cold_low_supply", "tt_cold_low_supply"]
+
+
+def crossing_names(config):
+    """Names of the corners that a crossing configuration adds, in its order;
+    the sign-off corners come from the file that it includes."""
+    with open(config, "rb") as handle:
+        names = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not names:
+        raise RecordError(f"{config} adds no corner")
+    return names
 
 
 def write_crossings(folder, target, config="crossings/musbiquad.toml"):
     values = read_values(Path(folder) / "values.csv")
     limits = read_limits(config)
+    crossings = crossing_names(config)
     text = ("<!-- written by make crossings (python3 -m musbiquad.record crossings) from signoff run "
             "crossings/musbiquad.toml; do not edit -->\n\n# Crossings\n\n"
             "Every row of `signoff/musbiquad.toml` at the three sign-off corners and at the pairings of process, "
             "supply, temperature and passives that they leave out, with the core simulated from its extraction and the other blocks from "
             "their schematics. A range is the spread over the mismatch samples or the swept settings of a row. "
             "A figure outside its row's limit is marked; stretch rows gate nothing.\n\n")
-    text += corner_table(values, CORNERS + CROSSINGS, limits)
+    text += corner_table(values, CORNERS + crossings, limits)
     Path(target).write_text(text)
 
 

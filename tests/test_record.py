@@ -183,3 +183,17 @@ def test_the_record_command_names_its_records(tmp_path, capsys):
     assert record.main(["record", "thd-frequency", str(tmp_path), str(tmp_path / "out.md")]) == 1
     assert record.main(["record", "thd", str(tmp_path), str(tmp_path / "out.md")]) == 2
     assert "adc-capacitance" in capsys.readouterr().err
+
+
+def test_crossing_names_are_the_configurations_own_corners_in_order(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('include = "signoff/musbiquad.toml"\n\n[[corner]]\nname = "b_cold"\nprocess = "ss"\n\n'
+                      '[[corner]]\nname = "a_hot"\nprocess = "ff"\n')
+    assert record.crossing_names(config) == ["b_cold", "a_hot"]
+
+
+def test_a_crossing_configuration_without_corners_fails(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('include = "signoff/musbiquad.toml"\n')
+    with pytest.raises(record.RecordError, match="adds no corner"):
+        record.crossing_names(config)
