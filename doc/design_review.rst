@@ -31,7 +31,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The vcm-side NMOS keeps (1.8 V - Vgs)/R_S, 7 to 10 uA, flowing in power-down.
      - high
      - Tails come from bias_dac and open in power-down; in and vcm drive gates only.
-     - ``supply`` off current at tt and 85 C: 2.64 nA against 100 nA.
+     - ``supply`` off current at tt and 85 C: 2.69 nA against 100 nA.
    * - R5
      - Uncascoded feedback copies at ff_hot see 1.71 V more Vds than their diodes, so the integrators are over-compensated and Q reaches 0.80 to 0.85.
      - high
@@ -61,12 +61,12 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - The input stage's fixed I_T reaches the sum node and, with nothing stated about the node's dc balance, sets int2's bias; Q then follows the code (0.94 at the code that lowers f0 by 25 %).
      - high
      - Each sum node gets 2 I_B(code) from bias_dac and a fixed sink of I_T, so both integrators of a half carry I_B(code) at every code.
-     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz, lowest 0.689 / 0.674 / 0.711 and highest 0.695 / 0.684 / 0.719; over the eight corners of ``make crossings`` 0.674 to 0.719.
+     - Own rows on ``trim``: Q over the codes with f0 in 0.7 to 1.3 MHz, lowest 0.689 / 0.674 / 0.711 and highest 0.695 / 0.684 / 0.719; over the eleven corners of ``make crossings`` 0.674 to 0.793.
    * - R11
      - THD checked at code 16 only; at the lowest code that trim picks, with cold MOS and low MIM capacitance, the signal-to-bias ratio reaches 0.51 and the sum of the three blocks is about -37 dBc.
      - medium
      - THD measured at each corner's trimmed code by the trim bench, to the same limit.
-     - Own row ``thd_trimmed``: -51.0 / -48.1 / -52.4 dBc. At the crossing of ss, -40 C and low passives: -40.8 dBc at code 9 (``make crossings``).
+     - Own row ``thd_trimmed``: -51.0 / -48.1 / -52.4 dBc. At the crossings of ss, -40 C with low passives and of ff, -40 C, 3.0 V: -40.9 dBc at code 9 and -40.1 dBc at code 8 (``make crossings``).
    * - R12
      - The output stage's phase margin taken alone and at rest: the summer's drains at inn and a follower half-starved at lp = vcm + 0.5 V cost about 30 deg.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Code 16 centred at 0.97 MHz with the plan's spreads (+22 % gm, -11 % capacitance) gives 1.33 MHz at the crossing of cold MOS and low MIM.
      - medium
      - f0 at code 16 centred near 0.98 MHz at tt, because the opposite crossings (R14, R34) need the top code to reach 0.95 MHz.
-     - ``make crossings``: 1.283 MHz at this crossing; ``ac`` at the sign-off corners: 0.985 / 1.079 / 0.961 MHz.
+     - ``make crossings``: 1.283 MHz at ss, -40 C with low passives, but 1.352 and 1.311 MHz at ff, -40 C with low passives at 3.6 and 3.0 V, which miss and are pending; ``ac`` at the sign-off corners: 0.985 / 1.079 / 0.961 MHz.
    * - R14
      - The plan takes f0 as I_B^0.6. The core's diodes (5.5/6 um) sit in strong inversion and give I_B^0.45, so code 31 lifts f0 by 1.31, not 1.44. With ff, 85 C, 3.6 V and high passives, f0 at code 16 was 0.696 MHz and trim reached only 0.911 MHz at code 31.
      - medium
@@ -121,7 +121,7 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - Wake measured from a forced 0 V start: from the real powered-down state (lp floating near 2.7 V) with the input at vcm - 0.5 V it took 3.57 us at ss_cold.
      - low
      - The wake bench starts from the powered-down operating point and runs both input extremes.
-     - Locked ``wake_up`` (input at vcm + 0.5 V): 3.80 / 4.05 / 3.54 us; own row ``wake_up_low`` (vcm - 0.5 V): 3.10 / 3.43 / 2.75 us.
+     - Locked ``wake_up`` (input at vcm + 0.5 V): 2.44 / 2.37 / 2.74 us; own row ``wake_up_low`` (vcm - 0.5 V): 2.46 / 2.40 / 2.38 us.
    * - R23
      - Band-pass centre from the phase-zero crossing reads 0.816 MHz at tt against a magnitude peak at 0.944 MHz, pulled down by 40 ns of excess delay.
      - low
