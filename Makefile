@@ -98,7 +98,8 @@ datasheet: model-records mismatch adc-capacitance thd-frequency matplotlib
 # the target. both land in musbiquad/firmware_constants.csv
 FIRMWARE_RUNS := build/firmware
 FIRMWARE_CAPACITANCES_PF := 2 8
-CROSSINGS := ss_cold_typical,ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high,ss_hot_low_supply,ff_cold_high_supply,ff_cold_low_supply,tt_cold_low_supply
+# the corners that crossings/musbiquad.toml adds, read when the recipe runs
+CROSSINGS = $(shell $(PYTHON) -c "from musbiquad.record import crossing_names; print(','.join(crossing_names('crossings/musbiquad.toml')))")
 
 firmware-constants: deps layout model
 	@set -e; for pf in $(FIRMWARE_CAPACITANCES_PF); do \
