@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R29 to R35 from a review of the third landing, whose R34, the core's headroom, took its case from a later crossing run, as R36, the wake-up at low codes, did. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, or from ``signoff sim`` of the same benches where a row names it, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
+The plan was reviewed by reading, before any circuit was drawn, and each fault that could be shown with a worked case is kept here with its fix and the run that covers it. R1 to R9 come from the first round, R10 to R13 from a second reading of the plan and the specification, R14 from the first crossing run, R15 to R23 from a review of the first landing, which read its netlists and ran its benches, R24, R26 and R27 from a review of the second landing (its R25 and R28, supply rejection and the core's symmetry, are not repaired yet), and R29 to R35 from a review of the third landing, whose R34, the core's headroom, took its case from a later crossing run, as R36, the wake-up at low codes, and R37, f0 over temperature, did. Results are from ``signoff run signoff/musbiquad.toml`` as ``.ci/run`` runs it on a clean clone, or from ``signoff sim`` of the same benches where a row names it, at tt / ss_cold / ff_hot unless a row says otherwise, with the core (integrators, capacitors and summer) simulated from its Magic extraction and the other blocks from their schematics. Crossing results are from ``make crossings`` (``doc/crossings.md``), on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ The plan was reviewed by reading, before any circuit was drawn, and each fault t
      - high
      - Followers in bias_dac precharge each node below its operating level.
      - ``wake_up_trimmed``: 2.40 / 2.54 / 2.70 us, 3.62 us there (``make crossings``).
+   * - R37
+     - ff, -40 C, 3.6 V: f0 at code 16 is 1.352 MHz, as gm at a fixed reference rises when cold.
+     - medium
+     - Unrepaired: three references rising with temperature met it but lost dynamic range.
+     - ``lp_f0_untrimmed`` pending (``make crossings``).
    * - R24
      - The datasheet's firmware trim takes lp to lag the 1 MHz tone by 90 deg when f0 is 1 MHz, but lp carries 48 ns of excess delay (17 deg at 1 MHz), so the procedure picks code 31 at tt (about 1.20 MHz and 387 uA) and never flips at the ff crossings.
      - high

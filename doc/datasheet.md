@@ -256,7 +256,7 @@ Area is reported without a limit.
 - The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
 - With 8 pF the firmware trim's target spreads by 7.9 % over the corners and crossings, and CI checks it at tt only.
 - At ss, 85 C, 3.0 V with high passives trim needs the top code (31, 0.989 MHz, `make crossings`), so that crossing leaves no code to spare.
-- At ff, -40 C with low passives f0 at code 16 exceeds the 1.3 MHz row (1.352 MHz at 3.6 V, 1.311 MHz at 3.0 V), the firmware trim picks 0.946 MHz at 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 27.6 to 42.9 deg against 45 deg at the three -40 C crossings with fast and typical transistors (`make crossings`). All stand in `signoff/pending`.
+- At ff, -40 C with low passives f0 at code 16 exceeds the 1.3 MHz row (1.352 MHz at 3.6 V, 1.311 MHz at 3.0 V; three attempts with a bias reference that rises with temperature met it but lowered the dynamic range at the trimmed code at ff, 85 C, 3.6 V below 50 dB, `doc/design-notes.md`), the firmware trim picks 0.946 MHz at 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 27.6 to 42.9 deg against 45 deg at the three -40 C crossings with fast and typical transistors (`make crossings`). All stand in `signoff/pending`.
 - At ff, 85 C, 3.0 V the model's ADC window at vcm + 0.5 V is 27 % longer than the whole filter's, against the model's own 25 % row (`make crossings`), and it stands in `signoff/pending`.
 - The plots and the records named in this datasheet come from this design, with the core's 16/6 PMOS mirrors and 18.9 um MIM units and bias_dac's wake-up precharge: the signoff sim, record and `doc/figures.py` commands of `make datasheet` and `make vcm-range` were run from a script, some at other -j settings, which change no figure.
 - Q over the supply range at a fixed temperature was not run.

@@ -73,6 +73,23 @@ The junctions couple vdd into the source nodes as a common-mode current, which t
 
 At ff, -40 C, 3.0 V, code 8, the kept precharge's follower on the lower int2 node carries 21 nA with the input at vcm + 0.5 V and 25 nA at vcm - 0.5 V (operating points), and the others under 0.3 nA. A 2/1 follower replica, which halves that current, gave 3.46 against 3.26 us and THD -39.85 against -40.10 dBc there, and was not kept. With the kept precharge the trim bench gives wake-up at the picked code of 2.40 / 2.54 / 2.70 us at tt / ss_cold / ff_hot, 3.62 us at ff, -40 C, 3.6 V, 3.26 us at ff, -40 C, 3.0 V and 2.99 us at tt, -40 C, 3.0 V (2.43 / 2.54 / 2.32, 2.91, 2.92 and 2.62 us with the input at vcm - 0.5 V). The remaining pairings of process, supply and temperature, run once with `--at vdd` and `--at temp` (ss at -40 C and at 85 C with 3.6 V, tt at -40 C with 3.6 V and at 85 C with 3.0 and 3.6 V), give 2.30 to 3.09 us. Over eight mismatch samples (`--samples 8`) wake-up at the picked code spans 2.47 to 2.81 us at ss_cold (codes 12 to 15) and 3.02 to 3.96 us at ff, -40 C, 3.6 V (codes 7 and 8). The wake bench at code 16 gives 2.44 / 2.37 / 2.74 us against 3.80 / 4.05 / 3.54 us. The precharge costs the stack's 0.23 uA of supply current (260.7 against 260.5 uA at tt) and 0.05 nA powered down at tt, 85 C (2.69 against 2.64 nA), and moves lp's level at the input's extremes by 1 to 2 mV at the cold fast crossings. THD at the picked code there moves from -42.33 to -42.45 dBc at 3.6 V and from -39.95 to -40.10 dBc at 3.0 V. At codes 0 to 2, where I_B is 1.1 to 2.3 uA, the followers conduct at the operating point: f0 at code 0 is 0.345 against 0.319 MHz and Q 0.673 against 0.700 at tt (0.821 against 0.901 at ff, -40 C, 3.6 V), while from code 5 up f0 and Q move by under 0.2 % (trim bench). Those codes lie below the range that trim uses. At ss, -40 C, 3.0 V with low passives (wake bench, code 16) the precharge gives 3.01 us, the precharge of the int2 nodes alone 3.01 us, that of the int1 nodes alone 3.98 us and none 4.01 us: int1 charges from 2 I_B on its own, and int2 sets the time. The added devices draw random numbers ahead of the blocks listed after bias_dac, so the fixed-seed mismatch samples are a new draw: over 10 samples at tt lp sits -59.6 to 79.0 mV from vcm against -41.3 to 52.6 mV, and over 30 samples (`make mismatch`) the sigma is 42.5 against 41.9 mV, with one sample at 107.8 mV. The same 30 samples with the precharge held off (sug tied to vss, the devices still in the netlist) gave the same figures to the digit, so the followers add no offset at code 16. In `make crossings` (extracted core) wake-up at the picked code is 2.23 to 3.62 us over the eleven corners, and the model's wake-up at vcm + 0.5 V is 25.3 % short of the whole filter's at ss, -40 C, 3.0 V with low passives against its 25 % row (-19.8 % before). The whole filter there wakes in 3.01 against 4.01 us, while the model, which follows the closed core (2.19 us), gains as much, so the gap stays near 0.76 us and its share grows. The gap is the output stage's: at vcm + 0.5 V and 3.0 V, as the core's current overshoots (to 10.1 uA against its final 6.1 uA in the closed core's own wake run), lp sits at vdd from 1.8 to 2.6 us after the edge while the replica's level falls to 0.9 V and the transimpedance loop's input node to 0.27 V, and lp leaves vdd only once that node is back near vcm (wake deck with lpi, lpfb and lpdrive saved). The model's output loop follows its target within the rails and has no such state. No block run shows it, and the row stands in `signoff/pending`. The three cold crossings also show faults that the precharge does not touch, each the same on the filter before it (ivloop bench on the unmended commit): f0 at code 16 is 1.352 and 1.311 MHz at ff, -40 C with 3.6 and 3.0 V, the firmware trim picks code 6 at 0.946 MHz at ff, -40 C, 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 42.9 / 27.6 / 36.5 deg at ff, -40 C, 3.6 V / ff, -40 C, 3.0 V / tt, -40 C, 3.0 V. With them in the firmware constants (`make firmware-constants`), the 2 pF target moves from 0.2211 to 0.2244 (spread 2.4 to 3.3 %) and the 8 pF target from 0.2405 to 0.2445 (6.9 to 7.9 %), because the procedure reads up to 0.2387 at 1 MHz at the cold crossings, and at tt it now picks code 17 at 1.009 MHz against code 16 at 0.985 MHz.
 
+**f0 over temperature at a fixed reference (extracted, not repaired).** With I_B a fixed multiple of iref, f0 at code 16 rises as temperature falls, because the core diodes' gm at a fixed current does. The sign-off corners pair slow transistors with -40 C and fast ones with 85 C, where process and temperature pull against each other, so over the crossings f0 at code 16 spans 0.770 MHz (ss, 85 C, 3.0 V, high passives) to 1.352 MHz (ff, -40 C, 3.6 V, low passives) against 0.7 to 1.3 MHz (`make crossings`). A mend must lower f0 at code 16 with fast, cold transistors more than it lowers f0 at code 31 with slow, hot ones, where trim already needs the top code (0.989 MHz).
+
+The attempts gave the DAC units their own reference diode, dgate (11 units), fed with N pgate reference units less Vgs/R of a wide NMOS diode (dn, two 8/8 units) with a res_high_po R in parallel, copied by dcopy. Vgs falls with temperature, so I_B rises with it, and I_B also rises with R, which offsets the capacitor corner that the corners pair with R. dgate starts from vdd on wake, so a pull-down (dwake, dwpull, with a cascode and a 0.1 pF gate capacitor on dwake) brings it down, and the core's cascode replicas (icasn, icasp) follow the new reference so that their drains stay within the cascode row. A PTAT feed (ΔVgs/R added) was rejected before any run: at ff, -40 C with low passives the resistor reads 86.1 against 100.5 kOhm at tt, which undoes most of the fall that temperature brings. The three recorded attempts differ in the share of the feed that R takes (ac and trim benches, extracted core; attempt 1 from `make crossings`, attempts 2 and 3 from `signoff sim crossings/musbiquad.toml ac` and `trim` at the named crossings):
+
+| | feed units, R | f0(16) ff, -40 C, 3.6 V | f0(16) ff, -40 C, 3.0 V | f0(16) ss, 85 C, 3.0 V | trimmed f0 ss, 85 C, 3.0 V | DR trimmed, ff, 85 C, 3.6 V, high passives | psrr ff_hot / ff, -40 C, 3.6 V |
+|---|---|---|---|---|---|---|---|
+| kept circuit | none | 1.352 MHz | 1.311 MHz | 0.770 MHz | 0.989 MHz (code 31) | 50.17 dB | 37.9 / 37.0 dB |
+| 1 | 21, 415 kOhm | 1.219 MHz | 1.174 MHz | 0.817 MHz | 1.003 MHz | 49.97 dB | 35.1 / 31.5 dB |
+| 2 | 16, 24 segments twice as long | 1.274 MHz | 1.230 MHz | 0.794 MHz | 1.002 MHz (code 30) | 49.92 dB (code 26) | 35.1 / 31.5 dB |
+| 3 | 18, 24 segments 1.43 times as long | 1.250 MHz | 1.206 MHz | 0.804 MHz | 1.001 MHz (code 29) | 49.91 dB (code 25) | 35.1 / 31.5 dB |
+
+Each meets the untrimmed f0 row and keeps the trimmed f0 row at ss, 85 C, 3.0 V, but each loses the dynamic range row at ff, 85 C, 3.6 V with high passives, because the reference adds noise to I_B that the halves pass to lp (noise bench at code 23 in attempt 1: 1121.4 against 1095.8 uV rms for the kept circuit at code 28, where I_B is nearly the same). Before, every bias line came from one diode, so part of its noise cancelled at lp, as its supply ripple does. A smaller share of R (attempts 2 and 3) did not help: the trimmed code moved down and the range stayed under 50 dB. Three changes to attempt 1 aimed at that noise, with the noise bench at code 23 there, reached 50.01 to 50.03 dB: the cascode replicas fed from pgate and the i_t line again (50.02 dB, but their drains left the cascode row at three crossings), dn and dcopy of 16/16 units (50.01 dB), and twice the reference current (50.03 dB, for 7 uA more supply current). Supply rejection, already pending, fell at ff_hot and by 5.5 dB at ff, -40 C, 3.6 V in all three. Attempt 1 also cost 9 uA of supply current at tt (269.8 against 260.7 uA), 0.3 us of wake-up at the trimmed code at tt (2.73 against 2.40 us), and its added devices redrew the fixed-seed mismatch samples, over which lp sat -102.5 to 107.0 mV from vcm at tt against the ±100 mV row (`make crossings`).
+
+On the way to attempt 1: dn of two 2/8 units, 20 feed units and R of 29 segments 40 um long gave 0.803 to 1.256 MHz over the eleven corners; dn of two 8/8 units, nearer weak inversion, kept I_B(16) at ss_cold and ff_hot within 3 % of tt; 21 feed units put the code that trim picks at ss, -40 C with low passives above 1 MHz, where THD at that code holds -40 dBc (-40.39 dBc at code 13, 1.007 MHz). For wake-up, a 0.5 pF MIM capacitor from pd to dgate cut supply rejection at 1 MHz to 12.5 dB at tt; the same from pgate kept it but left wake-up at 3.21 us; without the pull-down wake-up took 3.09 / 3.13 / 3.95 / 3.96 us at tt / ss_cold / ss, -40 C with low passives / ff, -40 C, 3.6 V. Without dwpull's cascode and capacitor the trapezoidal solver rang on dwake, a fast node held by its sink in triode, and carried it through dwpull onto dgate and the cascode bias: the closed core's lp current in the model bench's wake-up run alternated by 290 nA at every step against the 67 nA that it must settle within, and the model bench stopped at 7 of 11 corners.
+
+The specification holds both rows at every corner. The filter is used at the code that trim picks, where the dynamic range is a figure of every conversion, while f0 at code 16 only bounds how far trim must reach, and the trim bench meets 1 MHz within 5 % at every crossing with the kept circuit (the firmware procedure picks 0.946 MHz at ff, -40 C, 3.6 V, pending with its own row). The kept circuit is therefore bias_dac with the fixed reference, and lp_f0_untrimmed stands in `signoff/pending` at the two ff, -40 C crossings with its figures, 1.352 and 1.311 MHz.
+
 **Model bin limit.** A bias device at L = 24 um failed to load, because the kit's bins end at L = 20 um. Long bias devices are series stacks.
 
 **Input tails at the bottom of the input range (extracted).** THD at ss_cold fell to -39.6 dBc at vcm = 1.7 V and -36.8 dBc at 1.65 V. Giving the output stage a supply below vss changed nothing, while ideal tail sinks gave -54.4 dBc at both levels. With in = vcm - 0.5 V, taila sits at 0.24 to 0.29 V there, and the 2/2 tail units left saturation. The units are now 8/2, with the tail diode to match. At ss_cold, `signoff sim signoff/musbiquad.toml thd --at vcm=...` then gives -42.7 dBc at 1.65 V and -45.5 dBc at 1.7 V, and -48.9 dBc at 1.8 V (from -43.3). Their higher output resistance lowered the passband gain from 0.22 to 0.08 dB and f0 by 0.7 %, so the MIM unit went from 19 to 18.5 um.
