@@ -27,7 +27,7 @@ The filter is a current-mode Kerwin-Huelsman-Newcomb loop of two lossless integr
 
 ## Results
 
-Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone. The core (the four integrators with their MIM capacitors and the summer) is simulated from its Magic extraction (capacitance), the other blocks (vi_stage, bias_dac, iv_output) from their schematics with estimated wire loads between blocks. Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. The adc bench switches its sampling capacitor (`cadc`, 2 pF unless a row sets it) onto lp through 500 Ohm at a 0.5 ns maximum step, and checks that the window and the overshoot of its first sample move by under 2 % at half that step. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
+Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by `.ci/run` on a clean clone. The core (the four integrators with their MIM capacitors and the summer) is simulated from its Magic extraction (capacitance), the other blocks (vi_stage, bias_dac, iv_output) from their schematics with estimated wire loads between blocks. Each bench drives `in` through 1 kOhm and loads lp and bp with 2 pF. The adc bench takes the 2 pF off lp and switches its sampling capacitor (`cadc`, 2 pF unless a row sets it) onto lp through 500 Ohm at a 0.5 ns maximum step, and checks that the window and the overshoot of its first sample move by under 2 % at half that step. Its windows therefore hold with no other capacitance on lp: capacitance held beside the ADC's lengthens them, and with 2 pF also held the window fails the 250 ns row and can exceed the firmware trim's 0.5 us track time (a load that the benches do not run). Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, res and cap high), ff_hot (ff, 3.6 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -60,8 +60,8 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Output stage THD alone, 100 kHz | ≤ -55 dBc | -67.8 | -57.8 | -65.8 | output_stage | schematic |
 | Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.3 / -13.6 | output_stage | schematic |
 | Pin with 100 kOhm to vss or vdd: peak to peak / shift from unloaded | ≤ 1 / 5 mV | 0 / 0.85 | 0 / 0.55 | 0 / 1.42 | output_stage | schematic |
-| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 106 / 184 | 147 / 83 | 193 / 428 | adc | extracted core |
-| The same with 8 pF, worse of the two | ≤ 250 ns | 526 | 520 | 538 | adc | extracted core |
+| ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, no other capacitance on lp, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 106 / 184 | 147 / 83 | 193 / 428 | adc | extracted core |
+| The same with 8 pF, no other capacitance on lp, worse of the two | ≤ 250 ns | 526 | 520 | 538 | adc | extracted core |
 | lp overshoot while it recovers from the ADC's kick | ≤ 300 mV | 45 | 44 | 43 | adc | extracted core |
 | Change of the window / overshoot when the adc bench's 0.5 ns step is halved | ≤ 2 % | 0.20 / 0.14 | 0.26 / 0.08 | 0.32 / 0.15 | adc | extracted core |
 | Core cascodes, largest copy drain less its diode | ≤ 100 mV | 36 | 88 | 45 | cascode | extracted core |

@@ -72,9 +72,9 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Supply current, active | tt, trimmed code (17), less iref | | 260.7 | | uA | CI, supply | extracted |
 | Supply current, active | code 0 to 31, less iref | 109 | | 391 | uA | make datasheet, trim | extracted |
 | Supply current, powered down | tt, 85 C | | 2.69 | | nA | CI, supply | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V | 106 | 106 | 193 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V | 83 | 184 | 428 | ns | CI, adc | extracted |
-| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme | 520 | 526 | 538 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm + 0.5 V, no other capacitance on lp | 106 | 106 | 193 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 2 pF, lp at vcm - 0.5 V, no other capacitance on lp | 83 | 184 | 428 | ns | CI, adc | extracted |
+| ADC sampling window to 1 LSB (12 bit) | 8 pF, worse input extreme, no other capacitance on lp | 520 | 526 | 538 | ns | CI, adc | extracted |
 | lp overshoot during the ADC recovery | 2 pF, either input extreme | 43 | 45 | 45 | mV | CI, adc | extracted |
 | Output stage phase margin | 10 pF held, lowest of both loops and three output levels | 45.3 | 64.1 | 67.5 | deg | CI, ivloop | schematic |
 | Output stage phase margin | ADC's 2 pF through 500 Ohm, 0.1 pF held | 48.9 | 66.9 | 69.8 | deg | CI, ivloop | schematic |
@@ -102,11 +102,11 @@ The trim bench picks the code whose f0 lies nearest 1 MHz by sweeping all 32 cod
 | Conversions | 5 a code, 10 on the first code |
 | Codes tried | 5, or 6 when the top code is reached |
 
-A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R at or above the target. Of that code and the one below it, the one whose R lies nearer the target on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. Trim must be repeated when temperature or supply has moved, since f0 at one code differs by up to 11 % between the corners.
+A cosine of the tone's frequency and a mean are fitted to each set of four samples, which gives the amplitudes A_lp and A_in and the means of `lp` and `in`. The passband gain is G = (lp held - lp mean)/(in held - in mean), and the reading is R = (A_lp/A_in)/G, in which the ADC's reference and the tone's amplitude cancel. R rises with code, so the codes are searched by halving for the lowest code with R at or above the target. Of that code and the one below it, the one whose R lies nearer the target on a log scale is kept. The gain division is needed because at ff, 85 C and 3.0 V the passband gain and Q fall over the top codes and the undivided reading stops rising there. The tone is held at a trough because `lp` recovers from the ADC's kick faster at the low end. Trim must be repeated when temperature or supply has moved, since f0 at a fixed code falls as the temperature rises, and moves further over the temperature range than between the three corners: at code 16 it spans 0.961 to 1.079 MHz over the corners but 0.770 to 1.352 MHz over the crossings, and at tt it is 1.188 MHz at -40 C, 3.0 V against 0.985 MHz at 27 C, 3.3 V (`make crossings`, extracted).
 
-The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the eight crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
+The track time and the target depend on the ADC's sampling capacitance and are stated for 2 and 8 pF. The procedure refuses another capacitance. `make firmware-constants` derives both for each capacitance and writes them into `musbiquad/firmware_constants.csv`. The track time is the longest adc window at the three corners, measured with no other capacitance on lp, rounded up to the ADC's 0.25 us step. The target is the geometric middle of what the procedure reads at f0 = 1 MHz over the three corners and the eight crossings, leaving out runs whose reading rises more slowly than f0. The spread is the largest f0 error that the target implies over those runs.
 
-| ADC capacitance | Longest window, three corners | Track time | Target | Spread | Runs left out |
+| ADC capacitance | Longest window, three corners, no other capacitance on lp | Track time | Target | Spread | Runs left out |
 |---|---|---|---|---|---|
 | 2 pF | 428 ns | 0.5 us | 0.2244 | 3.3 % | none |
 | 8 pF | 538 ns | 0.75 us | 0.2445 | 7.9 % | none |
@@ -177,19 +177,19 @@ The output noise density at lp at code 16 is shown for the transistors (.noise o
 
 lp and bp drive the ADC's sampling capacitor directly. Each output stage closes its transimpedance loop through a small replica follower, so lp's level is set without the pin's load. The pin is driven by a PMOS follower on the replica's gate at six times its size and current, and a local shunt loop holds that follower's current at 3 uA whatever the pin's load draws: the follower's drain current, through a cascode, is compared with a fixed sink, and the difference moves an NMOS shunt on the pin and, through a floating class-AB control, a PMOS pull-up. Both follow the load smoothly in either direction, with no device switched on or off, so lp stays at the loop's level for any load within the driver's limits. When the ADC's switch connects a discharged capacitor, lp collapses by charge sharing within a nanosecond, and the pull-up, turned on early by a small capacitor from the pin, recharges it with milliamperes. The loop sees the kick only through the follower's capacitance to its gate, so it does not wind up.
 
-The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.32 and 0.15 % between the two.
+The ADC bench connects a capacitor (2 pF unless its `cadc` parameter is set), reset to 0 V before each sample, to lp through a 500 Ohm switch, and takes two samples 2 us apart with the input held at vcm ± 0.5 V (`benches/adc.sp`). The bench takes the fixture's 2 pF off lp, so the ADC's capacitor is the only capacitance on lp and every window in this section holds only for that load. Capacitance held on lp beside the ADC's own lengthens the window: with 2 pF also held, the window fails the 250 ns row and can exceed the 0.5 us track time. The project's benches do not run that load, so no figure is given for it. The window is the time from the switch closing until the capacitor stays within 1 LSB (vdd/4096) of lp's undisturbed level. The bench runs at a 0.5 ns maximum step and repeats the first sample of each side at 0.25 ns. The window and the overshoot move by at most 0.32 and 0.15 % between the two.
 
 | Figure | Input | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Window to 1 LSB of 12 bits | vcm + 0.5 V | 106 | 147 | 193 | ns |
-| Window to 1 LSB of 12 bits | vcm - 0.5 V | 184 | 83 | 428 | ns |
+| Window to 1 LSB of 12 bits, no other capacitance on lp | vcm + 0.5 V | 106 | 147 | 193 | ns |
+| Window to 1 LSB of 12 bits, no other capacitance on lp | vcm - 0.5 V | 184 | 83 | 428 | ns |
 | Peak of lp above its level during the recovery | either | 45 | 44 | 43 | mV |
 
-With lp at vcm - 0.5 V at ff_hot the window is 428 ns, which misses the project's own 250 ns row and stands in `signoff/pending`. The pin is back within a few millivolts in about 50 ns, and the rest is a tail from the capacitor that sets the shunt loop's dominant pole at drive, which takes charge while the kick cuts the follower off and gives it back with its own time constant. An ADC with 2 pF that samples lp must therefore hold its sampling window open for 0.5 us, as the firmware trim does. The figures are from `make adc-capacitance` (adc bench, extracted core). The stage alone keeps at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin and with the ADC behind its switch (`ivloop`).
+With lp at vcm - 0.5 V at ff_hot the window is 428 ns, which misses the project's own 250 ns row and stands in `signoff/pending`. The pin is back within a few millivolts in about 50 ns, and the rest is a tail from the capacitor that sets the shunt loop's dominant pole at drive, which takes charge while the kick cuts the follower off and gives it back with its own time constant. An ADC with 2 pF that samples lp, with no other capacitance on lp, must therefore hold its sampling window open for 0.5 us, as the firmware trim does. The figures are from `make adc-capacitance` (adc bench, extracted core). The stage alone keeps at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin and with the ADC behind its switch (`ivloop`).
 
 ![lp and the sampling capacitor after the switch closes, both input extremes](adc.png)
 
-The window grows with the ADC's sampling capacitance. The table is from `make adc-capacitance` (`doc/adc_capacitance.md`, adc bench, extracted core), with lp at vcm + 0.5 V / vcm - 0.5 V.
+The window grows with the ADC's sampling capacitance. The table is from `make adc-capacitance` (`doc/adc_capacitance.md`, adc bench, extracted core), with lp at vcm + 0.5 V / vcm - 0.5 V and no other capacitance on lp.
 
 | Capacitance | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
