@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 6
 VCM_LEVELS := 1.5,1.6,1.65,1.7,1.8,1.9,2.0,2.1
-BENCHES := ac halves trim firmware_trim thd noise wake adc supply step psrr ivloop bias_dac output_stage vi cascode
+BENCHES := ac halves trim firmware_trim thd noise wake adc supply step psrr ivloop bias_dac output_stage output_stage_drive vi cascode
 
 .PHONY: deps matplotlib test pytest signoff crossings vcm-range model-records mismatch adc-capacitance thd-frequency datasheet firmware-constants lock layout layout-png model $(BENCHES) clean
 

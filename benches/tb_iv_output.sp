@@ -1,49 +1,6 @@
-tb_iv_output: supply, output floor, distortion, resistive loads and power-down of one output stage
+tb_iv_output: supply, output floor, transimpedance, distortion at 100 kHz, resistive loads and power-down of one output stage
 
-* the stage on its own supply, so that its current is read alone
-vsup vdd 0 {vdd}
-vcore vddc 0 {vdd}
-vvcm vcm 0 {vcm}
-iref iref 0 5u
-ven en 0 {vdd}
-
-* code 16, input at vcm through the 1 kohm source
-vcode4 code4 0 {vdd}
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
-rin vcm in 1k
-
-* the filter at rest around the stage: the core's lp output loads inn and
-* bias_dac feeds ibias, as in the top level
-xbias vddc 0 iref en code4 code3 code2 code1 code0 pd pdb
-+ x1a x1b x2a x2b x1a x1b taila tailb vcn vcp iblp ibbp bias_dac
-xinput vddc 0 in vcm x1a x1b taila tailb pdb vi_stage
-xcore vddc 0 pd pdb vcn vcp x1a x2a x1b x2b inn bpi core
-xoutbp vddc 0 vcm bpi bpfb bpfb bp ibbp pd pdb bpdrive bpdrive iv_output
-cbp bp 0 2p
-xdut vdd 0 vcm inn fb fb out iblp pd pdb drive drive iv_output
-
-* wiring between blocks, as in the top level
-cwpd pd 0 100f
-cwpdb pdb 0 100f
-cwtaila taila 0 20f
-cwtailb tailb 0 20f
-cwvcn vcn 0 50f
-cwvcp vcp 0 50f
-
-* held load on the pin, and 100 kohm to either rail, open until switched in
-cload out 0 2p
-rlow out 0 1e12
-rhigh out vdd 1e12
-iin 0 inn dc 0 ac 1 sin(0 0 100k)
-iload out 0 dc 0
-
-* 1 tohm from every node to ground. without it every point of the dc sweeps
-* through the core at rest falls back to gmin stepping at 3.0 v and 85 c, and
-* the bench runs past its time-out; 1 pa/v moves no printed figure
-.options rshunt=1e12
+.include $ROOT/benches/iv_output_fixture.inc
 
 .control
 save out inn fb vcm xdut.gate vsup#branch
@@ -100,9 +57,7 @@ op
 let rt = ($out_dc - v(out))/5u
 let i_hi = ($out_dc - v(vcm) - 0.5)/rt
 let i_lo = ($out_dc - v(vcm) + 0.5)/rt
-let i_pk = 0.5/rt
 set ilist = ( 0 $&i_hi $&i_lo )
-set ipeak = $&i_pk
 let zt_kohm = rt/1e3
 set zt_value = $&zt_kohm
 set bwlist = ( )
@@ -144,58 +99,6 @@ echo "zt_peak_mid_db = $peaklist[1]"
 echo "lag_mid_deg = $laglist[1]"
 echo "lag_hi_deg = $laglist[2]"
 echo "lag_lo_deg = $laglist[3]"
-
-* largest dc load within 5 mV of the unloaded level, at each level, both ways.
-* the sweeps step by 1 uA from 0, so a point's index is its load in uA, and a
-* load beyond the 100 uA sweep reads as 100 uA
-set srclist = ( )
-set snklist = ( )
-foreach iset $ilist
-  alter @iin[dc] = $iset
-  alter @iload[dc] = 0
-  foreach way 1 -1
-    if $way = 1
-      dc iload 0 100u 1u
-    else
-      dc iload 0 -100u -1u
-    end
-    let shift = abs(v(out) - v(out)[0])
-    let limit_ua = 100
-    let found = 0
-    let k = 0
-    while k < length(shift)
-      if found = 0
-        if shift[k] > 5m
-          let limit_ua = k - 1
-          let found = 1
-        end
-      end
-      let k = k + 1
-    end
-    if $way = 1
-      set srclist = ( $srclist $&limit_ua )
-    else
-      set snklist = ( $snklist $&limit_ua )
-    end
-  end
-end
-let srcs = vector(3)
-let snks = vector(3)
-let k = 0
-foreach value $srclist
-  let srcs[k] = $value
-  let k = k + 1
-end
-let k = 0
-foreach value $snklist
-  let snks[k] = $value
-  let k = k + 1
-end
-let load_source_ua = vecmin(srcs)
-let load_sink_ua = vecmin(snks)
-echo "load_source_ua = $&load_source_ua"
-echo "load_sink_ua = $&load_sink_ua"
-alter @iload[dc] = 0
 
 * 100 kohm to vss, then to vdd: the pin's ripple over its last microsecond and
 * its shift from the unloaded level, at each level
@@ -278,40 +181,6 @@ let thd_dbc = 10*log10(hsum)-20*log10(h1)
 let out_pk_v = h1
 echo "thd_dbc = $&thd_dbc"
 echo "out_pk_v = $&out_pk_v"
-
-* 1 Vpp at the pin at 1 MHz, 2 pF and then 8 pF held, four periods to settle, four analysed.
-* 0.5 ns maximum step. the replica's distortion is printed beside the pin's, because
-* the shared gate limits both
-alter @iin[sin] = [ 0 $ipeak 1meg ]
-foreach held 2p 8p
-  alter cload $held
-  tran 0.5n 8u 0 0.5n
-  linearize out fb
-  let first = 8000
-  let last = 15999
-  let tw = time[first,last]
-  let w0 = 2*pi*1e6
-  foreach node out fb
-    let vs = v($node)[first,last]
-    let h1 = sqrt((2*mean(vs*cos(w0*tw)))^2 + (2*mean(vs*sin(w0*tw)))^2)
-    let hsum = 0
-    let k = 2
-    while k < 10
-      let hsum = hsum + (2*mean(vs*cos(k*w0*tw)))^2 + (2*mean(vs*sin(k*w0*tw)))^2
-      let k = k + 1
-    end
-    let thd_node = 10*log10(hsum)-20*log10(h1)
-    set thd_{$node}_$held = $&thd_node
-    set pk_{$node}_$held = $&h1
-  end
-end
-echo "thd_1mhz_dbc = $thd_out_2p"
-echo "thd_1mhz_8p_dbc = $thd_out_8p"
-echo "thd_1mhz_replica_dbc = $thd_fb_2p"
-echo "thd_1mhz_8p_replica_dbc = $thd_fb_8p"
-echo "out_pk_1mhz_v = $pk_out_2p"
-echo "out_pk_1mhz_8p_v = $pk_out_8p"
-alter cload 2p
 
 * power-down through bias_dac, as en does it in the filter
 alter @ven[dc] = 0

@@ -58,7 +58,7 @@ Every figure below comes from `signoff run signoff/musbiquad.toml`, run whole by
 | Output stage supply, one instance | ≤ 25 uA | 21.6 | 21.1 | 22.1 | output_stage | schematic |
 | Output stage floor (follower gate at 0.1 V) | ≤ 1.2 V | 1.007 | 1.195 | 0.837 | output_stage | schematic |
 | Output stage THD alone, 100 kHz | ≤ -55 dBc | -67.8 | -57.8 | -65.8 | output_stage | schematic |
-| Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.3 / -13.6 | output_stage | schematic |
+| Output stage THD alone, 1 Vpp at the pin at 1 MHz, 2 pF / 8 pF held | ≤ -50 / -46 dBc | -23.1 / -15.2 | -20.5 / -17.4 | -26.3 / -13.6 | output_stage_drive | schematic |
 | Pin with 100 kOhm to vss or vdd: peak to peak / shift from unloaded | ≤ 1 / 5 mV | 0 / 0.85 | 0 / 0.55 | 0 / 1.42 | output_stage | schematic |
 | ADC window to 1 LSB of 12 bits, 2 pF reset to 0 V, no other capacitance on lp, lp at vcm + 0.5 V / vcm - 0.5 V | ≤ 250 ns | 106 / 184 | 147 / 83 | 193 / 428 | adc | extracted core |
 | The same with 8 pF, no other capacitance on lp, worse of the two | ≤ 250 ns | 526 | 520 | 538 | adc | extracted core |
@@ -105,7 +105,7 @@ Pass the tests (the measurement package's pytest cases, then `signoff run` on ev
 
     make test
 
-`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, vi) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the eight crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
+`make BENCH CORNER=ss_cold` runs any bench (ac, halves, trim, firmware_trim, thd, noise, wake, adc, supply, step, psrr, ivloop, bias_dac, output_stage, output_stage_drive, vi, cascode) at one corner. The model bench runs with `signoff sim signoff/musbiquad.toml model --corner tt`, after `make layout model`. `make layout` draws the core into `build/layout/core.mag`, and every bench and `make test` draw it first. Two records are made outside CI: `make crossings` runs `signoff run` on `crossings/musbiquad.toml`, which adds the eight crossings to the sign-off corners, and writes `doc/crossings.md`; `make vcm-range` sweeps THD over vcm at the three corners and writes `doc/vcm_range.md`. `make layout-png` redraws `doc/core_layout.png`. `make firmware-constants` derives the firmware trim's track time and target ratio for each ADC capacitance that the procedure states (2 and 8 pF), since both follow the output stage: for each, it runs the adc bench at the three corners for the track time and then the firmware_trim bench at the corners and crossings for the target, and writes both into `musbiquad/firmware_constants.csv`, which the procedure reads. The datasheet's records are made outside CI too: `make model-records` runs the model bench at the three corners and records THD over amplitude and frequency and the noise spectrum from the model in `doc/model_records.md`; `make mismatch` runs the ac bench over 30 mismatch samples at tt into `doc/mismatch.md`; `make adc-capacitance` runs the adc bench at 1, 2, 5 and 8 pF at the three corners into `doc/adc_capacitance.md` and `.png`; `make thd-frequency` runs the thd bench at 100 kHz, 200 kHz, 500 kHz and 1 MHz at the three corners into `doc/thd_frequency.md` and `.png`; `make datasheet` runs these four, then the trim, ac, wake and adc benches at the three corners, and redraws the plots `doc/tuning.png`, `doc/bode.png`, `doc/wake.png` and `doc/noise.png` with `doc/figures.py`. CI runs `.ci/run`, which installs what it uses, compiles the model and calls `make test`.
 
 ## Layout of the repository
 

@@ -39,7 +39,7 @@ en and code4..code0 drive NMOS switches whose sources sit near 1 V and an invert
 | Dc load current that lp or bp sinks, within 5 mV | | | 100 | uA |
 | Reference current into iref | | 5 | | uA |
 
-The output stage's loops keep at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin (ivloop). The dc load limits are the lowest over out at vcm and vcm ± 0.5 V and the three corners (output_stage bench, whose sweep ends at 100 uA), so 100 kOhm to either rail is within them. The vcm range is where THD at 100 kHz and 1 Vpp stays within -40 dBc at all three corners (`make vcm-range`, `doc/vcm_range.md`). Below 1.65 V the input tails and the output follower run out of headroom at ss_cold first.
+The output stage's loops keep at least 45 deg of phase margin with 0.1 pF and with 10 pF held on the pin (ivloop). The dc load limits are the lowest over out at vcm and vcm ± 0.5 V and the three corners (output_stage_drive bench, whose sweep ends at 100 uA), so 100 kOhm to either rail is within them. The vcm range is where THD at 100 kHz and 1 Vpp stays within -40 dBc at all three corners (`make vcm-range`, `doc/vcm_range.md`). Below 1.65 V the input tails and the output follower run out of headroom at ss_cold first.
 
 ## Electrical characteristics
 
@@ -79,7 +79,7 @@ Corners are tt (3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, resis
 | Output stage phase margin | 10 pF held, lowest of both loops and three output levels | 45.3 | 64.1 | 67.5 | deg | CI, ivloop | schematic |
 | Output stage phase margin | ADC's 2 pF through 500 Ohm, 0.1 pF held | 48.9 | 66.9 | 69.8 | deg | CI, ivloop | schematic |
 | Output stage phase margin | 0.1 pF held alone | 68.3 | 71.6 | 71.6 | deg | CI, ivloop | schematic |
-| Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.3 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage | schematic |
+| Output stage THD, 1 Vpp at the pin at 1 MHz | 2 pF / 8 pF held | -26.3 / -17.4 | -23.1 / -15.2 | -20.5 / -13.6 | dBc | CI, output_stage_drive | schematic |
 | Model lp f0 against transistors | codes 8, 16 and 31, worst | 0.69 | 0.89 | 0.89 | % | CI, model | model and extracted |
 
 Supply rejection is the worst figure of the part: every corner misses the project's own 40 dB row (ss_cold gives the 29.6 dB minimum), and the row stands in `signoff/pending`. The specification's active supply limit of 300 uA holds at typical at the code that trim picks. The supply current rises by about 9 uA a code, and codes 22 and up (23 and up at ss_cold, 21 and up at ff_hot) draw more than 300 uA (make datasheet, trim).
@@ -153,7 +153,7 @@ THD of lp with a 1 Vpp tone on in and 2 pF on lp and bp rises with the tone's fr
 | 500 kHz | -36.2 | -36.4 | -36.0 | dBc |
 | 1 MHz | -30.0 | -26.2 | -30.5 | dBc |
 
-The specification states THD at 100 kHz only. Above it THD is set by the output stage's transimpedance loop, whose gate slews at 2.6 V/us where 1 Vpp at 1 MHz needs 3.14 V/us. The output stage alone with 1 Vpp at its pin at 1 MHz is at -23.1 / -20.5 / -26.3 dBc with 2 pF held and -15.2 / -17.4 / -13.6 dBc with 8 pF held (output_stage bench), against the project's own -50 and -46 dBc rows, which stand in `signoff/pending`.
+The specification states THD at 100 kHz only. Above it THD is set by the output stage's transimpedance loop, whose gate slews at 2.6 V/us where 1 Vpp at 1 MHz needs 3.14 V/us. The output stage alone with 1 Vpp at its pin at 1 MHz is at -23.1 / -20.5 / -26.3 dBc with 2 pF held and -15.2 / -17.4 / -13.6 dBc with 8 pF held (output_stage_drive bench), against the project's own -50 and -46 dBc rows, which stand in `signoff/pending`.
 
 ## Frequency response
 
@@ -253,7 +253,7 @@ Area is reported without a limit.
 - Supply rejection misses the project's own 40 dB row at every corner and is pending.
 - The output stage alone misses its own 1 MHz distortion rows (-20.5 dBc against -50 dBc with 2 pF held, -13.6 dBc against -46 dBc with 8 pF), and both are pending.
 - The ADC window with lp at vcm - 0.5 V misses the project's own 250 ns row at ff_hot (428 ns), and the window with 8 pF misses it at every corner (520 to 538 ns). Both are pending. The window also misses its 110 ns stretch row, and wake-up its 2 us stretch row.
-- The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
+- The pin sources at least 36 uA and sinks at least 100 uA within 5 mV of its unloaded level (output_stage_drive bench, the lowest over out at vcm and vcm ± 0.5 V and the three corners). A larger dc load was not characterised.
 - With 8 pF the firmware trim's target spreads by 7.9 % over the corners and crossings, and CI checks it at tt only.
 - At ss, 85 C, 3.0 V with high passives trim needs the top code (31, 0.989 MHz, `make crossings`), so that crossing leaves no code to spare.
 - At ff, -40 C with low passives f0 at code 16 exceeds the 1.3 MHz row (1.352 MHz at 3.6 V, 1.311 MHz at 3.0 V; three attempts with a bias reference that rises with temperature met it but lowered the dynamic range at the trimmed code at ff, 85 C, 3.6 V below 50 dB, `doc/design-notes.md`), the firmware trim picks 0.946 MHz at 3.6 V, and with 10 pF held the pin driver's shunt loop keeps 27.6 to 42.9 deg against 45 deg at the three -40 C crossings with fast and typical transistors (`make crossings`). All stand in `signoff/pending`.

@@ -288,3 +288,5 @@ The figures at 0.5 and 0.25 ns are each side's first sample. The old bench print
 **Firmware trim with an 8 pF ADC.** The procedure's track time and target were derived for 2 pF. With 8 pF behind the 500 Ohm switch the adc bench's window is 440 to 523 ns at the three corners (575 ns at ff, 85 C, 3.0 V), so the 0.25 us track time sampled lp before it had recovered from the kick. The constants are now stated per capacitance in `musbiquad/firmware_constants.csv`, which `make firmware-constants` writes, and the bench takes the capacitance as its `cadc` parameter. For 8 pF the track time is 0.75 us and the target 0.2054. The target spreads by 6.3 % over the six runs that follow f0, against 3.4 % for 2 pF, because at ff the samples of lp read 7 to 17 % below the ac ratio (ratio_error_pct of the firmware_trim bench at 8 pF), against 1 to 4 % at tt and ss. A longer track time does not help there. At ff, 85 C, 3.6 V with high passives, 1.5 us read -17.0 % where 0.75 us read -16.9 %, with the held gain within 0.1 % of the ac gain. Halving the tone's amplitude doubled the error to -33 %, so the error is a fixed 20 mV or so of lp's swing while the capacitor is on it, not a share of it. The open-loop follower cannot follow the 2 MHz tone into 8 pF there. At tt the procedure picks code 16 at 0.968 MHz (`signoff sim ... firmware_trim --corner tt --at cadc=8e-12`), within the 5 % of its own row. The target for 8 pF must be derived again with the pin's new driver.
 
 **Time step of the firmware trim.** The firmware trim's tone transient runs at a 10 ns maximum step, which had never been checked against a shorter one although the adc's kick lasts a few nanoseconds. The bench now runs the picked code again at 5 ns and prints the reading's change, with an own row at 2 %. On the pin driver at 5 uA the reading moves by at most 0.59 % with 2 pF and 0.82 % with 8 pF over the three corners and the four crossings (`make firmware-constants`), so the 10 ns step stays. The reading is taken at the end of each track phase, after the kick has settled, so a coarser step serves it than the adc bench's overshoot needs.
+
+**Output stage bench past the time-out.** In `.ci/run` on a clean clone, with the other benches running beside it, the output_stage deck at ss_cold had not finished after signoff's 30 minutes, and its seven rows gave no value (tt ended after 29.5 and ff_hot after 26 minutes). Alone at ss_cold it took 19.8 minutes, of which the six dc sweeps of the pin's load limits took about 11, each point an operating point of the whole filter at rest. Those sweeps and the 1 MHz runs now stand in their own deck, `benches/tb_iv_output_drive.sp` (bench output_stage_drive), which derives its input currents from the same transresistance, and the common netlist is in `benches/iv_output_fixture.inc`. At ss_cold, run alone beside each other (`signoff sim signoff/musbiquad.toml output_stage output_stage_drive --corner ss_cold`), output_stage ends after 5.8 and output_stage_drive after 14.7 minutes, and every printed figure is the same to the digit as from the one deck (supply 21.0592 uA, THD -57.824 dBc at 100 kHz and -20.4695 / -17.3864 dBc at 1 MHz, load limits 85 / 100 uA, shift 0.542 mV).
